@@ -1,0 +1,93 @@
+helper pump pair: net charge into c1 of 20 ns pulses across the control window
+
+* off steps vctrl from vmid; at +-0.6 V x stays at the window end, so vctrl carries the helper's 0.3 V step on top of it
+.param off=0 width=20n
+.param level={vdd/2+off}
+.param xlevel={vdd/2+min(max(off,-0.3),0.3)}
+
+* supplies, kept apart to read each block's power
+vsupply_helper vdd_helper 0 {vdd}
+vsupply_bias vdd_bias 0 {vdd}
+vsupply_driver vdd_driver 0 {vdd}
+
+* bias block with its 10 uA reference, sspd's input as the other load
+ireference vdd_bias iref 10u
+xbias iref ibias_ss ibias_hp vmid vdd_bias 0 bias
+xss_load ibias_ss ibias_ss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pump outputs held at the test level
+vvctrl vctrl 0 {level}
+vx x 0 {xlevel}
+
+* up and down pulses through kit inverters
+vup_source up_source 0 pulse(0 {vdd} 10n 50p 50p {width} 200n)
+vdn_source dn_source 0 pulse(0 {vdd} 60n 50p 50p {width} 200n)
+xup_driver1 up_mid up_source vdd_driver 0 helper_bench_inverter
+xup_driver2 up up_mid vdd_driver 0 helper_bench_inverter
+xdn_driver1 dn_mid dn_source vdd_driver 0 helper_bench_inverter
+xdn_driver2 dn dn_mid vdd_driver 0 helper_bench_inverter
+
+xdut up dn vctrl x ibias_hp vdd_helper 0 helper_cp
+
+.subckt helper_bench_inverter out in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends helper_bench_inverter
+
+.control
+* idle power, mid-window
+op
+let helper_power = -i(vsupply_helper)*1e6*v(vdd_helper)
+let bias_power = -i(vsupply_bias)*1e6*v(vdd_bias)
+echo "helper_idle_uw = $&helper_power"
+echo "bias_power_uw = $&bias_power"
+
+foreach point -0.6 -0.3 0 0.3 0.6
+  alterparam off = $point
+  reset
+
+  * leakage inside the window only
+  if abs($point) lt 0.4
+    op
+    let leak = i(vvctrl)*1e9
+    echo "leak_na = $&leak"
+  end
+
+  tran 10p 100n
+
+  meas tran vctrl_level find v(vctrl) at=1n
+  meas tran q1_up integ i(vvctrl) from=9n to=45n
+  meas tran q2_up integ i(vx) from=9n to=45n
+  meas tran q1_dn integ i(vvctrl) from=59n to=95n
+  meas tran q2_dn integ i(vx) from=59n to=95n
+
+  * each charge counted positive in its correct direction
+  let q1u = q1_up
+  let q2u = -q2_up
+  let netu = q1u - q2u
+  let q1d = -q1_dn
+  let q2d = q2_dn
+  let netd = q1d - q2d
+
+  echo "helper: dir up vctrl $&vctrl_level net $&netu q1 $&q1u q2 $&q2u"
+  echo "helper: dir dn vctrl $&vctrl_level net $&netd q1 $&q1d q2 $&q2d"
+end
+
+* short pulses at mid-window: the net charge must keep its sign
+alterparam off = 0
+foreach pulse 60p 150p 300p 1n
+  alterparam width = $pulse
+  reset
+  tran 5p 100n
+  meas tran q1_up integ i(vvctrl) from=9n to=45n
+  meas tran q2_up integ i(vx) from=9n to=45n
+  meas tran q1_dn integ i(vvctrl) from=59n to=95n
+  meas tran q2_dn integ i(vx) from=59n to=95n
+  let netu = q1_up + q2_up
+  let netd = -q1_dn - q2_dn
+  echo "helper_short: dir up width $pulse net $&netu"
+  echo "helper_short: dir dn width $pulse net $&netd"
+end
+.endc
+
+.end

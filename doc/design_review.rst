@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through it from the
+specification and the plan alone. A second reading of the plan added cases 10 to 14. Each row gives the failing
+case, how much it costs, what was changed, and the test or run that now covers it. A row marked pending names the
+entry of ``signoff/pending`` that stands until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With one dead zone of 1.5 ns at N = 25, a start at 3 ns leaves the helper stopped at +1.5 ns inside the
+       capture range of a sub-sampling lock point at +1.7 ns. The two loops then pump against each other every
+       cycle, so lock is never declared.
+     - Breaks hand-off, lock declaration and lock time.
+     - ``pfd_dz`` has an inner and an outer dead zone with a state flip-flop between them. The helper starts past
+       the outer zone, works down to the inner one and returns to the outer zone after a reference cycle without
+       activity.
+     - Rows ``helper_acted`` and ``handoff`` of the whole-loop run. Row ``handoff_sweep`` of the model is pending
+       (``andsam:spec:handoff_sweep``).
+   * - 2
+     - A long up pulse drives vctrl 0.68 V above x and clips HP1 near 1.41 V at ss while HP2 keeps pulling, so the
+       net charge into C1 turns negative above x = 0.96 V and the loop runs away.
+     - Breaks cold start in low-gain bands.
+     - The helper current is fixed (Ih times R1 is 0.3 V). HP2 carries two thirds of the current that HP1 actually
+       delivers, through a replica of HP1's output branch. The control window is where the charge keeps its sign.
+     - Row ``helper_charge`` (bench ``helper``) at every corner. The model's cold start at both ends of the
+       lowest-gain band is pending (``andsam:spec:lock_time``).
+   * - 3
+     - A band plan set at tt leaves 1.0 GHz outside every band at ss, and an 8 % overlap puts a target only 3.9 %
+       inside either band.
+     - Breaks ``band_margin`` and lock at ss.
+     - Band edges are set at ss and ff, with 10 % overlap and an 18 % fine range or more.
+     - Row ``band_margin`` (bench ``ring``) at every corner.
+   * - 4
+     - Hold released after the bias start leaves C1 charging, so the first search window reads the ring 13 % slow
+       and ends 2.3 % short of 0.8 GHz. One count in 32 cycles is over half a band step.
+     - Breaks cold start and relock.
+     - Hold from reset, vmid settled within 120 ns, 16 settling cycles, the nearer bracketing band from stored
+       counts and a long final window, and a time-out that steps once and then flags.
+     - Pending: the logic and the model's ``search_margin`` (``andsam:spec:search_margin``,
+       ``andsam:spec:logic_bench``).
+   * - 5
+     - At R1 of 15 kohm a CP1 unit carries 0.24 uA, whose mirror pole falls to 4 to 7 MHz, or whose matching
+       spreads the multiplication by 29 to 37 %.
+     - Breaks ``c1_mult`` or ``ss_phase_margin``.
+     - Filter impedance scaled down 4.5 times (R1 3.3 kohm, C1 36 pF), pump units of 1 uA or more, no pfet
+       mirror in the ratio path.
+     - Rows ``c1_mult_min`` and ``c1_mult_max`` (bench ``pumps``, 20 mismatch samples at every corner) and the
+       planted fault ``cp2_three_units``. ``ss_phase_margin`` is pending (``andsam:spec:ss_phase_margin``).
+   * - 6
+     - Starving devices present 0.27 to 0.63 pF at vtune, and with C2 of 0.3 pF the second pole falls to 12 to
+       15 MHz.
+     - Weakens phase margin.
+     - The ring bench prints the vtune capacitance, C3 counts it, and C2 is at least twice it.
+     - Bench ``ring`` prints ``vtune_cap_ff``. The margin itself is pending with the model
+       (``andsam:spec:ss_phase_margin``).
+   * - 7
+     - When the reference stops, lock stays asserted while the PFD's held DN drives the ring to its band bottom,
+       and reference-clocked logic misses the raw activity pulse.
+     - Breaks lock reporting.
+     - A watchdog on the divided clock, a latched activity flag, asynchronous reset.
+     - The latched flag is checked in the whole-loop run (``hlp_act_mismatches``). The watchdog is pending with
+       the logic (``andsam:spec:logic_bench``).
+   * - 8
+     - In lock the divided edge sits on a fixed grid, and for some lock points the Gray count changes inside the
+       sampling aperture on every cycle.
+     - False lock and loss of lock.
+     - The count is sampled on the falling reference edge and a difference of one is accepted.
+     - Pending with the logic (``andsam:spec:logic_bench``).
+   * - 9
+     - About 500 BSIM4 devices for 6 us at 50 steps a cycle take 11 to 50 minutes a corner.
+     - Threatens CI time.
+     - The run starts 0.3 ns beyond the measured outer zone and prints its CPU time. Over 30 minutes at a corner
+       the specification's two-run substitute serves.
+     - Stretch row ``loop_cpu``.
+   * - 10
+     - With an inner zone of 0.45 ns and a divider delay that puts a sub-sampling lock point at 0.70 ns, the
+       helper working inward and the sub-sampling loop pulling outward balance near 0.62 ns, and lock is never
+       declared.
+     - Breaks hand-off and lock declaration.
+     - The sub-sampling pumps are off while ``hlp_act`` is high, that is while the inner zone is selected, and
+       act again once the helper has been idle for a reference cycle.
+     - The whole-loop run (``handoff``, ``activity_flag_loop``). The model's sweep of the divider-to-sampler delay
+       is pending (``review_delay_sweep``, ``andsam:spec:handoff_sweep``).
+   * - 11
+     - N written to 20 after the search has started leaves it in a band that cannot reach 0.8 GHz, and a change of
+       N after lock leaves the loop lost unless automatic restart is on.
+     - Breaks calibration after a change of N.
+     - The search starts only on a register start bit, and any later change of N clears lock, asserts hold and
+       restarts the whole search.
+     - Pending with the logic (``review_start_bit``, ``andsam:spec:logic_bench``); the rule is in the logic's
+       description, ``doc/logic.md``.
+   * - 12
+     - A substitute run with a behavioural ring would read the spur and the power without the sampler's kick on
+       the transistor ring.
+     - The spur and power rows could pass on the wrong circuit.
+     - Spur and power are read only from an all-transistor run. At every corner the whole loop runs on transistors
+       (under 40 minutes of CPU a corner), so no substitute is used.
+     - Rows ``spur`` and ``power`` of the whole-loop run.
+   * - 13
+     - A model run that fits its own pump table at each corner can report about 2 MHz everywhere, while the chip
+       holds one table.
+     - Bandwidth rows could pass on a table the chip does not hold.
+     - One table fitted to the data of all three corners, used by the logic package and every corner's figures.
+     - Pending with the model (``review_one_pump_table``, ``andsam:spec:ss_bandwidth``); the rule is in
+       ``doc/logic.md``.
+   * - 14
+     - A sticky activity flag that clears only with ``hlp_en`` keeps lock from being declared.
+     - Breaks lock declaration.
+     - ``hlp_act`` is high during reference cycle k+1 exactly when the helper pump received a pulse in cycle k. It
+       is updated on the rising reference edge and read by the logic on the falling edge.
+     - The whole-loop run counts the cycles where the flag departs from this definition (``hlp_act_mismatches``),
+       and bench ``deadzone`` checks a scripted sequence (``hlp_act_errors``).

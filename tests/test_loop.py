@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from andsam_meas import loop
+
+
+def wave(events, stop=200e-9, step=10e-12):
+    """Square pulses: events maps a probe to a list of (start, stop) times."""
+    time = np.arange(0, stop, step)
+    found = {"time": time}
+    for name, spans in events.items():
+        found[name] = np.zeros_like(time)
+        for begin, end in spans:
+            found[name][(time >= begin) & (time < end)] = 1.8
+    return found
+
+
+REF = [(k * 25e-9, k * 25e-9 + 12.5e-9) for k in range(8)]
+
+
+def test_activity_flag_that_follows_the_definition():
+    # up in cycle 1 and a dn across the edge that ends cycle 2: the flag is high in cycles 2, 3 and 4
+    probes = wave({"v(ref)": REF, "v(xpll.up)": [(25.5e-9, 26e-9)], "v(xpll.dn)": [(74.5e-9, 75.3e-9)],
+                   "v(hlp_act)": [(50.1e-9, 125.1e-9)]})
+    edges = np.array([k * 25e-9 for k in range(8)])
+    assert loop.activity_mismatches(probes, 1.8, edges, 200e-9) == 0
+    # a pulse that starts 20 ps after an edge may also be read in the cycle before
+    early = wave({"v(ref)": REF, "v(xpll.up)": [(50.02e-9, 50.5e-9)], "v(xpll.dn)": [], "v(hlp_act)": [(50.1e-9, 100.1e-9)]})
+    late = wave({"v(ref)": REF, "v(xpll.up)": [(50.02e-9, 50.5e-9)], "v(xpll.dn)": [], "v(hlp_act)": [(75.1e-9, 100.1e-9)]})
+    assert loop.activity_mismatches(early, 1.8, edges, 200e-9) == 0
+    assert loop.activity_mismatches(late, 1.8, edges, 200e-9) == 0
+    missed = wave({"v(ref)": REF, "v(xpll.up)": [(50.02e-9, 50.5e-9)], "v(xpll.dn)": [], "v(hlp_act)": [(50.1e-9, 75.1e-9)]})
+    assert loop.activity_mismatches(missed, 1.8, edges, 200e-9) == 1
+
+
+def test_activity_flag_late_or_missing_is_counted():
+    edges = np.array([k * 25e-9 for k in range(8)])
+    late = wave({"v(ref)": REF, "v(xpll.up)": [(25.5e-9, 26e-9)], "v(xpll.dn)": [], "v(hlp_act)": [(75.1e-9, 100.1e-9)]})
+    assert loop.activity_mismatches(late, 1.8, edges, 200e-9) == 2
+    stuck = wave({"v(ref)": REF, "v(xpll.up)": [(25.5e-9, 26e-9)], "v(xpll.dn)": [], "v(hlp_act)": [(50.1e-9, 200e-9)]})
+    assert loop.activity_mismatches(stuck, 1.8, edges, 200e-9) == 5
+
+
+def test_tagged_values_from_a_log():
+    log = "noise\nring: band 3 vtune 0.9 freq 9.5e+08\nring: band 4 vtune 0.9 freq 1.02e+09\n"
+    assert loop.values(log, "ring") == [{"band": 3, "vtune": 0.9, "freq": 9.5e8}, {"band": 4, "vtune": 0.9, "freq": 1.02e9}]
+
+
+def test_band_and_code_bits_reach_the_pins():
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.vdd = 1.8
+    text = loop.stimulus(bench, band=9, vtune=0.95, pcode=6)
+    levels = {line.split()[0]: float(line.split()[3]) for line in text.splitlines() if line.startswith(("vband", "vpcode"))}
+    assert [levels[f"vband{bit}"] for bit in range(4)] == [1.8, 0, 0, 1.8]
+    assert [levels[f"vpcode{bit}"] for bit in range(3)] == [0, 1.8, 1.8]
+    assert "v(xpll.vctrl)=0.95000" in text
+
+
+def test_missing_environment_fails():
+    with pytest.raises(loop.Failed):
+        loop.Bench({"SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "1.8"})
+    with pytest.raises(loop.Failed):
+        loop.Bench({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "high"})
+    with pytest.raises(loop.Failed):
+        loop.Bench({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "1.8", "ANDSAM_TWINS": "nothing"})

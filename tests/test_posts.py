@@ -1,0 +1,105 @@
+import pytest
+
+from andsam_meas import helper, pumps, records, ring
+
+
+def ring_lines(table):
+    return "\n".join(f"ring: band {band} vtune {vtune} freq {freq:.6e}" for band, points in table.items() for vtune, freq in points)
+
+
+def test_ring_band_margin_known_answer():
+    # 1.0 GHz sits 5 % inside band 1 and 0.8 GHz 2.5 % inside band 0 at best
+    table = {0: [(0.6, 0.78e9), (0.9, 0.85e9), (1.2, 0.90e9)], 1: [(0.6, 0.90e9), (0.9, 1.0e9), (1.2, 1.05e9)]}
+    result = ring.compute(ring_lines(table))
+    assert result["margin_1p0ghz_pct"] == pytest.approx(5.0)
+    assert result["margin_0p8ghz_pct"] == pytest.approx(2.5)
+    assert result["band_margin_pct"] == pytest.approx(2.5)
+    assert result["overlap_min_pct"] == pytest.approx(0.0)
+    assert result["gain_min_mhz_per_v"] == pytest.approx(166.667, rel=1e-4)
+    assert result["gain_max_mhz_per_v"] == pytest.approx(333.333, rel=1e-4)
+
+
+def test_ring_worst_target_in_either_order():
+    low_first = {0: [(0.6, 0.70e9), (1.2, 0.88e9)], 1: [(0.6, 0.99e9), (1.2, 1.2e9)]}
+    high_first = {1: [(1.2, 1.2e9), (0.6, 0.99e9)], 0: [(1.2, 0.88e9), (0.6, 0.70e9)]}
+    assert ring.compute(ring_lines(low_first))["band_margin_pct"] == pytest.approx(1.0)
+    assert ring.compute(ring_lines(high_first))["band_margin_pct"] == pytest.approx(1.0)
+
+
+def test_ring_garbled_and_missing_input_fails():
+    with pytest.raises(records.BadInput):
+        ring.compute("nothing here\n")
+    with pytest.raises(records.BadInput):
+        ring.compute("ring: band 0 vtune 0.6 freq nan\nring: band 0 vtune 1.2 freq 1e9\n")
+    with pytest.raises(records.BadInput):
+        ring.compute("ring: band 0 vtune 0.6\n")
+    with pytest.raises(records.BadInput):
+        ring.compute("ring: band 0 vtune 0.6 freq 1e9\n")
+
+
+def pump_lines(slopes, offsets=(-20, -10, 0, 10, 20), standing=(1e-16, -3e-16)):
+    lines = []
+    for (code, vctrl), (first, second) in slopes.items():
+        for offset in offsets:
+            lines.append(f"pumps: code {code} vctrl {vctrl} offset_ps {offset} q1 {standing[0] + first * offset * 1e-12:.6e} "
+                         f"q2 {standing[1] + second * offset * 1e-12:.6e}")
+    return "\n".join(lines)
+
+
+def test_pumps_multiplication_known_answer():
+    # CP2 at two thirds of CP1 makes 3; at half of CP1, 2
+    result = pumps.compute(pump_lines({(0, 0.6): (3e-3, 2e-3), (7, 1.2): (6e-3, 3e-3)}))
+    assert result["c1_mult_max"] == pytest.approx(3.0, rel=1e-4)
+    assert result["c1_mult_min"] == pytest.approx(2.0, rel=1e-4)
+    # 3e-3 C/s over one radian of 1 GHz and 25 ns: 19.1 uA/rad
+    assert result["kss_code0_ua_per_rad"] == pytest.approx(3e-3 / (2 * 3.14159265 * 1e9) / 25e-9 * 1e6, rel=1e-4)
+
+
+def test_pumps_sign_and_order():
+    # a falling characteristic gives the same multiplication; reversed listing gives the same extremes
+    forward = {(0, 0.6): (-3e-3, -2e-3), (0, 0.9): (3e-3, 2.4e-3)}
+    backward = {(0, 0.9): (3e-3, 2.4e-3), (0, 0.6): (-3e-3, -2e-3)}
+    for table in (forward, backward):
+        result = pumps.compute(pump_lines(table))
+        assert result["c1_mult_min"] == pytest.approx(3.0, rel=1e-4)
+        assert result["c1_mult_max"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_pumps_broken_input_fails():
+    with pytest.raises(records.BadInput):
+        pumps.compute(pump_lines({(0, 0.6): (3e-3, 3e-3)}))
+    with pytest.raises(records.BadInput):
+        pumps.compute(pump_lines({(0, 0.6): (3e-3, 2e-3)}, offsets=(10,)))
+    with pytest.raises(records.BadInput):
+        pumps.compute("pumps: code 0 vctrl 0.6 offset_ps 10 q1 1e-15\n")
+
+
+def helper_lines(points):
+    return "\n".join(f"helper: dir {direction} vctrl {vctrl} net {net:.4e} q1 0 q2 0" for direction, vctrl, net in points)
+
+
+def test_helper_ratio_in_both_orders():
+    points = [("up", 0.6, 6e-13), ("up", 0.9, 6e-13), ("up", 1.2, 3e-13), ("dn", 0.6, 4.5e-13), ("dn", 0.9, 6e-13), ("dn", 1.2, 6e-13)]
+    assert helper.compute(helper_lines(points))["charge_ratio_min"] == pytest.approx(0.5)
+    assert helper.compute(helper_lines(points[::-1]))["charge_ratio_min"] == pytest.approx(0.5)
+    assert helper.compute(helper_lines(points))["charge_ratio_dn"] == pytest.approx(0.75)
+
+
+def test_helper_wrong_sign_and_missing_direction_fail():
+    with pytest.raises(records.BadInput):
+        helper.compute(helper_lines([("up", 0.6, 1e-13), ("up", 0.9, -1e-13), ("up", 1.2, 1e-13)]))
+    with pytest.raises(records.BadInput):
+        helper.compute(helper_lines([("up", 0.6, 1e-13), ("up", 0.9, 1e-13), ("up", 1.2, 1e-13)]))
+    four = [(side, level, 1e-13) for side in ("up", "dn") for level in (0.6, 0.8, 1.0, 1.2)]
+    with pytest.raises(records.BadInput):
+        helper.compute(helper_lines(four))
+
+
+def test_post_script_exit_code(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("garbage\n")
+    assert records.main(ring.compute, ["ring", str(log)]) == 1
+    assert records.main(ring.compute, ["ring", str(tmp_path / "missing.log")]) == 1
+    log.write_text(ring_lines({0: [(0.6, 0.9e9), (1.2, 1.1e9)]}))
+    assert records.main(ring.compute, ["ring", str(log)]) == 0
+    assert "band_margin_pct = -12.5\n" in capsys.readouterr().out

@@ -1,0 +1,164 @@
+# Design failures
+
+Each entry is something that did not work while the design was brought up, with its cause and the fix.
+
+## Behavioural twin loop
+
+**Dead-zone PFD twin answered 1 ns late.** The PFD's flip-flops switched about 1.1 ns after their clock in the
+first twin loop, so every pulse was a nanosecond late and the dead zones looked a nanosecond wider. XSPICE's
+`d_dff` has output rise and fall delays of its own, which default to 1 ns beside `clk_delay`. The twin now sets
+them to 1 ps.
+
+**Dead-zone delay line stuck high.** With a rise delay of 1.5 ns and a fall delay of 1 ps, a raw PFD pulse shorter
+than the zone made the delay line's output rise after its input had already fallen, and stay high until the next
+pulse. The next cycle's pulse then passed with no dead zone, and the helper pumped at a 0.6 ns error. Equal rise
+and fall delays make the delayed copy a shifted copy, so the pulse minus the zone is exact.
+
+**Helper hand-off left a frequency error.** In the first locked twin run (plan values, band 7 at tt) the helper
+brought the phase error from 1.8 ns to within the inner zone in 0.3 us and fell silent, but vctrl's integral was
+still 6 mV high, about 3000 ppm. The sub-sampling loop, whose pump saturates beyond its linear range, could not
+remove that before the phase drifted past 1.5 ns, so the helper acted a second time at 1.0 us, and the loop locked
+at 2.7 us. No change was made: the second acquisition is expected behaviour of the dead-zone hand-off, and the
+whole-loop run allows 3 us for it. The sub-sampling pump's saturated current, which sets how large a residual
+frequency error it can take over, is recorded with the pump bench.
+
+## ring
+
+**Head mirror out of saturation.** In the first sizing the gain of band 15 at tt fell from 1016 to 337 MHz/V across
+the window, because the narrow pfet heads ran at a high overdrive and lost their headroom against the switching
+pfet. The heads and the replica diode were made about three times wider at the same current.
+
+**Duty of 44.6 % at 1.0 GHz.** The fixed pfet head was much weaker than the fixed low-Vt foot, so the rise took
+422 ps against a 268 ps fall. A wider fixed head, a wider switching pfet and a smaller fixed foot bring the duty to
+49.97 % at tt.
+
+**Band plan short at the corners.** The first cut put the fastest band's top at ss only 2 % above 1.04 GHz, and
+after the duty fix the slowest band's bottom at ff sat at 0.817 GHz, above 0.77 GHz. The fixed load capacitor was
+lowered and the bank unit raised (66 fF and 21.4 fF), which gives 1.146 GHz and 0.721 GHz.
+
+**Gain outside 300 to 900 MHz/V in some bands (open).** The window's bottom sits near the low-Vt threshold, so the
+lowest segment's slope is about 0.6 of the middle ones, and with capacitor bands the gain scales with frequency over
+an 8 to 1 span across corners. Every band that holds 0.8 or 1.0 GHz at a corner stays inside 300 to 900 MHz/V; the
+others do not. The model will carry the measured gain of every band.
+
+**Bench vectors lost between runs.** Vectors made with `let` after a `tran` belong to that run's plot and vanish
+at the next one. Every vector is now declared before the first analysis.
+
+## helper_cp, filter and bias
+
+**Up replica out of regulation.** An nfet-input amplifier driving the HP2 mirror gate lost regulation near the top
+of the window, and the replica's drain sat 120 mV below vctrl at 1.5 V. The amplifier now drives a low-Vt cascode
+over the mirror diode.
+
+**Short pulses pumped the wrong way.** With HP2 switched at its drain, pulses of 1 ns or less gave a net charge of
+the wrong sign (60 ps up gave -20 fC at tt), because the idle mirror kicked its gate at turn-on and HP2 overshot to
+about 100 uA for 3 ns. HP2 is now switched at its source. After the HP1 switch was lengthened (below), 60 to 150 ps
+pulses reversed again because HP1 now lagged HP2; a weak pull-up on the internal up signal delays HP2's turn-on.
+
+**Switch leakage at ss.** Pfet switches of 0.15 um length leaked 5.9 nA into vctrl at 125 C. At 0.25 um the
+leakage is 11 to 23 pA.
+
+**Slow hold.** Standard-Vt transmission gates at mid-rail took 1.2 us to settle C1 from 0 V at ss. Low-Vt gates and
+a 120 uA follower tail in the vmid buffer bring it to 743 ns.
+
+**vmid under hold.** With hold closed, C1 and C2 hang on vmid, and a 10 uA load step took 190 ns to settle at ss
+against the plan's 120 ns (with hold open, 12 ns). The follower's settling on that load goes with its
+transconductance: a 240 uA tail gave 112 ns and a 320 uA tail 97 ns at ss (56 ns at tt, 31 ns at ff; bench
+`vmid_step`, `signoff sim` at each corner). The tail is now 320 uA, 0.36 mW more than before, and the cold-start
+hold settling at ss fell to 484 ns.
+
+**Helper bench against the real filter.** Into the real filter a 20 ns pulse delivers 16 to 19 % more net charge
+than the bench, with its sources on vctrl and x, shows, because the replica follower takes about 10 ns to follow
+vctrl's 0.3 V step. The error only adds net charge, so the sign never reverses. A faster follower rang, so the
+slower one was kept, and the model must take the helper's multiplication for long pulses as about 2.3, not 3.
+
+## pfd_dz
+
+**Gate delays cannot hold the zones.** The kit's plain gates spread by 1.9 to 2.1 times between ss and ff, against
+the inner zone's 2 to 1 window. Each zone now starts with a long-channel delay cell (1.25 to 1.36 times spread),
+and and2 stages fed by the raw pulse cancel the reset path.
+
+**Zones read 0.1 to 0.2 ns low from wide pulses.** Narrow pulses are swallowed in the and2 stages and the output
+buffers, so the first design's inner zone measured 0.61 ns at tt. One and2 stage was removed after the threshold
+was measured directly.
+
+**Activity flag stuck high.** The first clear pulse was 0.12 ns wide and never pulled the latch down, and a latch
+of kit cells barely cleared within 0.24 ns. The clear is now widened with a delay cell, and the latch is a ratioed
+transistor latch with a clear device strong enough that its keeper cannot set it again.
+
+**Search bias from the zone state.** A 1 ns trial put the dn tap before the ref edge while the earlier cycle's
+outer zone was still selected, so ff read 0.59 ns. The bench now finds the inner zones by bisection, with a 20 ps
+step, since a 100 ps step moved the result by 38 ps.
+
+**`!=` in an ngspice `if` is always false.** It raises a parser error that is only printed, so the first activity
+check could never count an error. The bench uses `ne`.
+
+## divider and outbuf
+
+**Divider clock collapsed above 2.4 GHz.** The input inverter, held to the size the ring may carry, drove the
+prescaler's clock pins directly, so the clock swung only from 0.55 to 1.8 V and the divider failed at 2.29 GHz at
+tt. A second clock inverter (n 1 um, p 2 um) now drives them.
+
+**TSPC output dipped to 0.8 V on each rising clock.** The clocked foot of the output stage turned on while its
+input was still precharged. A wider pull-down on that node and a narrower clocked foot limit the dip to 1.27 V.
+
+**Duty shifted on the real ring.** An outbuf balanced on a 150 ps stand-in edge gave 2.5 to 3 % too much duty on
+the ring's 300 to 400 ps edges, because the second stage switched well above mid-rail. Its pfet was cut to 1.6 um.
+
+**Duty spread too wide.** A narrow standard nfet at the input spread the switching point by 32 mV, which the ring's
+4.7 mV/ps slope turns into a duty sigma of 1.2 to 1.5 %, enough to put ss near 55.4 %. A low-Vt input nfet spreads
+12 to 15 mV and brings sigma to 0.52 to 0.90 %.
+
+**Operating point of a TSPC mismatch sample.** Gmin and source stepping failed in one sample at tt and the
+transient fallback ran for over 10 minutes, so the divider and duty benches start from zero with `uic`.
+
+**Timestep too small in the divider sweep.** PULSE breakpoints from a period rounded by `alterparam` fell 1e-23 s
+apart at ff. The sweep now drives the divider from a sine through a kit inverter.
+
+## sspd
+
+**Pump tails sagged during the pulse.** The pulse timer's current source was mirrored from the pump bias line, and
+its full-swing node coupled into the tail gates. The timer has its own small bias line. Its first devices were
+large and slow (a 50 ns time constant), so the pulse width moved by 0.33 ns over the first cycles; they are now
+1 um by 1 um.
+
+**Multiplication of 3.6 to 3.8 from a common-mode step.** Grounded sample and dummy capacitors shared into the
+pair's gates gave a common-mode step of half the difference, which the tail turned into current of the same sign
+in CP1 and CP2, so CP2/CP1 read 0.72 to 0.75. A floating sampling capacitor, spread across the gates after the
+hold, gives the pairs the difference alone.
+
+**Curved detector.** Sampling the isolation inverter's edge directly gave an incremental gain that fell to 0.73 at
++26 ps. A capacitor on the inverter made a triangle centred at 0.7 V, not vmid, which was worse. An RC of 0.7 ns
+after the inverter makes a triangle about the edge's mean, linear to within 4 % over +-45 ps.
+
+**Held difference still settling in the pulse.** Transfer switches of about 12 kohm at mid-rail left the held
+difference moving 2 ns into the pulse. They are now low-Vt devices 2 um wide.
+
+**Quiet vmid too slow.** The dummy's quiet vmid first had a 32 ns time constant, so the first cycles measured
+differently, and its MOS capacitor was first wired as a diode, which pulled vmid low. It is now about 3 ns, and
+the bench adds a warm-up cycle.
+
+**Multiplication followed the clamp's offset.** The dump node sat 7 to 22 mV above vctrl at ss, which made the
+multiplication depend on the vctrl level with sigma about 0.1. A closer standing-current replica centred the
+offset but pushed the multiplication to 3.0 to 3.7 at ss, so it was not kept. Larger clamp devices with 12 uA tails
+and about 12 pF more on the dump node bring sigma to 0.05 to 0.09. The trend with vctrl remains, and ss has the
+least margin (3.418 against 3.45).
+
+**Lock search missed part of the period.** The bench's first search skipped two of ten 100 ps intervals, and at ss
+5 of 20 samples had their lock point there, so those runs printed no pump lines. The search now covers the period
+with a warm-up cycle and wraps round.
+
+**Timestep too small at 130 ns.** A 10 ps step grid met a round tap breakpoint and ngspice stopped at a 1.25e-23 s
+step. The tap delay is now an odd 0.5137 ns and the step 9 ps.
+
+## Whole loop
+
+**No band at vmid for 1.0 GHz at ss.** With the ring's real loads, band 15 runs 0.957 GHz at vmid at ss, and the
+loop bench's tuning stopped because no band bracketed 1.0 GHz at the middle of the window (`signoff sim` loop at
+ss, 2026-12-20). The ring bench's band margin at ss (14.7 %) already said that 1.0 GHz lies in band 15 above vmid.
+The bench now takes the end band when the target lies past it at vmid, and looks for the target up to the edge of
+the control window; at ss it finds vtune 0.920 V in band 15, and the loop locks there. 1.0 GHz at ss sits near
+the top of the band plan, with 14.7 % to spare.
+
+**A fraction of a ppm read as a wrong unit.** At ff the locked error was -0.08 ppm, which `signoff sim` took for a
+figure printed in the wrong unit. The loop bench names `freq_error_ppm` as printed in ppm.
