@@ -36,7 +36,7 @@ pfet. The heads and the replica diode were made about three times wider at the s
 after the duty fix the slowest band's bottom at ff sat at 0.817 GHz, above 0.77 GHz. The fixed load capacitor was
 lowered and the bank unit raised (66 fF and 21.4 fF), which gives 1.146 GHz and 0.721 GHz.
 
-**Gain outside 300 to 900 MHz/V in some bands (open).** The window's bottom sits near the low-Vt threshold, so the
+**Gain outside 300 to 900 MHz/V in some bands (open, pending row `ring_gain`).** The window's bottom sits near the low-Vt threshold, so the
 lowest segment's slope is about 0.6 of the middle ones, and with capacitor bands the gain scales with frequency over
 an 8 to 1 span across corners. Every band that holds 0.8 or 1.0 GHz at a corner stays inside 300 to 900 MHz/V; the
 others do not. The model will carry the measured gain of every band.
