@@ -79,9 +79,14 @@ make loop      # sets up .venv, then runs the whole transistor loop at the typic
 make test      # sets up .venv, then runs the unit tests and signoff run signoff/andsam.toml, whole
 ```
 
-`make loop` takes about 45 minutes of one core: 2655 s of CPU at tt in the run above, on a machine busy with the other benches, of which the closed-loop transient took 2080 s. `make test` runs every bench at the typical, slow and fast
-corners with their mismatch samples and the planted fault, and takes about an hour on eight cores. Its last line
-is the verdict of `signoff`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
+`make loop` takes about 40 to 45 minutes of one core: 2655 s of CPU at tt in the run above, on a machine busy with
+the other benches, of which the closed-loop transient took 2080 s. It prints the loop's figures and a line for
+each of the bench's rows. It ends with make's `Error 1`, because `signoff sim` exits non-zero while a row of the
+bench has no value, and `model_match` has none until the phase-domain model is built (it is on the pending list).
+Run on a clean clone on 2026-12-20, it printed the figures of the table above for tt and then that error.
+`make test` runs every bench at the typical, slow and fast corners with their mismatch samples and the planted
+fault, and takes over an hour on eight cores (the run above took 108 minutes, with two other loop runs beside it).
+Its last line is the verdict of `signoff`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
 pending list, `signoff/pending`, with its reason. One bench at one corner runs with
 `make bench BENCH=ring CORNER=ss`.
 
