@@ -8,14 +8,12 @@ place of those blocks, for bring-up only.
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import raw, timing
+from .runner import Failed, Runner
 
 BLOCKS = ("ring", "sspd", "pfd_dz", "helper_cp", "filter", "divider", "bias", "outbuf")
 REFERENCE_HZ = 40e6
@@ -25,51 +23,21 @@ LEAD_BEYOND_OUTER = 0.3e-9
 SETTLE = 2.0e-6
 WINDOW = 1.0e-6
 STEP = 20e-12
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                    r"Unable to open|Too (few|many) parameters|is not a valid|no such vector", re.M)
 
 
-class Failed(Exception):
-    pass
+class Bench(Runner):
+    """The command bench's runner, with the behavioural twins of ANDSAM_TWINS placed first."""
 
-
-class Bench:
     def __init__(self, environment):
-        try:
-            self.header = Path(environment["SIGNOFF_HEADER"])
-            self.netlist = Path(environment["SIGNOFF_NETLIST"])
-            self.folder = Path(environment["SIGNOFF_DIR"])
-            self.vdd = float(environment["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
-            raise Failed(f"run this under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD ({error})") from None
-        self.root = Path.cwd()
-        self.twins = self._twins(environment.get("ANDSAM_TWINS", ""))
-        self.cpu = {}
+        super().__init__(environment)
+        self.extra = self._twins(environment.get("ANDSAM_TWINS", ""))
+        self.twins = self.extra
 
     def _twins(self, names):
         chosen = BLOCKS if names.strip() == "all" else [name.strip() for name in names.split(",") if name.strip()]
         if unknown := [name for name in chosen if name not in BLOCKS]:
             raise Failed(f"ANDSAM_TWINS names no block {', '.join(unknown)}")
         return [self.root / "spice" / "beh" / f"{name}.spice" for name in chosen]
-
-    def includes(self):
-        # a twin goes first, since ngspice keeps the first definition of a subcircuit
-        files = [self.header, *self.twins, self.netlist, self.root / "spice" / "andsam.spice"]
-        return "\n".join(f'.include "{path}"' for path in files)
-
-    def simulate(self, name, body):
-        """Run one deck in the bench's folder; returns its log. Any ngspice error fails the bench."""
-        deck = self.folder / f"{name}.spice"
-        deck.write_text(f"* {name}\n{self.includes()}\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode or (found := ERRORS.search(log)):
-            raise Failed(f"ngspice failed in {name}: {found[0] if done.returncode == 0 else f'exit code {done.returncode}'}; see {name}.log")
-        return log
 
 
 def values(log, tag):
