@@ -1,10 +1,13 @@
-"""The whole loop at transistor level: find the 1.0 GHz band and vtune, measure the dead zones, then lock.
+"""The whole loop at transistor level, held against the phase-domain model.
 
-Runs under signoff as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD. ANDSAM_TWINS (a comma list of block names, or "all") puts the behavioural twins of spice/beh/ in
-place of those blocks, for bring-up only.
+The bench measures what the comparison needs at the corner (the ring in the band that the logic's search picks,
+the pumps at the table's code, the filter, the dead zones and the helper's charges), starts the whole transistor
+loop with the reference beyond the outer dead zone, lets it hand off and settle, steps the reference by 10 ps
+and compares the response with the model's. Runs under signoff as a command bench. ANDSAM_TWINS (a comma list
+of block names, or "all") puts the behavioural twins of spice/beh/ in place of those blocks, for bring-up only.
 """
 
+import argparse
 import json
 import os
 import re
@@ -12,17 +15,24 @@ import sys
 
 import numpy as np
 
+from model import bench as model, cycles, measure, search, table
+from model.ring import RingTable
+
 from . import raw, timing
 from .runner import Failed, Runner
 
 BLOCKS = ("ring", "sspd", "pfd_dz", "helper_cp", "filter", "divider", "bias", "outbuf")
 REFERENCE_HZ = 40e6
-TARGET_HZ = 1.0e9
-HALF_WINDOW_V = 0.3  # the control window is vmid +- 0.3 V (the ring bench sweeps the same)
-LEAD_BEYOND_OUTER = 0.3e-9
-SETTLE = 2.0e-6
-WINDOW = 1.0e-6
-STEP = 20e-12
+TREF = 1 / REFERENCE_HZ
+BEYOND_OUTER = 0.3e-9
+LOCKED_CYCLES = 40  # the locked window, 1 us, ends at the step
+STEP_CYCLES = 40  # the response that is compared, 1 us
+STEP = 10e-12
+DRIFT_LIMIT = 0.2e-12 / 1e-6
+MARGIN_CYCLES = 12  # added to the model's settling, against its error
+MAX_CYCLES = 200
+TIME_STEP = 20e-12
+RING_POINTS = 5
 
 
 class Bench(Runner):
@@ -50,7 +60,103 @@ def values(log, tag):
     return found
 
 
-def stimulus(bench, band, vtune, pcode=3, ref_delay=None, enable_at=None, ss_en=1, n25=1):
+def tap_load(bench):
+    """The sampling detector's input stage, copied from its netlist, as the ring's tap load."""
+    text = bench.netlist.read_text()
+    body = re.search(r"(?ms)^\.subckt sspd .*?^\.ends", text)
+    if not body:
+        raise Failed(f"{bench.netlist} holds no sspd subcircuit")
+    devices = {line.split()[0]: line for line in body[0].splitlines() if line.split()[:1] and line.split()[0] in
+               ("xisn", "xisp", "xrf", "xcf")}
+    if len(devices) != 4:
+        raise Failed("the sspd subcircuit lacks its isolation inverter (xisn, xisp) or its filter (xrf, xcf)")
+    return "\n".join([".subckt loop_tap_load tap vdd vss", *devices.values(), ".ends loop_tap_load"])
+
+
+def ring_deck(bench, band, vtune, n25, stop=30e-9, step_at=None, measures=None):
+    """The ring alone with its loads in the loop: outbuf into 200 fF, the divider, the detector's input.
+
+    step_at adds a 20 mV step on vtune through its own source, whose current gives the input's capacitance.
+    """
+    vdd, half = bench.vdd, bench.vdd / 2
+    if step_at is None:
+        sources = [f"vtune vtune 0 {vtune:.5f}"]
+    else:
+        sources = [f"vtune tune 0 {vtune:.5f}", f"vstep vtune tune pwl(0 0 {step_at:.4e} 0 {step_at + 0.1e-9:.4e} 20m)"]
+    measures = measures or [
+        f"meas tran first when v(out)={half:g} rise=6",
+        f"meas tran second when v(out)={half:g} rise=7",
+        f"meas tran last when v(out)={half:g} rise=last",
+        "let cycles = nint((last - first)/(second - first))",
+        "let freq = cycles/(last - first)",
+        f'echo "ring: band {band} vtune {vtune:.5f} freq $&freq"',
+    ]
+    return "\n".join([
+        tap_load(bench),
+        f"vdd vdd 0 {vdd}",
+        *sources,
+        *(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4)),
+        f"vn25 n25 0 {vdd * n25:g}",
+        "xring vtune band0 band1 band2 band3 out tap vdd 0 ring",
+        "xoutbuf out clk_out vdd 0 outbuf",
+        "cload clk_out 0 200f",
+        "xdivider out n25 div vdd 0 divider",
+        "cdiv div 0 10f",
+        "xtap tap vdd 0 loop_tap_load",
+        ".ic v(xring.mid)=0",
+        f".tran {TIME_STEP:.3g} {stop:.4e} 0 {TIME_STEP:.3g}",
+        ".control",
+        "run",
+        *measures,
+        ".endc",
+    ])
+
+
+def vtune_capacitance(bench, band, vtune, n25):
+    """The ring's vtune input, from the charge of a 20 mV step over whole cycles, less the cycles before it."""
+    half = bench.vdd / 2
+    measures = [
+        f"meas tran t_base when v(out)={half:g} rise=1 td=5n",
+        f"meas tran t_before when v(out)={half:g} rise=1 td=14n",
+        f"meas tran t_after when v(out)={half:g} rise=1 td=22n",
+        "meas tran q_base integ i(vstep) from=t_base to=t_before",
+        "meas tran q_step integ i(vstep) from=t_before to=t_after",
+        "let cap = -(q_step - q_base*(t_after - t_before)/(t_before - t_base))/0.02",
+        'echo "vtune_cap: farad $&cap"',
+    ]
+    rows = values(bench.simulate("vtune_cap", ring_deck(bench, band, vtune, n25, 26e-9, 15e-9, measures)), "vtune_cap")
+    if len(rows) != 1 or not 0 < rows[0].get("farad", -1) < 5e-12:
+        raise Failed("the vtune step gave no capacitance; see vtune_cap.log")
+    return rows[0]["farad"]
+
+
+class MeasuredRing:
+    """Ring frequencies measured as the search asks for them, cached by band and vtune."""
+
+    def __init__(self, bench, n25):
+        self.bench, self.n25 = bench, n25
+        self.vmid = bench.vdd / 2
+        self.found = {}
+
+    def frequency(self, band, vtune):
+        key = (band, round(float(vtune), 5))
+        if key not in self.found:
+            name = f"ring_b{band}_{len(self.found)}"
+            rows = values(self.bench.simulate(name, ring_deck(self.bench, band, vtune, self.n25)), "ring")
+            if len(rows) != 1 or not np.isfinite(rows[0].get("freq", np.nan)):
+                raise Failed(f"the ring at band {band}, vtune {vtune:.3f} V gave no frequency; see {name}.log")
+            self.found[key] = rows[0]["freq"]
+        return self.found[key]
+
+    def band_table(self, band):
+        half = measure.HALF_WINDOW
+        for vtune in np.linspace(self.vmid - half, self.vmid + half, RING_POINTS):
+            self.frequency(band, vtune)
+        points = [(each, vtune, frequency) for (each, vtune), frequency in self.found.items() if each == band]
+        return RingTable(points, self.vmid, half, bands=[band])
+
+
+def stimulus(bench, band, vtune, pcode, n25, ref_edges=None, enable_at=None, ss_en=1):
     """Sources around the top: ref and hlp_en through kit inverters, static controls through 1 kohm."""
     vdd = bench.vdd
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(4)} | {f"pcode{bit}": (pcode >> bit) & 1 for bit in range(3)}
@@ -62,9 +168,9 @@ def stimulus(bench, band, vtune, pcode=3, ref_delay=None, enable_at=None, ss_en=
         "xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         ".ends loop_drive",
-        "vdd vdd 0 {vdd}",
-        "vdrive vdrive 0 {vdd}",
-        "vref_supply vref_supply 0 {vdd}",
+        f"vdd vdd 0 {vdd}",
+        f"vdrive vdrive 0 {vdd}",
+        f"vref_supply vref_supply 0 {vdd}",
         "iref vref_supply iref 10u",
         "xpll ref iref band0 band1 band2 band3 pcode0 pcode1 pcode2 n25 hold ss_en hlp_en clk_out div hlp_act vdd 0 andsam",
         "cload clk_out 0 200f",
@@ -73,139 +179,52 @@ def stimulus(bench, band, vtune, pcode=3, ref_delay=None, enable_at=None, ss_en=
     ]
     for name, level in bits.items():
         lines += [f"v{name} {name}_source 0 {vdd * level:g}", f"r{name} {name}_source {name} 1k"]
-    if ref_delay is None:
+    if ref_edges is None:
         lines.append("vref_in ref_in 0 0")
     else:
-        lines.append(f"vref_in ref_in 0 pulse(0 {vdd:g} {ref_delay:.6e} 100p 100p 12.4n 25n)")
+        points = ["0 0"]
+        for edge in ref_edges:
+            points += [f"{edge:.7e} 0", f"{edge + 100e-12:.7e} {vdd:g}", f"{edge + 12.5e-9:.7e} {vdd:g}",
+                       f"{edge + 12.6e-9:.7e} 0"]
+        lines.append("vref_in ref_in 0 pwl(" + "\n+ ".join(" ".join(points[index:index + 8]) for index in range(0, len(points), 8)) + ")")
     lines.append("xref_drive ref_in ref vdrive 0 loop_drive")
     if enable_at is None:
         lines.append("vhlp_en_in hlp_en_in 0 0")
     else:
         lines.append(f"vhlp_en_in hlp_en_in 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {vdd:g})")
     lines.append("xhlp_en_drive hlp_en_in hlp_en vdrive 0 loop_drive")
-    # vctrl, x and vtune start where 1.0 GHz needs them; tap low breaks the ring's symmetry
+    # vctrl, x and vtune start at the target's vtune; tap low breaks the ring's symmetry
     lines.append(f".ic v(xpll.vctrl)={vtune:.5f} v(xpll.x)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.tap)=0")
     return "\n".join(lines)
 
 
-def ring_frequencies(bench, runs, name):
-    """Free-running frequency at each (band, vtune), with the loop open and every block loaded as in the loop."""
-    found = {}
-    for number, (band, vtune) in enumerate(runs):
-        body = stimulus(bench, band, vtune, ss_en=0) + f"""
-.tran {STEP:.3g} 80n 0 {STEP:.3g}
-.control
-run
-meas tran first when v(clk_out)={bench.vdd / 2:g} rise=5
-meas tran last when v(clk_out)={bench.vdd / 2:g} rise=25
-let freq = 20 / (last - first)
-echo "ring: band {band} vtune {vtune:.5f} freq $&freq"
-.endc"""
-        log = bench.simulate(f"{name}{number}", body)
-        rows = values(log, "ring")
-        if len(rows) != 1 or not np.isfinite(rows[0]["freq"]):
-            raise Failed(f"the ring run at band {band}, vtune {vtune:.3f} V gave no frequency; see {name}{number}.log")
-        found[(band, vtune)] = rows[0]["freq"]
-    return found
-
-
-def tune(bench):
-    """The band whose 1.0 GHz point lies nearest the window's middle, and that point."""
-    middle = bench.vdd / 2
-    coarse = {}
-
-    def measure(band):
-        if band not in coarse:
-            coarse[band] = ring_frequencies(bench, [(band, middle)], f"band{band}_")[(band, middle)]
-        return coarse[band]
-
-    # bisection for the two bands that bracket the target at the window's middle, as the frequency rises with the
-    # band; past either end band the end band itself is tried, and the window's edge decides below
-    lower, upper = 0, 15
-    if measure(lower) > TARGET_HZ:
-        band = lower
-    elif measure(upper) <= TARGET_HZ:
-        band = upper
-    else:
-        while upper - lower > 1:
-            probe = (lower + upper) // 2
-            lower, upper = (probe, upper) if measure(probe) <= TARGET_HZ else (lower, probe)
-        band = min((lower, upper), key=lambda band: abs(np.log(measure(band) / TARGET_HZ)))
-    coarse = {(number, middle): frequency for number, frequency in coarse.items()}
-    points = {middle: coarse[(band, middle)]}
-    side = 1 if points[middle] < TARGET_HZ else -1
-    other = middle + side * HALF_WINDOW_V / 2
-    points[other] = ring_frequencies(bench, [(band, other)], "tune")[(band, other)]
-    if (points[other] - TARGET_HZ) * side < 0:
-        # not reached half-way to the edge: the edge of the control window is the last chance
-        edge = middle + side * HALF_WINDOW_V
-        points[edge] = ring_frequencies(bench, [(band, edge)], "edge")[(band, edge)]
-    for attempt in range(3):
-        vtunes = sorted(points)
-        frequencies = [points[vtune] for vtune in vtunes]
-        if not np.all(np.diff(frequencies) > 0):
-            raise Failed(f"band {band}: frequency does not rise with vtune ({', '.join(f'{f / 1e9:.4f}' for f in frequencies)} GHz)")
-        guess = float(np.interp(TARGET_HZ, frequencies, vtunes, left=np.nan, right=np.nan))
-        if not np.isfinite(guess):
-            raise Failed(f"band {band} does not reach 1.0 GHz within vtune {vtunes[0]:.3f} to {vtunes[-1]:.3f} V, the control window")
-        points[guess] = ring_frequencies(bench, [(band, guess)], f"refine{attempt}")[(band, guess)]
-        if abs(points[guess] / TARGET_HZ - 1) < 2e-3:
-            break
-    best = min(points, key=lambda vtune: abs(points[vtune] / TARGET_HZ - 1))
-    return band, best, points[best]
-
-
-def dead_zones(bench):
-    """Inner and outer dead zones (the larger of the up and dn sides), from the dead-zone bench at this corner."""
-    deck = (bench.root / "benches" / "deadzone.spice").read_text().splitlines()
-    body = "\n".join(line for line in deck[1:] if line.strip().lower() != ".end")
-    log = bench.simulate("deadzone", body)
-    found = {}
-    for name in ("inner_dz_ns", "outer_dz_ns"):
-        match = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", log)
-        if not match:
-            raise Failed(f"the dead-zone bench printed no {name}; see deadzone.log")
-        found[name] = float(match[-1])
-    return found["inner_dz_ns"] * 1e-9, found["outer_dz_ns"] * 1e-9
-
-
-def loop_deck(bench, band, vtune, ref_delay, enable_at, stop, probes):
-    saved = " ".join(probes)
-    return stimulus(bench, band, vtune, ref_delay=ref_delay, enable_at=enable_at) + f"""
-.options interp=0
-.tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}
-.save {saved}
+def prerun(bench, band, vtune, pcode, n25):
+    """Divided and tap edges with the loop open, to place the reference and the tap's lock points."""
+    body = stimulus(bench, band, vtune, pcode, n25) + f"""
+.tran {TIME_STEP:.3g} 110n 0 {TIME_STEP:.3g}
+.save v(div) v(xpll.tap)
 .control
 set filetype=binary
 run
-write loop.raw {saved}
-.endc"""
-
-
-PROBES = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", "v(xpll.x)",
-          "v(xpll.vtune)", "i(vdd)"]
-
-
-def first_divided_edge(bench, band, vtune):
-    """Where the divided edges fall with the loop open, so that the reference can be placed against one of them."""
-    body = stimulus(bench, band, vtune) + f"""
-.tran {STEP:.3g} 160n 0 {STEP:.3g}
-.save v(div)
-.control
-set filetype=binary
-run
-write prerun.raw v(div)
+write prerun.raw v(div) v(xpll.tap)
 .endc"""
     bench.simulate("prerun", body)
     wave = raw.read(bench.folder / "prerun.raw")
-    edges = timing.crossings(wave["time"], wave["v(div)"], bench.vdd / 2)
-    late = edges[edges > 100e-9]
-    if late.size == 0 or edges.size < 3:
-        raise Failed(f"the divider gave {edges.size} edges in 160 ns with the loop open; see prerun.log")
-    spacing = np.diff(edges[-3:])
-    if np.any(np.abs(spacing * TARGET_HZ / 25 - 1) > 0.05):
-        raise Failed(f"the divided edges are {', '.join(f'{s * 1e9:.2f}' for s in spacing)} ns apart, not 25 ns; see prerun.log")
-    return float(late[0])
+    modulus = 25 if n25 else 20
+    divided = timing.crossings(wave["time"], wave["v(div)"], bench.vdd / 2)
+    taps = timing.crossings(wave["time"], wave["v(xpll.tap)"], bench.vdd / 2)
+    late = divided[divided > 60e-9]
+    if late.size < 2:
+        raise Failed(f"the divider gave {divided.size} edges in 110 ns with the loop open; see prerun.log")
+    spacing = np.diff(divided[-3:])
+    period = modulus / REFERENCE_HZ
+    if np.any(np.abs(spacing / period - 1) > 0.05):
+        raise Failed(f"the divided edges are {', '.join(f'{s * 1e9:.2f}' for s in spacing)} ns apart, not {period * 1e9:.0f}; see prerun.log")
+    edge = float(late[0])
+    after = taps[taps > edge]
+    if after.size < 2:
+        raise Failed("no tap edges follow the divided edge in the open-loop run")
+    return edge, float(after[0] - edge), float(after[1] - after[0])
 
 
 def activity_mismatches(wave, vdd, ref_edges, stop, guard=50e-12):
@@ -231,58 +250,152 @@ def activity_mismatches(wave, vdd, ref_edges, stop, guard=50e-12):
     return wrong
 
 
-def lock(bench, band, vtune, inner, outer):
-    divided = first_divided_edge(bench, band, vtune)
-    ref_delay = divided - (outer + LEAD_BEYOND_OUTER)
-    enable_at = ref_delay - 5e-9
-    stop = ref_delay + SETTLE + WINDOW
-    bench.simulate("loop", loop_deck(bench, band, vtune, ref_delay, enable_at, stop, PROBES))
+def phase_errors(ref_edges, div_edges):
+    """Divided minus reference at each reference edge, from the nearest divided edge within half a cycle."""
+    ref_edges, div_edges = np.asarray(ref_edges), np.asarray(div_edges)
+    if div_edges.size == 0:
+        return np.full(ref_edges.size, np.nan)
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 0, div_edges.size - 1)
+    candidates = np.stack([div_edges[np.maximum(index - 1, 0)], div_edges[index]]) - ref_edges
+    nearest = candidates[np.argmin(np.abs(candidates), axis=0), np.arange(ref_edges.size)]
+    return np.where(np.abs(nearest) <= TREF / 2, nearest, np.nan)
+
+
+def trend(times, errors):
+    """Slope and intercept of the phase over a window; the window must be whole."""
+    if errors.size < 10 or not np.all(np.isfinite(errors)):
+        raise Failed(f"the window holds {np.isfinite(errors).sum()} phase readings of {errors.size}")
+    return np.polyfit(times, errors, 1)
+
+
+def model_error_pct(measured, modelled, step):
+    """Largest difference between the two responses over the compared cycles, as a share of the step."""
+    measured, modelled = np.asarray(measured), np.asarray(modelled)
+    if measured.shape != modelled.shape or not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled)):
+        raise Failed("the transistor and model responses do not cover the same cycles")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(step))
+
+
+def main(arguments=None, environment=None):
+    parser = argparse.ArgumentParser(prog="python3 -m andsam_meas.loop")
+    parser.add_argument("--modulus", type=int, choices=(20, 25), default=25)
+    parser.add_argument("--lagging", action="store_true", help="start with the reference lagging")
+    parser.add_argument("--no-step", dest="step", action="store_false", help="no 10 ps step and no comparison")
+    options = parser.parse_args(arguments)
+    bench = Bench(os.environ if environment is None else environment)
+    n25 = int(options.modulus == 25)
+    side = -1 if options.lagging else 1
+    target = options.modulus * REFERENCE_HZ
+    codes = table.read(bench.root / table.PACKAGE)
+
+    # the ring where the search leaves it, and the band's curve over the window
+    ring = MeasuredRing(bench, n25)
+    band, _ = search.search(ring, options.modulus, TREF)
+    band_ring = ring.band_table(band)
+    vtune = band_ring.vtune_for(band, target)
+    if vtune is None:
+        low, high = band_ring.range(band)
+        raise Failed(f"band {band} runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window and misses {target / 1e9:.1f} GHz")
+    code = codes[band]
+    print(f"ring: N {options.modulus}, the search picks band {band}; {target / 1e9:.1f} GHz at vtune {vtune:.4f} V, "
+          f"Kvco {band_ring.gain(band, vtune) / 1e6:.0f} MHz/V; pump code {code}")
+    print(f"ring_band = {band}\nvtune_target_v = {vtune:.5f}")
+
+    # the blocks that the model's loop needs
+    filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
+    measured = {"pumps": measure.pumps(bench, shape_code=code, codes=[code]),
+                "helper": measure.helper_charges(bench), "zones": measure.dead_zones(bench)}
+    zones = measured["zones"]
+    print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
+    print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
+
+    # where the divided edges fall, and the tap's lock points against them
+    divided, tap_after, ring_period = prerun(bench, band, vtune, code, n25)
+    sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
+    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
+    outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
+    start_error = side * (outer + BEYOND_OUTER)
+
+    # the model's own run of the same start, for the settling time and the step
+    free = cycles.simulate(plant, MAX_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
+    settled = cycles.settling_cycles(free, TREF, DRIFT_LIMIT)
+    if settled is None:
+        raise Failed(f"the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
+    step_cycle = max(settled + MARGIN_CYCLES, LOCKED_CYCLES + 20)
+    total = step_cycle + (STEP_CYCLES if options.step else 0)
+    print(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
+
+    first_edge = divided - start_error
+    edges = [first_edge + cycle * TREF + (STEP if options.step and cycle >= step_cycle else 0.0) for cycle in range(total + 1)]
+    stop = edges[-1] - 1e-9
+    probes = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)",
+              "v(xpll.x)", "v(xpll.vtune)", "i(vdd)"]
+    body = stimulus(bench, band, vtune, code, n25, ref_edges=edges, enable_at=first_edge - 5e-9) + f"""
+.options interp=0
+.tran {TIME_STEP:.3g} {stop:.6e} 0 {TIME_STEP:.3g}
+.save {' '.join(probes)}
+.control
+set filetype=binary
+run
+write loop.raw {' '.join(probes)}
+.endc"""
+    bench.simulate("loop", body)
     wave = raw.read(bench.folder / "loop.raw")
-    if missing := [name for name in ["time", *PROBES] if name not in wave]:
+    if missing := [name for name in ["time", *probes] if name not in wave]:
         raise Failed(f"loop.raw lacks {', '.join(missing)}")
     time, level = wave["time"], bench.vdd / 2
     if time[-1] < stop * 0.999:
         raise Failed(f"the loop run stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
-    stop = float(time[-1])
-    start = stop - WINDOW
-    output = timing.within(timing.crossings(time, wave["v(clk_out)"], level), start, stop)
+
     ref_edges = timing.crossings(time, wave["v(ref)"], level)
-    helper = {side: timing.crossings(time, wave[f"v(xpll.{side})"], level) for side in ("up", "dn")}
-    pulses_start = sum(timing.pulses(time, wave[f"v(xpll.{side})"], level, ref_delay, start) for side in ("up", "dn"))
-    pulses_locked = sum(timing.pulses(time, wave[f"v(xpll.{side})"], level, start, stop) for side in ("up", "dn"))
-    last_pulse = max((float(edges[-1]) for edges in helper.values() if edges.size), default=float("nan"))
+    div_edges = timing.crossings(time, wave["v(div)"], level)
+    if ref_edges.size < total:
+        raise Failed(f"the reference has {ref_edges.size} edges of {total}")
+    ref_edges = ref_edges[:total]
+    errors = phase_errors(ref_edges, div_edges)
+    locked = slice(step_cycle - LOCKED_CYCLES, step_cycle)
+    start, end = ref_edges[locked][0], ref_edges[step_cycle] if options.step else stop
+    slope, intercept = trend(ref_edges[locked], errors[locked])
+
+    output = timing.within(timing.crossings(time, wave["v(clk_out)"], level), start, end)
+    pulses = {name: sum(timing.pulses(time, wave[f"v(xpll.{side_name})"], level, begin, finish) for side_name in ("up", "dn"))
+              for name, begin, finish in (("start", edges[0], start), ("locked", start, stop))}
+    helper_edges = [timing.crossings(time, wave[f"v(xpll.{side_name})"], level) for side_name in ("up", "dn")]
+    last_pulse = max((float(found[-1]) for found in helper_edges if found.size), default=float("nan"))
     figures = {
-        "freq_error_ppm": timing.frequency_error_ppm(output, TARGET_HZ),
-        "helper_pulses_start": pulses_start,
-        "helper_pulses_locked": pulses_locked,
-        "handoff_us": (last_pulse - ref_delay) * 1e6 if np.isfinite(last_pulse) else 0.0,
-        "power_mw": timing.power_mw(time, wave["i(vdd)"], bench.vdd, start, stop),
+        "freq_error_ppm": timing.frequency_error_ppm(output, target),
+        "phase_drift_ps_per_us": slope * 1e12 / 1e6,
+        "phase_spread_ps": float(np.ptp(errors[locked])) * 1e12,
+        "phase_error_ns": float(np.mean(errors[locked])) * 1e9,
+        "helper_pulses_start": pulses["start"],
+        "helper_pulses_locked": pulses["locked"],
+        "handoff_us": (last_pulse - edges[0]) * 1e6 if np.isfinite(last_pulse) else 0.0,
+        "power_mw": timing.power_mw(time, wave["i(vdd)"], bench.vdd, start, end),
         "spur_dbc": timing.spur_dbc(output, REFERENCE_HZ),
         "hlp_act_mismatches": activity_mismatches(wave, bench.vdd, ref_edges, stop),
-        "helper_peak_locked_v": max(float(np.max(wave[f"v(xpll.{side})"][time >= start])) for side in ("up", "dn")),
-        "vctrl_locked_v": timing.average(time, wave["v(xpll.vctrl)"], start, stop),
-        "vctrl_span_locked_mv": 1e3 * float(np.ptp(wave["v(xpll.vctrl)"][time >= start])),
-        "ref_lead_ns": (divided - ref_delay) * 1e9,
-        "cpu_s": bench.cpu["loop"],
+        "vctrl_locked_v": timing.average(time, wave["v(xpll.vctrl)"], start, end),
+        "ref_lead_ns": start_error * 1e9,
+        "model_settle_cycles": settled,
     }
-    div_edges = timing.crossings(time, wave["v(div)"], level)
-    errors = [(float(edge), float(div_edges[np.argmin(np.abs(div_edges - edge))] - edge)) for edge in ref_edges] if div_edges.size else []
+
+    # the step against the model's, each less its own unstepped course
     trace = {"time_us": (time[::50] * 1e6).tolist(), "vctrl": wave["v(xpll.vctrl)"][::50].tolist(),
-             "hlp_act": wave["v(hlp_act)"][::50].tolist(), "ref_edges_us": [edge * 1e6 for edge, _ in errors],
-             "phase_error_ns": [error * 1e9 for _, error in errors], "ref_delay_us": ref_delay * 1e6,
-             "window_us": [start * 1e6, stop * 1e6], "vdd": bench.vdd}
-    (bench.folder / "loop.json").write_text(json.dumps(trace))
-    return figures
-
-
-def main(environment=None):
-    bench = Bench(os.environ if environment is None else environment)
-    band, vtune, frequency = tune(bench)
-    print(f"ring_band = {band}\nvtune_1ghz_v = {vtune:.5f}\nring_open_loop_ghz = {frequency / 1e9:.6f}", flush=True)
-    inner, outer = dead_zones(bench)
-    print(f"inner_dz_ns = {inner * 1e9:.4f}\nouter_dz_ns = {outer * 1e9:.4f}", flush=True)
-    figures = lock(bench, band, vtune, inner, outer)
+             "hlp_act": wave["v(hlp_act)"][::50].tolist(), "ref_edges_us": (ref_edges * 1e6).tolist(),
+             "phase_error_ns": (errors * 1e9).tolist(), "window_us": [start * 1e6, end * 1e6], "vdd": bench.vdd,
+             "band": band, "modulus": options.modulus}
+    if options.step:
+        after = slice(step_cycle, step_cycle + STEP_CYCLES)
+        measured_response = errors[after] - np.polyval([slope, intercept], ref_edges[after])
+        stepped = cycles.simulate(plant, total, vtune, phase=-start_error / ring_period,
+                                  ref_offset=lambda cycle: STEP if cycle >= step_cycle else 0.0)
+        modelled = (stepped.phase_error(TREF) - free.phase_error(TREF)[:total])[after]
+        figures["model_error_pct"] = model_error_pct(measured_response, modelled, STEP)
+        trace |= {"step_measured_ps": (measured_response * 1e12).tolist(), "step_model_ps": (modelled * 1e12).tolist()}
+        print("step, cycle by cycle, transistors against model (ps): " +
+              " ".join(f"{a:.2f}/{b:.2f}" for a, b in zip(measured_response[:12] * 1e12, modelled[:12] * 1e12)))
+    figures["cpu_s"] = bench.cpu["loop"]
     figures["cpu_total_s"] = sum(bench.cpu.values())
+    (bench.folder / "loop.json").write_text(json.dumps(trace))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if bench.twins:
@@ -292,6 +405,6 @@ def main(environment=None):
 if __name__ == "__main__":
     try:
         main()
-    except (Failed, timing.BadWave, raw.BadRaw, OSError) as error:
+    except (Failed, timing.BadWave, raw.BadRaw, table.BadTable, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,13 +12,13 @@ class BadData(Exception):
 class RingTable:
     """Frequency of each band at a few vtune points, interpolated piecewise linearly in vtune.
 
-    points: (band, vtune, frequency) triples. Every band from 0 to 15 needs two or more distinct vtune
-    points, and its frequency must rise with vtune.
+    points: (band, vtune, frequency) triples. Every band from 0 to 15 (or of bands, where only some were run)
+    needs two or more distinct vtune points, and its frequency must rise with vtune.
     """
 
     BANDS = 16
 
-    def __init__(self, points, vmid, half_window=0.3):
+    def __init__(self, points, vmid, half_window=0.3, bands=None):
         self.vmid = float(vmid)
         self.half_window = float(half_window)
         table = {}
@@ -26,7 +26,7 @@ class RingTable:
             if not (np.isfinite(vtune) and np.isfinite(frequency)) or frequency <= 0:
                 raise BadData(f"band {band}: vtune {vtune} and frequency {frequency} are not a valid point")
             table.setdefault(int(band), []).append((float(vtune), float(frequency)))
-        if missing := sorted(set(range(self.BANDS)) - set(table)):
+        if missing := sorted(set(range(self.BANDS) if bands is None else bands) - set(table)):
             raise BadData(f"no ring data for band {', '.join(map(str, missing))}")
         if extra := sorted(set(table) - set(range(self.BANDS))):
             raise BadData(f"band {', '.join(map(str, extra))} does not exist")

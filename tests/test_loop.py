@@ -49,7 +49,7 @@ def test_tagged_values_from_a_log():
 def test_band_and_code_bits_reach_the_pins():
     bench = loop.Bench.__new__(loop.Bench)
     bench.vdd = 1.8
-    text = loop.stimulus(bench, band=9, vtune=0.95, pcode=6)
+    text = loop.stimulus(bench, band=9, vtune=0.95, pcode=6, n25=1)
     levels = {line.split()[0]: float(line.split()[3]) for line in text.splitlines() if line.startswith(("vband", "vpcode"))}
     assert [levels[f"vband{bit}"] for bit in range(4)] == [1.8, 0, 0, 1.8]
     assert [levels[f"vpcode{bit}"] for bit in range(3)] == [0, 1.8, 1.8]
@@ -63,3 +63,34 @@ def test_missing_environment_fails():
         loop.Bench({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "high"})
     with pytest.raises(loop.Failed):
         loop.Bench({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "1.8", "ANDSAM_TWINS": "nothing"})
+
+
+def test_phase_errors_take_the_nearest_divided_edge():
+    ref = np.array([0.0, 25e-9, 50e-9, 75e-9])
+    div = np.array([-0.1e-9, 25.3e-9, 49.8e-9])
+    errors = loop.phase_errors(ref, div)
+    assert errors[:3] == pytest.approx([-0.1e-9, 0.3e-9, -0.2e-9])
+    # no divided edge within half a cycle of the last reference edge
+    assert np.isnan(errors[3])
+    assert np.all(np.isnan(loop.phase_errors(ref, np.array([]))))
+
+
+def test_model_error_is_the_largest_difference_either_way():
+    measured = np.array([-10e-12, -6e-12, -2e-12, 0.5e-12])
+    assert loop.model_error_pct(measured, np.array([-10e-12, -5e-12, -2e-12, 0.0]), 10e-12) == pytest.approx(10.0)
+    assert loop.model_error_pct(np.array([-10e-12, -5e-12, -2e-12, 0.0]), measured, 10e-12) == pytest.approx(10.0)
+    assert loop.model_error_pct(measured, measured + 3e-12, -10e-12) == pytest.approx(30.0)
+    with pytest.raises(loop.Failed):
+        loop.model_error_pct(measured, np.array([-10e-12, np.nan, 0, 0]), 10e-12)
+    with pytest.raises(loop.Failed):
+        loop.model_error_pct(measured, measured[:3], 10e-12)
+
+
+def test_trend_needs_a_whole_window():
+    times = np.arange(20) * 25e-9
+    slope, _ = loop.trend(times, 1e-12 + times * 0.5e-6)
+    assert slope == pytest.approx(0.5e-6)
+    with pytest.raises(loop.Failed):
+        loop.trend(times[:5], times[:5])
+    with pytest.raises(loop.Failed):
+        loop.trend(times, np.where(times > 1e-7, np.nan, times))

@@ -1,0 +1,217 @@
+"""The model bench: block measurements at the corner, then every model figure with the committed pump table.
+
+Runs under signoff as the command bench `model`. Each judged point prints a line that says what it is, then
+its figure as 'name = number'. Random jitter and phase noise are estimates from .noise and the ring's impulse
+sensitivity function, and are printed as such.
+"""
+
+import json
+import sys
+import time
+
+import numpy as np
+
+from andsam_meas.runner import Failed, Runner
+
+from . import cycles, loop, measure, search, table
+from .filter import Filter
+from .ring import RingTable
+
+REFERENCE_HZ = 40e6
+TREF = 1 / REFERENCE_HZ
+MODULI = (20, 25)
+SHORT_PULSES = (60e-12, 300e-12)  # the hand-off's last helper pulses
+BIAS_START = 1e-6
+LOCK_LIMIT_CYCLES = 800
+SWEEP_PHASES = 16
+SWEEP_DELAYS = 8
+
+
+def lock_points(ring):
+    """Every band that holds N x fref inside the control window, for N = 20 and 25, at its vtune."""
+    points = []
+    for modulus in MODULI:
+        for band in range(ring.BANDS):
+            vtune = ring.vtune_for(band, modulus * REFERENCE_HZ)
+            if vtune is not None:
+                points.append((modulus, band, vtune))
+    if not points:
+        raise Failed("no band holds 0.8 or 1.0 GHz inside the control window")
+    return points
+
+
+def pump_at(pumps, code):
+    index = pumps["code"].index(code)
+    return pumps["kt1"][index], pumps["kt2"][index], pumps["pulse_centre"][index]
+
+
+def sub_sampling_loop(filter, ring, pumps, band, vtune, code):
+    kt1, kt2, centre = pump_at(pumps, code)
+    kvco_over_f = ring.gain(band, vtune) / float(ring.frequency(band, vtune))
+    return loop.sub_sampling(filter, kt1, kt2 / kt1, kvco_over_f, TREF, centre)
+
+
+def helper_gain(charges, side):
+    """Current and CP2 share of the helper on the hand-off's short pulses: the slope of charge against width."""
+    widths = np.asarray(charges[side]["width"])
+    q1, q2 = np.asarray(charges[side]["q1"]), np.asarray(charges[side]["q2"])
+    short = (widths >= SHORT_PULSES[0] * 0.99) & (widths <= SHORT_PULSES[1] * 1.01)
+    if short.sum() < 2:
+        raise Failed(f"the helper data has {short.sum()} {side} widths between 60 and 300 ps; the model needs two")
+    current = float(np.polyfit(widths[short], q1[short], 1)[0])
+    share = float(np.polyfit(widths[short], q2[short], 1)[0]) / current
+    if current <= 0 or not 0 <= share < 1:
+        raise Failed(f"the helper's {side} pulses give {current * 1e6:.3g} uA into vctrl with a CP2 share of {share:.3g}")
+    return current, share
+
+
+def helper_loop(filter, ring, charges, band, vtune, side):
+    current, share = helper_gain(charges, side)
+    kvco_over_f = ring.gain(band, vtune) / float(ring.frequency(band, vtune))
+    return loop.helper(filter, current, share, kvco_over_f, TREF, 0.0)
+
+
+def build_pump(pumps, code):
+    shape = pumps["shape"]
+    offsets, order = np.unique(np.round(np.asarray(shape["offset"]), 15), return_index=True)
+    base = pumps["code"].index(shape["code"])
+    kt1, kt2, centre = pump_at(pumps, code)
+    return cycles.Pump(offsets, np.asarray(shape["q1"])[order], np.asarray(shape["q2"])[order],
+                       scale=kt1 / pumps["kt1"][base],
+                       alpha_scale=(kt2 / kt1) / (pumps["kt2"][base] / pumps["kt1"][base]),
+                       pulse_centre=centre, period=measure.TAP_PERIOD)
+
+
+def build_helper(charges, zones):
+    sides = ("up", "dn")
+    return cycles.Helper({side: np.asarray(charges[side]["width"]) for side in sides},
+                         {side: np.asarray(charges[side]["q1"]) for side in sides},
+                         {side: np.asarray(charges[side]["q2"]) for side in sides},
+                         {side: zones[f"inner_{side}"] for side in sides},
+                         {side: zones[f"outer_{side}"] for side in sides})
+
+
+def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0):
+    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(measured["pumps"], code),
+                        build_helper(measured["helper"], measured["zones"]), sampler_phase)
+
+
+def lock_time(measured, ring, filter, band, modulus, code, vtune):
+    """Cold start: bias start, the search's 288 cycles, then acquisition from vtune until lock is declared."""
+    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code), LOCK_LIMIT_CYCLES, vtune)
+    if trace.locked_at < 0:
+        return None
+    search_cycles = sum(search.SETTLE + window for window in search.WINDOWS)
+    return BIAS_START + search_cycles * TREF + (trace.locked_at + 1) * TREF
+
+
+def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start):
+    """A start beyond the outer zone, a fraction of a ring period further out, from one side.
+
+    side +1 starts with the reference leading (up pulses), -1 lagging. delay places the tap's lock points
+    against the PFD's zero, in ring cycles. Fails when lock is not declared, or the helper acts after it is.
+    """
+    zones = measured["zones"]
+    period = 1 / float(ring.frequency(band, vtune))
+    outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
+    error = side * (outer + start * period)
+    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), 480, vtune,
+                            phase=-error / period)
+    errors = trace.phase_error(TREF)
+    first = next((cycle for cycle, pulses in enumerate(trace.pulses) if pulses), 0)
+    overshoot = float(max(0.0, np.nanmax(-side * errors[first:]))) if np.isfinite(errors[first:]).any() else 0.0
+    failed = trace.locked_at < 0 or any(trace.pulses[trace.locked_at:])
+    return failed, overshoot
+
+
+def main():
+    started = time.process_time()
+    runner = Runner()
+    ring, ring_input = measure.ring_table(runner)
+    values = measure.filter_values(runner)
+    filter = measure.make_filter(values, ring_input)
+    measured = {"corner": runner.corner, "vdd": runner.vdd, "temperature": runner.temperature,
+                "ring": json.loads(ring.to_json()), "ring_input": ring_input, "filter": values,
+                "pumps": measure.pumps(runner), "helper": measure.helper_charges(runner),
+                "zones": measure.dead_zones(runner), "hold_settle": measure.hold_settling(runner)}
+    (runner.folder / "measured.json").write_text(json.dumps(measured, indent=1))
+    codes = table.read(runner.root / table.PACKAGE)
+    print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
+          f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
+    print("pump table: " + " ".join(map(str, codes)))
+    evaluate(measured, ring, filter, codes)
+    print(f"cpu_s = {time.process_time() - started + sum(runner.cpu.values()):.1f}")
+
+
+def evaluate(measured, ring, filter, codes):
+    points = lock_points(ring)
+
+    # both loops, linear, at every lock point
+    widest = None
+    for modulus, band, vtune in points:
+        code = codes[band]
+        sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, code)
+        crossover = sub.crossover_hz()
+        print(f"point: N {modulus} band {band} vtune {vtune:.4f} V code {code} Kvco/f {sub.kvco_over_f:.3f}/V "
+              f"Kt {sub.gain * 1e6:.1f} uA CP2 share {sub.alpha:.3f}")
+        print(f"ss_bw_mhz = {crossover / 1e6:.4f}")
+        print(f"ss_pm_deg = {sub.phase_margin_deg(crossover):.2f}")
+        for side in ("up", "dn"):
+            helper = helper_loop(filter, ring, measured["helper"], band, vtune, side)
+            print(f"helper {side}: {helper.gain * 1e6:.1f} uA, CP2 share {helper.alpha:.3f}")
+            print(f"helper_pm_deg = {helper.phase_margin_deg():.2f}")
+        if widest is None or crossover > widest[0]:
+            widest = (crossover, sub, modulus, band)
+
+    # the sampled loop at the widest point, against its continuous approximation
+    crossover, sub, modulus, band = widest
+    sampled, margin = sub.discrete_margin()
+    print(f"discrete-time check: N {modulus} band {band}: {sampled / 1e6:.3f} MHz sampled against {crossover / 1e6:.3f} continuous")
+    print(f"ss_pm_deg = {margin:.2f}")
+
+    # band search
+    residual = measured["hold_settle"]
+    if residual > BIAS_START:
+        raise Failed(f"hold settles in {residual * 1e9:.0f} ns, after the {BIAS_START * 1e9:.0f} ns bias start that the search waits")
+    for modulus in MODULI:
+        value, where = search.margin(ring, modulus, TREF, REFERENCE_HZ, vtune_error=1e-3)
+        print(f"search: N {modulus}, worst at offset {where['offset']} of 64, band {where['band']}")
+        print(f"search_margin_pct = {value:.3f}")
+
+    # cold start, from both ends of the window in the searched band and the lowest-gain band
+    for modulus in MODULI:
+        picked, _ = search.search(ring, modulus, TREF)
+        holding = [(ring.gain(band, vtune), band) for each, band, vtune in points if each == modulus]
+        bands = sorted({picked, min(holding)[1]} if holding else {picked})
+        for band in bands:
+            for start in ring.window:
+                value = lock_time(measured, ring, filter, band, modulus, codes[band], start)
+                if value is None:
+                    raise Failed(f"cold start at N {modulus}, band {band}, from vtune {start:.2f} V: no lock in {LOCK_LIMIT_CYCLES} cycles")
+                print(f"cold start: N {modulus} band {band} from vtune {start:.3f} V")
+                print(f"lock_time_us = {value * 1e6:.3f}")
+
+    # hand-off over start phases on both sides and the divider-to-sampler delay
+    for modulus in MODULI:
+        band, _ = search.search(ring, modulus, TREF)
+        vtune = ring.vtune_for(band, modulus * REFERENCE_HZ)
+        if vtune is None:
+            raise Failed(f"the searched band {band} does not hold N = {modulus} inside the window")
+        failures, worst = 0, 0.0
+        for side in (1, -1):
+            for delay in np.arange(SWEEP_DELAYS) / SWEEP_DELAYS:
+                for start in np.arange(SWEEP_PHASES) / SWEEP_PHASES:
+                    failed, overshoot = handoff(measured, ring, filter, band, modulus, codes[band], vtune, side, delay, start)
+                    failures += failed
+                    worst = max(worst, overshoot)
+        print(f"hand-off: N {modulus} band {band}, {2 * SWEEP_DELAYS * SWEEP_PHASES} starts, largest overshoot {worst * 1e9:.3f} ns")
+        print(f"handoff_failures = {failures}")
+        print(f"handoff_overshoot_ns = {worst * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failed, table.BadTable) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,286 @@
+"""The loop in time, one reference cycle after another: charge packets into the filter, the ring's phase.
+
+The filter's three node voltages follow dV/dt = -C^-1 G V between events, solved exactly with matrix
+exponentials on a 0.5 ns grid. The ring's phase in cycles is the integral of f(band, vtune). At each reference
+edge the sampler reads the tap's offset from the ring's phase, and, unless the helper was active in the cycle
+before, both sub-sampling pumps deliver their charge a pulse centre later. The helper's PFD compares the
+reference with the divided clock, whose edges fall where the ring's phase passes a multiple of N. Its pulses
+lose the dead zone of the present state, inner while hlp_act is high and outer otherwise, and deliver the
+measured charge for the width that is left, into vctrl and out of x.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.linalg import expm
+
+from .filter import VCTRL, VTUNE, X, Filter
+
+GRID = 0.5e-9
+
+
+@dataclass
+class Pump:
+    """The sampling detector: charge of each pump per cycle against the tap's offset from CP1's zero."""
+
+    offset: np.ndarray  # s, over one tap period of the measurement, ascending
+    q1: np.ndarray  # C into vctrl
+    q2: np.ndarray  # C out of x
+    scale: float = 1.0  # this code's gain over the measured code's
+    alpha_scale: float = 1.0  # this code's CP2 share over the measured code's
+    pulse_centre: float = 4e-9
+    period: float = 1e-9  # the tap period of the measurement
+
+    def charges(self, offset, ring_period):
+        """Periodic in the ring's period: the linear part in seconds as measured, the rest stretched by phase."""
+        quarter = self.period / 4
+        magnitude = abs(offset)
+        if magnitude > quarter and ring_period / 2 > quarter:
+            magnitude = quarter + (magnitude - quarter) * (self.period / 2 - quarter) / (ring_period / 2 - quarter)
+        mapped = np.sign(offset) * magnitude
+        q1 = np.interp(mapped, self.offset, self.q1, period=self.period)
+        q2 = np.interp(mapped, self.offset, self.q2, period=self.period)
+        return self.scale * q1, self.scale * self.alpha_scale * q2
+
+
+@dataclass
+class Helper:
+    """Charge against pulse width, each side: into vctrl (q1) and out of or into x (q2), both positive."""
+
+    width: dict  # side -> widths, s
+    q1: dict
+    q2: dict
+    inner: dict  # side -> dead zone, s
+    outer: dict
+
+    def charge(self, side, width):
+        """Charge of a pulse of the given width after its zone, extended past the longest width by its slope."""
+        if width <= 0:
+            return 0.0, 0.0
+        widths = np.concatenate(([0.0], self.width[side]))
+        found = []
+        for values in (self.q1[side], self.q2[side]):
+            values = np.concatenate(([0.0], values))
+            if width <= widths[-1]:
+                found.append(float(np.interp(width, widths, values)))
+            else:
+                slope = (values[-1] - values[-2]) / (widths[-1] - widths[-2])
+                found.append(float(values[-1] + slope * (width - widths[-1])))
+        return found[0], found[1]
+
+
+@dataclass
+class Plant:
+    filter: Filter
+    ring: object  # model.ring.RingTable
+    band: int
+    modulus: int
+    tref: float
+    pump: Pump
+    helper: Helper
+    sampler_phase: float = 0.0  # where the tap's lock points sit against the PFD's zero, in ring cycles
+    _cache: dict = field(default_factory=dict, repr=False)
+
+    def matrices(self, steps):
+        """Propagation and its time integral over a number of grid steps."""
+        if steps not in self._cache:
+            capacitance = np.diag([self.filter.c2, self.filter.c1, self.filter.c3])
+            conductance = self.filter.admittance(0.0)[0].real
+            system = -np.linalg.solve(capacitance, conductance)
+            augmented = np.zeros((6, 6))
+            augmented[:3, :3] = system
+            augmented[:3, 3:] = np.eye(3)
+            full = expm(augmented * steps * GRID)
+            self._cache[steps] = (full[:3, :3], full[:3, 3:])
+        return self._cache[steps]
+
+    def inject(self, voltages, into_vctrl, out_of_x):
+        voltages[VCTRL] += into_vctrl / self.filter.c2
+        voltages[X] -= out_of_x / self.filter.c1
+
+
+@dataclass
+class Trace:
+    ref: list = field(default_factory=list)  # reference edge times
+    div: list = field(default_factory=list)  # divided edge times
+    vtune: list = field(default_factory=list)  # at each reference edge
+    active: list = field(default_factory=list)  # hlp_act during each cycle
+    pulses: list = field(default_factory=list)  # helper pulses ending in each cycle
+    locked_at: int = -1  # cycle at which lock is declared
+
+    def phase_error(self, tref):
+        """Divided minus reference at each reference edge, from the nearest divided edge within half a cycle."""
+        ref, div = np.asarray(self.ref), np.asarray(self.div)
+        if div.size == 0:
+            return np.full(ref.size, np.nan)
+        index = np.clip(np.searchsorted(div, ref), 0, div.size - 1)
+        candidates = np.stack([div[np.maximum(index - 1, 0)], div[index]]) - ref
+        nearest = candidates[np.argmin(np.abs(candidates), axis=0), np.arange(ref.size)]
+        return np.where(np.abs(nearest) <= tref / 2, nearest, np.nan)
+
+
+def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, helper_enabled=True,
+             lock_window=64, active=False):
+    """Run the loop for a number of reference cycles from vctrl = x = vtune and a ring phase (cycles).
+
+    ref_offset(k) gives reference edge k's shift from its grid in seconds. Lock is declared after lock_window
+    cycles with hlp_act low and the divided count within one of the window, as the control logic does.
+    """
+    # the run starts half a cycle early, so that a divided edge just before the first reference edge is seen
+    voltages = np.full(3, float(vtune))
+    early = plant.tref / 2
+    state = {"time": -early, "theta": float(phase) - float(plant.ring.frequency(plant.band, vtune)) * early,
+             "inner": active, "activity": False}
+    next_div = [(np.floor(state["theta"] / plant.modulus) + 1) * plant.modulus]
+    trace = Trace()
+    raw = {"up": None, "dn": None}  # start of a raw PFD pulse that is still high
+    zone = {}
+    delivered = {"up": 0.0, "dn": 0.0}
+    pending = []  # (time, into vctrl, out of x)
+    quiet = 0
+    counts = []
+
+    def frequency(voltage):
+        return float(plant.ring.frequency(plant.band, voltage))
+
+    def start(side, time):
+        raw[side] = time
+        zone[side] = (plant.helper.inner if state["inner"] else plant.helper.outer)[side]
+        delivered[side] = 0.0
+
+    def deliver(side, time):
+        """The charge that the pulse has given by now, less what it gave before."""
+        width = time - raw[side] - zone[side]
+        if width <= 0 or not helper_enabled:
+            return
+        q1, q2 = plant.helper.charge(side, width)
+        step = q1 - delivered[side]
+        if step <= 0:
+            return
+        delivered[side] = q1
+        sign = 1.0 if side == "up" else -1.0
+        plant.inject(voltages, sign * step, sign * step * q2 / q1)
+        state["activity"] = True
+
+    def end(side, time):
+        deliver(side, time)
+        raw[side] = None
+
+    def divided_edge(time):
+        trace.div.append(time)
+        if raw["up"] is not None:
+            end("up", time)
+        elif raw["dn"] is None and helper_enabled:
+            start("dn", time)
+
+    def advance(until):
+        """Propagate the filter and the ring's phase, applying due charges and handling divided edges.
+
+        A step that a divided edge falls in is cut at the next grid point, so that the charge of a pulse that
+        the edge ends reaches the ring's phase from there on.
+        """
+        while True:
+            pending.sort()
+            stop = min(until, pending[0][0]) if pending else until
+            steps = int(round((stop - state["time"]) / GRID))
+            if steps > 0:
+                begin = voltages[VTUNE]
+                slope = plant.ring.gain(plant.band, begin)
+                rate0 = frequency(begin)
+                propagate, integral = plant.matrices(steps)
+                rate = rate0 + slope * ((integral @ voltages)[VTUNE] / (steps * GRID) - begin)
+                if state["theta"] + rate * steps * GRID >= next_div[0]:
+                    crossing = (next_div[0] - state["theta"]) / rate
+                    steps = max(1, int(np.ceil(crossing / GRID - 1e-9)))
+                    propagate, integral = plant.matrices(steps)
+                    rate = rate0 + slope * ((integral @ voltages)[VTUNE] / (steps * GRID) - begin)
+                span = steps * GRID
+                theta_before, time_before = state["theta"], state["time"]
+                state["theta"] += rate * span
+                voltages[:] = propagate @ voltages
+                state["time"] += span
+                while state["theta"] >= next_div[0]:
+                    divided_edge(time_before + (next_div[0] - theta_before) / rate)
+                    next_div[0] += plant.modulus
+            if pending and pending[0][0] <= state["time"] + GRID / 2:
+                _, into_vctrl, out_of_x = pending.pop(0)
+                plant.inject(voltages, into_vctrl, out_of_x)
+                continue
+            if state["time"] >= until - GRID / 2:
+                return
+
+    for cycle in range(cycles):
+        edge = cycle * plant.tref + (ref_offset(cycle) if ref_offset else 0.0)
+        advance(edge)
+        trace.ref.append(edge)
+        trace.vtune.append(float(voltages[VTUNE]))
+
+        # the edge ends a dn pulse (and such a pulse counts in the new cycle too) or keeps an up pulse going
+        spans = False
+        was_dn = raw["dn"] is not None
+        if was_dn:
+            before = state["activity"]
+            state["activity"] = False
+            end("dn", edge)
+            spans = state["activity"]
+            state["activity"] = state["activity"] or before
+        elif raw["up"] is not None:
+            deliver("up", edge)
+
+        # hlp_act for the new cycle, and the zone it selects
+        trace.pulses.append(int(state["activity"]))
+        state["inner"] = state["activity"] if helper_enabled else False
+        state["activity"] = spans
+        trace.active.append(state["inner"])
+        if raw["up"] is None and not was_dn and helper_enabled:
+            start("up", edge)
+
+        # sub-sampling detector, off while the helper is active
+        if ss_enabled and not state["inner"]:
+            period = 1 / frequency(voltages[VTUNE])
+            # the grid stops within a quarter step of the edge; the phase is carried to the edge itself
+            theta = state["theta"] + frequency(voltages[VTUNE]) * (edge - state["time"])
+            fraction = (theta + plant.sampler_phase) % 1.0
+            offset = -fraction * period if fraction < 0.5 else (1 - fraction) * period
+            q1, q2 = plant.pump.charges(offset, period)
+            pending.append((edge + plant.pump.pulse_centre, q1, q2))
+
+        # lock: hlp_act low and the divided count within one of the window
+        counts.append(len(trace.div))
+        quiet = quiet + 1 if not state["inner"] else 0
+        if trace.locked_at < 0 and quiet >= lock_window and cycle >= lock_window:
+            if abs(counts[-1] - counts[-1 - lock_window] - lock_window) <= 1:
+                trace.locked_at = cycle
+
+    # half a cycle more, so that the last reference edge has its divided edge
+    advance(trace.ref[-1] + plant.tref / 2)
+    return trace
+
+
+def drift(trace, tref, first, last):
+    """Slope of the divided-minus-reference phase over reference cycles [first, last), in s per s."""
+    errors = trace.phase_error(tref)[first:last]
+    times = np.asarray(trace.ref[first:last])
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
+        return np.inf
+    return float(np.polyfit(times, errors, 1)[0])
+
+
+def settling_cycles(trace, tref, limit, window=20):
+    """The first cycle from which the phase drifts less than limit (s/s) over every later window."""
+    total = len(trace.ref)
+    slopes = [abs(drift(trace, tref, end - window, end)) for end in range(window, total + 1)]
+    for index in range(len(slopes)):
+        if all(slope < limit for slope in slopes[index:]):
+            return index + window
+    return None
+
+
+def step_response(plant, vtune, step=10e-12, before=200, after=40):
+    """Divided-minus-reference change in each cycle after a reference step, with the same run unstepped
+    taken away, so that no settling of the model's own start enters it."""
+    runs = []
+    for size in (0.0, step):
+        trace = simulate(plant, before + after, vtune, ref_offset=lambda cycle: size if cycle >= before else 0.0)
+        runs.append(trace.phase_error(plant.tref)[before:])
+    return runs[1] - runs[0]

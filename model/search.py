@@ -1,0 +1,65 @@
+"""The control logic's band search, as the RTL runs it, on the ring table with count quantisation.
+
+Four successive-approximation steps from band 8 with hold asserted. Each settles for 16 reference cycles and
+counts divided edges over 32 cycles (128 in the last step). A band passes when its count is at most the
+window, which keeps its bit. The two bands that bracket the target are then compared by their counts scaled to
+one window, and the nearer one is taken (ties to the band counted over 128 cycles).
+"""
+
+import numpy as np
+
+SETTLE = 16
+WINDOWS = (32, 32, 32, 128)
+BIAS_CYCLES = 40
+
+
+def count(frequency, modulus, window, tref, phase):
+    """Divided edges in a window of reference cycles, with the divided clock's phase at the window's start."""
+    return int(np.floor(window * tref * frequency / modulus + phase))
+
+
+def search(ring, modulus, tref, phase=0.0, vtune_error=0.0):
+    """The picked band and the counts it saw. vtune_error is hold's residual at the search's start."""
+    vtune = ring.vmid + vtune_error
+    band, counts = 0, {}
+    candidate = 8
+    for step, window in enumerate(WINDOWS):
+        value = count(float(ring.frequency(candidate, vtune)), modulus, window, tref, phase)
+        counts[candidate] = (value, window)
+        passed = value <= window
+        bit = 8 >> step
+        if passed:
+            band = candidate
+        if step < 3:
+            candidate = (candidate if passed else candidate - bit) + (bit >> 1)
+    if not any(value <= window for value, window in counts.values()):
+        # every band tried runs fast: band 0, never counted, is the only candidate
+        return 0, counts
+    choices = [band] + ([band + 1] if band < 15 else [])
+
+    def distance(choice):
+        value, window = counts[choice]
+        return abs(value * 128 / window - 128), 0 if window == 128 else 1
+
+    return min(choices, key=distance), counts
+
+
+def margin(ring, modulus, tref, reference_hz, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune_error=0.0):
+    """Lowest margin of N x fref inside the picked band, over ring offsets spanning one band step.
+
+    The ring is scaled by (f[b+1] / f[b]) ** (k / offsets) about its own table, which moves the target across
+    one whole band step, and each offset is searched from several divided-clock phases.
+    """
+    target = modulus * reference_hz
+    steps = [float(ring.frequency(band + 1, ring.vmid) / ring.frequency(band, ring.vmid)) for band in range(15)]
+    step = float(np.exp(np.mean(np.log(steps))))
+    worst = (np.inf, None)
+    for index in range(offsets):
+        scaled = ring.scaled(step ** (index / offsets))
+        for phase in phases:
+            for error in {vtune_error, -vtune_error}:
+                band, _ = search(scaled, modulus, tref, phase, error)
+                value = scaled.margin_pct(band, target)
+                if value < worst[0]:
+                    worst = (value, {"offset": index, "phase": phase, "band": band, "scale": step ** (index / offsets)})
+    return worst
