@@ -210,16 +210,14 @@ write prerun.raw v(div) v(xpll.tap)
 .endc"""
     bench.simulate("prerun", body)
     wave = raw.read(bench.folder / "prerun.raw")
-    modulus = 25 if n25 else 20
     divided = timing.crossings(wave["time"], wave["v(div)"], bench.vdd / 2)
     taps = timing.crossings(wave["time"], wave["v(xpll.tap)"], bench.vdd / 2)
     late = divided[divided > 60e-9]
     if late.size < 2:
         raise Failed(f"the divider gave {divided.size} edges in 110 ns with the loop open; see prerun.log")
     spacing = np.diff(divided[-3:])
-    period = modulus / REFERENCE_HZ
-    if np.any(np.abs(spacing / period - 1) > 0.05):
-        raise Failed(f"the divided edges are {', '.join(f'{s * 1e9:.2f}' for s in spacing)} ns apart, not {period * 1e9:.0f}; see prerun.log")
+    if np.any(np.abs(spacing / TREF - 1) > 0.05):
+        raise Failed(f"the divided edges are {', '.join(f'{s * 1e9:.2f}' for s in spacing)} ns apart, not {TREF * 1e9:.0f}; see prerun.log")
     edge = float(late[0])
     after = taps[taps > edge]
     if after.size < 2:
