@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop bench twins unit test signoff plots clean
+.PHONY: setup loop bench twins unit test signoff plots clean cases logic logic-synth
 
 setup: $(VENV)/.done
 
@@ -26,6 +26,18 @@ bench: setup
 # the loop on behavioural twins of the blocks named in TWINS (all by default), for bring-up
 twins: setup
 	$(ACTIVATE) ANDSAM_TWINS=$${TWINS:-all} signoff sim signoff/andsam.toml loop --corner $(CORNER)
+
+# ring tables of the logic bench, one ring run a corner (RUNS holds the runs)
+RUNS ?= build/cases
+cases: setup
+	$(ACTIVATE) python3 tests/cases/ring_cases.py --runs $(RUNS)
+
+# the logic bench alone, and a synthesis that must leave no latch
+logic: setup
+	$(ACTIVATE) signoff sim signoff/andsam.toml logic
+
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv --top andsam_ctrl; synth -top andsam_ctrl; check -assert; select -assert-none t:*latch* t:*LATCH*"
 
 unit: setup
 	$(ACTIVATE) python -m pytest -q tests

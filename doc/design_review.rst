@@ -45,8 +45,9 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Breaks cold start and relock.
      - Hold from reset, vmid settled within 120 ns, 16 settling cycles, the nearer bracketing band from stored
        counts and a long final window, and a time-out that steps once and then flags.
-     - Pending: the logic and the model's ``search_margin`` (``andsam:spec:search_margin``,
-       ``andsam:spec:logic_bench``).
+     - Row ``logic_bench``: cold starts at every corner and both N, and a band that cannot lock, stepped once
+       and then locked in its neighbour or flagged. The model's ``search_margin`` is pending
+       (``andsam:spec:search_margin``).
    * - 5
      - At R1 of 15 kohm a CP1 unit carries 0.24 uA, whose mirror pole falls to 4 to 7 MHz, or whose matching
        spreads the multiplication by 29 to 37 %.
@@ -67,14 +68,16 @@ entry of ``signoff/pending`` that stands until its part is built.
        and reference-clocked logic misses the raw activity pulse.
      - Breaks lock reporting.
      - A watchdog on the divided clock, a latched activity flag, asynchronous reset.
-     - The latched flag is checked in the whole-loop run (``hlp_act_mismatches``). The watchdog is pending with
-       the logic (``andsam:spec:logic_bench``).
+     - The latched flag is checked in the whole-loop run (``hlp_act_mismatches``). The watchdog is checked by row
+       ``logic_bench`` (reference stopped 2 us, lock cleared within four divided cycles, relock) and the
+       asynchronous reset by row ``logic_reset``.
    * - 8
      - In lock the divided edge sits on a fixed grid, and for some lock points the Gray count changes inside the
        sampling aperture on every cycle.
      - False lock and loss of lock.
      - The count is sampled on the falling reference edge and a difference of one is accepted.
-     - Pending with the logic (``andsam:spec:logic_bench``).
+     - Row ``logic_bench``: the locked divided edge on the falling reference edge with a synchroniser that
+       resolves at random, 1000 locked cycles without a loss of lock.
    * - 9
      - About 500 BSIM4 devices for 6 us at 50 steps a cycle take 11 to 50 minutes a corner.
      - Threatens CI time.
@@ -96,8 +99,8 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Breaks calibration after a change of N.
      - The search starts only on a register start bit, and any later change of N clears lock, asserts hold and
        restarts the whole search.
-     - Pending with the logic (``review_start_bit``, ``andsam:spec:logic_bench``); the rule is in the logic's
-       description, ``doc/logic.md``.
+     - Row ``logic_bench`` (start bit, and a change of N after lock with automatic restart off) and the planted
+       fault ``logic_n_change_no_restart``.
    * - 12
      - A substitute run with a behavioural ring would read the spur and the power without the sampler's kick on
        the transistor ring.
@@ -110,8 +113,8 @@ entry of ``signoff/pending`` that stands until its part is built.
        holds one table.
      - Bandwidth rows could pass on a table the chip does not hold.
      - One table fitted to the data of all three corners, used by the logic package and every corner's figures.
-     - Pending with the model (``review_one_pump_table``, ``andsam:spec:ss_bandwidth``); the rule is in
-       ``doc/logic.md``.
+     - Pending with the model (``review_one_pump_table``, ``andsam:spec:ss_bandwidth``); the rule is in the
+       Registers section of Control logic.
    * - 14
      - A sticky activity flag that clears only with ``hlp_en`` keeps lock from being declared.
      - Breaks lock declaration.

@@ -59,8 +59,9 @@ mean + 3 sigma of 20 samples, as the row says.
 
 The spur row binds the extracted sampling block at ss, so the spur figures above, from the schematic, do not
 sign it. The phase-domain model (jitter, loop bandwidth, phase margins, lock time, hand-off sweep, search margin,
-agreement with the transistors), the control logic and its flow, the layout and the datasheet are not built yet;
-`signoff/pending` lists each with its reason, and `.ci/run` prints that list whole.
+agreement with the transistors), the logic's flow, the layout and the datasheet are not built yet;
+`signoff/pending` lists each with its reason, and `.ci/run` prints that list whole. The control logic and its
+bench came after that run, and their figures are in the Verification section of Control logic.
 
 Plots, drawn by `make plots` from the same run: the ring's tuning curves at tt (`doc/tuning_tt.png`) and the
 whole transistor loop locking at tt (`doc/lock_tt.png`).
@@ -71,8 +72,9 @@ whole transistor loop locking at tt (`doc/lock_tt.png`).
 Running it
 ----------
 
-The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, and `signoff`, the sign-off
-tool that this project is judged by. On a fresh machine, from the clone:
+The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13 for the
+logic bench, and `signoff`, the sign-off tool that this project is judged by. `make logic-synth` also needs Yosys
+with `read_slang`. On a fresh machine, from the clone:
 
 ```
 make loop      # sets up .venv, then runs the whole transistor loop at the typical corner and prints its figures
@@ -108,6 +110,7 @@ high) and ff (1.89 V, -40 C, passives low).
 | `duty` | ring, outbuf and 200 fF at 0.8 and 1.0 GHz; 20 mismatch samples |
 | `filter_hold`, `vmid_step` | hold settling of C1 to vmid, and vmid after a load step |
 | `loop` | the whole transistor loop (`andsam_meas/loop.py`): ring tuning at the corner, the dead zones, then lock |
+| `logic` | the control logic under cocotb and Icarus, closed around the behavioural loop model, then the Icarus reset test; run once, without corners |
 
 The whole-loop run first finds the band and vtune of 1.0 GHz with the loop open and every block loaded as in the
 loop, and measures the dead zones at the corner. It then starts the closed loop with vctrl, x and vtune preset and
@@ -124,9 +127,11 @@ Repository
 | `spice/beh/` | behavioural twins of the blocks, for bring-up |
 | `benches/` | ngspice testbenches |
 | `andsam_meas/` | measurement code: edge timing, spur, power, pump charges, post scripts and the whole-loop run |
-| `tests/` | unit tests of the measurement code, with the planted fault in `tests/faults/` |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
+| `tb/` | the logic bench: cocotb cases, the behavioural loop model, the random synchroniser and the reset test |
+| `tests/` | unit tests of the measurement code and the loop model, the ring tables of the logic bench in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review findings, design failures, the rules of the unbuilt logic, plots, and `runs/` with the console output of the run that the results table cites |
+| `doc/` | design review findings, design failures, the logic's reference manual, plots, and `runs/` with the console output of the run that the results table cites |
 
 Ports of `andsam`
 -----------------

@@ -162,3 +162,31 @@ the top of the band plan, with 14.7 % to spare.
 
 **A fraction of a ppm read as a wrong unit.** At ff the locked error was -0.08 ppm, which `signoff sim` took for a
 figure printed in the wrong unit. The loop bench names `freq_error_ppm` as printed in ppm.
+
+## Control logic
+
+**A single toggle would alias on a slow divided clock.** A one-bit reference toggle, sampled in the divided domain,
+looks still when two reference edges fall between divided edges, which happens below about 0.67 of the reference.
+At ss the search's first step counts band 8 at 0.57 of 1.0 GHz, and the calibration-failure case runs the ring at
+half speed, so the watchdog would have flagged a reference loss in the middle of the search. The reference now
+advances a two-bit Gray count, which cannot alias between 0.27 and 2 times the reference.
+
+**Status read the watchdog without a synchroniser.** The first STATUS lock bit was the `lock` pin, which the
+divided-domain watchdog gates, so an APB read could capture a changing bit. The bit now comes from the sequencer's
+lock and the synchronised loss.
+
+**Loop enables decoded from the state.** `hold`, `hlp_en` and `ss_en` were first a decode of the four state bits,
+which can glitch when several bits change at once. They now come from a flop, one cycle after the state, and
+`n25` is delayed to change on the same edge as `hold`.
+
+**Icarus 13 rejects the pump-table package.** `localparam logic [2:0] PUMP_CODE [16]` stops Icarus with "unpacked
+array parameters are not supported yet", and packed array parameters fail the same way. The bench compiles a copy
+of the package in which `PUMP_CODE` is a constant variable, and Yosys reads the package as written. Icarus 13 also
+has no `inside` operator, so the RTL compares states one by one.
+
+**Reset test saw unknown outputs.** With `rst_n` initialised to 0 in its declaration the asynchronous reset saw no
+falling edge, so every flop stayed X. The test now drives reset from X to 0 at time zero, as a pin does at power-up.
+
+**Divided edges lost on a reference edge.** The loop model first found the next divided edge from the ring's phase,
+so an edge that fell exactly on a reference edge was skipped when that edge moved the phase (found by its unit
+test, where a window came out one edge short). The model now counts its transitions.

@@ -1,35 +1,220 @@
 # Control logic
 
-The control logic is not built yet. It will be synthesisable SystemVerilog clocked by the reference, with a
-watchdog clocked by the divided clock. This page holds the rules that the design must keep, so that the bench
-and the flow can check them once it exists.
+The control logic `andsam_ctrl` picks the ring band before the loops close, supervises lock afterwards and holds
+the register block. It is synthesisable SystemVerilog in `rtl/`, one module a file. Almost all of it runs on the
+40 MHz reference. A Gray counter of the divided clock and the reference-loss watchdog run on `div`.
+
+| module | clock | contents |
+|---|---|---|
+| `andsam_ctrl` | both | top: synchronisers, reference beat, output gating, pcode selection |
+| `andsam_sequencer` | `ref_clk` | start-up, band search, acquisition, lock and loss of lock, time-out |
+| `andsam_regs` | `ref_clk` | APB3 register block and pump table |
+| `andsam_gray_counter` | `div` | free-running 10-bit Gray count of divided edges |
+| `andsam_watchdog` | `div` | reference-loss watchdog |
+| `andsam_sync` | either | two-flop synchroniser, rising or falling edge |
+| `andsam_reset_sync` | either | reset release synchroniser |
+| `andsam_pump_table_pkg` | | reset values of the pump table, written by the model's generator |
+
+## Ports
+
+The reference input is named `ref_clk` because `ref` is a SystemVerilog keyword. Every other analog-side name
+matches the `andsam` top.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 40 MHz reference |
+| `div` | in | 1 | divided clock from the divider, near 40 MHz |
+| `rst_n` | in | 1 | reset, active low, asserted asynchronously |
+| `hlp_act` | in | 1 | high during reference cycle k+1 when the helper pump received a pulse in cycle k |
+| `band` | out | 4 | ring band, 15 fastest |
+| `pcode` | out | 3 | sub-sampling pump code, `table[band]` or the manual code |
+| `n25` | out | 1 | 1 for N = 25, 0 for N = 20 |
+| `hold` | out | 1 | ties vctrl and x to vmid |
+| `ss_en` | out | 1 | sub-sampling pumps on |
+| `hlp_en` | out | 1 | helper loop on; low holds the PFD in reset |
+| `lock` | out | 1 | lock declared |
+| `psel`, `penable`, `pwrite` | in | 1 | APB3 control |
+| `paddr` | in | 8 | byte address of a 32-bit register |
+| `pwdata` | in | 32 | write data |
+| `prdata` | out | 32 | read data, 0 outside a read access |
+| `pready` | out | 1 | always 1 |
+| `pslverr` | out | 1 | refused access |
+
+`hold`, `ss_en`, `hlp_en`, `n25` and `band` come straight from flops, gated only by the watchdog. `pcode` is
+selected from the pump table by the present band and can glitch for a gate delay when the band or the table
+changes.
 
 ## Start-up
 
-Hold is asserted from reset, so that vctrl and x charge to vmid during the 1 us bias start. The band search does
-not start by itself: it starts when the start bit of the control register is written. Any later write that
-changes N clears lock, asserts hold and restarts the whole search, whatever the automatic-restart setting, because
-a band chosen for one N need not reach the other.
+Reset is asserted asynchronously in both clock domains and released through two flops in each. From reset `hold`
+is 1, both loops are off, the band is 8, `pcode` is `table[8]` and N is 25. The bias start then takes 40
+reference cycles (1 us), during which C1 and C2 charge to vmid. The search begins at the end of the bias start
+and only after the start bit has been written. A start written during the bias start is kept and acted on when
+the bias start ends. The start bit does not survive a reset.
 
 ## Band search
 
-The search is a 4-step binary search over the sixteen bands. Each step settles for 16 reference cycles and then
-counts the divided clock in its own domain. The count is read through a Gray-coded synchroniser on the falling
-reference edge. The search keeps the counts of the two bands that bracket the target and picks the nearer one
-after a final window of 128 reference cycles. A band that does not lock within the time-out is stepped once toward
-the side to which the helper drove vctrl, and then the calibration failure flag is set.
+The search is a 4-step binary search from band 8 with `hold` asserted. Each step sets the trial band, waits 16
+reference cycles for the ring to settle and then counts divided edges over a window of 32 reference cycles
+(steps 1 to 3) or 128 (step 4). A trial passes when its count is at most the window length, that is when the ring
+runs at or below N x fref, and then it keeps its bit. Three steps of 48 cycles and a final one of 144 take
+288 cycles (7.2 us).
 
-## Lock detection
+The two bands that bracket the target are b, the highest band that passed, and b + 1. One of them was counted in
+step 4 and the other earlier over 32 cycles. Both counts are scaled to 128 cycles and the band whose count lies
+nearer 128 is chosen, with a tie going to the band counted in step 4. When no trial passed, band 0 is the only
+candidate, and when every trial passed, band 15 is.
 
-`hlp_act` from `pfd_dz` is high during reference cycle k+1 exactly when the helper pump received a pulse during
-cycle k, and it is updated on the rising reference edge. The logic reads it on the falling edge. Lock is declared
-after 64 reference cycles with `hlp_act` low and the count within one of the window. A watchdog clocked by the
-divided clock sees a missing reference within four divided cycles, clears lock, holds vtune at vmid with the
-helper off and sets the reference-loss flag.
+## Acquisition and lock
 
-## Pump table
+After the search `hold` is released and `hlp_en` and `ss_en` are asserted, with `pcode` at `table[band]`. The
+divided count is then read over back-to-back windows of the lock-window length (64 cycles from reset). Lock is
+declared at the end of a window in which `hlp_act` stayed low on every cycle and the count lies within one of the
+window length. Lock can therefore take up to two windows after the helper falls silent.
 
-The table of pump codes by band is one table for every corner, because the chip cannot tell its corner. Its reset
-values come from the model, fitted to the block data of all three corners at once, and are written into a
-generated package. The model computes every corner's bandwidth, phase margin, jitter and lock time with that same
-table, never with one fitted to that corner alone.
+While locked, `hlp_act` high in any cycle or a window count outside the window length plus or minus one clears
+`lock` and sets the sticky loss-of-lock flag. With automatic restart enabled the whole search then runs again.
+Without it the loops stay on and lock may be declared again in the same band, with no time-out.
+
+If lock has not been declared 480 cycles (12 us) after acquisition began, the band is stepped once toward the side
+that the last window count shows. A count below the window means the ring is slow, so the band rises by one, and a
+count above it lowers the band by one. An equal count steps toward the other bracketing band. The time-out then
+starts again. A second time-out, or a step that would leave bands 0 to 15, sets the calibration-failure flag,
+asserts `hold` and turns both loops off. Lock is never declared again until a new start.
+
+## Change of N
+
+A write that changes the N bit clears lock, asserts `hold` and restarts the whole search, whatever the
+automatic-restart setting, because a band chosen for one N need not reach the other. The new N reaches `n25` on the
+same edge as `hold`. A write of the same N changes nothing. Before the first start, after a calibration failure
+and while idle after a reference loss the N bit only changes `n25`.
+
+## Manual mode
+
+With the manual bit set when a run begins, the band and pump code come from the manual register and no search is
+made. The loops close two reference cycles after the start bit is written (or at the end of the bias start, for a
+start written during it), and lock detection runs as in acquisition, without the time-out. A restart from a running loop in manual mode holds
+for 16 cycles first. The mode bit is read only when a run begins.
+
+## Reference loss
+
+The reference domain advances a two-bit Gray count (the beat) on every reference edge. The watchdog in the
+divided domain synchronises the beat through two flops and declares the reference lost when it has not moved for
+two divided cycles in a row. It is armed by the first beat after reset, so a reference held in reset is not taken
+for a lost one. When the reference is lost the watchdog clears `lock`, asserts `hold` and turns both loops off
+through the output gating, without the reference clock. Lock is cleared at the fourth divided edge after the first
+missing reference edge, or the fifth when a divided edge falls inside the synchroniser's aperture.
+
+The two-bit beat cannot alias while the divided clock runs between 0.27 and 2 times the reference. A single toggle
+would alias below about 0.67, and at ss the band-8 step of the search runs the ring at 0.57 of 1.0 GHz. At ff and
+N = 20 the fastest band that the search counts runs at 1.62 times the reference. Both figures are from the ring
+bench tables in `tests/cases/` (`signoff sim signoff/andsam.toml ring --corner ss` and `--corner ff`, schematic,
+2026-12-20).
+
+The lost level is synchronised into the reference domain, where it sets the reference-loss flag when the reference
+returns. A running loop then waits until the watchdog has seen eight beats and released its hold. With automatic
+restart the whole search runs again, and without it the logic waits for a start bit. If lock was declared when the
+reference stopped, the loss-of-lock flag is set as well. The reference-loss flag stays set until it is cleared.
+
+## Clock-domain crossings
+
+| signal | from | to | scheme |
+|---|---|---|---|
+| divided count | `div` | `ref_clk` | 10-bit Gray count, two flops on the falling reference edge, decoded after them |
+| `hlp_act` | analog, on the rising reference edge | `ref_clk` | two flops on the falling reference edge |
+| beat | `ref_clk` | `div` | two-bit Gray count, two flops |
+| watchdog lost | `div` | `ref_clk` | two flops; also gates the analog outputs directly |
+| `rst_n` release | pin | each domain | two flops, asynchronous assertion |
+
+In lock the divided edge lies near the rising reference edge, so the count is read half a period away from it. A
+read that still falls on a changing count returns one of two neighbouring values, because only one Gray bit
+moves, and the lock test accepts a difference of one for that reason.
+
+## State sequence
+
+| state | `hold` | loops | leaves |
+|---|---|---|---|
+| bias | 1 | off | after 40 cycles, to idle or to a run if a start is pending |
+| idle | 1 | off | on the start bit |
+| settle | 1 | off | after 16 cycles, to count (or to track in manual mode) |
+| count | 1 | off | after the window, to the next settle or to acquire |
+| acquire | 0 | on | to locked, or on the time-out to a band step or to failed |
+| track | 0 | on | to locked (manual mode, or after a loss of lock without restart) |
+| locked | 0 | on | on loss of lock, to a new run or to track |
+| failed | 1 | off | on the start bit |
+| lost | 1 | off | when the watchdog releases, to a new run or to idle |
+
+`hold` and the loop enables follow the state one reference cycle later from flops of their own, so that a state
+change cannot glitch them.
+
+## Timing figures
+
+| parameter | value | note |
+|---|---|---|
+| bias start | 40 cycles (1 us) | `BIAS_CYCLES` |
+| settling before a count | 16 cycles | `SETTLE_CYCLES` |
+| search windows | 32 and 128 cycles | `STEP_WINDOW`, `FINAL_WINDOW` |
+| whole search | 288 cycles (7.2 us) | |
+| acquisition time-out | 480 cycles (12 us) | `TIMEOUT` |
+| lock window | 64 cycles from reset, 16 to 255 | register |
+| lock tolerance | plus or minus 1 count | `LOCK_MARGIN` |
+| reference loss to lock cleared | 4 divided cycles | `QUIET_LIMIT` of 2 |
+| watchdog release | 8 beats | `REARM_BEATS` |
+| divided count | 10 bits | `COUNT_WIDTH` |
+
+## Registers
+
+The registers are 32 bits wide at word-aligned byte addresses. A write that the design cannot take is refused
+with `pslverr` and changes nothing: a reserved bit set, a read-only bit set, a lock window outside 16 to 255, any
+write to a read-only register, and any access to an unmapped or unaligned address. Reserved bits read 0.
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0x00 | CONTROL | read, write | bit 0 start (reads 0), bit 1 N select (1 for 25, reset 1), bit 2 automatic restart (reset 1), bit 3 manual mode (reset 0) |
+| 0x04 | MANUAL | read, write | bits 3:0 band (reset 8), bits 6:4 pump code (reset `table[8]`) |
+| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 255) |
+| 0x0C | TABLE_LOW | read, write | pump codes of bands 0 to 7, band k in bits 3k+2:3k |
+| 0x10 | TABLE_HIGH | read, write | pump codes of bands 8 to 15, band k in bits 3(k-8)+2:3(k-8) |
+| 0x14 | STATUS | read, write 1 to clear | bit 0 lock, bit 1 loss of lock (sticky, write 1 to clear), bit 2 calibration failure, bit 3 reference loss (sticky, write 1 to clear), bit 4 searching, bits 11:8 present band |
+| 0x18 | LAST_COUNT | read | bits 9:0 divided count of the last window, search or lock |
+
+Only bits 1 and 3 of STATUS may be written. The pump table resets to `PUMP_CODE` of the generated package
+`andsam_pump_table_pkg` (`localparam logic [2:0] PUMP_CODE [16]`, index = band), one table for every corner
+because the chip cannot tell its corner. The model fits it to the block data of all three corners at once, and
+computes every corner's bandwidth, phase margin, jitter and lock time with that same table.
+
+## Verification
+
+The `logic` bench (`python3 -m tb.run`) runs the cases below under cocotb with Icarus Verilog 13 and then the
+reset test, and prints `failures` (every failed check of every case, and one for a case that stops before its
+checks are recorded) and `unknown_outputs`. The loop model in `tb/loop_model.py` takes the ring's frequency
+against band and vtune from the ring bench's tables in `tests/cases/` (written by `make cases`). With the loops on,
+vtune slews at 0.15 V/us toward the value that gives N x fref, or rails at the window edge. `hlp_act` is high
+after a cycle with a frequency error over 300 ppm or a phase error beyond 1.5 ns. Icarus 13 takes no array
+parameters, so the bench compiles a copy of the pump-table package in which `PUMP_CODE` is a constant variable.
+The stress case swaps `andsam_sync` for `tb/andsam_sync_random.sv`, whose first flop resolves at random (fixed
+seed) when its input moves within 100 ps of the clock edge.
+
+| case | what it checks |
+|---|---|
+| cold start, tt, ss and ff, N = 25 and 20 | lock within 20 us of reset in the band that holds N x fref nearest vmid, `pcode` = `table[band]`, search after the bias start |
+| change of N after lock | hold with the new N, restart from band 8 with automatic restart off, lock at the other N, no effect from the same N |
+| start bit | nothing moves for 5 us without it, a start written in the bias start begins at its end |
+| reference loss | reference stopped 2 us: lock cleared within 4 divided cycles, hold, loops off, flag set and cleared by writing 1, relock with automatic restart, wait for a start without it |
+| loss of lock | a 3 % frequency jump: flag set, search restarted or loops kept on, lock again |
+| reset during the search | outputs at their reset values 1 ns into reset, no restart without a start |
+| calibration failure | ring at half speed: failure flagged, hold and loops off, lock never declared |
+| band that cannot lock | the chosen band untunable: one step after 480 cycles toward the target and lock there, or with its neighbours untunable too a failure |
+| manual mode | loops closed on the manual band and code, lock declared |
+| count on the falling edge | locked divided edge on the falling reference edge with the random synchroniser: 1000 locked cycles without a loss of lock, counts of 63, 64 and 65 seen |
+| registers | every illegal write refused and without effect, legal writes read back, reset values |
+
+`signoff sim signoff/andsam.toml logic` of 2026-12-20 printed `failures = 0` and `unknown_outputs = 0` in 13.7 s of
+CPU. Every cold start locked 11.45 us after reset (bands 11 and 7 at tt, 15 and 13 at ss, 3 and 0 at ff for
+N = 25 and 20), because the model settles inside the first lock window and lock follows the second. The planted
+fault `logic_n_change_no_restart` drops the restart on a change of N and fails 5 checks of the same bench.
+
+The reset test (`tb/reset_test.sv`, plain Icarus) holds `ref_clk` and `div` low with reset asserted and checks
+every output bit for X or Z, then releases reset and checks again with both clocks running for about ten
+reference cycles and one register read. `make logic-synth` reads the RTL with Yosys's `read_slang` and synthesises it, and
+fails on a latch.
