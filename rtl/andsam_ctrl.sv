@@ -58,7 +58,7 @@ module andsam_ctrl #(
   );
 
   // reference beat for the watchdog: a two-bit Gray count, so that a divided clock slower than the
-  // reference cannot alias it (a single toggle aliases below 0.7 of the reference)
+  // reference cannot alias it (a single toggle aliases below about 0.67 of the reference)
   always_ff @(posedge ref_clk or negedge ref_reset_n)
     if (!ref_reset_n) beat <= 2'b00;
     else beat <= {beat[0], ~beat[1]};

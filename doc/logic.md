@@ -31,7 +31,7 @@ matches the `andsam` top.
 | `n25` | out | 1 | 1 for N = 25, 0 for N = 20 |
 | `hold` | out | 1 | ties vctrl and x to vmid |
 | `ss_en` | out | 1 | sub-sampling pumps on |
-| `hlp_en` | out | 1 | helper loop on; low holds the PFD in reset |
+| `hlp_en` | out | 1 | helper loop on, and low holds the PFD in reset |
 | `lock` | out | 1 | lock declared |
 | `psel`, `penable`, `pwrite` | in | 1 | APB3 control |
 | `paddr` | in | 8 | byte address of a 32-bit register |
@@ -40,9 +40,9 @@ matches the `andsam` top.
 | `pready` | out | 1 | always 1 |
 | `pslverr` | out | 1 | refused access |
 
-`hold`, `ss_en`, `hlp_en`, `n25` and `band` come straight from flops, gated only by the watchdog. `pcode` is
-selected from the pump table by the present band and can glitch for a gate delay when the band or the table
-changes.
+`n25`, `hold`, `ss_en`, `hlp_en` and `lock` come straight from flops, the last four gated by the watchdog's loss
+signal. `band` and `pcode` are selected from registers (the manual register in manual mode, the pump table by band otherwise), so they can
+glitch for a gate delay when a selecting register changes.
 
 ## Start-up
 
@@ -93,8 +93,8 @@ and while idle after a reference loss the N bit only changes `n25`.
 
 With the manual bit set when a run begins, the band and pump code come from the manual register and no search is
 made. The loops close two reference cycles after the start bit is written (or at the end of the bias start, for a
-start written during it), and lock detection runs as in acquisition, without the time-out. A restart from a running loop in manual mode holds
-for 16 cycles first. The mode bit is read only when a run begins.
+start written during it), and lock detection runs as in acquisition, without the time-out. A restart from a
+running loop in manual mode holds for 16 cycles first. The mode bit is read only when a run begins.
 
 ## Reference loss
 
@@ -105,8 +105,9 @@ for a lost one. When the reference is lost the watchdog clears `lock`, asserts `
 through the output gating, without the reference clock. Lock is cleared at the fourth divided edge after the first
 missing reference edge, or the fifth when a divided edge falls inside the synchroniser's aperture.
 
-The two-bit beat cannot alias while the divided clock runs between 0.27 and 2 times the reference. A single toggle
-would alias below about 0.67, and at ss the band-8 step of the search runs the ring at 0.57 of 1.0 GHz. At ff and
+The watchdog stays quiet while the divided clock runs between 0.27 and 2 times the reference. The beat repeats
+every four reference edges, which sets the lower end, and a divided clock over twice the reference can see two
+cycles without a beat. A single toggle would alias below about 0.67 of the reference, and at ss the band-8 step of the search runs the ring at 0.57 of 1.0 GHz. At ff and
 N = 20 the fastest band that the search counts runs at 1.62 times the reference. Both figures are from the ring
 bench tables in `tests/cases/` (`signoff sim signoff/andsam.toml ring --corner ss` and `--corner ff`, schematic,
 2026-12-20).
@@ -123,7 +124,7 @@ reference stopped, the loss-of-lock flag is set as well. The reference-loss flag
 | divided count | `div` | `ref_clk` | 10-bit Gray count, two flops on the falling reference edge, decoded after them |
 | `hlp_act` | analog, on the rising reference edge | `ref_clk` | two flops on the falling reference edge |
 | beat | `ref_clk` | `div` | two-bit Gray count, two flops |
-| watchdog lost | `div` | `ref_clk` | two flops; also gates the analog outputs directly |
+| watchdog lost | `div` | `ref_clk` | two flops (it also gates the analog outputs directly) |
 | `rst_n` release | pin | each domain | two flops, asynchronous assertion |
 
 In lock the divided edge lies near the rising reference edge, so the count is read half a period away from it. A
@@ -206,15 +207,16 @@ seed) when its input moves within 100 ps of the clock edge.
 | calibration failure | ring at half speed: failure flagged, hold and loops off, lock never declared |
 | band that cannot lock | the chosen band untunable: one step after 480 cycles toward the target and lock there, or with its neighbours untunable too a failure |
 | manual mode | loops closed on the manual band and code, lock declared |
-| count on the falling edge | locked divided edge on the falling reference edge with the random synchroniser: 1000 locked cycles without a loss of lock, counts of 63, 64 and 65 seen |
+| count on the falling edge | locked divided edge on the falling reference edge with the random synchroniser: 1000 locked cycles without a loss of lock, at least two of the counts 63, 64 and 65 seen |
 | registers | every illegal write refused and without effect, legal writes read back, reset values |
 
-`signoff sim signoff/andsam.toml logic` of 2026-12-20 printed `failures = 0` and `unknown_outputs = 0` in 13.7 s of
+`signoff sim signoff/andsam.toml logic` of 2026-12-20 printed `failures = 0` and `unknown_outputs = 0` in 13 s of
 CPU. Every cold start locked 11.45 us after reset (bands 11 and 7 at tt, 15 and 13 at ss, 3 and 0 at ff for
 N = 25 and 20), because the model settles inside the first lock window and lock follows the second. The planted
-fault `logic_n_change_no_restart` drops the restart on a change of N and fails 5 checks of the same bench.
+fault `logic_n_change_no_restart` drops the restart on a change of N. Applied to a copy of the project and run the
+same way on 2026-12-20, it failed 5 checks of the change-of-N case.
 
 The reset test (`tb/reset_test.sv`, plain Icarus) holds `ref_clk` and `div` low with reset asserted and checks
 every output bit for X or Z, then releases reset and checks again with both clocks running for about ten
-reference cycles and one register read. `make logic-synth` reads the RTL with Yosys's `read_slang` and synthesises it, and
-fails on a latch.
+reference cycles and one register read. `make logic-synth` reads the RTL with Yosys's `read_slang`, synthesises
+it and fails on a latch.
