@@ -1,5 +1,5 @@
 module andsam_regs
-  import andsam_pump_table_pkg::PUMP_CODE;
+  import andsam_pump_table_pkg::pump_code;
 #(
   parameter int COUNT_WIDTH = 10
 ) (
@@ -100,9 +100,9 @@ module andsam_regs
       auto_restart        <= 1'b1;
       manual              <= 1'b0;
       manual_band         <= 4'd8;
-      manual_code         <= PUMP_CODE[8];
+      manual_code         <= pump_code(4'd8);
       lock_window         <= 8'd64;
-      for (int i = 0; i < 16; i++) pump_table[i] <= PUMP_CODE[i];
+      for (int i = 0; i < 16; i++) pump_table[i] <= pump_code(i[3:0]);
       lock_lost_flag      <= 1'b0;
       reference_lost_flag <= 1'b0;
     end else begin

@@ -1,5 +1,6 @@
 """Cases of the logic bench."""
 
+import pathlib
 import random
 
 import cocotb
@@ -9,6 +10,9 @@ from tb.harness import (START, AUTO_RESTART, CALIBRATION_FAILURE, CONTROL, LAST_
                         LOSS_OF_LOCK, MANUAL, MANUAL_MODE, N25, PERIOD_PS, REFERENCE_LOSS, SEARCHING, STATUS,
                         TABLE_HIGH, TABLE_LOW, Bench, now, ring_table)
 from tb.loop_model import FREF, flattened, predicted_band
+from model import table as pump_table
+
+PACKAGE = pathlib.Path(__file__).resolve().parents[1] / pump_table.PACKAGE
 
 TREF = 1 / FREF
 BIAS_CYCLES, SEARCH_CYCLES, TIMEOUT_CYCLES = 40, 288, 480
@@ -361,6 +365,7 @@ async def registers(dut):
     bench.check(await bench.read(CONTROL) == N25 | AUTO_RESTART, "control register reset value")
     bench.check(await bench.read(LOCK_WINDOW) == 64, "lock window reset value")
     table = await bench.pump_table()
+    bench.check(table == pump_table.read(PACKAGE), "the reset pump table is not the package that the model judges")
     bench.check(await bench.read(MANUAL) == table[8] << 4 | 8, "manual register reset value")
     bench.check(bench.output("pcode") == table[8], "pcode is not table[8] from reset")
 

@@ -21,26 +21,13 @@ class SimulatorFailed(Exception):
     pass
 
 
-def icarus_package(work):
-    """The pump-table package as Icarus 13 takes it.
-
-    Icarus 13 has no array parameters, so PUMP_CODE becomes a constant variable of the same values in this copy.
-    """
-    if not PACKAGE.is_file():
-        raise SimulatorFailed(f"{PACKAGE.relative_to(ROOT)} is missing")
-    text, count = re.subn(r"\blocalparam(\s+logic\s*\[2:0\]\s*PUMP_CODE\b)", r"const\1", PACKAGE.read_text())
-    if count != 1:
-        raise SimulatorFailed(f"PUMP_CODE is not a 'localparam logic [2:0]' in {PACKAGE.name}")
-    copy = work / PACKAGE.name
-    copy.write_text(text)
-    return copy
-
-
 def sources(work, stress):
+    if not PACKAGE.is_file():
+        raise SimulatorFailed(f"{PACKAGE.relative_to(ROOT)} is missing; make table writes it")
     design = [path for path in sorted(RTL.glob("*.sv")) if path != PACKAGE]
     if stress:
         design = [path for path in design if path.name != "andsam_sync.sv"] + [ROOT / "tb" / "andsam_sync_random.sv"]
-    return [icarus_package(work)] + design
+    return [PACKAGE] + design
 
 
 def run_cases(work, stress, checks):
