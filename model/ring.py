@@ -1,6 +1,7 @@
 """The ring's frequency against band and vtune, from the ring bench's tagged lines."""
 
 import json
+from pathlib import Path
 
 import numpy as np
 
@@ -60,7 +61,7 @@ class RingTable:
 
     @classmethod
     def from_json(cls, path):
-        data = json.loads(open(path).read())
+        data = json.loads(Path(path).read_text())
         try:
             return cls([tuple(point) for point in data["points"]], data["vmid"], data.get("half_window", 0.3))
         except (KeyError, TypeError) as error:
