@@ -201,6 +201,7 @@ def stimulus(bench, band, vtune, pcode, n25, ref_edges=None, enable_at=None, ss_
 def prerun(bench, band, vtune, pcode, n25):
     """Divided and tap edges with the loop open, to place the reference and the tap's lock points."""
     body = stimulus(bench, band, vtune, pcode, n25) + f"""
+.options klu
 .tran {TIME_STEP:.3g} 110n 0 {TIME_STEP:.3g}
 .save v(div) v(xpll.tap)
 .control
@@ -328,8 +329,9 @@ def main(arguments=None, environment=None):
     stop = edges[-1] - 1e-9
     probes = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)",
               "v(xpll.x)", "v(xpll.vtune)", "i(vdd)"]
+    # KLU took a quarter off the whole top's CPU time with the same frequency to five digits
     body = stimulus(bench, band, vtune, code, n25, ref_edges=edges, enable_at=first_edge - 5e-9) + f"""
-.options interp=0
+.options interp=0 klu
 .tran {TIME_STEP:.3g} {stop:.6e} 0 {TIME_STEP:.3g}
 .save {' '.join(probes)}
 .control
