@@ -162,3 +162,22 @@ the top of the band plan, with 14.7 % to spare.
 
 **A fraction of a ppm read as a wrong unit.** At ff the locked error was -0.08 ppm, which `signoff sim` took for a
 figure printed in the wrong unit. The loop bench names `freq_error_ppm` as printed in ppm.
+
+## Noise model
+
+**Kick run read 280 CPU-seconds.** The noise model's ngspice runs go through the command bench's runner, whose run
+folder has no `.spiceinit`, so ngspice started its default worker threads, and on a busy machine their spinning was
+counted as CPU time. Each of its decks now sets `num_threads=1` in its control block, and the same run takes 50 to
+80 s.
+
+**Device noise did not add up.** The kit's resistors report their noise as `onoise_r.PATH.rbody` with `_1overf` and
+`_thermal` parts, not in the transistors' `onoise.m.PATH.MODEL.1overf` form, so the sampler's resistors were missed.
+Both forms are read, and a run whose devices do not add up to the output noise within 2 % fails.
+
+**Flicker is not 1/f.** The flicker of `nfet_01v8_lvt` falls as about f^-1.2, so an A/f fit over 1 kHz to 1 GHz was
+1.4 times low at 1 MHz and 3.5 times low at 10 kHz. The exponent is now fitted over 1 kHz to 20 MHz.
+
+**Sampled slope read at the wrong level.** The sampler copy in the kick run first tracked an ideal vdd/2, while the
+bias block's vmid sits 16 mV lower at tt (0.8835 V) and 15 mV lower at ss. The tracked triangle crosses vmid near
+its peak, so this moved the slope at ss from 0.34 to 0.12 V/ns. The copy now tracks the bias block's vmid from the
+sampler's own run, and the slope is read after the triangle's level has settled (twelve cycles).
