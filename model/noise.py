@@ -110,7 +110,7 @@ def period_deck(vdd, band, vtune, stop, step):
 .control
 set filetype=binary
 run
-write period.raw v(out_free)
+write noise_period.raw v(out_free)
 .endc"""
 
 
@@ -141,7 +141,7 @@ def isf_deck(vdd, band, vtune, vmid, period):
 .control
 set filetype=binary
 run
-write isf.raw {names}
+write noise_isf.raw {names}
 .endc""")
     return "\n".join(lines), times
 
@@ -161,7 +161,7 @@ def ring_noise_deck(vdd, band, vtune, points):
         lines += [f"alter vhold_{node} dc = {points[node][index]:.6f}" for node in NODES]
         for node in NODES:
             lines += [f"noise v(sense_{node}) vtune dec 5 {FIT_BAND[0]:g} {FIT_BAND[1]:g} 1", "setplot previous",
-                      f"write ring_{index}_{node}.raw all", "destroy all"]
+                      f"write noise_ring_{index}_{node}.raw all", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -197,7 +197,7 @@ vx x 0 {vctrl:.5f}
 .control
 set filetype=binary
 run
-write pulse.raw {saved}
+write noise_pulse.raw {saved}
 .endc"""
 
 
@@ -213,11 +213,11 @@ vx x 0 {vctrl:.5f}
 set filetype=binary
 noise v(xsspd.ctop, xsspd.cbot) vdd dec 10 {SAMPLER_BAND[0]:g} {SAMPLER_BAND[1]:g} 1
 setplot previous
-write sampler_track.raw all
+write noise_sampler_track.raw all
 destroy all
 noise v(xsspd.samp, xsspd.dum) vdd dec 10 {SAMPLER_BAND[0]:g} {SAMPLER_BAND[1]:g} 1
 setplot previous
-write sampler_reset.raw all
+write noise_sampler_reset.raw all
 .endc"""
 
 
@@ -242,11 +242,11 @@ hsense_x sense_x 0 vsense_x 1
 set filetype=binary
 noise v(sense_vctrl) vdd dec 5 {FIT_BAND[0]:g} {FIT_BAND[1]:g} 1
 setplot previous
-write pump_cp1.raw all
+write noise_pump_cp1.raw all
 destroy all
 noise v(sense_x) vdd dec 5 {FIT_BAND[0]:g} {FIT_BAND[1]:g} 1
 setplot previous
-write pump_cp2.raw all
+write noise_pump_cp2.raw all
 .endc"""
 
 
@@ -415,7 +415,7 @@ def ring_sources(folder, count):
     devices = {}
     for index in range(count):
         for column, node in enumerate(NODES):
-            wave = read_raw(folder, f"ring_{index}_{node}.raw")
+            wave = read_raw(folder, f"noise_ring_{index}_{node}.raw")
             for device, (total, flicker) in device_densities(wave, "xring.").items():
                 if device.rsplit(".", 1)[-1] not in RING_GROUPS:
                     raise Failed(f"ring device {device} belongs to no noise group")
@@ -463,15 +463,10 @@ def pump_source(folder, name):
 
 # runs
 
-def simulate(runner, name, body):
-    # one thread a run, because a command bench's ngspice reads no .spiceinit and its default threads spin
-    return runner.simulate(name, body.replace(".control", ".control\nset num_threads=1", 1))
-
-
 def ring_period(runner, band, vtune, name="noise_period"):
     """Period of the loaded ring at (band, vtune), from 30 ns after its start."""
-    simulate(runner, name, period_deck(runner.vdd, band, vtune, 30e-9, 10e-12))
-    wave = read_raw(runner.folder, "period.raw")
+    runner.simulate(name, period_deck(runner.vdd, band, vtune, 30e-9, 10e-12))
+    wave = read_raw(runner.folder, "noise_period.raw")
     edges = crossings(wave, "v(out_free)", runner.vdd / 2, True)
     if edges.size < 8:
         raise Failed(f"band {band}, vtune {vtune:.3f} V: the ring gave {edges.size} rising edges in 30 ns")
@@ -486,24 +481,24 @@ def measure(runner, band, vtune, code=3):
 
     def run(name, body):
         names.append(name)
-        simulate(runner, name, body)
+        runner.simulate(name, body)
 
     # sampler at lock
     run("noise_pulse", pulse_deck(vdd, vtune, code))
-    vmid, width, sharing = pulse_figures(read_raw(runner.folder, "pulse.raw"), vdd)
+    vmid, width, sharing = pulse_figures(read_raw(runner.folder, "noise_pulse.raw"), vdd)
     run("noise_sampler", sampler_deck(vdd, vtune, code))
-    track = read_raw(runner.folder, "sampler_track.raw")
-    reset = read_raw(runner.folder, "sampler_reset.raw")
+    track = read_raw(runner.folder, "noise_sampler_track.raw")
+    reset = read_raw(runner.folder, "noise_sampler_reset.raw")
     run("noise_pumps", pump_deck(vdd, vtune, vmid, code))
     pumps = {"pulse_s": width, "duty": width * REFERENCE_HZ,
-             "cp1": pump_source(runner.folder, "pump_cp1.raw"), "cp2": pump_source(runner.folder, "pump_cp2.raw")}
+             "cp1": pump_source(runner.folder, "noise_pump_cp1.raw"), "cp2": pump_source(runner.folder, "noise_pump_cp2.raw")}
 
     # kicks
     period = ring_period(runner, band, vtune)
     names.append("noise_period")
     deck, times = isf_deck(vdd, band, vtune, vmid, period)
     run("noise_isf", deck)
-    wave = read_raw(runner.folder, "isf.raw")
+    wave = read_raw(runner.folder, "noise_isf.raw")
     stop = float(wave["time"][-1])
     isf = {}
     for copy, (node, scale) in ((copy, kick) for copy, kick in COPIES.items() if kick):

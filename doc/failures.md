@@ -165,11 +165,6 @@ figure printed in the wrong unit. The loop bench names `freq_error_ppm` as print
 
 ## Noise model
 
-**Kick run read 280 CPU-seconds.** The noise model's ngspice runs go through the command bench's runner, whose run
-folder has no `.spiceinit`, so ngspice started its default worker threads, and on a busy machine their spinning was
-counted as CPU time. Each of its decks now sets `num_threads=1` in its control block, and the same run takes 50 to
-80 s.
-
 **Device noise did not add up.** The kit's resistors report their noise as `onoise_r.PATH.rbody` with `_1overf` and
 `_thermal` parts, not in the transistors' `onoise.m.PATH.MODEL.1overf` form, so the sampler's resistors were missed.
 Both forms are read, and a run whose devices do not add up to the output noise within 2 % fails.
