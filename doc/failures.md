@@ -179,10 +179,10 @@ lock and the synchronised loss.
 which can glitch when several bits change at once. They now come from a flop, one cycle after the state, and
 `n25` is delayed to change on the same edge as `hold`.
 
-**Icarus 13 rejects the pump-table package.** `localparam logic [2:0] PUMP_CODE [16]` stops Icarus with "unpacked
-array parameters are not supported yet", and packed array parameters fail the same way. The bench compiles a copy
-of the package in which `PUMP_CODE` is a constant variable, and Yosys reads the package as written. Icarus 13 also
-has no `inside` operator, so the RTL compares states one by one.
+**Icarus 13 rejects array parameters.** `localparam logic [2:0] PUMP_CODE [16]` stops Icarus with "unpacked
+array parameters are not supported yet", and packed array parameters fail the same way. The generated package
+holds the table as one 48-bit vector with a lookup function, which Icarus and Yosys both take. Icarus 13 also has
+no `inside` operator, so the RTL compares states one by one.
 
 **Reset test saw unknown outputs.** With `rst_n` initialised to 0 in its declaration the asynchronous reset saw no
 falling edge, so every flop stayed X. The test now drives reset from X to 0 at time zero, as a pin does at power-up.
@@ -190,3 +190,17 @@ falling edge, so every flop stayed X. The test now drives reset from X to 0 at t
 **Divided edges lost on a reference edge.** The loop model first found the next divided edge from the ring's phase,
 so an edge that fell exactly on a reference edge was skipped when that edge moved the phase (found by its unit
 test, where a window came out one edge short). The model now counts its transitions.
+
+## Noise model
+
+**Device noise did not add up.** The kit's resistors report their noise as `onoise_r.PATH.rbody` with `_1overf` and
+`_thermal` parts, not in the transistors' `onoise.m.PATH.MODEL.1overf` form, so the sampler's resistors were missed.
+Both forms are read, and a run whose devices do not add up to the output noise within 2 % fails.
+
+**Flicker is not 1/f.** The flicker of `nfet_01v8_lvt` falls as about f^-1.2, so an A/f fit over 1 kHz to 1 GHz was
+1.4 times low at 1 MHz and 3.5 times low at 10 kHz. The exponent is now fitted over 1 kHz to 20 MHz.
+
+**Sampled slope read at the wrong level.** The sampler copy in the kick run first tracked an ideal vdd/2, while the
+bias block's vmid sits 16 mV lower at tt (0.8835 V) and 15 mV lower at ss. The tracked triangle crosses vmid near
+its peak, so this moved the slope at ss from 0.34 to 0.12 V/ns. The copy now tracks the bias block's vmid from the
+sampler's own run, and the slope is read after the triangle's level has settled (twelve cycles).
