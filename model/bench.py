@@ -13,7 +13,7 @@ import numpy as np
 
 from andsam_meas.runner import Failed, Runner
 
-from . import cycles, loop, measure, search, table
+from . import cycles, loop, measure, noise, search, table
 from .filter import Filter
 from .ring import RingTable
 
@@ -140,7 +140,30 @@ def main():
           f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
     print("pump table: " + " ".join(map(str, codes)))
     evaluate(measured, ring, filter, codes)
+    random_jitter(runner, measured, ring, filter, codes)
     print(f"cpu_s = {time.process_time() - started + sum(runner.cpu.values()):.1f}")
+
+
+def random_jitter(runner, measured, ring, filter, codes):
+    """Jitter of the locked output at the band that the search picks, N = 25 and 20: an estimate from .noise
+    and the ring's impulse sensitivity function, never from a transient, which ngspice runs without noise."""
+    results = []
+    for modulus in reversed(MODULI):
+        band, _ = search.search(ring, modulus, TREF)
+        vtune = ring.vtune_for(band, modulus * REFERENCE_HZ)
+        if vtune is None:
+            raise Failed(f"the searched band {band} does not hold N = {modulus} inside the window")
+        data = noise.measure(runner, band, vtune, code=codes[band])
+        sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, codes[band])
+        result = noise.jitter(data, sub, modulus * REFERENCE_HZ, runner.temperature + 273.15)
+        results.append(result)
+        split = ", ".join(f"{name} {value:.2f}" for name, value in sorted(result["jitter_ps_by_source"].items(),
+                                                                          key=lambda item: -item[1])[:5])
+        print(f"jitter estimate from .noise and the ISF: N {modulus} band {band}, 10 kHz to 20 MHz; largest sources (ps): {split}")
+        print(f"ring_free_dbc_hz_1mhz = {result['ring_free_dbc_hz_1mhz']:.2f}")
+        print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    (runner.folder / "jitter.json").write_text(json.dumps(results))
+    noise.plot(results[0], runner.folder / "phase_noise.png")
 
 
 def evaluate(measured, ring, filter, codes):

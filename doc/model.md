@@ -1,0 +1,86 @@
+# Phase-domain model
+
+The model gives the figures that no transistor run in CI can: the bandwidth and phase margin of both loops at
+every lock point that the band search can reach, the cold-start lock time with the search, the search's margin,
+the hand-off over start phases and the divider-to-sampler delay, and the random jitter. It lives in `model/` and
+runs as the command bench `model`, which first simulates the blocks at the corner and then evaluates the loop
+with the pump table that the logic holds (`rtl/andsam_pump_table_pkg.sv`). The `loop` bench runs the part of
+the same measurements that its comparison needs and holds the model to the transistor loop on a 10 ps reference
+step.
+
+## Measured inputs
+
+Every parameter comes from a simulation at the corner in the same run, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. Nothing is taken from the plan.
+
+| input | how it is measured | code |
+|---|---|---|
+| ring frequency against vtune, every band | the ring bench's own deck, five points over vmid +- 0.3 V | `measure.ring_table` |
+| ring vtune capacitance | charge of a 20 mV vtune step over whole cycles | `measure.ring_table` |
+| R1, R3, C1, C2, C3 | each device copied from the filter's netlist into a DC and a 1 MHz AC run with the corner's passives | `measure.filter_values` |
+| sampling detector characteristic | CP1 and CP2 charge a cycle against the tap's offset, 16 offsets over one 1 GHz period and six near the balance point | `measure.pumps` |
+| sub-sampling gain Kt at every code | slope of each pump's charge against offset, +-15 ps about the balance point | `measure.pumps` |
+| pump pulse centre | from the pulse node, after the reference edge | `measure.pumps` |
+| helper charge against pulse width | into vctrl and through x, up and dn, 60 ps to 20 ns, from the helper bench's deck | `measure.helper_charges` |
+| inner and outer dead zones, up and dn | the dead-zone bench's deck | `measure.dead_zones` |
+| hold settling | the filter bench's three starts | `measure.hold_settling` |
+
+The loop settles where CP1 and CP2 move equal charge, since then no net charge reaches C1. When the two pumps'
+zero offsets differ, that balance point lies away from CP1's own zero by the difference times 1 / (1 - alpha),
+so the gains are read about the balance point, not about CP1's zero.
+
+## Linear loops
+
+Both loops are written in seconds of timing. A pump of gain k (charge a reference cycle for each second of
+timing error) drives the filter with an average current k e / Tref, of which a share alpha leaves x, so C1 acts
+as C1 / (1 - alpha). The ring turns vtune into a relative frequency change Kvco / f. The open loop is
+
+    G(s) = k / Tref * Z(s) * (Kvco / f) / s * exp(-s (Tpulse + Tref / 2))
+
+with Z the filter's vtune per ampere into vctrl (`filter.Filter.pump`, a nodal solution of the three-node
+filter with the ring's input on C3). Kvco / f is the slope of the band's segment at the lock point. Because the
+charge is set by the timing offset and not by the ring's phase, the bandwidth follows k R1 Kvco / f and is the
+same in every band at the same Kvco / f. The bandwidth is the open loop's unity-gain frequency, and the phase
+margin is read there. The exp(-s Tref / 2) of the sampling makes the continuous loop the more cautious one. At
+the lock point with the highest bandwidth of each corner the sampled loop is also solved exactly, as a train of
+charge packets whose loop gain is the sum of the continuous forward path over every alias.
+
+The helper loop has the same form with k the helper's current and alpha its CP2 share, both read as the slopes
+of charge against width between 60 and 300 ps, the width of the hand-off's last pulses.
+
+## Cycle-by-cycle loop
+
+`model/cycles.py` runs the loop one reference cycle after another. The filter's node voltages follow
+dV/dt = -C^-1 G V exactly between events on a 0.5 ns grid, and the ring's phase in cycles is the integral of the
+band's f(vtune). At each reference edge the sampler reads the tap's offset from the ring's phase and, unless
+`hlp_act` is high, both pumps deliver the measured characteristic's charge a pulse centre later. The PFD compares
+the reference with the divided edges, which fall where the ring's phase passes a multiple of N. Each raw pulse
+loses the dead zone of the present state (inner while `hlp_act` is high) and delivers the measured charge for
+the width that is left, into vctrl and out of x, cycle by cycle while it lasts. `hlp_act` for a cycle is the
+helper's activity in the cycle before, and lock is declared as the logic declares it: 64 cycles with `hlp_act`
+low and the divided count within one of the window.
+
+## Search, lock time and hand-off
+
+The band search (`model/search.py`) is the logic's: four successive-approximation steps from band 8, counts of
+32, 32, 32 and 128 reference cycles after 16 cycles of settling, and the nearer of the two bracketing bands by
+their counts scaled to one window. `tests/test_search_agreement.py` checks it against the logic bench's own
+prediction on the three corners' ring tables. The search margin is the lowest margin of N x fref inside the
+picked band over 64 ring offsets that span one band step, four divided-clock phases and a hold residual of
++-1 mV, which the measured hold settling allows once the 1 us bias start has passed.
+
+The cold start is the bias start, the search's 288 cycles, then the cycle-by-cycle loop from vtune at either
+end of the control window until lock is declared, in the band that the search picks and in the lowest-gain band
+that holds the target.
+
+The hand-off sweep starts the cycle-by-cycle loop at the target's vtune with the phase error beyond the outer
+zone by 16 steps over one ring period, from either side, with the tap's lock points placed at 8 positions over
+one ring period against the PFD's zero (the divider-to-sampler delay), at N = 20 and 25. A start fails when lock
+is not declared within 480 cycles or the helper acts after it has been.
+
+## Pump table
+
+`make table` runs the model bench at tt, ss and ff, and `model/table.py` picks for each band the code that keeps
+the sub-sampling bandwidth nearest 2 MHz at every corner and N at once (the smallest largest ratio either way).
+It writes `rtl/andsam_pump_table_pkg.sv`, which the logic reads and which the model bench reads back at every
+corner, so that every corner's figures use the one table that the chip holds.
