@@ -382,6 +382,7 @@ write loop.raw {' '.join(probes)}
     trace = {"time_us": (time[::50] * 1e6).tolist(), "vctrl": wave["v(xpll.vctrl)"][::50].tolist(),
              "hlp_act": wave["v(hlp_act)"][::50].tolist(), "ref_edges_us": (ref_edges * 1e6).tolist(),
              "phase_error_ns": (errors * 1e9).tolist(), "window_us": [start * 1e6, end * 1e6], "vdd": bench.vdd,
+             "model_phase_error_ns": (free.phase_error(TREF)[:total] * 1e9).tolist(),
              "band": band, "modulus": options.modulus}
     if options.step:
         after = slice(step_cycle, step_cycle + STEP_CYCLES)

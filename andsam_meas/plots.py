@@ -48,6 +48,10 @@ def lock(path, out, title):
     top.set_ylabel("vctrl (V)")
     top.set_title(title)
     bottom.plot(trace["ref_edges_us"], trace["phase_error_ns"], marker=".", markersize=2, linewidth=0.6, label="div - ref")
+    if "model_phase_error_ns" in trace:
+        count = min(len(trace["ref_edges_us"]), len(trace["model_phase_error_ns"]))
+        bottom.plot(trace["ref_edges_us"][:count], trace["model_phase_error_ns"][:count], linewidth=0.8,
+                    linestyle=":", color="black", label="model, same start")
     flag = [level / trace["vdd"] for level in trace["hlp_act"]]
     bottom.plot(trace["time_us"], flag, linewidth=0.8, label="hlp_act (high = 1)")
     for edge in trace["window_us"]:
