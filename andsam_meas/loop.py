@@ -304,6 +304,8 @@ def main(arguments=None, environment=None):
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
     measured = {"pumps": measure.pumps(bench, shape_code=code, codes=[code]),
                 "helper": measure.helper_charges(bench), "zones": measure.dead_zones(bench)}
+    (bench.folder / "measured.json").write_text(json.dumps(
+        {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
     zones = measured["zones"]
     print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
     print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
