@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop bench twins unit test signoff plots clean cases logic logic-synth
+.PHONY: setup loop model bench twins unit test signoff plots clean cases logic logic-synth table
 
 setup: $(VENV)/.done
 
@@ -18,6 +18,14 @@ $(VENV)/.done: requirements.txt
 # whole loop at transistor level, one corner (typical by default)
 loop: setup
 	$(ACTIVATE) signoff sim signoff/andsam.toml loop --corner $(CORNER)
+
+# block measurements and the phase-domain model, one corner
+model: setup
+	$(ACTIVATE) signoff sim signoff/andsam.toml model --corner $(CORNER)
+
+# the pump table: the model's measurements at tt, ss and ff, one table fitted to all three, into the logic's package
+table: setup
+	$(ACTIVATE) python3 -m model.make_table
 
 # one block bench at one corner
 bench: setup
@@ -54,3 +62,4 @@ clean:
 plots: setup
 	$(ACTIVATE) python -m andsam_meas.plots tuning build/signoff/andsam/spec/ring/tt/run.log doc/tuning_tt.png "ring tuning at tt (schematic, real loads)"
 	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (schematic)"
+	$(ACTIVATE) python -m model.plot_noise build/signoff/andsam/spec/model/tt/jitter.json doc/phase_noise_tt.png
