@@ -118,10 +118,13 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
     trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), 480, vtune,
                             phase=-error / period)
     errors = trace.phase_error(TREF)
-    first = next((cycle for cycle, pulses in enumerate(trace.pulses) if pulses), 0)
-    overshoot = float(max(0.0, np.nanmax(-side * errors[first:]))) if np.isfinite(errors[first:]).any() else 0.0
-    failed = trace.locked_at < 0 or any(trace.pulses[trace.locked_at:])
-    return failed, overshoot
+    final = errors[-20:]
+    failed = trace.locked_at < 0 or any(trace.pulses[trace.locked_at:]) or not np.all(np.isfinite(final))
+    if failed:
+        return True, np.nan
+    # the largest swing past the phase where the loop ends, against the side it started from
+    overshoot = float(max(0.0, np.nanmax(-side * (errors - np.mean(final)))))
+    return False, overshoot
 
 
 def main():
@@ -226,7 +229,7 @@ def evaluate(measured, ring, filter, codes):
                 for start in np.arange(SWEEP_PHASES) / SWEEP_PHASES:
                     failed, overshoot = handoff(measured, ring, filter, band, modulus, codes[band], vtune, side, delay, start)
                     failures += failed
-                    worst = max(worst, overshoot)
+                    worst = worst if failed else max(worst, overshoot)
         print(f"hand-off: N {modulus} band {band}, {2 * SWEEP_DELAYS * SWEEP_PHASES} starts, largest overshoot {worst * 1e9:.3f} ns")
         print(f"handoff_failures = {failures}")
         print(f"handoff_overshoot_ns = {worst * 1e9:.4f}")
