@@ -77,7 +77,8 @@ let t_stop = 0
 let divider_current = 0
 let divider_mw = 0
 
-* ring frequency, and the count of the divider that the ring drives
+* ring frequency, the count of the divider that the ring drives, and the power of the divider under test,
+* which the sine runs at 1.0 GHz meanwhile
 tran 10p 80n 0 10p uic
 meas tran t_first when v(ring_out)=$&vmid rise=5
 meas tran t_second when v(ring_out)=$&vmid rise=6
@@ -89,14 +90,22 @@ meas tran t_divided when v(ring_div)=$&vmid rise=1 td=5n
 meas tran t_divided_end when v(ring_div)=$&vmid rise=3 td=5n
 let ring_count = (t_divided_end - t_divided)*f_ring/2
 
+* divider power over one output period, after the first, which follows the power-up state
+meas tran t_start when v(div)=$&vmid rise=2
+meas tran t_stop when v(div)=$&vmid rise=3
+meas tran divider_current avg i(vdd) from=$&t_start to=$&t_stop
+let divider_mw = -supply*divider_current*1e3
+
 * the ring and its loads stand still during the sweep
 alter vring dc = 0
 alter vtune dc = 0
 
-* sweep, N = 20 from 1.25 times the ring in steps of 15 %, N = 25 from there in steps of 2 %
+* sweep, N = 20 from 1.6 times the ring in steps of 15 %, N = 25 from its result in steps just under 1 %
 * the step repeats while the count holds, or the other way while it fails, and the bracket is then halved to 1 %
+* a failing divider miscounts every period (25 or 30 for 20), so two periods after the first are checked
+* 35 steps an input cycle put the limit within 0.2 % of a run at 100
 let ratio = 1.15
-let f = 1.25*f_ring
+let f = 1.6*f_ring
 let side = 0
 while side < 2
   let modulus = 20 + 5*side
@@ -108,19 +117,19 @@ while side < 2
   while step < 24
     let stimulus[2] = f
     alter @vsine[sin] = stimulus
-    let tstep = 1/(50*f)
-    let tstop = 8*modulus/f
+    let tstep = 1/(35*f)
+    let tstop = 5*modulus/f
     tran $&tstep $&tstop 0 $&tstep uic
 
-    * count div edges, then check five whole periods
+    * count div edges, then check two whole periods
     linearize v(div)
     let samples = length(v(div))
     let edges = (samples - 1)*mean((v(div)[1, samples - 1] gt vmid)*(v(div)[0, samples - 2] le vmid))
     let correct = 0
-    if edges >= 7
+    if edges >= 4
       let correct = 1
       let k = 2
-      while k <= 7
+      while k <= 4
         meas tran t_edge when v(div)=$&vmid rise=$&k
         if k > 2
           let error = abs((t_edge - t_previous)*f - modulus)
@@ -156,21 +165,11 @@ while side < 2
   let f_max[side] = f_pass
   let f = f_pass
   if f_pass = 0
-    let f = 1.25*f_ring
+    let f = 1.6*f_ring
   end
-  let ratio = 1.02
+  let ratio = 1.0099
   let side = side + 1
 end
-
-* divider power at 1.0 GHz, N = 25, over three whole output periods
-alter vn25 dc = $&supply
-let stimulus[2] = 1e9
-alter @vsine[sin] = stimulus
-tran 20p 130n 0 20p uic
-meas tran t_start when v(div)=$&vmid rise=2
-meas tran t_stop when v(div)=$&vmid rise=5
-meas tran divider_current avg i(vdd) from=$&t_start to=$&t_stop
-let divider_mw = -supply*divider_current*1e3
 
 let f_div_max = f_max[0]
 if f_max[1] < f_div_max
