@@ -1,4 +1,4 @@
-"""C1 multiplication from the charges that the two sub-sampling pumps deliver, against the tap's timing offset."""
+"""C1 multiplication and sub-sampling gain from the charges that the two pumps deliver against the tap's timing offset."""
 
 import sys
 
@@ -18,7 +18,7 @@ def figures(records):
     groups = {}
     for record in records:
         groups.setdefault((record["code"], record["vctrl"]), []).append(record)
-    result, multiplications, gains = {}, [], []
+    result, multiplications, slopes = {}, [], {}
     for (code, vctrl), points in sorted(groups.items()):
         offsets = [point["offset_ps"] for point in points]
         into_vctrl = slope(offsets, [point["q1"] for point in points])
@@ -27,13 +27,21 @@ def figures(records):
             raise BadInput(f"code {code:g}, vctrl {vctrl:g}: CP1's slope is {into_vctrl:g} and CP2's {out_of_x:g}, so no multiplication")
         # a net slope of opposite sign to CP1's means CP2 outweighs it: the filter's zero is lost
         multiplications.append(into_vctrl / (into_vctrl - out_of_x))
-        gains.append((code, abs(into_vctrl)))
+        slopes.setdefault(code, []).append((vctrl, into_vctrl, out_of_x))
     result["c1_mult_min"] = min(multiplications)
     result["c1_mult_max"] = max(multiplications)
-    # one reference period of charge per second of tap offset, per radian of a 1.0 GHz ring
-    for code in sorted({code for code, _ in gains}):
-        rate = min(gain for each, gain in gains if each == code)
-        result[f"kss_code{code:g}_ua_per_rad"] = rate / (2 * np.pi * 1e9) / 25e-9 * 1e6
+
+    # kt is charge a reference cycle per second of tap offset, which the sampler's rc sets whatever the ring's band
+    # cp2 is signed against cp1, so a cp2 that works against cp1 reads negative
+    for code, levels in sorted(slopes.items()):
+        if len(levels) % 2 == 0:
+            raise BadInput(f"code {code:g} needs an odd number of vctrl levels, so that one is the middle")
+        _, into_vctrl, out_of_x = sorted(levels)[len(levels) // 2]
+        kt1 = abs(into_vctrl)
+        kt2 = out_of_x * np.sign(into_vctrl)
+        result[f"kt1_code{code:g}_ua"] = kt1 * 1e6
+        result[f"kt2_code{code:g}_ua"] = kt2 * 1e6
+        result[f"cp2_ratio_code{code:g}"] = kt2 / kt1
     return result
 
 

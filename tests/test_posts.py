@@ -51,14 +51,34 @@ def test_pumps_multiplication_known_answer():
     result = pumps.compute(pump_lines({(0, 0.6): (3e-3, 2e-3), (7, 1.2): (6e-3, 3e-3)}))
     assert result["c1_mult_max"] == pytest.approx(3.0, rel=1e-4)
     assert result["c1_mult_min"] == pytest.approx(2.0, rel=1e-4)
-    # 3e-3 C/s over one radian of 1 GHz and 25 ns: 19.1 uA/rad
-    assert result["kss_code0_ua_per_rad"] == pytest.approx(3e-3 / (2 * 3.14159265 * 1e9) / 25e-9 * 1e6, rel=1e-4)
+
+
+def test_pumps_gain_known_answer():
+    # 130 uA is 1.3 fC a cycle for 10 ps of offset; the middle level is taken in either order
+    levels = {(0, 0.6): (100e-6, 60e-6), (0, 0.9): (130e-6, 87e-6), (0, 1.2): (160e-6, 120e-6), (7, 0.9): (290e-6, 193e-6)}
+    for table in (levels, dict(reversed(list(levels.items())))):
+        result = pumps.compute(pump_lines(table))
+        assert result["kt1_code0_ua"] == pytest.approx(130, rel=1e-4)
+        assert result["kt2_code0_ua"] == pytest.approx(87, rel=1e-4)
+        assert result["cp2_ratio_code0"] == pytest.approx(87 / 130, rel=1e-4)
+        assert result["kt1_code7_ua"] == pytest.approx(290, rel=1e-4)
+        assert result["cp2_ratio_code7"] == pytest.approx(193 / 290, rel=1e-4)
+
+
+def test_pumps_gain_sign():
+    # a falling characteristic gives the same gain; a CP2 against CP1 reads negative
+    result = pumps.compute(pump_lines({(0, 0.9): (-130e-6, -87e-6)}))
+    assert result["kt1_code0_ua"] == pytest.approx(130, rel=1e-4)
+    assert result["kt2_code0_ua"] == pytest.approx(87, rel=1e-4)
+    result = pumps.compute(pump_lines({(0, 0.9): (130e-6, -87e-6)}))
+    assert result["kt2_code0_ua"] == pytest.approx(-87, rel=1e-4)
+    assert result["cp2_ratio_code0"] == pytest.approx(-87 / 130, rel=1e-4)
 
 
 def test_pumps_sign_and_order():
     # a falling characteristic gives the same multiplication; reversed listing gives the same extremes
-    forward = {(0, 0.6): (-3e-3, -2e-3), (0, 0.9): (3e-3, 2.4e-3)}
-    backward = {(0, 0.9): (3e-3, 2.4e-3), (0, 0.6): (-3e-3, -2e-3)}
+    forward = {(0, 0.6): (-3e-3, -2e-3), (0, 0.9): (3e-3, 2.4e-3), (0, 1.2): (3e-3, 2.4e-3)}
+    backward = {(0, 1.2): (3e-3, 2.4e-3), (0, 0.9): (3e-3, 2.4e-3), (0, 0.6): (-3e-3, -2e-3)}
     for table in (forward, backward):
         result = pumps.compute(pump_lines(table))
         assert result["c1_mult_min"] == pytest.approx(3.0, rel=1e-4)
@@ -72,6 +92,10 @@ def test_pumps_broken_input_fails():
         pumps.compute(pump_lines({(0, 0.6): (3e-3, 2e-3)}, offsets=(10,)))
     with pytest.raises(records.BadInput):
         pumps.compute("pumps: code 0 vctrl 0.6 offset_ps 10 q1 1e-15\n")
+    with pytest.raises(records.BadInput):
+        pumps.compute("pumps: code 0 vctrl 0.6 offset_ps 10 q1 1e-15 q2 -\n")
+    with pytest.raises(records.BadInput):
+        pumps.compute(pump_lines({(0, 0.6): (3e-3, 2e-3), (0, 1.2): (3e-3, 2e-3)}))
 
 
 def helper_lines(points):
