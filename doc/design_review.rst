@@ -54,7 +54,8 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Filter impedance scaled down 4.5 times (R1 3.3 kohm, C1 36 pF), pump units of 1 uA or more, no pfet
        mirror in the ratio path.
      - Rows ``c1_mult_min`` and ``c1_mult_max`` (bench ``pumps``, 20 mismatch samples at every corner) and the
-       planted fault ``cp2_three_units``. ``ss_phase_margin`` is pending (``andsam:spec:ss_phase_margin``).
+       planted fault ``cp2_three_units``, aimed at the nominal row ``c1_mult_nominal_max``. ``ss_phase_margin`` is
+       pending (``andsam:spec:ss_phase_margin``).
    * - 6
      - Starving devices present 0.27 to 0.63 pF at vtune, and with C2 of 0.3 pF the second pole falls to 12 to
        15 MHz.

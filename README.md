@@ -57,6 +57,13 @@ mean + 3 sigma of 20 samples, as the row says.
 | vmid settling after a 10 uA step, hold closed | 56 | 97 | 31 | at most 120 (own) | ns | `vmid_step` |
 | hold settling of C1 and vtune to vmid, worst start | 333 | 484 | 235 | at most 1000 (own) | ns | `filter_hold` |
 
+The ring, divider and pump benches were shortened after that run, and two of their figures moved because the
+old benches mismeasured them (see the ring and sspd sections of the design failures). With the revised benches
+the vtune input capacitance is 206 fF at tt (`signoff sim signoff/andsam.toml ring --corner tt`, 2026-12-20), and
+the C1 multiplication is 2.92 at tt and 2.96 at ss at its lowest (mean - 3 sigma), and 3.21 at tt and 3.29 at ss
+at its highest (mean + 3 sigma), from `signoff sim signoff/andsam.toml pumps --corner tt --samples 20` and
+`--corner ss` of 2026-12-21. The pump bench was not rerun with samples at ff.
+
 The spur row binds the extracted sampling block at ss, so the spur figures above, from the schematic, do not
 sign it. The phase-domain model (jitter, loop bandwidth, phase margins, lock time, hand-off sweep, search margin,
 agreement with the transistors), the control logic and its flow, the layout and the datasheet are not built yet;
@@ -100,8 +107,8 @@ high) and ff (1.89 V, -40 C, passives low).
 
 | bench | what it runs |
 |---|---|
-| `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf, divider and sspd |
-| `pumps` | sspd with both pumps held at three vctrl levels, codes 0 and 7, five tap offsets about the lock point; 20 mismatch samples |
+| `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf and divider and by a copy of the sspd's isolation inverter and RC |
+| `pumps` | sspd with both pumps held at three vctrl levels, codes 0 and 7, two warm-up cycles and two tap offsets about the lock point in each run; 20 mismatch samples, and the nominal sample alone for the planted fault |
 | `helper` | 20 ns helper pulses up and down at five vctrl levels, through the real bias block |
 | `deadzone` | the PFD's inner and outer dead zones for up and dn, and a scripted check of `hlp_act` |
 | `divider` | the divider's highest correct input frequency for N = 20 and 25, against the ring's highest |

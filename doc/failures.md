@@ -44,6 +44,31 @@ others do not. The model will carry the measured gain of every band.
 **Bench vectors lost between runs.** Vectors made with `let` after a `tran` belong to that run's plot and vanish
 at the next one. Every vector is now declared before the first analysis.
 
+**No edge times at ff, 125 C and 1.71 V.** At this crossing the ring bench's rows were voided, although every band
+oscillated (0.53 to 1.77 GHz over the window), because the 10-90 % edge measures on `out` and `tap` found no
+crossing. The swing was at fault, not the measure. At 1.0 GHz (band 9, vtune 0.847 V) both nodes fall no lower
+than 0.200 V, 11.7 % of the supply, because the starved foot is still discharging when the next rise begins, and
+they reach 95.8 % at the top. At tt the swing is 3.7 to 98.3 %. The bench now prints the swing of both nodes as
+`out_low_pct`, `out_high_pct`, `tap_low_pct` and `tap_high_pct`, measures the edges only where both levels are
+crossed, and otherwise prints a note in their place, so that a failed measure can neither void the band rows nor
+leave a zero. With that change the crossing gives a band margin of 16.4 % (`signoff sim signoff/andsam.toml ring
+--corner ff --at temp=125 --at vdd=1.71`, 2026-12-20). The `duty` and `divider` benches were not run at that
+crossing, so whether the loads tolerate the short swing there is open.
+
+**Slow bands read with vtune 20 mV high.** The capacitance step of 20 mV at 40 ns was reached by every sweep run
+longer than 40 ns (3 ns and 24 periods), which at tt were the slower points of bands 0 to 6, so their last cycles
+ran at the stepped vtune and read up to 0.37 % fast (band 0 at 0.75 V), and up to 0.79 % at ss. The step source
+now stays at zero until the capacitance run, and the old bench with its step removed agrees with the new one
+within 0.014 % at every point at tt and ss (`signoff sim signoff/andsam.toml ring --corner tt`, and `--corner ss`,
+on a copy of the project with the old deck, 2026-12-20 and 2026-12-21). The lowest gain moved from 244 to 232 MHz/V at tt and from 166 to
+149 MHz/V at ss.
+
+**vtune capacitance read 134 fF.** The bench integrated the step source's current between rising edges of `out`,
+where the starving devices' gate current peaks, at 50 steps a cycle, and the partial steps at the ends of the
+windows lost about a third of the step's charge. A current-controlled source into 1 pF now meters the charge,
+which is averaged over four whole cycles before and after the step. At tt the bench reads 206 fF
+(`signoff sim signoff/andsam.toml ring --corner tt`, 2026-12-20). C2 of 1.35 pF is still more than twice that.
+
 ## helper_cp, filter and bias
 
 **Up replica out of regulation.** An nfet-input amplifier driving the HP2 mirror gate lost regulation near the top
@@ -150,6 +175,25 @@ with a warm-up cycle and wraps round.
 
 **Timestep too small at 130 ns.** A 10 ps step grid met a round tap breakpoint and ngspice stopped at a 1.25e-23 s
 step. The tap delay is now an odd 0.5137 ns and the step 9 ps.
+
+**C1 multiplication read low, and spread wide, from the first cycles.** The pump bench ran one warm-up cycle and
+then five offsets 10 ps apart, one cycle each. The first cycle after the operating point reads several fC off, the
+second still moves by up to 2 % of the signal at ss, and the charges settle over about ten more cycles by an amount
+that differs from one mismatch sample to the next. A long form of the bench, with three warm-up cycles and each
+offset held for three cycles in the order +20, -20, +20 ps so that the drift cancels, read the multiplication up to
+2.6 % above the old bench on the same samples (`signoff sim signoff/andsam.toml pumps --corner tt --samples 3` on a
+copy of the project with that deck, 2026-12-21). The bench now runs two warm-up cycles and then tap offsets of -20
+and +20 ps on one staircase of 40 ps steps, because a cycle also keeps some memory of the step into it, and equal
+steps make that memory the same at both points. It reads within 0.3 % of the long form on those samples, and the
+sampled spread narrowed, as the table shows (`signoff sim signoff/andsam.toml pumps --corner tt --samples 20`, and
+`--corner ss`, 2026-12-21, against the old bench at tt on 2026-12-20 and, at ss, the full run of 2026-12-20).
+
+| figure | old bench | new bench |
+|---|---|---|
+| c1_mult_min at tt, mean and sigma | 3.026, 0.063 | 3.057, 0.045 |
+| c1_mult_max at tt, mean and sigma | 3.088, 0.052 | 3.109, 0.032 |
+| c1_mult_min at ss, mean - 3 sigma | 2.71 | 2.96 |
+| c1_mult_max at ss, mean + 3 sigma | 3.42 | 3.29 |
 
 ## Whole loop
 
