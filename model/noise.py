@@ -259,20 +259,33 @@ def crossings(wave, name, level, rising):
         raise Failed(f"the run saved no {name}") from None
 
 
+def whole_edges(edges, period):
+    """Crossings less those within half a period of the one kept before: a kick on a slow edge near the
+    threshold can cross it three times, and only the first crossing is the edge."""
+    kept = []
+    for edge in edges:
+        if not kept or edge - kept[-1] > period / 2:
+            kept.append(edge)
+    return np.asarray(kept)
+
+
 def timing_offsets(wave, copy, level, period):
     """Edge times of a kicked copy and their offsets from the unkicked one, every node and both directions."""
     rows = []
     for node in NODES:
         for rising in (True, False):
-            reference = crossings(wave, node_vector("ref", node), level, rising)
-            kicked = crossings(wave, node_vector(copy, node), level, rising)
-            count = min(reference.size, kicked.size)
-            if abs(reference.size - kicked.size) > 1 or count < 10:
+            reference = whole_edges(crossings(wave, node_vector("ref", node), level, rising), period)
+            kicked = whole_edges(crossings(wave, node_vector(copy, node), level, rising), period)
+            if abs(reference.size - kicked.size) > 1 or min(reference.size, kicked.size) < 10:
                 raise Failed(f"copy {copy}: {kicked.size} {node} edges against {reference.size} unkicked; the copies do not run alike")
-            offset = kicked[:count] - reference[:count]
-            if np.any(np.abs(offset) > period / 4):
+            # each kicked edge against the nearest unkicked one, so that an edge more at either end pairs nothing
+            nearest = np.clip(np.searchsorted(reference, kicked), 1, reference.size - 1)
+            nearest = np.where(np.abs(reference[nearest - 1] - kicked) < np.abs(reference[nearest] - kicked), nearest - 1, nearest)
+            offset = kicked - reference[nearest]
+            inside = (kicked > reference[0] + period / 2) & (kicked < reference[-1] - period / 2)
+            if np.any(np.abs(offset[inside]) > period / 4):
                 raise Failed(f"copy {copy}: a {node} edge moved by more than a quarter period, so the kicks are not small")
-            rows.append(np.column_stack([kicked[:count], offset]))
+            rows.append(np.column_stack([kicked[inside], offset[inside]]))
     table = np.vstack(rows)
     return table[np.argsort(table[:, 0])]
 

@@ -308,3 +308,10 @@ def test_pulse_figures():
     assert sharing == pytest.approx(0.35)
     with pytest.raises(Failed):
         noise.pulse_figures(pulse_wave(4.3e-9, -0.8, 0.28), 1.8)
+
+
+def test_a_kick_near_the_threshold_adds_no_edge():
+    period = 1e-9
+    edges = np.array([0.0, 1e-9, 1.02e-9, 1.03e-9, 2e-9, 3e-9])
+    assert noise.whole_edges(edges, period) == pytest.approx([0.0, 1e-9, 2e-9, 3e-9])
+    assert noise.whole_edges(np.array([0.0, 0.4e-9, 1e-9]), period) == pytest.approx([0.0, 1e-9])
