@@ -200,22 +200,23 @@ def evaluate(measured, ring, filter, codes):
     if residual > BIAS_START:
         raise Failed(f"hold settles in {residual * 1e9:.0f} ns, after the {BIAS_START * 1e9:.0f} ns bias start that the search waits")
     for modulus in MODULI:
-        value, where = search.margin(ring, modulus, TREF, REFERENCE_HZ, vtune_error=1e-3)
+        value, where = search.margin(ring, modulus, TREF, vtune_error=1e-3)
         print(f"search: N {modulus}, worst at offset {where['offset']} of 64, band {where['band']}")
         print(f"search_margin_pct = {value:.3f}")
 
-    # cold start, from both ends of the window in the searched band and the lowest-gain band
+    # cold start: hold leaves vtune at vmid, and the target sits where the search leaves it, here at the lowest and
+    # the highest vtune of the search sweep, so that the helper pulls towards either end of the window
     for modulus in MODULI:
-        picked, _ = search.search(ring, modulus, TREF)
-        holding = [(ring.gain(band, vtune), band) for each, band, vtune in points if each == modulus]
-        bands = sorted({picked, min(holding)[1]} if holding else {picked})
-        for band in bands:
-            for start in ring.window:
-                value = lock_time(measured, ring, filter, band, modulus, codes[band], start)
-                if value is None:
-                    raise Failed(f"cold start at N {modulus}, band {band}, from vtune {start:.2f} V: no lock in {LOCK_LIMIT_CYCLES} cycles")
-                print(f"cold start: N {modulus} band {band} from vtune {start:.3f} V")
-                print(f"lock_time_us = {value * 1e6:.3f}")
+        found = [result for result in search.sweep(ring, modulus, TREF) if result["vtune"] is not None]
+        if not found:
+            raise Failed(f"no search at N = {modulus} leaves the target inside the picked band's window")
+        for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
+            scaled = ring.scaled(case["scale"])
+            value = lock_time(measured, scaled, filter, case["band"], modulus, codes[case["band"]], ring.vmid)
+            if value is None:
+                raise Failed(f"cold start at N {modulus}, band {case['band']}: no lock in {LOCK_LIMIT_CYCLES} cycles")
+            print(f"cold start: N {modulus} band {case['band']}, target at vtune {case['vtune']:.3f} V, from vmid")
+            print(f"lock_time_us = {value * 1e6:.3f}")
 
     # hand-off over start phases on both sides and the divider-to-sampler delay
     for modulus in MODULI:

@@ -17,6 +17,7 @@ from scipy.linalg import expm
 from .filter import VCTRL, VTUNE, X, Filter
 
 GRID = 0.5e-9
+EDGE_PULSE = 20e-12  # the output pulse at a zone's edge, as the dead-zone bench defines the zone
 
 
 @dataclass
@@ -149,10 +150,15 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         delivered[side] = 0.0
 
     def deliver(side, time):
-        """The charge that the pulse has given by now, less what it gave before."""
+        """The charge that the pulse has given by now, less what it gave before.
+
+        A zone is measured as the raw width that first passes a pulse of EDGE_PULSE, so a raw pulse just past
+        its zone leaves that much, and one inside it leaves nothing.
+        """
         width = time - raw[side] - zone[side]
-        if width <= 0 or not helper_enabled:
+        if width < 0 or not helper_enabled:
             return
+        width += EDGE_PULSE
         q1, q2 = plant.helper.charge(side, width)
         step = q1 - delivered[side]
         if step <= 0:

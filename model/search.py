@@ -44,22 +44,29 @@ def search(ring, modulus, tref, phase=0.0, vtune_error=0.0):
     return min(choices, key=distance), counts
 
 
-def margin(ring, modulus, tref, reference_hz, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune_error=0.0):
-    """Lowest margin of N x fref inside the picked band, over ring offsets spanning one band step.
+def sweep(ring, modulus, tref, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune_error=0.0):
+    """Every search over ring offsets spanning one band step, divided-clock phases and hold residuals.
 
     The ring is scaled by (f[b+1] / f[b]) ** (k / offsets) about its own table, which moves the target across
-    one whole band step, and each offset is searched from several divided-clock phases.
+    one whole band step. Each result holds the scale, the phase, the picked band and the target's vtune in it
+    (None outside the window).
     """
-    target = modulus * reference_hz
+    target = modulus / tref
     steps = [float(ring.frequency(band + 1, ring.vmid) / ring.frequency(band, ring.vmid)) for band in range(15)]
     step = float(np.exp(np.mean(np.log(steps))))
-    worst = (np.inf, None)
+    results = []
     for index in range(offsets):
-        scaled = ring.scaled(step ** (index / offsets))
+        scale = step ** (index / offsets)
+        scaled = ring.scaled(scale)
         for phase in phases:
-            for error in {vtune_error, -vtune_error}:
+            for error in sorted({vtune_error, -vtune_error}):
                 band, _ = search(scaled, modulus, tref, phase, error)
-                value = scaled.margin_pct(band, target)
-                if value < worst[0]:
-                    worst = (value, {"offset": index, "phase": phase, "band": band, "scale": step ** (index / offsets)})
-    return worst
+                results.append({"offset": index, "scale": scale, "phase": phase, "band": band,
+                                "margin_pct": scaled.margin_pct(band, target), "vtune": scaled.vtune_for(band, target)})
+    return results
+
+
+def margin(ring, modulus, tref, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune_error=0.0):
+    """Lowest margin of N x fref inside the picked band over the sweep, and where it fell."""
+    worst = min(sweep(ring, modulus, tref, offsets, phases, vtune_error), key=lambda result: result["margin_pct"])
+    return worst["margin_pct"], worst

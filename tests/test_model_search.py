@@ -41,10 +41,10 @@ def test_count_quantises_down():
 
 def test_margin_over_one_band_step():
     ring = ladder()
-    value, where = search.margin(ring, 25, 25e-9, 40e6)
+    value, where = search.margin(ring, 25, 25e-9)
     # the target always lies within about one band step of a band's centre, so well inside its +-15 %
     assert 9 < value < 15
     assert 0 <= where["offset"] < 64
     narrow = RingTable([(band, vtune, f * (1 + (vtune - 0.9) / 3)) for band, vtune, f in
                         [(b, v, 0.6e9 * 1.05 ** b) for b in range(16) for v in (0.6, 0.9, 1.2)]], vmid=0.9)
-    assert search.margin(narrow, 25, 25e-9, 40e6)[0] < value
+    assert search.margin(narrow, 25, 25e-9)[0] < value
