@@ -1,8 +1,11 @@
-"""The helper pump pair's net charge into C1 over the control window, as a share of its mid-window value."""
+"""The helper pump pair's net charge into C1 over the control window, and its multiplication of C1 on short pulses."""
 
+import math
 import sys
 
 from .records import BadInput, main, read
+
+SHORT_WIDTHS = {"150": 150e-12, "300": 300e-12}
 
 
 def figures(records):
@@ -25,8 +28,46 @@ def figures(records):
     return result
 
 
+def pulse(records, direction, width):
+    """The one record of a direction at a width, matched to 1 %."""
+    found = [record for record in records
+             if record.get("dir") == direction and math.isclose(record["width"], width, rel_tol=0.01)]
+    if len(found) != 1:
+        raise BadInput(f"{len(found)} helper_width lines for {direction} pulses of {width * 1e12:g} ps, not one")
+    return found[0]
+
+
+def multiplication(record):
+    """C1 as the helper sees it: the charge into vctrl over the net charge left on C1."""
+    into_vctrl, net = record["q1"], record["q1"] - record["q2"]
+    name = f"{record['dir']} pulse of {record['width'] * 1e12:g} ps"
+    if into_vctrl <= 0:
+        raise BadInput(f"the {name} put {into_vctrl:g} C into vctrl, so it has no multiplication")
+    if net == 0:
+        raise BadInput(f"the {name} left no net charge on C1")
+    # a negative net charge gives a negative multiplication, which fails any window
+    return into_vctrl / net
+
+
+def width_figures(records):
+    if any(record.get("dir") not in ("up", "dn") for record in records):
+        raise BadInput("every helper_width line needs dir up or dir dn")
+    result, short = {}, []
+    for label, width in SHORT_WIDTHS.items():
+        for direction in ("up", "dn"):
+            value = multiplication(pulse(records, direction, width))
+            result[f"mult_{label}_{direction}"] = value
+            short.append(value)
+    result["mult_short_min"] = min(short)
+    result["mult_short_max"] = max(short)
+    result["charge_updn_150"] = pulse(records, "up", 150e-12)["q1"] / pulse(records, "dn", 150e-12)["q1"]
+    return result
+
+
 def compute(text):
-    return figures(read(text, "helper", ("dir", "vctrl", "net")))
+    result = figures(read(text, "helper", ("dir", "vctrl", "net")))
+    result.update(width_figures(read(text, "helper_width", ("dir", "width", "q1", "q2"))))
+    return result
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
-helper pump pair: net charge into c1 of 20 ns pulses across the control window
+helper pump pair: net charge into c1 across the control window, and charge against pulse width
 
 * off steps vctrl from vmid; at +-0.6 V x stays at the window end, so vctrl carries the helper's 0.3 V step on top of it
-.param off=0 width=20n
+* width is the pulse's width at half supply at the source, whose edges take 50 ps
+.param off=0 width=20n dn_start=60n
 .param level={vdd/2+off}
 .param xlevel={vdd/2+min(max(off,-0.3),0.3)}
 
@@ -20,8 +21,8 @@ vvctrl vctrl 0 {level}
 vx x 0 {xlevel}
 
 * up and down pulses through kit inverters
-vup_source up_source 0 pulse(0 {vdd} 10n 50p 50p {width} 200n)
-vdn_source dn_source 0 pulse(0 {vdd} 60n 50p 50p {width} 200n)
+vup_source up_source 0 pulse(0 {vdd} 10n 50p 50p {width-5e-11} 200n)
+vdn_source dn_source 0 pulse(0 {vdd} {dn_start} 50p 50p {width-5e-11} 200n)
 xup_driver1 up_mid up_source vdd_driver 0 helper_bench_inverter
 xup_driver2 up up_mid vdd_driver 0 helper_bench_inverter
 xdn_driver1 dn_mid dn_source vdd_driver 0 helper_bench_inverter
@@ -42,6 +43,7 @@ let bias_power = -i(vsupply_bias)*1e6*v(vdd_bias)
 echo "helper_idle_uw = $&helper_power"
 echo "bias_power_uw = $&bias_power"
 
+* 20 ns pulses across the window
 foreach point -0.6 -0.3 0 0.3 0.6
   alterparam off = $point
   reset
@@ -71,22 +73,73 @@ foreach point -0.6 -0.3 0 0.3 0.6
 
   echo "helper: dir up vctrl $&vctrl_level net $&netu q1 $&q1u q2 $&q2u"
   echo "helper: dir dn vctrl $&vctrl_level net $&netd q1 $&q1d q2 $&q2d"
+
+  * supply power while a pulse is on, mid-window
+  if abs($point) lt 0.1
+    meas tran power_up avg i(vsupply_helper) from=12n to=28n
+    meas tran power_dn avg i(vsupply_helper) from=62n to=78n
+    let active_up = -power_up*1e6*v(vdd_helper)[0]
+    let active_dn = -power_dn*1e6*v(vdd_helper)[0]
+    echo "helper_active_up_uw = $&active_up"
+    echo "helper_active_dn_uw = $&active_dn"
+  end
 end
 
-* short pulses at mid-window: the net charge must keep its sign
+* charge against pulse width at mid-window, one line for each direction and width:
+*   helper_width: dir DIR width W input WIN q1 Q1 q2 Q2
+* W is the nominal width and WIN the width measured at the helper's own input, both in s
+* q1 is the charge into vctrl and q2 the charge that hp2 moves through x, in C, each positive in its correct direction
 alterparam off = 0
-foreach pulse 60p 150p 300p 1n
+
+* short pulses need a 2 ps step, or the charge of a 150 ps pulse is 1 to 5 % off
+alterparam dn_start = 30n
+foreach pulse 60p 100p 150p 300p
   alterparam width = $pulse
   reset
-  tran 5p 100n
-  meas tran q1_up integ i(vvctrl) from=9n to=45n
-  meas tran q2_up integ i(vx) from=9n to=45n
-  meas tran q1_dn integ i(vvctrl) from=59n to=95n
-  meas tran q2_dn integ i(vx) from=59n to=95n
-  let netu = q1_up + q2_up
-  let netd = -q1_dn - q2_dn
-  echo "helper_short: dir up width $pulse net $&netu"
-  echo "helper_short: dir dn width $pulse net $&netd"
+  tran 2p 50n 0 2p
+  let nominal = $pulse
+  let half = v(vdd_helper)[0]/2
+
+  * the input width as time above half supply, which reads 0 for a pulse that never gets there
+  let up_high = v(up) gt half
+  let dn_high = v(dn) gt half
+  meas tran input_up integ up_high from=9n to=29n
+  meas tran input_dn integ dn_high from=29n to=50n
+  meas tran q1_up integ i(vvctrl) from=9n to=29n
+  meas tran q2_up integ i(vx) from=9n to=29n
+  meas tran q1_dn integ i(vvctrl) from=29n to=50n
+  meas tran q2_dn integ i(vx) from=29n to=50n
+  let q1u = q1_up
+  let q2u = -q2_up
+  let q1d = -q1_dn
+  let q2d = q2_dn
+  echo "helper_width: dir up width $&nominal input $&input_up q1 $&q1u q2 $&q2u"
+  echo "helper_width: dir dn width $&nominal input $&input_dn q1 $&q1d q2 $&q2d"
+end
+
+alterparam dn_start = 60n
+foreach pulse 1n 3n 10n 20n
+  alterparam width = $pulse
+  reset
+  tran 5p 100n 0 5p
+  let nominal = $pulse
+  let half = v(vdd_helper)[0]/2
+
+  * the input width as time above half supply, which reads 0 for a pulse that never gets there
+  let up_high = v(up) gt half
+  let dn_high = v(dn) gt half
+  meas tran input_up integ up_high from=9n to=59n
+  meas tran input_dn integ dn_high from=59n to=100n
+  meas tran q1_up integ i(vvctrl) from=9n to=59n
+  meas tran q2_up integ i(vx) from=9n to=59n
+  meas tran q1_dn integ i(vvctrl) from=59n to=100n
+  meas tran q2_dn integ i(vx) from=59n to=100n
+  let q1u = q1_up
+  let q2u = -q2_up
+  let q1d = -q1_dn
+  let q2d = q2_dn
+  echo "helper_width: dir up width $&nominal input $&input_up q1 $&q1u q2 $&q2u"
+  echo "helper_width: dir dn width $&nominal input $&input_dn q1 $&q1d q2 $&q2d"
 end
 .endc
 

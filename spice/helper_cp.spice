@@ -8,59 +8,84 @@ xbias_leg pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xbias_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
 * pulse drivers
-* the true and inverted gate drives each sit one stage after the input inverter (inverter against pass gate)
-* up_true rises slowly so that hp2 turns on after hp1, keeping the net charge of 60 to 300 ps pulses positive
-xup_input up_inv up vdd vss helper_cp_inverter wn=0.65 wp=1.3
-xup_true up_true up_inv vdd vss helper_cp_inverter wn=1 wp=0.42
-xup_pass up_inv up_bar vdd vss helper_cp_pass_gate
-xdn_input dn_inv dn vdd vss helper_cp_inverter wn=0.65 wp=1.3
-xdn_true dn_true dn_inv vdd vss helper_cp_inverter wn=1 wp=2
-xdn_pass dn_inv dn_bar vdd vss helper_cp_pass_gate
+* the pass gate stands in for the second inverter, so true and bar switch together
+xup_input up_inv up vdd vss helper_cp_inverter wn=3 wp=6
+xup_stage up_to_bar up_inv vdd vss helper_cp_inverter wn=2 wp=4
+xup_pass up_inv up_to_true vdd vss helper_cp_pass_gate wn=1.6 wp=3.2
+xup_true up_true up_to_true vdd vss helper_cp_inverter wn=2.5 wp=5
+xup_bar up_bar up_to_bar vdd vss helper_cp_inverter wn=2.5 wp=5
+xdn_input dn_inv dn vdd vss helper_cp_inverter wn=3 wp=6
+xdn_stage dn_to_bar dn_inv vdd vss helper_cp_inverter wn=2 wp=4
+xdn_pass dn_inv dn_to_true vdd vss helper_cp_pass_gate wn=2.6 wp=5.2
+xdn_true dn_true dn_to_true vdd vss helper_cp_inverter wn=3 wp=6
+xdn_bar dn_bar dn_to_bar vdd vss helper_cp_inverter wn=3 wp=6
 
-* hp1 up, three 30 uA units
-* switch at l=0.25 because a hot l=0.15 pfet leaks nanoamps into vctrl
+* hp2 drives
+* hp2 switches on the inverse of hp1's gates, so both pumps start on one edge and stop on the other,
+* and a skew between true and bar moves both pulses alike instead of widening one and narrowing the other
+* the copy that starts hp2 up pulls down slowly on purpose: the 10 ps it adds to hp2's start takes back
+* the charge that hp2 up otherwise gains over hp1 on 150 ps pulses at the fast corner
+xup_hp2_true up_true_hp2 up_bar vdd vss helper_cp_inverter wn=1.5 wp=3
+xup_hp2_bar up_bar_hp2 up_true vdd vss helper_cp_inverter wn=0.5 wp=3
+xdn_hp2_true dn_true_hp2 dn_bar vdd vss helper_cp_inverter wn=1 wp=2
+xdn_hp2_bar dn_bar_hp2 dn_true vdd vss helper_cp_inverter wn=1 wp=2
+
+* hp1 up, three 30 uA units steered between vctrl and the dump
+* switches at l=0.25 because a hot l=0.15 pfet leaks into vctrl
+* the switch wells sit on their common source, which lowers |vt| enough for 1 um units
+* wider switches let pulses that barely pass the drivers (75 ps at ff) take more from x than they put into vctrl
 xhp1_up1 up_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xhp1_up2 up_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xhp1_up3 up_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xhp1_up_switch vctrl up_bar up_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
+xhp1_up_switch vctrl up_bar up_source up_source sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
+xhp1_up_dump dump up_true up_source up_source sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 
 * hp1 down, three 30 uA units
 xhp1_dn1 dn_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xhp1_dn2 dn_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xhp1_dn3 dn_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xhp1_dn_switch vctrl dn_true dn_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
+xhp1_dn_dump dump dn_bar dn_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 
-* replicas carry always-on copies of the pulsed switches
+* replicas: always-on copies of one hp1 unit and its switch, drain held at vctrl
 
-* up replica: one hp1 unit whose drain is held at vctrl
+* up replica
 * the amplifier drives a cascode over the hp2 mirror diode, so that its output sits above vctrl near the top rail
 * below about 0.7 V the replica drain stays above vctrl, where hp1 is far from clipping
 xup_replica_unit up_replica_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xup_replica_switch up_replica vss up_replica_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_replica_switch up_replica vss up_replica_source up_replica_source sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_cascode up_replica up_cascode_gate up_mirror vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xup_mirror_diode up_mirror up_mirror up_mirror_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xup_mirror_switch up_mirror_source vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_mirror_diode up_mirror up_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xup_amplifier up_replica vctrl up_cascode_gate ibias vdd vss helper_cp_nfet_amplifier
 xup_compensation up_cascode_gate up_replica sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1
 
-* down replica: one hp1 unit whose drain is held at vctrl
+* down replica
 xdn_replica_unit dn_replica_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xdn_replica_switch dn_replica vdd dn_replica_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn_mirror_switch dn_mirror_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_mirror_master dn_replica dn_mirror dn_mirror_source vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn_mirror_master dn_replica dn_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdn_amplifier dn_replica vctrl dn_mirror pbias vdd vss helper_cp_pfet_amplifier
 xdn_compensation dn_mirror dn_replica sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1
 
-* hp2 up, two mirror units out of x
-* switched at the source, so the drains stay at x and the turn-on kick lowers the mirror rather than raising it
-xhp2_up1 x up_mirror hp2_up_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xhp2_up2 x up_mirror hp2_up_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xhp2_up_switch hp2_up_source up_true vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* hp2 up, two always-on mirror units steered between x and the dump
+xhp2_up1 hp2_up_drain up_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xhp2_up2 hp2_up_drain up_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xhp2_up_switch x up_true_hp2 hp2_up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xhp2_up_dump dump up_bar_hp2 hp2_up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
-* hp2 down, two mirror units into x
-xhp2_dn1 x dn_mirror hp2_dn_source vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xhp2_dn2 x dn_mirror hp2_dn_source vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xhp2_dn_switch hp2_dn_source dn_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* hp2 down, two always-on mirror units
+xhp2_dn1 hp2_dn_drain dn_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhp2_dn2 hp2_dn_drain dn_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhp2_dn_switch x dn_bar_hp2 hp2_dn_drain hp2_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xhp2_dn_dump dump dn_true_hp2 hp2_dn_drain hp2_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+
+* dump follower
+* idle, the four pumps' currents cancel in the dump, so the followers carry only their mismatch of a few uA
+* an offset between dump and vctrl is shared into both outputs as a pulse starts, and 10 mV moves the
+* multiplication of a 150 ps pulse by about 0.1
+* the two input pairs cover the control window between them
+xdump_nfet vctrl dump ibias vdd vss helper_cp_nfet_follower
+xdump_pfet vctrl dump pbias vdd vss helper_cp_pfet_follower
+xdump_hold dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 
 * wire load
 cw_vctrl vctrl vss 10f
@@ -68,24 +93,31 @@ cw_x x vss 10f
 cw_ibias ibias vss 2f
 cw_pbias pbias vss 2f
 cw_up_inv up_inv vss 2f
+cw_up_to_true up_to_true vss 2f
+cw_up_to_bar up_to_bar vss 2f
 cw_up_true up_true vss 2f
 cw_up_bar up_bar vss 2f
+cw_up_true_hp2 up_true_hp2 vss 2f
+cw_up_bar_hp2 up_bar_hp2 vss 2f
 cw_dn_inv dn_inv vss 2f
+cw_dn_to_true dn_to_true vss 2f
+cw_dn_to_bar dn_to_bar vss 2f
 cw_dn_true dn_true vss 2f
 cw_dn_bar dn_bar vss 2f
+cw_dn_true_hp2 dn_true_hp2 vss 2f
+cw_dn_bar_hp2 dn_bar_hp2 vss 2f
 cw_up_source up_source vss 2f
 cw_dn_source dn_source vss 2f
+cw_dump dump vss 2f
 cw_up_replica up_replica vss 2f
 cw_up_replica_source up_replica_source vss 2f
 cw_up_cascode_gate up_cascode_gate vss 2f
 cw_up_mirror up_mirror vss 2f
-cw_up_mirror_source up_mirror_source vss 2f
 cw_dn_replica dn_replica vss 2f
 cw_dn_replica_source dn_replica_source vss 2f
 cw_dn_mirror dn_mirror vss 2f
-cw_dn_mirror_source dn_mirror_source vss 2f
-cw_hp2_up_source hp2_up_source vss 2f
-cw_hp2_dn_source hp2_dn_source vss 2f
+cw_hp2_up_drain hp2_up_drain vss 2f
+cw_hp2_dn_drain hp2_dn_drain vss 2f
 .ends helper_cp
 
 .subckt helper_cp_inverter out in vdd vss wn=1 wp=2
@@ -93,9 +125,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends helper_cp_inverter
 
-.subckt helper_cp_pass_gate in out vdd vss
-xn out vdd in vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xp out vss in vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+.subckt helper_cp_pass_gate in out vdd vss wn=1 wp=2
+xn out vdd in vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out vss in vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends helper_cp_pass_gate
 
 * output rises with plus
@@ -119,3 +151,26 @@ xload out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 cw_tail tail vss 2f
 cw_mirror mirror vss 2f
 .ends helper_cp_pfet_amplifier
+
+* unity-gain followers, 30 uA tails
+* the dump's mismatch current shifts a follower by that current over its gm, hence three times the replica
+* amplifiers' tail
+.subckt helper_cp_nfet_follower in out nbias vdd vss
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
+xplus mirror in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xminus out out tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xload out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+cw_tail tail vss 2f
+cw_mirror mirror vss 2f
+.ends helper_cp_nfet_follower
+
+.subckt helper_cp_pfet_follower in out pbias vdd vss
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 m=3 mult=3
+xplus mirror in tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=3 mult=3
+xminus out out tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=3 mult=3
+xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
+xload out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
+cw_tail tail vss 2f
+cw_mirror mirror vss 2f
+.ends helper_cp_pfet_follower

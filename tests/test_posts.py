@@ -74,8 +74,21 @@ def test_pumps_broken_input_fails():
         pumps.compute("pumps: code 0 vctrl 0.6 offset_ps 10 q1 1e-15\n")
 
 
-def helper_lines(points):
-    return "\n".join(f"helper: dir {direction} vctrl {vctrl} net {net:.4e} q1 0 q2 0" for direction, vctrl, net in points)
+def helper_lines(points, widths=None):
+    lines = [f"helper: dir {direction} vctrl {vctrl} net {net:.4e} q1 0 q2 0" for direction, vctrl, net in points]
+    return "\n".join(lines) + "\n" + width_lines(WIDTHS if widths is None else widths)
+
+
+def width_lines(table):
+    return "\n".join(f"helper_width: dir {direction} width {width:.4e} input {width:.4e} q1 {q1:.6e} q2 {q2:.6e}"
+                     for direction, width, q1, q2 in table)
+
+
+# two thirds of the charge into vctrl taken out of x: three times C1 at every width
+WIDTHS = [(direction, width, 9e-5 * width, 6e-5 * width)
+          for direction in ("up", "dn") for width in (6e-11, 1.5e-10, 3e-10, 2e-8)]
+
+MID_WINDOW = [("up", 0.6, 6e-13), ("up", 0.9, 6e-13), ("up", 1.2, 6e-13), ("dn", 0.6, 6e-13), ("dn", 0.9, 6e-13), ("dn", 1.2, 6e-13)]
 
 
 def test_helper_ratio_in_both_orders():
@@ -93,6 +106,53 @@ def test_helper_wrong_sign_and_missing_direction_fail():
     four = [(side, level, 1e-13) for side in ("up", "dn") for level in (0.6, 0.8, 1.0, 1.2)]
     with pytest.raises(records.BadInput):
         helper.compute(helper_lines(four))
+
+
+def test_helper_multiplication_known_answer():
+    result = helper.compute(helper_lines(MID_WINDOW))
+    for name in ("mult_150_up", "mult_150_dn", "mult_300_up", "mult_300_dn", "mult_short_min", "mult_short_max"):
+        assert result[name] == pytest.approx(3.0, rel=1e-4)
+    assert result["charge_updn_150"] == pytest.approx(1.0, rel=1e-4)
+    # hp2 taking half of the charge into vctrl gives 2; taking nothing gives 1; dn twice the up charge reads 0.5
+    table = [("up", 1.5e-10, 14e-15, 7e-15), ("dn", 1.5e-10, 28e-15, 0.0), ("up", 3e-10, 27e-15, 18e-15), ("dn", 3e-10, 27e-15, 18e-15)]
+    result = helper.compute(helper_lines(MID_WINDOW, table))
+    assert result["mult_150_up"] == pytest.approx(2.0, rel=1e-4)
+    assert result["mult_150_dn"] == pytest.approx(1.0, rel=1e-4)
+    assert result["charge_updn_150"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_helper_multiplication_worst_in_both_orders():
+    table = [("up", 1.5e-10, 12e-15, 8.4e-15), ("dn", 1.5e-10, 12e-15, 7.2e-15),
+             ("up", 3e-10, 24e-15, 16e-15), ("dn", 3e-10, 24e-15, 17.6e-15)]
+    for order in (table, table[::-1]):
+        result = helper.compute(helper_lines(MID_WINDOW, order))
+        assert result["mult_short_min"] == pytest.approx(2.5, rel=1e-4)
+        assert result["mult_short_max"] == pytest.approx(3.75, rel=1e-4)
+        assert result["mult_150_up"] == pytest.approx(10 / 3, rel=1e-4)
+
+
+def test_helper_wrong_sign_reads_negative():
+    # hp2 taking more than hp1 delivers leaves C1 charged the wrong way
+    table = [row for row in WIDTHS if not (row[0] == "dn" and row[1] == 1.5e-10)] + [("dn", 1.5e-10, 10e-15, 12e-15)]
+    result = helper.compute(helper_lines(MID_WINDOW, table))
+    assert result["mult_short_min"] == pytest.approx(-5.0, rel=1e-4)
+
+
+def test_helper_width_garbled_and_missing_fail():
+    without_dn_300 = [row for row in WIDTHS if not (row[0] == "dn" and row[1] == 3e-10)]
+    twice_up_150 = WIDTHS + [("up", 1.5e-10, 13.5e-15, 9e-15)]
+    no_net = [row for row in WIDTHS if row[1] != 3e-10] + [("up", 3e-10, 27e-15, 27e-15), ("dn", 3e-10, 27e-15, 18e-15)]
+    nothing_in = [row for row in WIDTHS if row[1] != 3e-10] + [("up", 3e-10, 0.0, -1e-15), ("dn", 3e-10, 27e-15, 18e-15)]
+    for table in (without_dn_300, twice_up_150, no_net, nothing_in, []):
+        with pytest.raises(records.BadInput):
+            helper.compute(helper_lines(MID_WINDOW, table))
+    garbled = helper_lines(MID_WINDOW).replace("q2 9.000000e-15", "q2 nan", 1)
+    assert "q2 nan" in garbled
+    unlabelled = helper_lines(MID_WINDOW) + "\nhelper_width: dir sideways width 1.5e-10 q1 1e-15 q2 0\n"
+    cut = helper_lines(MID_WINDOW) + "\nhelper_width: dir up width 1.5e-10 q1 1e-15\n"
+    for text in (garbled, unlabelled, cut):
+        with pytest.raises(records.BadInput):
+            helper.compute(text)
 
 
 def test_post_script_exit_code(tmp_path, capsys):

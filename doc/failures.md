@@ -50,10 +50,42 @@ at the next one. Every vector is now declared before the first analysis.
 of the window, and the replica's drain sat 120 mV below vctrl at 1.5 V. The amplifier now drives a low-Vt cascode
 over the mirror diode.
 
-**Short pulses pumped the wrong way.** With HP2 switched at its drain, pulses of 1 ns or less gave a net charge of
-the wrong sign (60 ps up gave -20 fC at tt), because the idle mirror kicked its gate at turn-on and HP2 overshot to
-about 100 uA for 3 ns. HP2 is now switched at its source. After the HP1 switch was lengthened (below), 60 to 150 ps
-pulses reversed again because HP1 now lagged HP2; a weak pull-up on the internal up signal delays HP2's turn-on.
+**Short pulses pumped the wrong way, then HP2 took nothing from them.** With HP2 switched at its drain, pulses of 1 ns
+or less gave a net charge of the wrong sign (60 ps up gave -20 fC at tt), because the idle mirror kicked its gate at
+turn-on. Switching HP2 at its source and turning it on late kept the sign, but a 150 ps up pulse then delivered
+14.5 fC into vctrl and 14.8 fC into C1 at ss, so the helper saw the drawn C1 alone on the pulses of the hand-off.
+All four pumps now run all the time and are steered between their output and a dump node held at vctrl, so no
+mirror gate or source node moves as a pulse starts and HP2 carries its share from the first picosecond. HP2's
+switches are driven through inverters from HP1's own gates, so both pumps start on the same edge and stop on the
+same edge. The figures in this and the next five notes come from the helper bench, run by `signoff sim` or by hand
+from copies of its width sweep, on 2026-12-21.
+
+**Skew between true and bar set the multiplication.** With HP1 and HP2 switched directly by the same true and bar
+signals, every picosecond by which bar lagged true widened HP1's pulse and narrowed HP2's. Up and dn moved in
+opposite directions, and no sizing of the inverter and pass-gate split held both within 2.55 to 3.45 on 150 ps
+pulses (2.4 up and 3.6 dn at tt in the first cut). Driving HP2 from inverted copies of HP1's gates makes a skew
+move both pumps alike. A cross-coupled pair between true and bar aligned them as well, but it swallowed every
+pulse shorter than about 120 ps at tt and 150 ps at ss, and pulses just above that limit gave a net charge of the
+wrong sign.
+
+**Dump offset.** The followers carry the difference between the pump currents, about 2 uA at ss, and with 10 uA
+tails the dump sat 22 mV above vctrl at ss and 12 mV below it at ff. That offset is shared into both outputs as a
+pulse starts, and it moved the 150 ps up multiplication from 2.5 at ss to 3.4 at ff. The follower tails are now
+30 uA, which holds the dump within 16 mV of vctrl at mid-window at every corner and crossing.
+
+**HP2 dn ran away at the top of the window.** A drain switch added to the dn master to match HP2 dn's own switch
+left the master no headroom at vctrl 1.455 V at ss. HP2 dn then carried 94 % of HP1's charge on 20 ns pulses, and
+the helper_charge share fell to 0.20. The master has no drain switch, which leaves HP2 dn 3 % low on 20 ns pulses
+(multiplication 2.81 to 2.84 at mid-window).
+
+**Pulses at the edge of what the drivers pass.** The drivers swallow pulses shorter than about 90 ps at tt, 115 ps
+at ss and 72 ps at ff (widths at the source of the helper bench), and both pumps then deliver nothing. Just above
+that limit, 2 um HP1 up switches let HP2 take up to 0.7 fC more from x than HP1 put into vctrl (74 to 78 ps at ff,
+vmid - 0.3 V). At 1 um the net charge stays positive at every width checked, at the cost of headroom near the top
+of the window (helper_charge 0.64 at ss instead of 0.83).
+
+**Bench step.** The charge of a 150 ps pulse came out 5 % off with a 10 ps step and 1 % off with 4 ps, which moved
+the multiplication by up to 0.5. The width sweep runs short pulses with a 2 ps step, which agrees with 1 ps.
 
 **Switch leakage at ss.** Pfet switches of 0.15 um length leaked 5.9 nA into vctrl at 125 C. At 0.25 um the
 leakage is 11 to 23 pA.
