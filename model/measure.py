@@ -51,12 +51,13 @@ def helper_charges(runner):
     """Charge into vctrl (q1) and through x (q2) against pulse width, up and dn, from the helper bench's deck."""
     log = runner.simulate("helper", runner.bench_deck("benches/helper.spice"))
     try:
-        records = read(log, "helper_width", ("dir", "width", "q1", "q2"))
+        records = read(log, "helper_width", ("dir", "width", "input", "q1", "q2"))
     except BadInput as error:
         raise Failed(f"helper bench: {error}; see helper.log") from None
     found = {}
     for direction in ("up", "dn"):
-        rows = sorted((record["width"], record["q1"], record["q2"]) for record in records if record["dir"] == direction)
+        # the width at the helper's own input, which is what the PFD's output pulse sets in the loop
+        rows = sorted((record["input"], record["q1"], record["q2"]) for record in records if record["dir"] == direction)
         if len(rows) < 4:
             raise Failed(f"the helper bench gave {len(rows)} widths for {direction} pulses; the model needs four or more")
         found[direction] = {"width": [row[0] for row in rows], "q1": [row[1] for row in rows], "q2": [row[2] for row in rows]}
