@@ -158,6 +158,8 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         width = time - raw[side] - zone[side]
         if width < 0 or not helper_enabled:
             return
+        # the PFD's output pulse sets the activity flag, whether or not the pump delivers charge for it
+        state["activity"] = True
         width += EDGE_PULSE
         q1, q2 = plant.helper.charge(side, width)
         step = q1 - delivered[side]
@@ -166,7 +168,6 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         delivered[side] = q1
         sign = 1.0 if side == "up" else -1.0
         plant.inject(voltages, sign * step, sign * step * q2 / q1)
-        state["activity"] = True
 
     def end(side, time):
         deliver(side, time)
