@@ -282,10 +282,10 @@ def timing_offsets(wave, copy, level, period):
             nearest = np.clip(np.searchsorted(reference, kicked), 1, reference.size - 1)
             nearest = np.where(np.abs(reference[nearest - 1] - kicked) < np.abs(reference[nearest] - kicked), nearest - 1, nearest)
             offset = kicked - reference[nearest]
-            inside = (kicked > reference[0] + period / 2) & (kicked < reference[-1] - period / 2)
-            if np.any(np.abs(offset[inside]) > period / 4):
+            paired = np.abs(offset) < period / 2
+            if paired.sum() < kicked.size - 1 or np.any(np.abs(offset[paired]) > period / 4):
                 raise Failed(f"copy {copy}: a {node} edge moved by more than a quarter period, so the kicks are not small")
-            rows.append(np.column_stack([kicked[inside], offset[inside]]))
+            rows.append(np.column_stack([kicked[paired], offset[paired]]))
     table = np.vstack(rows)
     return table[np.argsort(table[:, 0])]
 
