@@ -55,13 +55,17 @@ class Helper:
     outer: dict
 
     def charge(self, side, width):
-        """Charge of a pulse of the given width after its zone, extended past the longest width by its slope."""
+        """Charge of a pulse of the given width after its zone, extended past the longest width by its slope.
+
+        Below the shortest measured width the charge is that width's, since the helper's input catcher stretches
+        every pulse it sees to the same least length.
+        """
         if width <= 0:
             return 0.0, 0.0
-        widths = np.concatenate(([0.0], self.width[side]))
+        widths = np.asarray(self.width[side])
         found = []
         for values in (self.q1[side], self.q2[side]):
-            values = np.concatenate(([0.0], values))
+            values = np.asarray(values)
             if width <= widths[-1]:
                 found.append(float(np.interp(width, widths, values)))
             else:

@@ -7,14 +7,25 @@ xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.5
 xbias_leg pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18
 
+* input catchers
+* the pfd's pulse pulls the node down hard and a weak pfet restores it about 0.2 ns after the pulse ends, so every
+* pulse that the pfd passes reaches both pumps for at least that long: the drivers below swallow pulses under
+* about 90 ps, and such a pulse would set hlp_act with no charge moved and leave the loop parked at the zone's edge
+xup_catch up_caught up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xup_restore up_caught vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xup_sharpen up_held up_caught vdd vss helper_cp_inverter wn=0.5 wp=1
+xup_input up_inv up_held vdd vss helper_cp_inverter wn=3 wp=6
+xdn_catch dn_caught dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn_restore dn_caught vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_sharpen dn_held dn_caught vdd vss helper_cp_inverter wn=0.5 wp=1
+xdn_input dn_inv dn_held vdd vss helper_cp_inverter wn=3 wp=6
+
 * pulse drivers
 * the pass gate stands in for the second inverter, so true and bar switch together
-xup_input up_inv up vdd vss helper_cp_inverter wn=3 wp=6
 xup_stage up_to_bar up_inv vdd vss helper_cp_inverter wn=2 wp=4
 xup_pass up_inv up_to_true vdd vss helper_cp_pass_gate wn=1.6 wp=3.2
 xup_true up_true up_to_true vdd vss helper_cp_inverter wn=2.5 wp=5
 xup_bar up_bar up_to_bar vdd vss helper_cp_inverter wn=2.5 wp=5
-xdn_input dn_inv dn vdd vss helper_cp_inverter wn=3 wp=6
 xdn_stage dn_to_bar dn_inv vdd vss helper_cp_inverter wn=2 wp=4
 xdn_pass dn_inv dn_to_true vdd vss helper_cp_pass_gate wn=2.6 wp=5.2
 xdn_true dn_true dn_to_true vdd vss helper_cp_inverter wn=3 wp=6
@@ -88,6 +99,10 @@ xdump_pfet vctrl dump pbias vdd vss helper_cp_pfet_follower
 xdump_hold dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 
 * wire load
+cw_up_caught up_caught vss 2f
+cw_up_held up_held vss 2f
+cw_dn_caught dn_caught vss 2f
+cw_dn_held dn_held vss 2f
 cw_vctrl vctrl vss 10f
 cw_x x vss 10f
 cw_ibias ibias vss 2f

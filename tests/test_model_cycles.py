@@ -52,6 +52,8 @@ def test_helper_brings_a_far_start_back():
 def test_helper_charge_interpolates_and_extends():
     assert HELPER.charge("up", 0.0) == (0.0, 0.0)
     assert HELPER.charge("up", 150e-12)[0] == pytest.approx(90e-6 * 150e-12)
+    # below the shortest width the shortest width's charge, as the input catcher stretches the pulse
+    assert HELPER.charge("up", 20e-12)[0] == pytest.approx(90e-6 * 60e-12)
     assert HELPER.charge("dn", 40e-9)[1] == pytest.approx(60e-6 * 40e-9)
 
 

@@ -129,6 +129,15 @@ than the bench, with its sources on vctrl and x, shows, because the replica foll
 vctrl's 0.3 V step. The error only adds net charge, so the sign never reverses. A faster follower rang, so the
 slower one was kept, and the model must take the helper's multiplication for long pulses as about 2.3, not 3.
 
+**Short PFD pulses swallowed by the helper's drivers.** The model's cold-start and hand-off sweep at tt parked the
+loop at the edge of the outer dead zone: a PFD pulse under about 90 ps died in the helper's input inverter, so the
+helper moved no charge, yet the pulse set `hlp_act` and the lock count never started. Cause found by the model
+(`model/cycles.py` with the helper's measured charge against width), then seen in the helper bench: 60 ps pulses
+delivered under 2 fC. Fix: an input catcher on up and dn (a wide nfet pulled by the pulse, restored by a weak
+long pfet about 0.2 ns after it ends), so every pulse the PFD passes reaches both pumps. The helper bench then
+read 15 to 23 fC for 60 ps pulses and a multiplication on short pulses of 2.81 to 3.07 at tt, ss and ff (single
+`signoff sim` runs of the helper bench, 2026-12-21).
+
 ## pfd_dz
 
 **Gate delays cannot hold the zones.** The kit's plain gates spread by 1.9 to 2.1 times between ss and ff, against
