@@ -1,6 +1,6 @@
 import pytest
 
-from andsam_meas import helper, pumps, records, ring
+from andsam_meas import detector, helper, pumps, records, ring
 
 
 def ring_lines(table):
@@ -103,3 +103,68 @@ def test_post_script_exit_code(tmp_path, capsys):
     log.write_text(ring_lines({0: [(0.6, 0.9e9), (1.2, 1.1e9)]}))
     assert records.main(ring.compute, ["ring", str(log)]) == 0
     assert "band_margin_pct = -12.5\n" in capsys.readouterr().out
+
+
+def detector_lines(q1, q2, fine, coarse=()):
+    """Sweep lines from charge functions of the offset in ps."""
+    lines = [f"detector_ring: band 11 vtune 0.88 freq 9.99e+08"]
+    for sweep, offsets in ((1, coarse), (2, fine)):
+        lines += [f"detector: sweep {sweep} offset_ps {offset} q1 {q1(offset):.8e} q2 {q2(offset):.8e}" for offset in offsets]
+    return "\n".join(lines)
+
+
+FINE = [-60, -40, -20, 0, 20, 40, 60]
+
+
+def test_detector_linear_known_answer():
+    # CP1 190 uA through zero at 5 ps, CP2 120 uA through zero at 20 ps: they balance at 5 + 120*(5 - 20)/70 ps
+    result = detector.compute(detector_lines(lambda t: 190e-6 * (t - 5) * 1e-12, lambda t: 120e-6 * (t - 20) * 1e-12, FINE))
+    assert result["kt1_ua"] == pytest.approx(190, rel=1e-4)
+    assert result["kt2_ua"] == pytest.approx(120, rel=1e-4)
+    assert result["balance_ps"] == pytest.approx(120 * (5 - 20) / 70, rel=1e-4)
+    assert result["c1_mult"] == pytest.approx(190 / 70, rel=1e-4)
+    assert result["balance_q1_fc"] == pytest.approx(190e-6 * 120 * (5 - 20) / 70 * 1e-12 * 1e15, rel=1e-4)
+
+
+def test_detector_slope_at_the_balance_of_a_curved_characteristic():
+    # q1 = a t + b t^2 in fC with t in ps; q2 = q1/2 - 1 fC balances where q1 = -2 fC
+    a, b = 0.2, -0.002
+    q1 = lambda t: (a * t + b * t * t) * 1e-15
+    result = detector.compute(detector_lines(q1, lambda t: q1(t) / 2 - 1e-15, FINE))
+    balance = (-a + (a * a - 8 * b) ** 0.5) / (2 * b)
+    assert result["balance_ps"] == pytest.approx(balance, rel=1e-3)
+    assert result["kt1_ua"] == pytest.approx((a + 2 * b * balance) * 1e3, rel=1e-3)
+    assert result["kt2_ua"] == pytest.approx((a + 2 * b * balance) * 1e3 / 2, rel=1e-3)
+
+
+def test_detector_takes_cp1_zero_from_the_coarse_sweep_and_ignores_line_order():
+    # CP1's zero at 100 ps lies outside the fine sweep, which holds only the balance at -20 ps
+    q1 = lambda t: 200e-6 * (t - 100) * 1e-12
+    q2 = lambda t: q1(t) - 100e-6 * (t + 20) * 1e-12
+    text = detector_lines(q1, q2, FINE, coarse=[-400, -300, -200, -100, 50, 150, 250, 350])
+    reordered = "\n".join(reversed(text.splitlines()))
+    for log in (text, reordered):
+        result = detector.compute(log)
+        assert result["balance_ps"] == pytest.approx(-120, rel=1e-3)
+        assert result["kt1_ua"] == pytest.approx(200, rel=1e-4)
+
+
+def test_detector_falling_or_unbalanced_characteristic_fails():
+    with pytest.raises(records.BadInput):
+        detector.compute(detector_lines(lambda t: -190e-6 * t * 1e-12, lambda t: -120e-6 * (t - 20) * 1e-12, FINE))
+    with pytest.raises(records.BadInput):
+        detector.compute(detector_lines(lambda t: 190e-6 * (t + 500) * 1e-12, lambda t: 120e-6 * t * 1e-12, FINE))
+    with pytest.raises(records.BadInput):
+        detector.compute(detector_lines(lambda t: 120e-6 * (t - 5) * 1e-12, lambda t: 190e-6 * (t - 20) * 1e-12, FINE))
+
+
+def test_detector_missing_and_garbled_input_fails():
+    good = detector_lines(lambda t: 190e-6 * (t - 5) * 1e-12, lambda t: 120e-6 * (t - 20) * 1e-12, FINE)
+    with pytest.raises(records.BadInput):
+        detector.compute(good.replace("sweep 2", "sweep 1"))
+    with pytest.raises(records.BadInput):
+        detector.compute(good.replace("q2 ", "q3 ", 1))
+    with pytest.raises(records.BadInput):
+        detector.compute(good.replace("offset_ps 0 ", "offset_ps nan ", 1))
+    with pytest.raises(records.BadInput):
+        detector.compute("detector_ring: band 11 vtune 0.88 freq 9.99e+08\n")
