@@ -304,6 +304,8 @@ def main(arguments=None, environment=None):
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
     measured = {"pumps": measure.pumps(bench, shape_code=code, codes=[code]),
                 "helper": measure.helper_charges(bench), "zones": measure.dead_zones(bench)}
+    (bench.folder / "measured.json").write_text(json.dumps(
+        {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
     zones = measured["zones"]
     print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
     print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
@@ -382,6 +384,7 @@ write loop.raw {' '.join(probes)}
     trace = {"time_us": (time[::50] * 1e6).tolist(), "vctrl": wave["v(xpll.vctrl)"][::50].tolist(),
              "hlp_act": wave["v(hlp_act)"][::50].tolist(), "ref_edges_us": (ref_edges * 1e6).tolist(),
              "phase_error_ns": (errors * 1e9).tolist(), "window_us": [start * 1e6, end * 1e6], "vdd": bench.vdd,
+             "model_phase_error_ns": (free.phase_error(TREF)[:total] * 1e9).tolist(),
              "band": band, "modulus": options.modulus}
     if options.step:
         after = slice(step_cycle, step_cycle + STEP_CYCLES)
