@@ -43,19 +43,20 @@ def sweep(records, number):
     return tuple(np.array(column) for column in zip(*points)) if points else (np.array([]),) * 3
 
 
-def figures(records):
-    offsets, q1, q2 = sweep(records, 2)
+def fine_figures(records, number):
+    """Balance point, CP1's zero and both slopes from one fine sweep."""
+    offsets, q1, q2 = sweep(records, number)
     if offsets.size < 3:
-        raise BadInput(f"the fine sweep has {offsets.size} points, and a slope needs three or more")
+        raise BadInput(f"sweep {number} has {offsets.size} points, and a slope needs three or more")
     balances = rising_zeros(offsets, q1 - q2)
     if not balances:
-        raise BadInput("CP1 and CP2 charges never balance over the fine sweep")
+        raise BadInput(f"CP1 and CP2 charges never balance over sweep {number}")
     balance = refined_zero(offsets, q1 - q2, min(balances, key=lambda each: abs(each - offsets.mean())))
 
     # CP1's zero may lie outside the fine sweep when the pumps' offsets differ much
     zeros = [refined_zero(offsets, q1, zero) for zero in rising_zeros(offsets, q1)] or rising_zeros(*sweep(records, 1)[:2])
     if not zeros:
-        raise BadInput("CP1's charge has no rising zero in either sweep")
+        raise BadInput(f"CP1's charge has no rising zero in sweep {number} or in the coarse sweep")
     zero = min(zeros, key=lambda each: abs(each - balance))
 
     into_vctrl = slope_at(offsets, q1, balance)
@@ -71,6 +72,18 @@ def figures(records):
         "balance_q1_fc": float(np.polyval(local_fit(offsets, q1, balance)[0], 0.0)) * 1e15,
         "c1_mult": into_vctrl / (into_vctrl - out_of_x),
     }
+
+
+def figures(records):
+    """The fine sweeps' figures, averaged, because their drifts run opposite ways."""
+    numbers = sorted({int(record["sweep"]) for record in records if record["sweep"] >= 2})
+    if not numbers:
+        raise BadInput("the log holds no fine sweep (sweep 2 or later)")
+    each = [fine_figures(records, number) for number in numbers]
+    result = {name: float(np.mean([found[name] for found in each])) for name in each[0]}
+    if len(each) > 1:
+        result["kt1_direction_pct"] = 100 * (each[0]["kt1_ua"] - each[-1]["kt1_ua"]) / result["kt1_ua"]
+    return result
 
 
 def compute(text):

@@ -125,6 +125,7 @@ let lead = 0
 let slip = 0
 let spacing = 0
 let late = 0
+let sweep = 0
 
 * band, by halving over 0 to 15 with vtune at vmid
 alter vtune dc = $&half
@@ -347,55 +348,61 @@ let lead = offsets[0] - (lock - 4.5*100e-12)
 let late = offsets[9] - (lock + 4.5*100e-12)
 let slip = (late - lead)/9
 
-* fine sweep over CP1's zero and the balance point, after two warm-up edges between them
+* fine sweeps over CP1's zero and the balance point, up and then down, each after two warm-up edges one step
+* before its first point; a cycle keeps some memory of the step into it, and the drift over the sweep cancels
+* between the two directions
 let spacing = (abs(zero - centre) + 60e-12)/6
 if spacing < 15e-12
   let spacing = 15e-12
 end
 let centre = (zero + centre)/2
-let k = 0
-while k < 11
-  let offset = centre
-  if k > 1
-    let offset = centre + (k - 5)*spacing
+let sweep = 1
+foreach direction 1 -1
+  let sweep = sweep + 1
+  let k = 0
+  while k < 11
+    let offset = centre - 4*$direction*spacing
+    if k > 1
+      let offset = centre + (k - 5)*$direction*spacing
+    end
+    let offset = offset - lead - (k - 1)*slip
+    let edge = 25e-9 + 25e-9*k + offset
+    let edge = anchor + period*nint((edge - anchor)/period) - offset - delay_drive
+    if k > 8
+      let edge = 1e-6 + 25e-9*k
+    else
+      let stop = edge + 20.5e-9
+    end
+    alterparam r$&k = $&edge
+    let k = k + 1
   end
-  let offset = offset - lead - (k - 1)*slip
-  let edge = 25e-9 + 25e-9*k + offset
-  let edge = anchor + period*nint((edge - anchor)/period) - offset - delay_drive
-  if k > 8
-    let edge = 1e-6 + 25e-9*k
-  else
-    let stop = edge + 20.5e-9
+  reset
+  save v(out) v(tap) v(ref) v(xdut.iso) v(xdut.ctop) v(xdut.cbot) v(xdut.trk) i(vvctrl) i(vx)
+  alter vtune dc = $&vt
+  let level = (band - 2*floor(band/2))*supply
+  alter vband0 dc = $&level
+  let level = (floor(band/2) - 2*floor(band/4))*supply
+  alter vband1 dc = $&level
+  let level = (floor(band/4) - 2*floor(band/8))*supply
+  alter vband2 dc = $&level
+  let level = floor(band/8)*supply
+  alter vband3 dc = $&level
+  tran $&tstep $&stop 0 $&tstep
+  let k = 2
+  while k < 9
+    let edge = k + 1
+    meas tran t_ref when v(ref)=$&half rise=$&edge
+    let from = t_ref + centre - period/2
+    meas tran t_tap when v(tap)=$&half rise=1 td=$&from
+    let from = t_ref - 5e-9
+    let stop = t_ref + 20e-9
+    meas tran q1 integ i(vvctrl) from=$&from to=$&stop
+    meas tran q2 integ i(vx) from=$&from to=$&stop
+    let offset_ps = (t_tap - t_ref)*1e12
+    let q2 = -q2
+    echo "detector: sweep $&sweep offset_ps $&offset_ps q1 $&q1 q2 $&q2"
+    let k = k + 1
   end
-  alterparam r$&k = $&edge
-  let k = k + 1
-end
-reset
-save v(out) v(tap) v(ref) v(xdut.iso) v(xdut.ctop) v(xdut.cbot) v(xdut.trk) i(vvctrl) i(vx)
-alter vtune dc = $&vt
-let level = (band - 2*floor(band/2))*supply
-alter vband0 dc = $&level
-let level = (floor(band/2) - 2*floor(band/4))*supply
-alter vband1 dc = $&level
-let level = (floor(band/4) - 2*floor(band/8))*supply
-alter vband2 dc = $&level
-let level = floor(band/8)*supply
-alter vband3 dc = $&level
-tran $&tstep $&stop 0 $&tstep
-let k = 2
-while k < 9
-  let edge = k + 1
-  meas tran t_ref when v(ref)=$&half rise=$&edge
-  let from = t_ref + centre - period/2
-  meas tran t_tap when v(tap)=$&half rise=1 td=$&from
-  let from = t_ref - 5e-9
-  let stop = t_ref + 20e-9
-  meas tran q1 integ i(vvctrl) from=$&from to=$&stop
-  meas tran q2 integ i(vx) from=$&from to=$&stop
-  let offset_ps = (t_tap - t_ref)*1e12
-  let q2 = -q2
-  echo "detector: sweep 2 offset_ps $&offset_ps q1 $&q1 q2 $&q2"
-  let k = k + 1
 end
 
 * the tracked difference over whole ring cycles of the last track phase

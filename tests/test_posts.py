@@ -173,6 +173,17 @@ def test_detector_takes_cp1_zero_from_the_coarse_sweep_and_ignores_line_order():
         assert result["kt1_ua"] == pytest.approx(200, rel=1e-4)
 
 
+def test_detector_averages_the_two_directions():
+    # a drift of 10 uA in slope, up in one sweep and down in the other, cancels in the mean
+    def lines(sweep, drift):
+        return "\n".join(f"detector: sweep {sweep} offset_ps {t} q1 {(190e-6 + drift) * (t - 5) * 1e-12:.8e} "
+                         f"q2 {(120e-6 + drift) * (t - 20) * 1e-12:.8e}" for t in FINE)
+    result = detector.compute(lines(2, 10e-6) + "\n" + lines(3, -10e-6))
+    assert result["kt1_ua"] == pytest.approx(190, rel=1e-4)
+    assert result["kt1_direction_pct"] == pytest.approx(100 * 20 / 190, rel=1e-4)
+    assert result["balance_ps"] == pytest.approx((130 * -15 / 70 + 110 * -15 / 70) / 2, rel=1e-4)
+
+
 def test_detector_falling_or_unbalanced_characteristic_fails():
     with pytest.raises(records.BadInput):
         detector.compute(detector_lines(lambda t: -190e-6 * t * 1e-12, lambda t: -120e-6 * (t - 20) * 1e-12, FINE))

@@ -195,6 +195,48 @@ sampled spread narrowed, as the table shows (`signoff sim signoff/andsam.toml pu
 | c1_mult_min at ss, mean - 3 sigma | 2.71 | 2.96 |
 | c1_mult_max at ss, mean + 3 sigma | 3.42 | 3.29 |
 
+**Gain spread read at CP1's zero, not where the loop locks.** The noise model's sampled slope, taken where the
+tracked difference against vmid falls through zero, spread from 0.34 V/ns at ss to 1.34 V/ns at ff, because at
+1.0 GHz the real ring's tracked triangle has its mean 68 to 141 mV below vmid and crosses vmid near its rounded
+peak. The detector bench, with the real ring as the tap, shows the same spread in CP1's slope at its own zero
+(84, 171 and 281 uA at ss, tt and ff). The loop does not lock there. It settles where CP1 and CP2 move equal
+charge, and every pump unit carries a standing offset. With the pulse on and the pair balanced, its pfet gives
+80 nA more than the pair draws at tt, because the replica tail sits at 0.59 V of drain against the units' 0.31 V,
+and switching adds about as much again. With three CP1 units against two CP2 units this puts the balance point
+five times as far from the reference crossing as CP1's zero, further down the triangle's falling side, so CP1's
+slope at the balance point spreads 2.60 times from ss to ff, not four. There CP1 and CP2 each move 9 to 11 fC a
+cycle in opposite directions. The vmid reference was kept (below).
+
+**Bottom plate on the triangle's own mean, not kept.** A low-pass of `tri` (res_high_po 0.35 by 47 um into a
+10 by 10 um nfet capacitor, about 40 ns) in place of `vmidq` on the dummy plate brought the triangle offset to
+-3 to -5 mV and CP1's zero to the mean crossing, where CP1's slope spreads only 2.41 times (104, 176 and 250 uA).
+At the balance point it did worse than vmid. The 0.7 ns RC makes the falling side an exponential that is steepest
+near its top, and the balance point moved 45 to 130 ps down it, so CP1's slope fell by 13 to 28 % and its spread
+rose to 2.97. Adding a replica of the pair above the replica tail (two low-Vt nfets of 6 by 0.5 um, gates on
+`vmidq`) brings the replica to the units' drain voltage and cuts the standing offset to -19 nA and the charge at
+balance to about 4 fC, which gives a spread of 2.44 with the mean reference. On the pump bench as it stood before
+its rework, that pair lowered c1_mult_min to 2.35 at ss and 2.53 at tt (mean - 3 sigma of 20 samples), against
+2.71 and 2.84 for the kept design and the specification's 2.55. The reworked pump bench's lock search, which
+starts near the kept design's lock point, did not settle on it, so it has no figure there. A mean reference needs
+a pump unit whose multiplication holds at the new operating point.
+
+| sspd | corner | kt1 (uA) | kt2 (uA) | balance against CP1's zero (ps) | CP1 charge at balance (fC) | triangle offset (mV) |
+|---|---|---|---|---|---|---|
+| vmid reference (kept) | tt | 182.8 | 122.9 | -52.1 | -9.4 | -109.5 |
+| | ss | 104.5 | 70.1 | -115.5 | -11.3 | -68.4 |
+| | ff | 272.1 | 182.9 | -32.0 | -9.2 | -141.3 |
+| mean reference | tt | 159.6 | 106.9 | -65.8 | -11.0 | -2.9 |
+| | ss | 75.5 | 49.9 | -130.3 | -12.3 | -3.3 |
+| | ff | 224.4 | 150.2 | -44.5 | -10.8 | -4.7 |
+| mean reference and replica pair | tt | 174.3 | 117.6 | -22.3 | -3.9 | -3.2 |
+| | ss | 106.2 | 71.8 | -38.1 | -4.1 | -3.6 |
+| | ff | 259.0 | 175.2 | -15.7 | -4.2 | -4.6 |
+
+Every row is from `signoff sim -j 1 signoff/andsam.toml detector --corner C` of 2026-12-21, the two variants with
+their netlist in a copy of the tree. The standing offsets are from an operating point of the sspd with the pulse
+held on and both gates on vmid, and the multiplication figures from `signoff sim -j 1 signoff/andsam.toml pumps
+--corner C --samples 20` of the same date.
+
 ## Whole loop
 
 **No band at vmid for 1.0 GHz at ss.** With the ring's real loads, band 15 runs 0.957 GHz at vmid at ss, and the
