@@ -1,123 +1,142 @@
 .subckt pfd_dz ref div hlp_en up dn hlp_act vdd vss
 
-* input buffers
-xref_in ref vss vss vdd vdd ref_n sky130_fd_sc_hd__inv_1
-xref_drive ref_n vss vss vdd vdd ref_pfd sky130_fd_sc_hd__inv_2
-xref_flag_in ref vss vss vdd vdd ref_flag_n sky130_fd_sc_hd__inv_1
-xref_flag_drive ref_flag_n vss vss vdd vdd ref_flag sky130_fd_sc_hd__inv_1
-xdiv_in div vss vss vdd vdd div_n sky130_fd_sc_hd__inv_1
-xdiv_drive div_n vss vss vdd vdd div_pfd sky130_fd_sc_hd__inv_2
-xdiv_dummy div vss vss vdd vdd div_dummy sky130_fd_sc_hd__inv_1 $ matches the second load on ref
-
 * phase-frequency detector
-xup_ff ref_pfd vdd reset_n vss vss vdd vdd up_raw sky130_fd_sc_hd__dfrtp_1
-xdn_ff div_pfd vdd reset_n vss vss vdd vdd dn_raw sky130_fd_sc_hd__dfrtp_1
-xboth up_raw dn_raw vss vss vdd vdd both_n sky130_fd_sc_hd__nand2_1
-xreset_delay both_n vss vss vdd vdd both_delayed sky130_fd_sc_hd__buf_1 $ reset pulse 0.29 to 0.51 ns over corners
-xreset_enable both_delayed hlp_en vss vss vdd vdd reset_n sky130_fd_sc_hd__and2_1
+xup_flop ref reset up_state vdd vss pfd_dz_flop
+xdn_flop div reset dn_state vdd vss pfd_dz_flop
+xmdiv_load vss div vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.9 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ matches the flag register's clock load on ref
 
-* up dead zone
-xup_gate up_raw vss vss vdd vdd up_gate sky130_fd_sc_hd__buf_1
-xup_delay0 up_gate vss vss vdd vdd up_delay0 sky130_fd_sc_hd__dlygate4sd3_1 $ long-channel cell, 0.31 to 0.43 ns over corners
-xup_stage1 up_delay0 up_gate vss vss vdd vdd up_stage1 sky130_fd_sc_hd__and2_1 $ five gated stages cancel the reset path over corners and empty the line as the pulse ends
-xup_stage2 up_stage1 up_gate vss vss vdd vdd up_stage2 sky130_fd_sc_hd__and2_1
-xup_stage3 up_stage2 up_gate vss vss vdd vdd up_stage3 sky130_fd_sc_hd__and2_1
-xup_stage4 up_stage3 up_gate vss vss vdd vdd up_stage4 sky130_fd_sc_hd__and2_1
-xup_stage5 up_stage4 up_gate vss vss vdd vdd up_inner sky130_fd_sc_hd__and2_1
-xup_delay1 up_inner vss vss vdd vdd up_delay1 sky130_fd_sc_hd__dlygate4sd3_1
-xup_delay2 up_delay1 vss vss vdd vdd up_delay2 sky130_fd_sc_hd__dlygate4sd3_1
-xup_delay3 up_delay2 vss vss vdd vdd up_delay3 sky130_fd_sc_hd__dlygate4sd3_1
-xup_delay4 up_delay3 vss vss vdd vdd up_delay4 sky130_fd_sc_hd__buf_1 $ keeps the outer zone 0.85 ns beyond the inner at ff
-xup_outer up_delay4 up_gate vss vss vdd vdd up_outer sky130_fd_sc_hd__and2_1
-xup_select flag up_pulse vss vss vdd vdd up_select sky130_fd_sc_hd__or2_1 $ holds the inner zone until a pulse ends
-xup_zone up_inner up_select up_outer vss vss vdd vdd up_pulse sky130_fd_sc_hd__a21o_1
-xup_drive up_pulse vss vss vdd vdd up sky130_fd_sc_hd__buf_2
+* reset when both flops are set or the helper is disabled
+xmreset_up reset_stack up_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmreset_dn reset_early dn_state reset_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmreset_enable reset_early hlp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrelease_up reset_early up_state release_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrelease_dn reset_early dn_state release_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmrelease_enable release_stack hlp_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* dn dead zone
-xdn_gate dn_raw vss vss vdd vdd dn_gate sky130_fd_sc_hd__buf_1
-xdn_delay0 dn_gate vss vss vdd vdd dn_delay0 sky130_fd_sc_hd__dlygate4sd3_1 $ long-channel cell, 0.31 to 0.43 ns over corners
-xdn_stage1 dn_delay0 dn_gate vss vss vdd vdd dn_stage1 sky130_fd_sc_hd__and2_1 $ five gated stages cancel the reset path over corners and empty the line as the pulse ends
-xdn_stage2 dn_stage1 dn_gate vss vss vdd vdd dn_stage2 sky130_fd_sc_hd__and2_1
-xdn_stage3 dn_stage2 dn_gate vss vss vdd vdd dn_stage3 sky130_fd_sc_hd__and2_1
-xdn_stage4 dn_stage3 dn_gate vss vss vdd vdd dn_stage4 sky130_fd_sc_hd__and2_1
-xdn_stage5 dn_stage4 dn_gate vss vss vdd vdd dn_inner sky130_fd_sc_hd__and2_1
-xdn_delay1 dn_inner vss vss vdd vdd dn_delay1 sky130_fd_sc_hd__dlygate4sd3_1
-xdn_delay2 dn_delay1 vss vss vdd vdd dn_delay2 sky130_fd_sc_hd__dlygate4sd3_1
-xdn_delay3 dn_delay2 vss vss vdd vdd dn_delay3 sky130_fd_sc_hd__dlygate4sd3_1
-xdn_delay4 dn_delay3 vss vss vdd vdd dn_delay4 sky130_fd_sc_hd__buf_1 $ keeps the outer zone 0.85 ns beyond the inner at ff
-xdn_outer dn_delay4 dn_gate vss vss vdd vdd dn_outer sky130_fd_sc_hd__and2_1
-xdn_select flag dn_pulse vss vss vdd vdd dn_select sky130_fd_sc_hd__or2_1 $ holds the inner zone until a pulse ends
-xdn_zone dn_inner dn_select dn_outer vss vss vdd vdd dn_pulse sky130_fd_sc_hd__a21o_1
-xdn_drive dn_pulse vss vss vdd vdd dn sky130_fd_sc_hd__buf_2
+* reset delay
+* the same ramp and low-threshold detector as the zone taps, so that the reset path tracks them over corners
+* and a dn pulse across the ref edge outlasts the flag's switch
+xreset_drive reset_slow reset_early vdd vss pfd_dz_inverter wn=1 wp=2
+xr_reset reset_slow reset_ramp vss sky130_fd_pr__res_high_po w=0.35 l=8
+xc_reset vss reset_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_detect reset reset_ramp vdd vss pfd_dz_detector
 
-* activity latch and flag
-* the clear follows the flag sample and ends before a dn pulse that spans the ref edge,
-* so such a pulse sets the latch again and also counts in the next cycle
-xclear_start ref_flag vss vss vdd vdd ref_flag_inverted sky130_fd_sc_hd__inv_1
-xclear_end ref_flag vss vss vdd vdd ref_flag_late sky130_fd_sc_hd__dlygate4sd3_1
-xclear ref_flag_inverted ref_flag_late hlp_en vss vss vdd vdd clear_n sky130_fd_sc_hd__o21a_1
-xactivity up_pulse dn_pulse clear_n activity vdd vss pfd_dz_latch
-xflag_ff ref_flag activity hlp_en vss vss vdd vdd flag sky130_fd_sc_hd__dfrtp_1
-xflag_drive flag vss vss vdd vdd hlp_act sky130_fd_sc_hd__buf_2
+* dead zones
+xup_zone up_state hlp_act up vdd vss pfd_dz_zone
+xdn_zone dn_state hlp_act dn vdd vss pfd_dz_zone
+
+* activity in the reference cycle
+* a flop of the detector's kind: set while up or dn is high, cleared by ref_late unless a pulse is still high
+xref_invert ref_n ref vdd vss pfd_dz_inverter
+xref_delay ref_late ref_n vdd vss pfd_dz_inverter_long
+xenable_invert enable_n hlp_en vdd vss pfd_dz_inverter
+xmarm_up arm_stack up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarm_dn arm_clock dn arm_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarm_clock activity_arm ref_late arm_clock vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ next to the arm node, so a pulse's end shares no charge into it
+xmdisarm_up activity_arm up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets on a pulse that crosses vdd/2, as the whole-loop count reads it
+xmdisarm_dn activity_arm dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmactive activity activity_arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidle_clock activity ref_late idle_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmidle_arm idle_stack activity_arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmidle_enable activity enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* flag register, true single-phase clock, on the rising ref edge
+xmsample_high sample_stack activity vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsample_clock sample ref sample_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsample_low sample activity vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhold_charge hold ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmhold_sample hold sample hold_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmhold_clock hold_stack ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmflag_clear flag_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmflag_clock flag_n ref flag_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmflag_hold flag_stack hold enable_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmflag_enable enable_stack hlp_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmflag_reset flag_n hlp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the keeper while hlp_en is low
+xmkeep_high flag_n hlp_act vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkeep_low flag_n hlp_act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflag_drive hlp_act flag_n vdd vss pfd_dz_inverter wn=1 wp=2
 
 * wire load
+cup_state up_state vss 2f
+cdn_state dn_state vss 2f
+creset_early reset_early vss 2f
+creset_slow reset_slow vss 2f
+creset_ramp reset_ramp vss 2f
+creset reset vss 2f
 cref_n ref_n vss 2f
-cref_pfd ref_pfd vss 2f
-cref_flag_n ref_flag_n vss 2f
-cref_flag ref_flag vss 2f
-cdiv_n div_n vss 2f
-cdiv_pfd div_pfd vss 2f
-cdiv_dummy div_dummy vss 2f
-cup_raw up_raw vss 2f
-cdn_raw dn_raw vss 2f
-cboth_n both_n vss 2f
-cboth_delayed both_delayed vss 2f
-creset_n reset_n vss 2f
-cup_gate up_gate vss 2f
-cup_delay0 up_delay0 vss 2f
-cup_stage1 up_stage1 vss 2f
-cup_stage2 up_stage2 vss 2f
-cup_stage3 up_stage3 vss 2f
-cup_stage4 up_stage4 vss 2f
-cup_inner up_inner vss 2f
-cup_delay1 up_delay1 vss 2f
-cup_delay2 up_delay2 vss 2f
-cup_delay3 up_delay3 vss 2f
-cup_delay4 up_delay4 vss 2f
-cup_outer up_outer vss 2f
-cup_select up_select vss 2f
-cup_pulse up_pulse vss 2f
-cup up vss 10f
-cdn_gate dn_gate vss 2f
-cdn_delay0 dn_delay0 vss 2f
-cdn_stage1 dn_stage1 vss 2f
-cdn_stage2 dn_stage2 vss 2f
-cdn_stage3 dn_stage3 vss 2f
-cdn_stage4 dn_stage4 vss 2f
-cdn_inner dn_inner vss 2f
-cdn_delay1 dn_delay1 vss 2f
-cdn_delay2 dn_delay2 vss 2f
-cdn_delay3 dn_delay3 vss 2f
-cdn_delay4 dn_delay4 vss 2f
-cdn_outer dn_outer vss 2f
-cdn_select dn_select vss 2f
-cdn_pulse dn_pulse vss 2f
-cdn dn vss 10f
-cref_flag_inverted ref_flag_inverted vss 2f
-cref_flag_late ref_flag_late vss 2f
-cclear_n clear_n vss 2f
+cref_late ref_late vss 2f
+cenable_n enable_n vss 2f
+cactivity_arm activity_arm vss 2f
 cactivity activity vss 2f
-cflag flag vss 2f
+csample sample vss 2f
+chold hold vss 2f
+cflag_n flag_n vss 2f
+cup up vss 10f
+cdn dn vss 10f
 chlp_act hlp_act vss 10f
 .ends pfd_dz
 
-.subckt pfd_dz_latch set_up set_dn clear_n activity vdd vss
-xmset_up state set_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ set wins over the clear pfet
-xmset_dn state set_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmclear state clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmout_n activity state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmout_p activity state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmhold_n state activity vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xmhold_p state activity vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cstate state vss 2f $ wire load
-.ends pfd_dz_latch
+* set on the rising clock edge, held set while reset is high
+.subckt pfd_dz_flop clock reset state vdd vss
+xmarm_reset arm_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmarm_clock arm clock arm_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdisarm arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmclear state arm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges state and both taps fast, for a sharp end of a long pulse
+xmset_clock state clock set_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmset_arm set_stack arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+carm arm vss 2f
+.ends pfd_dz_flop
+
+* pulse = raw pulse (state low) less the zone: outer, or inner while flag is high, held once started
+.subckt pfd_dz_zone state flag pulse vdd vss
+
+* taps
+* high_po resistors into gate or mim capacitance, read by low-threshold detectors on the falling ramp:
+* the delay follows the resistor, which spreads far less over corners than gate delays
+xr_inner state inner_ramp vss sky130_fd_pr__res_high_po w=0.35 l=31
+xc_inner vss inner_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_outer state outer_ramp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xc_outer outer_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=1 mult=1
+xinner_tap inner inner_ramp vdd vss pfd_dz_detector
+xouter_tap outer outer_ramp vdd vss pfd_dz_detector
+xmkeep state inner vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds state and the taps at vdd between pulses
+
+* zone gate
+xmwait_outer wait_outer outer vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmwait_hold wait_hold pulse wait_outer vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmwait_inner wait inner wait_hold vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmwait_flag wait flag wait_hold vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgo_outer wait outer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgo_hold wait pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgo_inner wait inner go_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgo_flag go_stack flag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output
+xmpulse_state pulse_stack state vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpulse_wait pulse wait pulse_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmidle_state pulse state vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmidle_wait pulse wait vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* wire load
+cinner_ramp inner_ramp vss 2f
+couter_ramp outer_ramp vss 2f
+cinner inner vss 2f
+couter outer vss 2f
+cwait wait vss 2f
+.ends pfd_dz_zone
+
+.subckt pfd_dz_inverter out in vdd vss wn=0.42 wp=0.84
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends pfd_dz_inverter
+
+.subckt pfd_dz_inverter_long out in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends pfd_dz_inverter_long
+
+* low-threshold inverter, so that it trips early on the ramp, where the ramp is steep
+.subckt pfd_dz_detector out in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends pfd_dz_detector

@@ -159,6 +159,14 @@ step, since a 100 ps step moved the result by 38 ps.
 **`!=` in an ngspice `if` is always false.** It raises a parser error that is only printed, so the first activity
 check could never count an error. The bench uses `ne`.
 
+**Kit-cell detector too heavy for the loop run.** Built of kit cells, the PFD was 339 of the top's 671 MOSFETs and
+the largest share of the whole-loop transient. It is now 56 transistors of its own: two dynamic flops with a
+shared reset, and each zone tapped from a high_po resistor into a gate capacitor, read by a low-threshold
+inverter, so the zones follow the resistor rather than gate delays. The reset path uses the same ramp, so it
+tracks the zones over corners. The deadzone bench read an inner zone of 0.46, 0.51 and 0.42 ns and a zone gap of
+1.52, 2.02 and 1.11 ns at tt, ss and ff, with no flag errors and no search misses (single `signoff sim` runs of
+the deadzone bench, 2026-12-21).
+
 ## divider and outbuf
 
 **Divider clock collapsed above 2.4 GHz.** The input inverter, held to the size the ring may carry, drove the
