@@ -1,10 +1,11 @@
 """The whole loop at transistor level, held against the phase-domain model.
 
 The bench measures what the comparison needs at the corner (the ring in the band that the logic's search picks,
-the pumps at the table's code, the filter, the dead zones and the helper's charges), starts the whole transistor
-loop with the reference beyond the outer dead zone, lets it hand off and settle, steps the reference by 10 ps
-and compares the response with the model's. Runs under signoff as a command bench. ANDSAM_TWINS (a comma list
-of block names, or "all") puts the behavioural twins of spice/beh/ in place of those blocks, for bring-up only.
+the pumps at the table's code scaled to the real ring's gain by the detector run, the filter, the dead zones and
+the helper's charges), starts the whole transistor loop with the reference beyond the outer dead zone, lets it
+hand off and settle, steps the reference by 10 ps and compares the response with the model's. Runs under signoff
+as a command bench. ANDSAM_TWINS (a comma list of block names, or "all") puts the behavioural twins of spice/beh/
+in place of those blocks, for bring-up only.
 """
 
 import argparse
@@ -12,6 +13,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -286,6 +288,7 @@ def main(arguments=None, environment=None):
     side = -1 if options.lagging else 1
     target = options.modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
+    detector = ThreadPoolExecutor(1).submit(measure.detector, bench)
 
     # the ring where the search leaves it, and the band's curve over the window
     ring = MeasuredRing(bench, n25)
@@ -302,7 +305,8 @@ def main(arguments=None, environment=None):
 
     # the blocks that the model's loop needs
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
-    measured = {"pumps": measure.pumps(bench, shape_code=code, codes=[code]),
+    pumps = measure.pumps(bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
+    measured = {"pumps": measure.real_tap(pumps, detector.result()),
                 "helper": measure.helper_charges(bench), "zones": measure.dead_zones(bench)}
     (bench.folder / "measured.json").write_text(json.dumps(
         {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))

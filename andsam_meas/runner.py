@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -38,17 +37,22 @@ class Runner:
         return "\n".join(f'.include "{path}"' for path in files)
 
     def simulate(self, name, body):
-        """Run one deck in the run folder and return its log. Any ngspice error fails the bench."""
+        """Run one deck in the run folder and return its log. Any ngspice error fails the bench.
+
+        Safe to call from several threads at once: each run's CPU time is its own process's.
+        """
         deck = self.folder / f"{name}.spice"
         deck.write_text(f"* {name}\n{self.includes()}\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode or (found := ERRORS.search(log)):
-            raise Failed(f"ngspice failed in {name}: {found[0] if done.returncode == 0 else f'exit code {done.returncode}'}; see {name}.log")
+        path = self.folder / f"{name}.log"
+        with open(path, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        log = path.read_text(errors="replace")
+        if process.returncode or (found := ERRORS.search(log)):
+            raise Failed(f"ngspice failed in {name}: {found[0] if process.returncode == 0 else f'exit code {process.returncode}'}; see {name}.log")
         return log
 
     def bench_deck(self, path):

@@ -8,6 +8,7 @@ sensitivity function, and are printed as such.
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -130,17 +131,23 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
 def main():
     started = time.process_time()
     runner = Runner()
+    detector = ThreadPoolExecutor(1).submit(measure.detector, runner)
     ring, ring_input = measure.ring_table(runner)
     values = measure.filter_values(runner)
     filter = measure.make_filter(values, ring_input)
     measured = {"corner": runner.corner, "vdd": runner.vdd, "temperature": runner.temperature,
                 "ring": json.loads(ring.to_json()), "ring_input": ring_input, "filter": values,
-                "pumps": measure.pumps(runner), "helper": measure.helper_charges(runner),
+                "pumps": measure.real_tap(measure.pumps(runner), found := detector.result()),
+                "helper": measure.helper_charges(runner),
                 "zones": measure.dead_zones(runner), "hold_settle": measure.hold_settling(runner)}
     (runner.folder / "measured.json").write_text(json.dumps(measured, indent=1))
     codes = table.read(runner.root / table.PACKAGE)
     print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
           f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
+    standin = measured["pumps"]["real_tap"]
+    print(f"detector on the real ring at code {measure.SHAPE_CODE}: Kt1 {found['kt1_ua']:.1f} uA, Kt2 {found['kt2_ua']:.1f} uA, "
+          f"C1 multiplication {found['c1_mult']:.3f}, balance {found['balance_ps']:.1f} ps from CP1's zero; "
+          f"the stand-in tap read {standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
     print("pump table: " + " ".join(map(str, codes)))
     evaluate(measured, ring, filter, codes)
     random_jitter(runner, measured, ring, filter, codes)

@@ -13,11 +13,15 @@ CORNERS = ("tt", "ss", "ff")
 OUT = Path("build/table")
 
 
-def measured(corner):
-    """Run the model bench at a corner; its measurements are kept even where the evaluation fails."""
+def start(corner):
     folder = OUT / corner
     command = ["signoff", "sim", "signoff/andsam.toml", "model", "--corner", corner, "--out", str(folder)]
-    subprocess.run(command, capture_output=True, text=True)
+    return subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def measured(corner):
+    """The model bench's measurements at a corner, kept even where its evaluation failed."""
+    folder = OUT / corner
     path = folder / "spec" / "model" / corner / "measured.json"
     if not path.is_file():
         raise SystemExit(f"error: the model bench at {corner} wrote no measurements; see {folder}")
@@ -25,6 +29,8 @@ def measured(corner):
 
 
 def main():
+    for run in [start(corner) for corner in CORNERS]:
+        run.wait()
     corners = []
     for corner in CORNERS:
         data = measured(corner)

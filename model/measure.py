@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 
+from andsam_meas import detector as detector_post
 from andsam_meas import raw, timing
 from andsam_meas.runner import Failed, figures
 from andsam_meas.records import BadInput, read
@@ -251,3 +252,33 @@ def pumps(runner, shape_code=SHAPE_CODE, codes=CODES):
     shape = {"offset": [row["offset"] - zero for row in rows], "q1": [row["q1"] for row in rows],
              "q2": [row["q2"] for row in rows], "code": shape_code}
     return {"zero_offset": zero, "balance_offset": balance, "shape": shape, **gain}
+
+
+def detector(runner):
+    """Both pumps' gain at the shape code with the real ring as the tap, from the detector bench's own deck."""
+    log = runner.simulate("detector", runner.bench_deck("benches/detector.spice"))
+    try:
+        return detector_post.compute(log)
+    except BadInput as error:
+        raise Failed(f"the detector run: {error}") from None
+
+
+def real_tap(pumps, found):
+    """The stand-in tap's pump data scaled to the real ring's gain at the shape code.
+
+    The real ring's tap has slower edges and its triangle sits below vmid, so CP1's and CP2's slopes at the
+    balance point differ from the stand-in's, by corner. The stand-in keeps the ratio between codes and the
+    shape of the characteristic; each pump is scaled on its own, so the CP2 share is the real ring's.
+    """
+    if SHAPE_CODE not in pumps["code"]:
+        raise Failed(f"the pump data lacks code {SHAPE_CODE}, at which the detector run measures the real ring")
+    base = pumps["code"].index(SHAPE_CODE)
+    into_vctrl = found["kt1_ua"] * 1e-6 / pumps["kt1"][base]
+    out_of_x = found["kt2_ua"] * 1e-6 / pumps["kt2"][base]
+    scaled = dict(pumps, kt1=[value * into_vctrl for value in pumps["kt1"]],
+                  kt2=[value * out_of_x for value in pumps["kt2"]])
+    scaled["shape"] = dict(pumps["shape"], q1=[value * into_vctrl for value in pumps["shape"]["q1"]],
+                           q2=[value * out_of_x for value in pumps["shape"]["q2"]])
+    scaled["real_tap"] = {"kt1": found["kt1_ua"] * 1e-6, "kt2": found["kt2_ua"] * 1e-6,
+                          "standin_kt1": pumps["kt1"][base], "standin_kt2": pumps["kt2"][base]}
+    return scaled

@@ -112,7 +112,7 @@ high) and ff (1.89 V, -40 C, passives low).
 | `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf and divider and by a copy of the sspd's isolation inverter and RC |
 | `pumps` | sspd with both pumps held at three vctrl levels, codes 0 and 7, two warm-up cycles and two tap offsets about the lock point in each run; 20 mismatch samples, and the nominal sample alone for the planted fault |
 | `helper` | 20 ns helper pulses up and down at five vctrl levels, and the charge of 60 ps to 20 ns pulses at mid-window, through the real bias block |
-| `detector` | the ring at its 1.0 GHz band, loaded as in the loop, as the tap of the sspd with vctrl and x held at the bias block's vmid; CP1 and CP2 charge per reference cycle against the reference edge's offset at pump code 3 |
+| `detector` (deck run by the `model` bench) | the ring at its 1.0 GHz band, loaded as in the loop, as the tap of the sspd with vctrl and x held at the bias block's vmid; CP1 and CP2 charge per reference cycle against the reference edge's offset at pump code 3 |
 | `deadzone` | the PFD's inner and outer dead zones for up and dn, and a scripted check of `hlp_act` |
 | `divider` | the divider's highest correct input frequency for N = 20 and 25, against the ring's highest |
 | `duty` | ring, outbuf and 200 fF at 0.8 and 1.0 GHz; 20 mismatch samples |

@@ -21,6 +21,7 @@ Every parameter comes from a simulation at the corner in the same run, through `
 | sampling detector characteristic | CP1 and CP2 charge a cycle against the tap's offset, 16 offsets over one 1 GHz period and six near the balance point | `measure.pumps` |
 | sub-sampling gain Kt at every code | slope of each pump's charge against offset, +-15 ps about the balance point | `measure.pumps` |
 | pump pulse centre | from the pulse node, after the reference edge | `measure.pumps` |
+| both pumps' gain with the real ring as the tap, code 3 | the detector bench's deck: the ring at 1.0 GHz with its loop loads, two fine sweeps about the balance point | `measure.detector` |
 | helper charge against pulse width | into vctrl and through x, up and dn, 60 ps to 20 ns, from the helper bench's deck | `measure.helper_charges` |
 | inner and outer dead zones, up and dn | the dead-zone bench's deck | `measure.dead_zones` |
 | hold settling | the filter bench's three starts | `measure.hold_settling` |
@@ -28,6 +29,13 @@ Every parameter comes from a simulation at the corner in the same run, through `
 The loop settles where CP1 and CP2 move equal charge, since then no net charge reaches C1. When the two pumps'
 zero offsets differ, that balance point lies away from CP1's own zero by the difference times 1 / (1 - alpha),
 so the gains are read about the balance point, not about CP1's zero.
+
+The pump runs use a stand-in tap, an inverter with 100 ps edges at exactly 1 GHz, because only a tap of known
+period can place each reference edge at a chosen offset in one short run. The real ring's tap has slower edges
+and its sampled triangle sits 68 to 141 mV below vmid, so the stand-in reads Kt1 10 to 20 % off, by corner. The
+detector run measures both gains on the real ring at code 3, and `measure.real_tap` scales every code's Kt1 and
+the characteristic's CP1 charge by the real ring's Kt1 over the stand-in's, and CP2's by its own ratio. The
+stand-in keeps the ratio between codes and the shape of the characteristic.
 
 ## Linear loops
 
