@@ -131,17 +131,29 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
 def main():
     started = time.process_time()
     runner = Runner()
-    detector = ThreadPoolExecutor(1).submit(measure.detector, runner)
+
+    # block measurements, three ngspice runs at a time at most
+    pool = ThreadPoolExecutor(2)
+    detector = pool.submit(measure.detector, runner)
+    charges = pool.submit(measure.helper_charges, runner)
+    zones = pool.submit(measure.dead_zones, runner)
+    hold = pool.submit(measure.hold_settling, runner)
     ring, ring_input = measure.ring_table(runner)
     values = measure.filter_values(runner)
     filter = measure.make_filter(values, ring_input)
+    pumps = measure.pumps(runner)
+    found = detector.result()
     measured = {"corner": runner.corner, "vdd": runner.vdd, "temperature": runner.temperature,
                 "ring": json.loads(ring.to_json()), "ring_input": ring_input, "filter": values,
-                "pumps": measure.real_tap(measure.pumps(runner), found := detector.result()),
-                "helper": measure.helper_charges(runner),
-                "zones": measure.dead_zones(runner), "hold_settle": measure.hold_settling(runner)}
+                "pumps": measure.real_tap(pumps, found), "helper": charges.result(),
+                "zones": zones.result(), "hold_settle": hold.result()}
     (runner.folder / "measured.json").write_text(json.dumps(measured, indent=1))
     codes = table.read(runner.root / table.PACKAGE)
+
+    # the jitter's own runs go on beside the evaluation, which is Python alone
+    bands = jitter_bands(ring)
+    noise_data = pool.submit(lambda: [noise.measure(runner, band, vtune, code=codes[band]) for _, band, vtune in bands])
+
     print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
           f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
     standin = measured["pumps"]["real_tap"]
@@ -150,22 +162,29 @@ def main():
           f"the stand-in tap read {standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
     print("pump table: " + " ".join(map(str, codes)))
     evaluate(measured, ring, filter, codes)
-    random_jitter(runner, measured, ring, filter, codes)
+    random_jitter(runner, measured, ring, filter, codes, bands, noise_data.result())
     print(f"cpu_s = {time.process_time() - started + sum(runner.cpu.values()):.1f}")
 
 
-def random_jitter(runner, measured, ring, filter, codes):
-    """Jitter of the locked output at the band that the search picks, N = 25 and 20: an estimate from .noise
-    and the ring's impulse sensitivity function, never from a transient, which ngspice runs without noise."""
-    results = []
+def jitter_bands(ring):
+    """The band that the search picks, and the target's vtune in it, for N = 25 and 20."""
+    bands = []
     for modulus in reversed(MODULI):
         band, _ = search.search(ring, modulus, TREF)
         vtune = ring.vtune_for(band, modulus * REFERENCE_HZ)
         if vtune is None:
             raise Failed(f"the searched band {band} does not hold N = {modulus} inside the window")
-        data = noise.measure(runner, band, vtune, code=codes[band])
+        bands.append((modulus, band, vtune))
+    return bands
+
+
+def random_jitter(runner, measured, ring, filter, codes, bands, data):
+    """Jitter of the locked output at the band that the search picks, N = 25 and 20: an estimate from .noise
+    and the ring's impulse sensitivity function, never from a transient, which ngspice runs without noise."""
+    results = []
+    for (modulus, band, vtune), measured_noise in zip(bands, data):
         sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, codes[band])
-        result = noise.jitter(data, sub, modulus * REFERENCE_HZ, runner.temperature + 273.15)
+        result = noise.jitter(measured_noise, sub, modulus * REFERENCE_HZ, runner.temperature + 273.15)
         results.append(result)
         split = ", ".join(f"{name} {value:.2f}" for name, value in sorted(result["jitter_ps_by_source"].items(),
                                                                           key=lambda item: -item[1])[:5])

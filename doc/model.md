@@ -32,7 +32,7 @@ so the gains are read about the balance point, not about CP1's zero.
 
 The pump runs use a stand-in tap, an inverter with 100 ps edges at exactly 1 GHz, because only a tap of known
 period can place each reference edge at a chosen offset in one short run. The real ring's tap has slower edges
-and its sampled triangle sits 68 to 141 mV below vmid, so the stand-in reads Kt1 10 to 20 % off, by corner. The
+and its sampled triangle sits 68 to 141 mV below vmid, so the stand-in reads Kt1 8 to 14 % high, by corner (the model runs of `make table`, 2026-12-21). The
 detector run measures both gains on the real ring at code 3, and `measure.real_tap` scales every code's Kt1 and
 the characteristic's CP1 charge by the real ring's Kt1 over the stand-in's, and CP2's by its own ratio. The
 stand-in keeps the ratio between codes and the shape of the characteristic.
