@@ -1,5 +1,6 @@
 """The ring's frequency against band and vtune, from the ring bench's tagged lines."""
 
+import bisect
 import json
 from pathlib import Path
 
@@ -78,6 +79,10 @@ class RingTable:
 
     def frequency(self, band, vtune):
         """Frequency at vtune, linear between points and extended along the end segments."""
+        if np.ndim(vtune) == 0:
+            vtunes, frequencies, slopes = self._segments(band)
+            segment = self._segment(vtunes, vtune)
+            return frequencies[segment] + slopes[segment] * (vtune - vtunes[segment])
         vtunes, frequencies = self.vtunes[band], self.frequencies[band]
         vtune = np.asarray(vtune, float)
         segment = np.clip(np.searchsorted(vtunes, vtune) - 1, 0, vtunes.size - 2)
@@ -86,9 +91,23 @@ class RingTable:
 
     def gain(self, band, vtune):
         """Kvco in Hz/V: the slope of the segment that holds vtune."""
-        vtunes, frequencies = self.vtunes[band], self.frequencies[band]
-        segment = int(np.clip(np.searchsorted(vtunes, vtune) - 1, 0, vtunes.size - 2))
-        return float((frequencies[segment + 1] - frequencies[segment]) / (vtunes[segment + 1] - vtunes[segment]))
+        vtunes, _, slopes = self._segments(band)
+        return slopes[self._segment(vtunes, vtune)]
+
+    @staticmethod
+    def _segment(vtunes, vtune):
+        return min(max(bisect.bisect_left(vtunes, vtune) - 1, 0), len(vtunes) - 2)
+
+    def _segments(self, band):
+        # plain floats: the cycle model asks for one point at a time, where numpy's per-call cost dominates
+        cache = self.__dict__.setdefault("_cache", {})
+        if band not in cache:
+            vtunes = [float(value) for value in self.vtunes[band]]
+            frequencies = [float(value) for value in self.frequencies[band]]
+            slopes = [(frequencies[index + 1] - frequencies[index]) / (vtunes[index + 1] - vtunes[index])
+                      for index in range(len(vtunes) - 1)]
+            cache[band] = (vtunes, frequencies, slopes)
+        return cache[band]
 
     def range(self, band):
         """Lowest and highest frequency of the band inside the control window."""
