@@ -64,14 +64,16 @@ class RingTable:
     def from_json(cls, path):
         data = json.loads(Path(path).read_text())
         try:
-            return cls([tuple(point) for point in data["points"]], data["vmid"], data.get("half_window", 0.3))
+            return cls([tuple(point) for point in data["points"]], data["vmid"], data.get("half_window", 0.3),
+                       bands=data.get("bands"))
         except (KeyError, TypeError) as error:
             raise BadData(f"{path} is not a ring table ({error})") from None
 
     def to_json(self, **extra):
-        points = [[band, float(vtune), float(frequency)] for band in range(self.BANDS)
+        points = [[band, float(vtune), float(frequency)] for band in sorted(self.vtunes)
                   for vtune, frequency in zip(self.vtunes[band], self.frequencies[band])]
-        return json.dumps({**extra, "vmid": self.vmid, "half_window": self.half_window, "points": points}, indent=1)
+        return json.dumps({**extra, "vmid": self.vmid, "half_window": self.half_window, "bands": sorted(self.vtunes),
+                           "points": points}, indent=1)
 
     @property
     def window(self):

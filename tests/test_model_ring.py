@@ -45,3 +45,20 @@ def test_json_round_trip(tmp_path):
     path.write_text(ring.to_json(corner="tt"))
     again = RingTable.from_json(path)
     assert again.frequency(7, 1.1) == pytest.approx(ring.frequency(7, 1.1))
+
+
+def test_one_band_round_trip(tmp_path):
+    whole = RingTable.from_log(lines(), vmid=0.9)
+    one = RingTable([(10, vtune, float(whole.frequency(10, vtune))) for vtune in (0.6, 0.9, 1.2)], 0.9, bands=[10])
+    path = tmp_path / "ring.json"
+    path.write_text(one.to_json())
+    again = RingTable.from_json(path)
+    assert again.frequency(10, 0.75) == pytest.approx(0.95e9)
+    with pytest.raises(KeyError):
+        again.frequency(3, 0.9)
+
+
+def test_scalar_and_array_lookups_agree():
+    ring = RingTable.from_log(lines(), vmid=0.9)
+    points = [0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.3]
+    assert [ring.frequency(4, point) for point in points] == pytest.approx(list(ring.frequency(4, points)))
