@@ -288,7 +288,10 @@ def main(arguments=None, environment=None):
     side = -1 if options.lagging else 1
     target = options.modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
-    detector = ThreadPoolExecutor(1).submit(measure.detector, bench)
+    pool = ThreadPoolExecutor(2)
+    detector = pool.submit(measure.detector, bench)
+    charges = pool.submit(measure.helper_charges, bench)
+    zones = pool.submit(measure.dead_zones, bench)
 
     # the ring where the search leaves it, and the band's curve over the window
     ring = MeasuredRing(bench, n25)
@@ -306,16 +309,16 @@ def main(arguments=None, environment=None):
     # the blocks that the model's loop needs
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
     pumps = measure.pumps(bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
+    divided, tap_after, ring_period = prerun(bench, band, vtune, code, n25)
     measured = {"pumps": measure.real_tap(pumps, detector.result()),
-                "helper": measure.helper_charges(bench), "zones": measure.dead_zones(bench)}
+                "helper": charges.result(), "zones": zones.result()}
     (bench.folder / "measured.json").write_text(json.dumps(
         {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
     zones = measured["zones"]
     print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
     print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
 
-    # where the divided edges fall, and the tap's lock points against them
-    divided, tap_after, ring_period = prerun(bench, band, vtune, code, n25)
+    # the tap's lock points against the divided edges
     sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
     plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]

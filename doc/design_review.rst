@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through it from the
-specification and the plan alone. A second reading of the plan added cases 10 to 14. Each row gives the failing
+specification and the plan alone. A second reading of the plan added cases 10 to 14. Cases 15 to 19 come from the
+review of the first whole loop (Design review of the plan, section Review of the first loop), which read its
+netlists, benches and scripts, ran a clean-clone CI and two more starts of the transistor loop. Each row gives the failing
 case, how much it costs, what was changed, and the test or run that now covers it. A row marked pending names the
 entry of ``signoff/pending`` that stands until its part is built.
 
@@ -23,16 +25,15 @@ entry of ``signoff/pending`` that stands until its part is built.
      - ``pfd_dz`` has an inner and an outer dead zone with a state flip-flop between them. The helper starts past
        the outer zone, works down to the inner one and returns to the outer zone after a reference cycle without
        activity.
-     - Rows ``helper_acted`` and ``handoff`` of the whole-loop run. Row ``handoff_sweep`` of the model is pending
-       (``andsam:spec:handoff_sweep``).
+     - Rows ``helper_acted`` and ``handoff`` of the whole-loop run, and the model's ``handoff_sweep``.
    * - 2
      - A long up pulse drives vctrl 0.68 V above x and clips HP1 near 1.41 V at ss while HP2 keeps pulling, so the
        net charge into C1 turns negative above x = 0.96 V and the loop runs away.
      - Breaks cold start in low-gain bands.
      - The helper current is fixed (Ih times R1 is 0.3 V). HP2 carries two thirds of the current that HP1 actually
        delivers, through a replica of HP1's output branch. The control window is where the charge keeps its sign.
-     - Row ``helper_charge`` (bench ``helper``) at every corner. The model's cold start at both ends of the
-       lowest-gain band is pending (``andsam:spec:lock_time``).
+     - Row ``helper_charge`` (bench ``helper``) at every corner, and the model's ``lock_time`` from vmid to either
+       end of the search's reach.
    * - 3
      - A band plan set at tt leaves 1.0 GHz outside every band at ss, and an 8 % overlap puts a target only 3.9 %
        inside either band.
@@ -46,8 +47,7 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Hold from reset, vmid settled within 120 ns, 16 settling cycles, the nearer bracketing band from stored
        counts and a long final window, and a time-out that steps once and then flags.
      - Row ``logic_bench``: cold starts at every corner and both N, and a band that cannot lock, stepped once
-       and then locked in its neighbour or flagged. The model's ``search_margin`` is pending
-       (``andsam:spec:search_margin``).
+       and then locked in its neighbour or flagged. The model's ``search_margin``.
    * - 5
      - At R1 of 15 kohm a CP1 unit carries 0.24 uA, whose mirror pole falls to 4 to 7 MHz, or whose matching
        spreads the multiplication by 29 to 37 %.
@@ -55,15 +55,15 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Filter impedance scaled down 4.5 times (R1 3.3 kohm, C1 36 pF), pump units of 1 uA or more, no pfet
        mirror in the ratio path.
      - Rows ``c1_mult_min`` and ``c1_mult_max`` (bench ``pumps``, 20 mismatch samples at every corner) and the
-       planted fault ``cp2_three_units``, aimed at the nominal row ``c1_mult_nominal_max``. ``ss_phase_margin`` is
-       pending (``andsam:spec:ss_phase_margin``).
+       planted fault ``cp2_three_units``, aimed at the nominal row ``c1_mult_nominal_max``, and the model's
+       ``ss_phase_margin``.
    * - 6
      - Starving devices present 0.27 to 0.63 pF at vtune, and with C2 of 0.3 pF the second pole falls to 12 to
        15 MHz.
      - Weakens phase margin.
      - The ring bench prints the vtune capacitance, C3 counts it, and C2 is at least twice it.
-     - Bench ``ring`` prints ``vtune_cap_ff``. The margin itself is pending with the model
-       (``andsam:spec:ss_phase_margin``).
+     - Bench ``ring`` prints ``vtune_cap_ff``, the model adds it to C3, and its ``ss_phase_margin`` holds the
+       margin.
    * - 7
      - When the reference stops, lock stays asserted while the PFD's held DN drives the ring to its band bottom,
        and reference-clocked logic misses the raw activity pulse.
@@ -92,8 +92,8 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Breaks hand-off and lock declaration.
      - The sub-sampling pumps are off while ``hlp_act`` is high, that is while the inner zone is selected, and
        act again once the helper has been idle for a reference cycle.
-     - The whole-loop run (``handoff``, ``activity_flag_loop``). The model's sweep of the divider-to-sampler delay
-       is pending (``review_delay_sweep``, ``andsam:spec:handoff_sweep``).
+     - The whole-loop run (``handoff``, ``activity_flag_loop``) and the model's ``handoff_sweep``, which sweeps the
+       divider-to-sampler delay over one ring period.
    * - 11
      - N written to 20 after the search has started leaves it in a band that cannot reach 0.8 GHz, and a change of
        N after lock leaves the loop lost unless automatic restart is on.
@@ -114,8 +114,8 @@ entry of ``signoff/pending`` that stands until its part is built.
        holds one table.
      - Bandwidth rows could pass on a table the chip does not hold.
      - One table fitted to the data of all three corners, used by the logic package and every corner's figures.
-     - Pending with the model (``review_one_pump_table``, ``andsam:spec:ss_bandwidth``); the rule is in the
-       Registers section of Control logic.
+     - ``make table`` writes the one table into the logic's package, and the model bench reads it back at every
+       corner for ``ss_bandwidth``, ``ss_phase_margin``, ``helper_phase_margin``, ``lock_time`` and ``jitter``.
    * - 14
      - A sticky activity flag that clears only with ``hlp_en`` keeps lock from being declared.
      - Breaks lock declaration.
@@ -123,3 +123,45 @@ entry of ``signoff/pending`` that stands until its part is built.
        is updated on the rising reference edge and read by the logic on the falling edge.
      - The whole-loop run counts the cycles where the flag departs from this definition (``hlp_act_mismatches``),
        and bench ``deadzone`` checks a scripted sequence (``hlp_act_errors``).
+   * - 15
+     - A clean-clone CI took 94 of its 120 minutes on one machine and 207 on another of the same kind (840
+       CPU-minutes), failing on time-outs alone. The pump fault reran 60 mismatch runs, and ``pfd_dz`` was 339 of the
+       top's MOSFETs, all kit cells.
+     - Blocks every later landing.
+     - Lean ring, divider and pump benches; the pump fault aimed at the nominal row ``c1_mult_nominal_max``; the
+       loop's band and vtune taken from ring-only runs with the real loads; ``pfd_dz`` redrawn as 56 transistors of
+       the project's own; KLU in the whole-loop run; model measurements run side by side.
+     - The CI time of each bench, read from the sign-off report, is in the README.
+   * - 16
+     - Lock judged on frequency alone: 100 ppm over 1 us is 100 ps of drift, and the ss run read -8.89 ppm with
+       about 9 ps of drift in its window.
+     - An unlocked loop could pass ``lock`` and ``handoff``.
+     - The loop bench runs until the model says that the divided-minus-reference phase drifts under 0.2 ps a
+       microsecond, and judges the microsecond before the 10 ps step.
+     - Rows ``phase_drift`` and ``phase_spread`` at every corner, and ``phase_drift_lagging``.
+   * - 17
+     - HP2 took nothing on a 150 ps pulse, so the helper saw the drawn C1 alone (margin 36 to 41 degrees), and a
+       150 ps dn pulse delivered twice the charge of an up pulse. Pulses under about 90 ps were later found to be
+       swallowed by the helper's drivers while they still set ``hlp_act``.
+     - ``helper_phase_margin`` would pass on data that is not the circuit's, and a start could park at the zone's
+       edge.
+     - Always-on helper pumps steered to a dump, HP2 switched from HP1's gates, and an input catcher that stretches
+       every pulse the PFD passes. The model takes the measured charge against width, up and dn.
+     - Rows ``helper_mult_short_min`` and ``helper_mult_short_max`` (150 and 300 ps, up and dn, every corner), and
+       the model's ``helper_phase_margin`` and ``handoff_sweep``.
+   * - 18
+     - A pump gain per radian of a 1.0 GHz ring reads band 0 2.17 times low, and a table fitted from it puts low
+       bands above 4 MHz. The stand-in tap of the pump runs also reads Kt1 8 to 14 % high against the real ring.
+     - Bandwidth and margin rows could pass on the wrong gain.
+     - Kt in charge per second of offset at every code, scaled at code 3 to the real ring's by the detector run,
+       and Kvco/f per band and vtune segment. One pump table fitted over tt, ss and ff.
+     - Rows ``ss_bandwidth`` and ``ss_phase_margin`` at every lock point and corner, with the committed table, and
+       the planted fault ``filter_r1_r3_swapped``.
+   * - 19
+     - The whole loop was started only with the reference leading, at N = 25. Lagging, the helper overshot and
+       handed off at 0.67 us instead of 0.13 us.
+     - Half of the helper's behaviour and the 0.8 GHz mode were never closed on transistors.
+     - A whole-loop run at tt from the lagging side at N = 20, and the model's hand-off sweep over both sides, 16
+       start phases and 8 divider-to-sampler delays, at N = 20 and 25, printing the largest overshoot.
+     - Bench ``loop_lagging`` (rows ``lock_lagging``, ``helper_acted_lagging``, ``handoff_lagging``,
+       ``phase_drift_lagging``, ``activity_flag_lagging``) and the model's ``handoff_sweep`` at every corner.

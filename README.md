@@ -112,17 +112,29 @@ high) and ff (1.89 V, -40 C, passives low).
 | `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf and divider and by a copy of the sspd's isolation inverter and RC |
 | `pumps` | sspd with both pumps held at three vctrl levels, codes 0 and 7, two warm-up cycles and two tap offsets about the lock point in each run; 20 mismatch samples, and the nominal sample alone for the planted fault |
 | `helper` | 20 ns helper pulses up and down at five vctrl levels, and the charge of 60 ps to 20 ns pulses at mid-window, through the real bias block |
-| `detector` (deck run by the `model` bench) | the ring at its 1.0 GHz band, loaded as in the loop, as the tap of the sspd with vctrl and x held at the bias block's vmid; CP1 and CP2 charge per reference cycle against the reference edge's offset at pump code 3 |
 | `deadzone` | the PFD's inner and outer dead zones for up and dn, and a scripted check of `hlp_act` |
 | `divider` | the divider's highest correct input frequency for N = 20 and 25, against the ring's highest |
 | `duty` | ring, outbuf and 200 fF at 0.8 and 1.0 GHz; 20 mismatch samples |
 | `filter_hold`, `vmid_step` | hold settling of C1 to vmid, and vmid after a load step |
-| `loop` | the whole transistor loop (`andsam_meas/loop.py`): ring tuning at the corner, the dead zones, then lock |
+| `model` | the phase-domain model (`model/bench.py`): the block measurements at the corner, then every model row with the committed pump table |
+| `loop` | the whole transistor loop at N = 25 from the leading side (`andsam_meas/loop.py`), its settling, and a 10 ps reference step against the model |
+| `loop_lagging` | the same run at tt from the lagging side at N = 20, without the step |
 | `logic` | the control logic under cocotb and Icarus, closed around the behavioural loop model, then the Icarus reset test; run once, without corners |
 
-The whole-loop run first finds the band and vtune of 1.0 GHz with the loop open and every block loaded as in the
-loop, and measures the dead zones at the corner. It then starts the closed loop with vctrl, x and vtune preset and
-the reference 0.3 ns beyond the outer dead zone, lets the helper act and hand over, and reads the last microsecond.
+The `model` bench runs, through the corner's header and netlist, the ring bench's deck, the filter's devices, the
+sspd with a stand-in tap at every pump code, the detector deck (`benches/detector.spice`, the ring at 1.0 GHz with
+its loop loads as the sspd's tap, which scales the stand-in's gains to the real ring's), the helper, dead-zone and
+filter-hold decks, and the jitter's `.noise` and impulse-sensitivity runs. `doc/model.md` gives its method.
+
+The whole-loop run takes the band that the logic's search picks from ring-only runs with the real loads, measures
+the pumps at the table's code, the detector, the filter, the dead zones and the helper, and asks the model when the
+loop will have settled from its start. It then starts the closed loop with vctrl, x and vtune preset and the
+reference 0.3 ns beyond the outer dead zone, lets the helper act and hand over, and steps the reference by 10 ps
+once the model's drift is under 0.2 ps a microsecond. It judges the microsecond before the step, and compares the
+next microsecond with the model's response to the same step (`model_error_pct`, the largest difference over the
+40 cycles after the step as a share of the step). So that no settling residue enters, the transistors' response
+is taken less the straight line fitted to the locked microsecond before the step, and the model's less its own
+unstepped run from the same start.
 The behavioural twins in `spice/beh/` served only to close the loop first (`make twins`), and no run that signs
 anything uses them.
 
