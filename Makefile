@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit test signoff plots clean cases logic logic-synth table
+.PHONY: setup loop model bench twins unit test signoff plots clean cases logic logic-synth table crossings
 
 setup: $(VENV)/.done
 
@@ -54,6 +54,21 @@ signoff: setup
 	$(ACTIVATE) signoff run signoff/andsam.toml
 
 test: unit signoff
+
+# each block's shortest bench once at each crossing, three runs at a time, then one table (outside CI)
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := ring divider pumps helper filter_hold vmid_step deadzone duty detector
+CROSSING_RUNS := build/crossings
+
+crossings: setup
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 3 -L 1 sh -c '$(ACTIVATE) signoff sim -j 1 corners/crossings.toml $$0 --corner $$1 \
+	    $$(test $$0 = pumps && echo --samples 0) --out $(CROSSING_RUNS)/$$0_$$1 > $(CROSSING_RUNS)/$$0_$$1.log 2>&1; \
+	    echo "exit $$?" >> $(CROSSING_RUNS)/$$0_$$1.log'
+	$(ACTIVATE) python3 -m andsam_meas.crossings $(CROSSING_RUNS) --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
+	  > $(CROSSING_RUNS)/table.md; status=$$?; cat $(CROSSING_RUNS)/table.md; exit $$status
 
 clean:
 	rm -rf build
