@@ -56,7 +56,9 @@ let tstep = 0
 let tstop = 0
 let f = 0
 let t_first = 0
-let t_second = 0
+let t_half = 0
+let t_half_next = 0
+let half_run = 0
 let t_last = 0
 let t_rise = 0
 let t_fall = 0
@@ -101,10 +103,15 @@ while side < 2
     let tstep = guess/50
     let tstop = 3e-9 + 16*guess
     tran $&tstep $&tstop 0 $&tstep uic
-    meas tran t_first when v(out)=$&vmid rise=3
-    meas tran t_second when v(out)=$&vmid rise=4
+
+    * the count starts after 3 ns and the period is read at mid-run, because the ring's first cycles from
+    * zero run up to 15 % short at ff, 125 C and 1.71 V
+    meas tran t_first when v(out)=$&vmid rise=1 td=3n
+    let half_run = tstop/2
+    meas tran t_half when v(out)=$&vmid rise=1 td=$&half_run
+    meas tran t_half_next when v(out)=$&vmid rise=2 td=$&half_run
     meas tran t_last when v(out)=$&vmid rise=last
-    let cycles = nint((t_last - t_first)/(t_second - t_first))
+    let cycles = nint((t_last - t_first)/(t_half_next - t_half))
     let f = cycles/(t_last - t_first)
     if f < target
       let low = band
@@ -151,10 +158,12 @@ while side < 2
     let tstep = 1/(50*target)
     let tstop = 3e-9 + 16/target
     tran $&tstep $&tstop 0 $&tstep uic
-    meas tran t_first when v(out)=$&vmid rise=3
-    meas tran t_second when v(out)=$&vmid rise=4
+    meas tran t_first when v(out)=$&vmid rise=1 td=3n
+    let half_run = tstop/2
+    meas tran t_half when v(out)=$&vmid rise=1 td=$&half_run
+    meas tran t_half_next when v(out)=$&vmid rise=2 td=$&half_run
     meas tran t_last when v(out)=$&vmid rise=last
-    let cycles = nint((t_last - t_first)/(t_second - t_first))
+    let cycles = nint((t_last - t_first)/(t_half_next - t_half))
     let f = cycles/(t_last - t_first)
     if abs(f/target - 1) < 0.003
       break
