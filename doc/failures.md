@@ -52,8 +52,18 @@ they reach 95.8 % at the top. At tt the swing is 3.7 to 98.3 %. The bench now pr
 `out_low_pct`, `out_high_pct`, `tap_low_pct` and `tap_high_pct`, measures the edges only where both levels are
 crossed, and otherwise prints a note in their place, so that a failed measure can neither void the band rows nor
 leave a zero. With that change the crossing gives a band margin of 16.4 % (`signoff sim signoff/andsam.toml ring
---corner ff --at temp=125 --at vdd=1.71`, 2026-12-20). The `duty` and `divider` benches were not run at that
-crossing, so whether the loads tolerate the short swing there is open.
+--corner ff --at temp=125 --at vdd=1.71`, 2026-12-20). The `duty` and `divider` benches were later run at that
+crossing (`ff_hot_low` in Crossing corners). The divider keeps a margin of 89.2 %, and the duty cycle misses for
+another reason (next note).
+
+**Duty moves with temperature (open).** At 1.0 GHz the ring's own duty at `out` rises from -40 C to 125 C by
+4.4 points on slow transistors (47.8 to 52.2 %) and by 5.2 points on fast ones (48.4 to 53.6 %, with the supply
+at 1.71 V when hot), and the outbuf lowers it by about 2 points on slow transistors and less than 1 point on fast ones. The sign-off
+corners pair slow with hot and fast with cold, where the two shifts partly cancel. The crossings add them:
+`duty_min` is 43.09 % at slow and cold, and `duty_max` 55.33 % at fast and hot (mean - 3 sigma and mean + 3
+sigma of 20 samples, `make crossings`, 2026-12-21). No fix was made. A shift of the balance cannot hold both
+ends, because the one needs 1.91 points more and the other 0.33 points less, so the ring's rise and fall must
+track over temperature or the output must be corrected for duty.
 
 **Slow bands read with vtune 20 mV high.** The capacitance step of 20 mV at 40 ns was reached by every sweep run
 longer than 40 ns (3 ns and 24 periods), which at tt were the slower points of bands 0 to 6, so their last cycles
@@ -186,6 +196,13 @@ the ring's 300 to 400 ps edges, because the second stage switched well above mid
 **Operating point of a TSPC mismatch sample.** Gmin and source stepping failed in one sample at tt and the
 transient fallback ran for over 10 minutes, so the divider and duty benches start from zero with `uic`.
 
+**Duty bench lost its tuning at ff, 125 C and 1.71 V.** 13 of 20 samples were voided at this crossing. The bench
+took the period between the third and fourth rising edges of a ring started from zero, which there is 1.224 ns
+against a settled 1.437 ns (band 2, vtune 0.853 V, nominal sample), so its count of cycles was wrong, the secant
+search ended at 0.747 GHz for 0.8 GHz, and the last run held too few cycles for its measures. The count now
+starts after 3 ns and the period is read at mid-run. The rows at tt, ss and ff stay met and agree to one decimal
+with the earlier figures (`signoff sim -j 1 corners/crossings.toml duty --corner tt`, and ss and ff, 2026-12-21).
+
 **Timestep too small in the divider sweep.** PULSE breakpoints from a period rounded by `alterparam` fell 1e-23 s
 apart at ff. The sweep now drives the divider from a sine through a kit inverter.
 
@@ -243,6 +260,16 @@ sampled spread narrowed, as the table shows (`signoff sim signoff/andsam.toml pu
 | c1_mult_max at tt, mean and sigma | 3.088, 0.052 | 3.109, 0.032 |
 | c1_mult_min at ss, mean - 3 sigma | 2.71 | 2.96 |
 | c1_mult_max at ss, mean + 3 sigma | 3.42 | 3.29 |
+
+**No zero of CP1 at ss and -40 C (open).** The detector bench stops at the slow and cold crossing with "CP1's
+charge has no rising zero over one ring period": CP1 moves -62 to -4.9 fC a cycle over the whole period, and
+the difference of CP1 and CP2 reaches no more than +0.65 fC, so the balance point barely exists. The tap's duty
+moves with temperature as the ring's output does (ring section), so the isolation inverter's mean falls from
+0.775 V at ss to 0.723 V, and the tracked difference on the sampling capacitor spans -217 to -31 mV against vmid,
+where at ss it reaches +16 mV (copies of the detector deck stopped after the tracking run, 2026-12-21). No fix was made.
+The vmid reference leaves only 16 mV at the triangle's peak even at ss. A reference on the triangle's own mean
+removes the offset, but needs a pump unit whose multiplication holds at its balance point (the note on the
+bottom plate, below).
 
 **Gain spread read at CP1's zero, not where the loop locks.** The noise model's sampled slope, taken where the
 tracked difference against vmid falls through zero, spread from 0.34 V/ns at ss to 1.34 V/ns at ff, because at
