@@ -99,6 +99,13 @@ Its last line is the verdict of `signoff`. Only SIGNOFF PASS is signed off; SIGN
 pending list, `signoff/pending`, with its reason. One bench at one corner runs with
 `make bench BENCH=ring CORNER=ss`.
 
+`make crossings` runs each block's shortest bench once at four corners that the specification's ranges allow
+beside the sign-off three (slow and cold, fast and hot at low supply, and passives against transistors), three
+runs at a time, and prints one table of their rows. It is not part of `make test`, and its run of 2026-12-21
+took 27 minutes on three cores. Two blocks fail there and are open: the output duty cycle at slow and cold and at
+fast and hot, and the sampling detector at slow and cold. The reference manual Crossing corners describes the
+corners and holds the results.
+
 Sign-off
 --------
 
@@ -139,7 +146,8 @@ Repository
 | `tb/` | the logic bench: cocotb cases, the behavioural loop model, the random synchroniser and the reset test |
 | `tests/` | unit tests of the measurement code and the loop model, the ring tables of the logic bench in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review findings, design failures, the logic's reference manual, plots, and `runs/` with the console output of the run that the results table cites |
+| `corners/` | the crossing corners, a configuration that includes the sign-off one |
+| `doc/` | design review findings, design failures, the reference manuals of the logic and the crossing corners, plots, and `runs/` with the console output of the run that the results table cites |
 
 Ports of `andsam`
 -----------------
