@@ -126,8 +126,8 @@ multiplication below 2.55 (Design failures, section sspd). No circuit was change
 
 **Duty bench at `ff_hot_low`.** The bench counted the ring's cycles with the period between the third and fourth
 rising edges after a start from zero. At `ff_hot_low` that period is 1.224 ns while the ring settles at 1.437 ns
-(band 2, vtune 0.853 V, nominal sample), so the count came out wrong, the secant search stopped at 0.747 GHz for
-a target of 0.8 GHz, and the final run held too few cycles for its measures. The count now starts at the first
+(band 2, vtune 0.853 V, nominal sample). The count of cycles came out wrong, the search ended at 0.747 GHz for
+a target of 0.8 GHz in one sample, and the final run held too few cycles for its measures. The count now starts at the first
 rising edge after 3 ns, and the period is read at mid-run. With the mended bench the rows at the sign-off
 corners are all met, and they agree to one decimal with the figures in the Results section of the README:
 

@@ -199,7 +199,7 @@ transient fallback ran for over 10 minutes, so the divider and duty benches star
 **Duty bench lost its tuning at ff, 125 C and 1.71 V.** 13 of 20 samples were voided at this crossing. The bench
 took the period between the third and fourth rising edges of a ring started from zero, which there is 1.224 ns
 against a settled 1.437 ns (band 2, vtune 0.853 V, nominal sample), so its count of cycles was wrong, the secant
-search ended at 0.747 GHz for 0.8 GHz, and the last run held too few cycles for its measures. The count now
+search ended at 0.747 GHz for 0.8 GHz in one sample, and the last run held too few cycles for its measures. The count now
 starts after 3 ns and the period is read at mid-run. The rows at tt, ss and ff stay met and agree to one decimal
 with the earlier figures (`signoff sim -j 1 corners/crossings.toml duty --corner tt`, and ss and ff, 2026-12-21).
 
