@@ -32,8 +32,9 @@ crossings by name with `--corner`, which replaces each row's own corner list.
 | `duty` | ring and outbuf | `duty_min`, `duty_max` | 20 mismatch samples, mean - 3 sigma and mean + 3 sigma |
 
 Two rows exist only in the crossing configuration. Without mismatch samples the pump bench judges its highest
-multiplication alone, so `c1_mult_nominal_min` holds its lowest to at least 2.55 on the nominal sample. The
-detector bench has no row in the sign-off configuration, so `detector_mult` holds its C1 multiplication at the
+multiplication alone, so `c1_mult_nominal_min` holds its lowest to at least 2.55 on the nominal sample. In CI the
+detector deck runs inside the `model` and `loop` benches and has no row of its own, so the crossing configuration
+adds it as a bench, and `detector_mult` holds its C1 multiplication at the
 balance point of CP1 and CP2 to the window of the pump rows (2.55 to 3.45). A detector run that finds no balance
 point or no zero of CP1's charge is voided by its own deck and counts as a failure.
 
