@@ -179,9 +179,9 @@ write to a read-only register, and any access to an unmapped or unaligned addres
 | 0x14 | STATUS | read, write 1 to clear | bit 0 lock, bit 1 loss of lock (sticky, write 1 to clear), bit 2 calibration failure, bit 3 reference loss (sticky, write 1 to clear), bit 4 searching, bits 11:8 present band |
 | 0x18 | LAST_COUNT | read | bits 9:0 divided count of the last window, search or lock |
 
-Only bits 1 and 3 of STATUS may be written. The pump table resets to `PUMP_CODE` of the generated package
-`andsam_pump_table_pkg` (`localparam logic [2:0] PUMP_CODE [16]`, index = band), one table for every corner
-because the chip cannot tell its corner. The model fits it to the block data of all three corners at once, and
+Only bits 1 and 3 of STATUS may be written. The pump table resets to the codes of the generated package
+`andsam_pump_table_pkg` (`PUMP_CODES`, three bits a band with band 15 first, read through `pump_code(band)`), one
+table for every corner because the chip cannot tell its corner. The model fits it to the block data of all three corners at once, and
 computes every corner's bandwidth, phase margin, jitter and lock time with that same table.
 
 ## Verification
@@ -192,7 +192,8 @@ checks are recorded) and `unknown_outputs`. The loop model in `tb/loop_model.py`
 against band and vtune from the ring bench's tables in `tests/cases/` (written by `make cases`). With the loops on,
 vtune slews at 0.15 V/us toward the value that gives N x fref, or rails at the window edge. `hlp_act` is high
 after a cycle with a frequency error over 300 ppm or a phase error beyond 1.5 ns. Icarus 13 takes no array
-parameters, so the bench compiles a copy of the pump-table package in which `PUMP_CODE` is a constant variable.
+parameters, so the package holds the table as one 48-bit vector with a lookup function, which the bench compiles
+as it stands.
 The stress case swaps `andsam_sync` for `tb/andsam_sync_random.sv`, whose first flop resolves at random (fixed
 seed) when its input moves within 100 ps of the clock edge.
 
