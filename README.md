@@ -153,13 +153,14 @@ Repository
 | `spice/` | one subcircuit a block, and the top `andsam.spice`, which only wires them |
 | `spice/beh/` | behavioural twins of the blocks, for bring-up |
 | `benches/` | ngspice testbenches |
-| `andsam_meas/` | measurement code: edge timing, spur, power, pump charges, post scripts and the whole-loop run |
+| `andsam_meas/` | measurement code: edge timing, spur, power, pump charges, post scripts, the whole-loop run and the crossings table |
+| `model/` | the phase-domain model: block measurements, ring table, filter, linear loops, cycle-by-cycle loop, band search, jitter, and the pump-table generator |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `tb/` | the logic bench: cocotb cases, the behavioural loop model, the random synchroniser and the reset test |
 | `tests/` | unit tests of the measurement code and the loop model, the ring tables of the logic bench in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `corners/` | the crossing corners, a configuration that includes the sign-off one |
-| `doc/` | design review findings, design failures, the reference manuals of the logic and the crossing corners, plots, and `runs/` with the console output of the run that the results table cites |
+| `doc/` | design review findings, design failures, the model's and the logic's reference manuals, crossing corners, noise, `attempts/` on rows still missed, plots, and `runs/` with the console output of the run that the results table cites |
 
 Ports of `andsam`
 -----------------

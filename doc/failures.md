@@ -325,6 +325,25 @@ the top of the band plan, with 14.7 % to spare.
 **A fraction of a ppm read as a wrong unit.** At ff the locked error was -0.08 ppm, which `signoff sim` took for a
 figure printed in the wrong unit. The loop bench names `freq_error_ppm` as printed in ppm.
 
+**Drift at ss read as lock.** The first whole-loop run at ss read -8.89 ppm over its last microsecond, about 9 ps
+of phase drift, and passed its 100 ppm row. The window began 2.1 us after the start, and at ss the sub-sampling
+loop, the slowest of the three corners, was still settling from the hand-off. The run of 2026-12-21 at ss, which
+runs longer, shows the divided-minus-reference phase still moving by 74 ps between cycles 88 and 120 and settled
+only near cycle 150. The bench now asks the model when the loop will have settled, judges the microsecond before
+the step on its phase drift and spread, and stops the step's comparison from seeing the settling.
+
+**A slow creep of the ring.** After the settling, the phase still drifted by about 0.6 ps/us at tt and ss, and
+0.06 ps/us at ff. The ring alone, with its loads and vtune held, rises in frequency by 270 ppm over 3.3 us from its
+start, slowing as it goes, and the loop follows it. The source inside the ring is not found yet, and the
+`phase_drift` row stays open (attempts in `doc/attempts/phase_drift.md`).
+
+**A ring table of one band could not be written.** The loop bench's ring table holds only the band that the search
+picks, and writing it stopped on the missing bands. The table now writes and reads back its own bands.
+
+**The model's run too short for a late step.** At ss the model settled in 197 cycles, and the step's comparison
+asked for cycles past the end of the model's unstepped run, which stopped the bench after its transient. The
+model's run now covers the latest step.
+
 ## Control logic
 
 **A single toggle would alias on a slow divided clock.** A one-bit reference toggle, sampled in the divided domain,

@@ -92,3 +92,17 @@ is not declared within 480 cycles or the helper acts after it has been.
 the sub-sampling bandwidth nearest 2 MHz at every corner and N at once (the smallest largest ratio either way).
 It writes `rtl/andsam_pump_table_pkg.sv`, which the logic reads and which the model bench reads back at every
 corner, so that every corner's figures use the one table that the chip holds.
+
+## Agreement with the transistors
+
+The `loop` bench holds the model to the transistor loop on a 10 ps reference step taken once the loop has
+settled. The model's step response follows the transistors' within 4.7 % of the step at tt and 11.8 % at ff (the
+specification allows 20 %), with its largest difference in the first 25 cycles: the model's overshoot is about
+0.35 ps larger, and at ff its first cycles recover faster (`signoff sim signoff/andsam.toml loop --corner tt` and `--corner ff`, 2026-12-21).
+
+The model's hand-off is less faithful than its linear loop. From the bench's leading start at tt the transistor
+loop locked at -0.08 ns of divided-minus-reference phase, while the model's helper overshot one ring period
+further and the model locked at -1.13 ns, one lock point away. Both are lock points of the sub-sampling loop, and
+the step compares each response with its own unstepped run, so the comparison is not affected. The transistors
+also show a slow creep of the ring's frequency, which the model does not carry (Design failures, section Whole
+loop).
