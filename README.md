@@ -114,6 +114,9 @@ locked file `signoff/andsam.limits.toml`, which the project copies in and never 
 the cells, the benches and the project's own rows. The corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives
 high) and ff (1.89 V, -40 C, passives low).
 
+The locked limits describe the `logic_bench` row as run under Verilator. The logic bench runs under cocotb with
+Icarus Verilog 13 instead, and the row is judged on its `failures` figure as the limit gives it.
+
 | bench | what it runs |
 |---|---|
 | `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf and divider and by a copy of the sspd's isolation inverter and RC |

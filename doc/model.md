@@ -53,6 +53,11 @@ margin is read there. The exp(-s Tref / 2) of the sampling makes the continuous 
 the lock point with the highest bandwidth of each corner the sampled loop is also solved exactly, as a train of
 charge packets whose loop gain is the sum of the continuous forward path over every alias.
 
+The ring's gain spreads beyond the plan's 300 to 900 MHz/V (244 to 975 MHz/V at tt, 166 to 674 at ss and 396 to
+1385 at ff over all bands and vtune segments, from the ring bench's run of 2026-12-20). The model carries each
+band's measured gain at its lock point, so that spread is judged where it matters, in the bandwidth and margin of
+every lock point.
+
 The helper loop has the same form with k the helper's current and alpha its CP2 share, both read as the slopes
 of charge against width between 60 and 300 ps, the width of the hand-off's last pulses.
 
