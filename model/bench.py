@@ -102,8 +102,7 @@ def lock_time(measured, ring, filter, band, modulus, code, vtune):
     trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code), LOCK_LIMIT_CYCLES, vtune)
     if trace.locked_at < 0:
         return None
-    search_cycles = sum(search.SETTLE + window for window in search.WINDOWS)
-    return BIAS_START + search_cycles * TREF + (trace.locked_at + 1) * TREF
+    return BIAS_START + search.total_cycles() * TREF + (trace.locked_at + 1) * TREF
 
 
 def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start):
@@ -239,9 +238,11 @@ def evaluate(measured, ring, filter, codes):
         for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
             scaled = ring.scaled(case["scale"])
             value = lock_time(measured, scaled, filter, case["band"], modulus, codes[case["band"]], ring.vmid)
-            if value is None:
-                raise Failed(f"cold start at N {modulus}, band {case['band']}: no lock in {LOCK_LIMIT_CYCLES} cycles")
             print(f"cold start: N {modulus} band {case['band']}, target at vtune {case['vtune']:.3f} V, from vmid")
+            if value is None:
+                # a start that never locks is a result, judged by the row, so the figure is the run's end
+                value = BIAS_START + (search.total_cycles() + LOCK_LIMIT_CYCLES) * TREF
+                print(f"no lock in {LOCK_LIMIT_CYCLES} cycles: the figure below is the end of the run, a lower bound")
             print(f"lock_time_us = {value * 1e6:.3f}")
 
     # hand-off over start phases on both sides and the divider-to-sampler delay

@@ -70,3 +70,8 @@ def margin(ring, modulus, tref, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune
     """Lowest margin of N x fref inside the picked band over the sweep, and where it fell."""
     worst = min(sweep(ring, modulus, tref, offsets, phases, vtune_error), key=lambda result: result["margin_pct"])
     return worst["margin_pct"], worst
+
+
+def total_cycles():
+    """Reference cycles from the search's start to its last window's end."""
+    return sum(SETTLE + window for window in WINDOWS)
