@@ -33,7 +33,6 @@ STEP = 10e-12
 DRIFT_LIMIT = 0.2e-12 / 1e-6
 MARGIN_CYCLES = 12  # added to the model's settling, against its error
 MAX_CYCLES = 200
-LAST_STEP_CYCLE = 160  # 4 us, for CI time: at ss the model settles in 197 cycles and the transistors by about 150
 TIME_STEP = 20e-12
 RING_POINTS = 5
 
@@ -331,8 +330,6 @@ def main(arguments=None, environment=None):
     if settled is None:
         raise Failed(f"the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
     step_cycle = max(settled + MARGIN_CYCLES, LOCKED_CYCLES + 20)
-    if options.step:
-        step_cycle = min(step_cycle, LAST_STEP_CYCLE)
     total = step_cycle + (STEP_CYCLES if options.step else 0)
     print(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
 

@@ -333,9 +333,16 @@ only near cycle 150. The bench now asks the model when the loop will have settle
 the step on its phase drift and spread, and stops the step's comparison from seeing the settling.
 
 **A slow creep of the ring.** After the settling, the phase still drifted by about 0.6 ps/us at tt and ss, and
-0.06 ps/us at ff. The ring alone, with its loads and vtune held, rises in frequency by 270 ppm over 3.3 us from its
-start, slowing as it goes, and the loop follows it. The source inside the ring is not found yet, and the
-`phase_drift` row stays open (attempts in `doc/attempts/phase_drift.md`).
+0.06 ps/us at ff. The ring alone, with its loads and vtune held, rises in frequency by 200 to 500 ppm over its
+first microseconds, and the loop follows it. The switched-off band capacitors of the stage whose output is high
+in the operating point start with the whole supply across them. Once the ring runs, their floating plates swing
+below ground, and the off switch's junction pumps charge onto them every cycle, less as they rise, so the plates
+climb by about a kT/q for each e-fold of time and load the output less and less. The same happens on silicon
+whenever a bank is switched off while its stage output is high, as in the band search. A resistor of about
+100 kohm across each band capacitor holds an off plate at the output's mean and removed the creep in the ring
+alone, but it moves every band's frequency (+0.25 % at tt, -0.9 % at ss), so it waits for the band table to be
+measured again, and the `phase_drift` row stays open (Ring frequency creep after a start from the operating
+point, and the attempts on phase_drift).
 
 **A ring table of one band could not be written.** The loop bench's ring table holds only the band that the search
 picks, and writing it stopped on the missing bands. The table now writes and reads back its own bands.
