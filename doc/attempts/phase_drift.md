@@ -8,10 +8,11 @@ a constant of `andsam_meas/loop.py`.
 |---|---|---|---|---|---|
 | 1 | step 12 cycles after the model's settling (its drift under 0.2 ps/us), judged over the 40 cycles before it (kept) | 0.637 ps/us, step at cycle 134 | 0.68 ps/us, step at cycle 209, read from the run's waveform (the bench stopped on a script fault after its transient) | 0.058 ps/us, step at cycle 124 | tt transient 1316 s of CPU |
 | 2 | step 40 cycles later, with a 40 ps time step in place of 20 ps to hold the CPU time | -0.056 ps/us (met), step at cycle 183 | | | tt transient 1069 s; `model_error_pct` 11.2 % against 4.7 %, and the 1.0 GHz vtune read 6 mV off |
-| 3 | step 32 cycles after the model's settling, at the 20 ps time step | see below | | | |
+| 3 | step 32 cycles after the model's settling, at the 20 ps time step | 0.361 ps/us, step at cycle 154; `model_error_pct` 5.2 % | | | tt transient 1704 s of CPU, 30 % more than attempt 1 |
 | (ss) | step no later than cycle 160 to save CPU time | | -4.07 ps/us, `model_error_pct` 57.6 % | | not kept: the loop was still settling |
 
-Attempt 3 is reported below once its run ends.
+Attempt 3 halves the drift at tt for 30 % more CPU time, which the ss run, the longest, cannot afford within
+the CI budget, and still misses.
 
 The slow tail is the ring's own creep. At fixed vtune the ring's frequency rises by 200 to 500 ppm over its first
 microseconds after a start from the operating point, because the switched-off band capacitors of one stage start
