@@ -131,7 +131,9 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Lean ring, divider and pump benches; the pump fault aimed at the nominal row ``c1_mult_nominal_max``; the
        loop's band and vtune taken from ring-only runs with the real loads; ``pfd_dz`` redrawn as 56 transistors of
        the project's own; KLU in the whole-loop run; model measurements run side by side.
-     - The CI time of each bench, read from the sign-off report, is in the README.
+     - Each bench's time in the clean-clone CI run is in the README. That run took 79 minutes, so the 45-minute
+       target is still missed and stands on the pending list (``ci_time``), with the whole-loop run at ss as its
+       cause.
    * - 16
      - Lock judged on frequency alone: 100 ppm over 1 us is 100 ps of drift, and the ss run read -8.89 ppm with
        about 9 ps of drift in its window.

@@ -28,53 +28,86 @@ Results
 -------
 
 Every figure below is from the schematic view (no block is drawn yet), with junction areas and the plan's
-estimated wire loads, from one run: `signoff run signoff/andsam.toml` of 2026-12-20, started 12:44 UTC, whose
-console output, as `signoff` printed it, is kept in `doc/runs/signoff-2026-12-20.log`. Its verdict reads SIGNOFF FAIL
-because `signoff/pending` was written after that run had started; the thirteen items that failed in it are all
-named on the list now. Rows with mismatch samples give mean - 3 sigma or
-mean + 3 sigma of 20 samples, as the row says.
+estimated wire loads, from one run: a clean-clone `.ci/run` (`signoff run signoff/andsam.toml`, whole) of
+2026-12-21, started 04:50 UTC, whose console output is kept in `doc/runs/ci-2026-12-21.log`. Its verdict is
+SIGNOFF OPEN: every failing item is on `signoff/pending`. Rows with mismatch samples give mean - 3 sigma or
+mean + 3 sigma of 20 samples, as the row says. A range is over the row's points (lock points, starts or bands).
 
 | figure | tt | ss | ff | limit | unit | bench |
 |---|---|---|---|---|---|---|
-| locked frequency error, last microsecond | -1.26 | -8.89 | -0.08 | within 100 | ppm | `loop` |
-| helper pump pulses before hand-off | 6 | 5 | 6 | at least 1 | | `loop` |
-| helper pump pulses in the locked window | 0 | 0 | 0 | 0 | | `loop` |
-| hand-off, from the first helper pulse to its last | 0.127 | 0.102 | 0.126 | | us | `loop` |
-| supply power, locked, output into 200 fF | 5.20 | 4.18 | 7.23 | 14 at tt | mW | `loop` |
-| reference spur at 40 MHz (schematic sspd) | -38.8 | -39.5 | -39.5 | -32 at ss, extracted | dBc | `loop` |
+| locked frequency error, microsecond before the step | -0.75 | -0.85 | -0.15 | within 100 | ppm | `loop` |
+| divided-minus-reference phase drift, same window | 0.637 | 0.684 | 0.058 | within 0.2 (own, pending) | ps/us | `loop` |
+| divided-minus-reference phase spread, same window | 0.667 | 0.663 | 0.061 | at most 2 (own) | ps | `loop` |
+| helper pump pulses before hand-off | 7 | 17 | 7 | at least 1 | | `loop` |
+| helper pump pulses after hand-off | 0 | 0 | 0 | 0 | | `loop` |
+| model against transistors on a 10 ps reference step | 4.68 | 4.08 | 11.75 | at most 20 | % | `loop` |
+| supply power, locked, output into 200 fF | 5.54 | | | at most 14 at tt | mW | `loop` |
+| reference spur at 40 MHz (schematic sspd) | | -40.2 | | at most -32 at ss, extracted | dBc | `loop` |
 | cycles where `hlp_act` departs from its definition | 0 | 0 | 0 | 0 | | `loop` |
-| CPU time of the whole-loop transient | 2080 | 1910 | 2255 | 1800 (stretch) | s | `loop` |
+| CPU time of the whole-loop transient | 1480 | 2027 | 1542 | 1800 (stretch) | s | `loop` |
+| lagging start at N = 20: error, drift, pulses before and after | -0.18 ppm, 0.044 ps/us, 17, 0 | | | as above | | `loop_lagging` |
+| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | 1.95 to 1.99 | 2.96 to 3.09 | 1.49 to 1.51 | at most 15 | ps | `model` |
+| sub-sampling loop bandwidth, every lock point | 1.68 to 2.48 | 1.40 to 1.86 | 2.00 to 2.90 | 1 to 4 | MHz | `model` |
+| sub-sampling loop phase margin | 59.5 to 68.3 | 62.8 to 70.4 | 57.0 to 65.6 | at least 45 | deg | `model` |
+| helper loop phase margin, short pulses, up and dn | 61.5 to 64.0 | 65.6 to 66.3 | 54.3 to 59.4 | at least 45 | deg | `model` |
+| cold-start lock time, band search included | 10.68 to 10.75 | 11.05 to 11.40 | 10.55 to 11.53 | at most 20 | us | `model` |
+| hand-off failures over 512 starts | 0 | 0 | 0 | 0 | | `model` |
+| search margin of N x fref inside the picked band | 13.3 | 12.6 | 4.48 | at least 4 | % | `model` |
 | band margin of 0.8 and 1.0 GHz | 15.9 | 14.7 | 9.8 | at least 4 | % | `ring` |
-| vtune input capacitance | 134 | | | | fF | `ring` |
-| divider margin above the ring's highest frequency | 73.1 | 111.5 | 41.4 | at least 10 | % | `divider` |
-| C1 multiplication, lowest (mean - 3 sigma) | 2.84 | 2.71 | 2.84 | at least 2.55 | | `pumps` |
-| C1 multiplication, highest (mean + 3 sigma) | 3.24 | 3.42 | 3.23 | at most 3.45 | | `pumps` |
-| helper net charge, lowest share of mid-window | 0.90 | 0.81 | 0.91 | at least 0.5 | | `helper` |
+| divider margin above the ring's highest frequency | 73.5 | 111.6 | 41.7 | at least 10 | % | `divider` |
+| C1 multiplication, lowest (mean - 3 sigma) | 2.92 | 2.96 | 2.89 | at least 2.55 | | `pumps` |
+| C1 multiplication, highest (mean + 3 sigma) | 3.21 | 3.29 | 3.24 | at most 3.45 | | `pumps` |
+| helper net charge, lowest share of mid-window | 0.83 | 0.64 | 0.89 | at least 0.5 | | `helper` |
+| helper multiplication on 150 and 300 ps pulses, up and dn | 2.91 to 3.03 | 2.81 to 3.05 | 2.95 to 3.07 | 2.55 to 3.45 (own) | | `helper` |
 | output duty cycle, lowest (mean - 3 sigma) | 48.3 | 47.5 | 47.4 | at least 45 | % | `duty` |
 | output duty cycle, highest (mean + 3 sigma) | 52.5 | 53.8 | 51.5 | at most 55 | % | `duty` |
-| inner dead zone, larger of up and dn | 0.523 | 0.500 | 0.414 | at most 0.6 (own) | ns | `deadzone` |
-| outer dead zone, larger of up and dn | 1.90 | 1.74 | 1.43 | at most 6 (own) | ns | `deadzone` |
+| inner dead zone, larger of up and dn | 0.461 | 0.508 | 0.422 | at most 0.6 (own) | ns | `deadzone` |
+| outer dead zone, larger of up and dn | 1.99 | 2.52 | 1.54 | at most 6 (own) | ns | `deadzone` |
 | vmid settling after a 10 uA step, hold closed | 56 | 97 | 31 | at most 120 (own) | ns | `vmid_step` |
-| hold settling of C1 and vtune to vmid, worst start | 333 | 484 | 235 | at most 1000 (own) | ns | `filter_hold` |
+| hold settling of C1 and vtune to vmid, worst start | 333 | 483 | 235 | at most 1000 (own) | ns | `filter_hold` |
+| logic bench failures, and unknown outputs after reset | 0, 0 | | | 0 | | `logic` |
 
-The ring, divider and pump benches were shortened after that run, and two of their figures moved because the
-old benches mismeasured them (see the ring and sspd sections of the design failures). With the revised benches
-the vtune input capacitance is 206 fF at tt (`signoff sim signoff/andsam.toml ring --corner tt`, 2026-12-20), and
-the C1 multiplication is 2.92 at tt and 2.96 at ss at its lowest (mean - 3 sigma), and 3.21 at tt and 3.29 at ss
-at its highest (mean + 3 sigma), from `signoff sim signoff/andsam.toml pumps --corner tt --samples 20` and
-`--corner ss` of 2026-12-21. The pump bench was not rerun with samples at ff.
+The three planted faults were each caught in the same run (see the sign-off log). The phase drift row is missed
+at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and the search margin at ff,
+N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss, so the spur above, from
+the schematic, does not sign it. The logic's OpenROAD flow, the layout and the datasheet are not built yet;
+`signoff/pending` lists each with its reason, and `.ci/run` prints that list whole.
 
-The spur row binds the extracted sampling block at ss, so the spur figures above, from the schematic, do not
-sign it. The phase-domain model (jitter, loop bandwidth, phase margins, lock time, hand-off sweep, search margin,
-agreement with the transistors), the logic's flow, the layout and the datasheet are not built yet;
-`signoff/pending` lists each with its reason, and `.ci/run` prints that list whole. The control logic and its
-bench came after that run, and their figures are in the Verification section of Control logic.
-
-Plots, drawn by `make plots` from the same run: the ring's tuning curves at tt (`doc/tuning_tt.png`) and the
-whole transistor loop locking at tt (`doc/lock_tt.png`).
+Plots, drawn by `make plots` from the same run: the ring's tuning curves at tt (`doc/tuning_tt.png`), the whole
+transistor loop locking at tt with the model's course beside it (`doc/lock_tt.png`), and the phase noise at tt by
+source (`doc/phase_noise_tt.png`, an estimate from .noise and the ISF).
 
 ![tuning curves at tt](doc/tuning_tt.png)
 ![lock transient at tt](doc/lock_tt.png)
+![phase noise at tt](doc/phase_noise_tt.png)
+
+### CI time
+
+The same run took 79 minutes on eight cores (04:50 to 06:10 UTC), against the 45 that CI must end within. The
+report (`build/signoff/andsam/report.json`) gives the spec group 3771 s and the faults group 958 s, and no time
+for each bench. The table gives each run's wall time, read from the file times of its run folder (from its
+command file to its last output), with the time-out that applies to each run (30 minutes unless the bench sets
+its own). The pump and duty benches make one run for each of their 20 samples a corner.
+
+| bench | time-out (min) | tt | ss | ff |
+|---|---|---|---|---|
+| `ring` | 30 | 2.5 | 3.4 | 2.3 |
+| `divider` | 30 | 1.8 | 2.3 | 1.8 |
+| `pumps`, each sample | 30 | 1.0 to 4.2 over all 63 runs | | |
+| `helper` | 30 | 2.2 | 2.3 | 2.2 |
+| `duty`, each sample | 30 | 0.3 to 0.9 over all 60 runs | | |
+| `deadzone` | 30 | 1.3 | 1.4 | 1.6 |
+| `filter_hold`, `vmid_step` | 30 | 0.2, 0.3 | 0.2, 0.3 | 0.2, 0.4 |
+| `model` | 30 | 15.0 | 15.1 | 14.8 |
+| `loop` | 90 | 35.6 | 44.2 | 37.0 |
+| `loop_lagging` | 75 | 31.3 | | |
+| `logic` | 30 | 1.3 | | |
+
+The model bench and the loop bench at ss reach half their time-outs on this machine, so a machine twice as slow
+would time them out. The whole-loop run at ss is the longest. Its model settles only after 197 cycles, because
+the helper's hand-off at ss takes two passes (17 pulses, 1.2 us), so the run holds 249 reference cycles, and it
+starts only after the block benches that come before it in the specification's order. The 45-minute target is
+missed and stands on the pending list.
 
 Running it
 ----------
@@ -88,16 +121,17 @@ make loop      # sets up .venv, then runs the whole transistor loop at the typic
 make test      # sets up .venv, then runs the unit tests and signoff run signoff/andsam.toml, whole
 ```
 
-`make loop` takes about 40 to 45 minutes of one core: 2655 s of CPU at tt in the run above, on a machine busy with
-the other benches, of which the closed-loop transient took 2080 s. It prints the loop's figures and a line for
-each of the bench's rows. It ends with make's `Error 1`, because `signoff sim` exits non-zero while a row of the
-bench has no value, and `model_match` has none until the phase-domain model is built (it is on the pending list).
-Run on a clean clone on 2026-12-20, it printed the figures of the table above for tt and then that error.
-`make test` runs every bench at the typical, slow and fast corners with their mismatch samples and the planted
-fault, and takes over an hour on eight cores (the run above took 108 minutes, with two other loop runs beside it).
-Its last line is the verdict of `signoff`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
-pending list, `signoff/pending`, with its reason. One bench at one corner runs with
-`make bench BENCH=ring CORNER=ss`.
+`make loop` runs the `loop` bench at tt: the block measurements that the comparison needs, the whole transistor
+loop until the model says it has settled, and the 10 ps step. It prints the loop's figures beside the model's
+(`model_settle_cycles`, `model_error_pct`) and a line for each of the bench's rows. `signoff sim` exits non-zero
+when a row is missed, so at tt the command ends with make's `Error 1` until the `phase_drift` row is met (it is
+on the pending list, missed at 0.637 ps/us against 0.2 by the ring's start-up creep); every other row of the bench
+is met there. `make model` runs the model bench at one corner. `make test` runs the unit tests and
+`signoff run`, whole, at the typical, slow and fast corners with their mismatch samples and the planted faults.
+Its last line is the verdict of `signoff`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
+item is on the pending list, `signoff/pending`, with its reason. One bench at one corner runs with
+`make bench BENCH=ring CORNER=ss`, and `make table` fits the pump table again from the model's measurements at tt,
+ss and ff (about 13 minutes on eight cores).
 
 `make crossings` runs each block's shortest bench once at four corners that the specification's ranges allow
 beside the sign-off three (slow and cold, fast and hot at low supply, and passives against transistors), three

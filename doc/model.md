@@ -31,11 +31,12 @@ zero offsets differ, that balance point lies away from CP1's own zero by the dif
 so the gains are read about the balance point, not about CP1's zero.
 
 The pump runs use a stand-in tap, an inverter with 100 ps edges at exactly 1 GHz, because only a tap of known
-period can place each reference edge at a chosen offset in one short run. The real ring's tap has slower edges
-and its sampled triangle sits 68 to 141 mV below vmid, so the stand-in reads Kt1 8 to 14 % high, by corner (the model runs of `make table`, 2026-12-21). The
-detector run measures both gains on the real ring at code 3, and `measure.real_tap` scales every code's Kt1 and
-the characteristic's CP1 charge by the real ring's Kt1 over the stand-in's, and CP2's by its own ratio. The
-stand-in keeps the ratio between codes and the shape of the characteristic.
+period can place each reference edge at a chosen offset in one short run. The real ring's tap has slower edges and
+its sampled triangle sits 68 to 141 mV below vmid, so the stand-in reads Kt1 8 to 14 % high, by corner (the model
+runs of `make table`, 2026-12-21). The detector run measures both gains on the real ring at code 3, and
+`measure.real_tap` scales every code's Kt1 and the characteristic's CP1 charge by the real ring's Kt1 over the
+stand-in's, and CP2's by its own ratio. The stand-in keeps the ratio between codes and the shape of the
+characteristic.
 
 ## Linear loops
 
@@ -100,10 +101,11 @@ corner, so that every corner's figures use the one table that the chip holds.
 
 ## Agreement with the transistors
 
-The `loop` bench holds the model to the transistor loop on a 10 ps reference step taken once the loop has
-settled. The model's step response follows the transistors' within 4.7 % of the step at tt and 11.8 % at ff (the
-specification allows 20 %), with its largest difference in the first 25 cycles: the model's overshoot is about
-0.35 ps larger, and at ff its first cycles recover faster (`signoff sim signoff/andsam.toml loop --corner tt` and `--corner ff`, 2026-12-21).
+The `loop` bench holds the model to the transistor loop on a 10 ps reference step taken once the loop has settled.
+The model's step response follows the transistors' within 4.7 % of the step at tt, 4.1 % at ss and 11.8 % at ff
+(the specification allows 20 %), with its largest difference in the first 25 cycles: the model's overshoot is about
+0.35 ps larger, and at ff its first cycles recover faster (the clean-clone CI run of 2026-12-21, started 04:50
+UTC).
 
 The model's hand-off is less faithful than its linear loop. From the bench's leading start at tt the transistor
 loop locked at -0.08 ns of divided-minus-reference phase, while the model's helper overshot one ring period
