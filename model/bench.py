@@ -150,7 +150,7 @@ def main():
     codes = table.read(runner.root / table.PACKAGE)
 
     # the jitter's own runs go on beside the evaluation, which is Python alone
-    bands = jitter_bands(ring)
+    bands = searched_bands(ring)
     noise_data = pool.submit(lambda: [noise.measure(runner, band, vtune, code=codes[band]) for _, band, vtune in bands])
 
     print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
@@ -165,7 +165,7 @@ def main():
     print(f"cpu_s = {time.process_time() - started + sum(runner.cpu.values()):.1f}")
 
 
-def jitter_bands(ring):
+def searched_bands(ring):
     """The band that the search picks, and the target's vtune in it, for N = 25 and 20."""
     bands = []
     for modulus in reversed(MODULI):
@@ -246,11 +246,7 @@ def evaluate(measured, ring, filter, codes):
             print(f"lock_time_us = {value * 1e6:.3f}")
 
     # hand-off over start phases on both sides and the divider-to-sampler delay
-    for modulus in MODULI:
-        band, _ = search.search(ring, modulus, TREF)
-        vtune = ring.vtune_for(band, modulus * REFERENCE_HZ)
-        if vtune is None:
-            raise Failed(f"the searched band {band} does not hold N = {modulus} inside the window")
+    for modulus, band, vtune in sorted(searched_bands(ring)):
         failures, worst = 0, 0.0
         for side in (1, -1):
             for delay in np.arange(SWEEP_DELAYS) / SWEEP_DELAYS:
