@@ -22,3 +22,13 @@ phase error. A resistor across each band capacitor removes the creep in the ring
 frequency, so the fix waits for the band table to be measured again. Attempt 2 meets the row only by running
 1 us longer at a time step that distorts the ring. The row stays pending with its best figure at the 20 ps step,
 0.637 ps/us at tt.
+
+## Attempt 4: a resistor across each band capacitor
+
+A `sky130_fd_pr__res_xhigh_po` w=0.35 l=14 (about 100 kohm) from each `bankN` to the stage output, four in every
+`ring_stage`, as proposed in Ring frequency creep after a start from the operating point. It was run with `signoff
+sim signoff/andsam.toml ring --corner C` and `model --corner ff` on 2026-12-21 in a copy of the tree (the model's
+noise groups gained the four resistors). The band margins became 16.79 / 13.69 / 7.64 % at tt / ss / ff (against
+15.9 / 14.7 / 9.8 % without them), but the model's `search_margin` at ff fell to 2.355 %, under its limit of 4 %,
+because the resistors' parasitics move the bands unevenly. The fix was not kept, because it breaks a met row. The
+loop run was not reached. The band bank has to be re-sized with the resistors in place before the fix can land.
