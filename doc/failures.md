@@ -434,3 +434,15 @@ the extracted block.
 `getcell` names the instance just placed, so the next new device was generated inside the previous one and the part
 grew to thousands of DRC errors without any Magic error. `dev` now takes the edit cell from `use_cell` and clears the
 selection after every placement.
+
+**The extracted block breaks the model's hand-off at ss.** With the pump table fitted on the extracted block
+(`make table`, 2026-12-21, codes 3 and 4), the model hands off in 0 of 256 starts at ss (N = 25, band 15, and
+N = 20, band 13, both at code 3), against 256 of 256 on the schematic. After the helper stops, the phase keeps
+drifting by about 4 ps a cycle and the helper acts again. At code 3 the stand-in tap's gains at the balance point
+read 41.0 and 26.1 uA against the real ring's 87.5 and 58.1, so the stand-in's characteristic is scaled by 2.1 and
+2.2, offsets included; on the schematic the two agreed within 14 %. The balance point lies 249 ps from CP1's zero
+at ss (116 ps on the schematic, 115 and 70 ps extracted at tt and ff), because CP2's offset is still about twice the
+schematic's. Codes 2, 5 and 7 hand off in every start tried (8 starts each), so the failure is particular to the
+scaled shape at code 3. The block is not yet back in the loop: its pump offset must come down first, or the model
+must take the characteristic from the real ring.
+
