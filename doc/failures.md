@@ -436,8 +436,8 @@ grew to thousands of DRC errors without any Magic error. `dev` now takes the edi
 selection after every placement.
 
 **The extracted block breaks the model's hand-off at ss.** With the pump table fitted on the extracted block
-(`make table`, 2026-12-21, codes 3 and 4), the model hands off in 0 of 256 starts at ss (N = 25, band 15, and
-N = 20, band 13, both at code 3), against 256 of 256 on the schematic. After the helper stops, the phase keeps
+(`make table`, 2026-12-21, codes 3 and 4), the model's hand-off fails in all 256 starts at ss for N = 25 (band 15)
+and for N = 20 (band 13), both at code 3, against none on the schematic. After the helper stops, the phase keeps
 drifting by about 4 ps a cycle and the helper acts again. At code 3 the stand-in tap's gains at the balance point
 read 41.0 and 26.1 uA against the real ring's 87.5 and 58.1, so the stand-in's characteristic is scaled by 2.1 and
 2.2, offsets included; on the schematic the two agreed within 14 %. The balance point lies 249 ps from CP1's zero
