@@ -114,8 +114,7 @@ while job < 6
   alterparam d3 = -20e-12
   reset
   let tstop = 100.5n + center
-  * a 40 ps step limit halves the CPU time and moves the multiplication by 0.2 % (tt, extracted sspd)
-  tran 13p $&tstop 0 40p
+  tran 13p $&tstop
   let k = 0
   while k < 2
     let edge = k + 3
@@ -156,7 +155,7 @@ while job < 6
         let k = k + 1
       end
       reset
-      tran 13p 285n 0 40p
+      tran 13p 285n
       let k = 1
       while k < 11
         let edge = k + 1

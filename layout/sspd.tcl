@@ -1422,11 +1422,14 @@ proc draw_sspd {} {
         hwire $yc $xt $xs
     }
 
-    # pulse and pulseb down onto the row's buses
-    foreach {x y} {17.215 23.59 18.515 22.65} {
-        vwire $x $y [expr {$y2 + 1.0}]
-        via via2 $x $y
-        via via2 $x [expr {$y2 + 1.0}]
+    # pulse and pulseb along the channel to the left end cell, then down onto the row's buses there, so that no
+    # unit has a clock line over its own wiring
+    foreach {x y xe yc} {17.215 23.59 3.0 39.6 18.515 22.65 4.5 40.4} {
+        drop $x [expr {$y2 + 1.0}] $yc
+        hwire $yc $xe $x
+        vwire $xe $y $yc
+        via via2 $xe $y
+        via via3 $xe $yc
     }
 
     # bias lines down onto the row's buses

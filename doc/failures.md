@@ -443,6 +443,13 @@ read 41.0 and 26.1 uA against the real ring's 87.5 and 58.1, so the stand-in's c
 2.2, offsets included; on the schematic the two agreed within 14 %. The balance point lies 249 ps from CP1's zero
 at ss (116 ps on the schematic, 115 and 70 ps extracted at tt and ff), because CP2's offset is still about twice the
 schematic's. Codes 2, 5 and 7 hand off in every start tried (8 starts each), so the failure is particular to the
-scaled shape at code 3. The block is not yet back in the loop: its pump offset must come down first, or the model
-must take the characteristic from the real ring.
+scaled shape at code 3. Taking `pulse` and `pulseb` along the channel to the left end cell, so that their drops no longer
+cross the first CP1 unit's wiring, brought the failures at ss down to 3 of 256 for one modulus (model bench at ss,
+2026-12-21; the stand-in then read 51.6 uA against the real ring's 92.1, and the balance point lay 259 ps from
+CP1's zero). The block is not yet back in the loop: its pump offset must come down further, or the model must take
+the characteristic from the real ring.
+
+**A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
+block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,
+because each slope comes from two points 40 ps apart. The bench keeps its 13 ps step.
 
