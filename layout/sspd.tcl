@@ -1432,12 +1432,17 @@ proc draw_sspd {} {
         via via3 $xe $yc
     }
 
-    # bias lines down onto the row's buses
-    foreach {x y} {79.2 17.45 80.2 12.83 81.2 11.88 82.2 6.31 111.5 28.555} {
-        vwire $x $y [expr {$y2 + 1.1}]
-        via via2 $x $y
-        via via2 $x [expr {$y2 + 1.1}]
+    # bias lines along the channel to the right end cell, then down onto the row's buses there
+    foreach {x y xe yc} {79.2 17.45 110.3 39.6 80.2 12.83 112.4 40.4 81.2 11.88 113.4 42.0 82.2 6.31 115.6 42.8} {
+        drop $x [expr {$y2 + 1.1}] $yc
+        hwire $yc $x $xe
+        vwire $xe $y $yc
+        via via2 $xe $y
+        via via3 $xe $yc
     }
+    vwire 111.5 28.555 [expr {$y2 + 1.1}]
+    via via2 111.5 28.555
+    via via2 111.5 [expr {$y2 + 1.1}]
 
     # clamp: in from the vctrl line above, bias from the row's nbase bus, out and the hold onto dump
     drop 141.1 12.09 $t_vctrl
