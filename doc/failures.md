@@ -446,7 +446,8 @@ schematic's. Codes 2, 5 and 7 hand off in every start tried (8 starts each), so 
 scaled shape at code 3. Taking `pulse` and `pulseb` along the channel to the left end cell, so that their drops no longer
 cross the first CP1 unit's wiring, brought the failures at ss down to 3 of 256 for one modulus (model bench at ss,
 2026-12-21; the stand-in then read 51.6 uA against the real ring's 92.1, and the balance point lay 259 ps from
-CP1's zero). The block is not yet back in the loop: its pump offset must come down further, or the model must take
+CP1's zero). Taking the bias lines to the right end cell as well changed nothing (3 failures, the same balance
+point). The block is not yet back in the loop: its pump offset must come down further, or the model must take
 the characteristic from the real ring.
 
 **A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
