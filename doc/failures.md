@@ -392,3 +392,67 @@ Both forms are read, and a run whose devices do not add up to the output noise w
 bias block's vmid sits 16 mV lower at tt (0.8835 V) and 15 mV lower at ss. The tracked triangle crosses vmid near
 its peak, so this moved the slope at ss from 0.34 to 0.12 V/ns. The copy now tracks the bias block's vmid from the
 sampler's own run, and the slope is read after the triangle's level has settled (twelve cycles).
+
+## sspd layout
+
+The drawing and the fixes below are in commit 40eb41e, which main keeps in its history without its changes
+(`git branch sspd-layout 40eb41e`); the loop still simulates the schematic.
+
+**Fingers of another width moved the clamp 47 mV.** The first drawing of the pump unit split the pair into w=3
+fingers and the pfet loads into w=4 fingers, against the schematic's w=6 and w=8 devices, and the replica load in
+the bias part was drawn at w=8. LVS compares only total width, and passed. The kit's models are binned by finger
+width, so the units' loads no longer carried half their tails' current, the five units pushed a net current into
+`dump`, and the clamp's output sat 47 mV above vctrl at tt. CP2 then read -25 fC a cycle at CP1's zero crossing
+(the schematic reads -2.5 fC), and at ss CP1's charge had no zero crossing over the ring period at all, so the pump
+bench stopped. Merging the fingers back to the schematic's widths in the extracted netlist put the clamp back at
+4 mV. Every finger of the drawn block now has the schematic device's own width, the clamp's included.
+
+**Steering clocks coupled onto the pair's output.** With the widths right, CP2 still read about -12 fC at ss. Taking
+out only the capacitors on pulse and pulseb in the extracted netlist brought it back to the schematic's -3 fC. The
+unit's `a` strap ran 16.6 um beside the pulse bus (0.93 fF to pulse, 0.35 fF to pulseb), so each pulse edge kicked
+`a`, and the kick at the rising edge went into the pump's output while the one at the falling edge went into
+`dump`. Two metal2 shields tied to `dump` now sit outside pulse and pulseb, and the output riser lies between the two
+gate risers, so both clocks couple equally (0.29 and 0.32 fF on `a`, 0.25 and 0.21 fF on `out`) and their kicks
+cancel.
+
+**The pulse drivers were sized for the estimated load.** `pulse` and `pulseb` run along the whole pump row and carry
+about 45 fF each as drawn, against the 2 fF estimate, and the two buses lay 0.3 um apart with 12.9 fF between them,
+which counts twice as they switch in opposite directions. Their slow edges left CP2 an offset of about -8 fC at ss,
+and at ss the model's pump run found no point where CP1 and CP2 balance. A dump-tied shield now separates the
+buses, the timer's nand3 that drives `pulseb` is three times wider, and `pulse` comes from an inverter three times
+the small one. The wider nand3 loads the slow delay chain, so the pulse comes about 1.3 ns later and 0.8 ns wider
+at tt, and the model's pulse run, which it outlasted at ss, now runs to 15 ns. A version that kept the nand3 small
+and drove the buses through two more stages was drawn too; its extracted pumps gave a CP2-to-CP1 ratio that moved
+from 0.64 to 0.73 over the corners and levels (C1 multiplication 2.73 to 3.66), and removing all wiring
+capacitance did not make it steady, so it was dropped without its cause being found.
+
+**The sampled nodes carry 20 times their estimated wire load.** The schematic carried 2 fF on `samp` and `dum`. Drawn,
+each is about 37 fF: five units' gate wiring, an 83 um line along the pump row and the sampler's own wiring, with
+samp and dum at first coupled by 13 fF. The coupling was cut to 3 fF by vss shields between the lines and inside
+each unit. The sampler's gain (Kt) of the finished block is still 16 % below the schematic's at tt and 17 % at ss
+(`signoff run signoff/sspd.toml`, 2026-12-21), with the wider pulse included, so the pump table was fitted again on
+the extracted block.
+
+**Generated devices landed inside each other.** `dev` read its edit cell from `cellname list self`, which after a
+`getcell` names the instance just placed, so the next new device was generated inside the previous one and the part
+grew to thousands of DRC errors without any Magic error. `dev` now takes the edit cell from `use_cell` and clears the
+selection after every placement.
+
+**The extracted block breaks the model's hand-off at ss.** With the pump table fitted on the extracted block
+(`make table`, 2026-12-21, codes 3 and 4), the model's hand-off fails in all 256 starts at ss for N = 25 (band 15)
+and for N = 20 (band 13), both at code 3, against none on the schematic. After the helper stops, the phase keeps
+drifting by about 4 ps a cycle and the helper acts again. At code 3 the stand-in tap's gains at the balance point
+read 41.0 and 26.1 uA against the real ring's 87.5 and 58.1, so the stand-in's characteristic is scaled by 2.1 and
+2.2, offsets included; on the schematic the two agreed within 14 %. The balance point lies 249 ps from CP1's zero
+at ss (116 ps on the schematic, 115 and 70 ps extracted at tt and ff), because CP2's offset is still about twice the
+schematic's. Codes 2, 5 and 7 hand off in every start tried (8 starts each), so the failure is particular to the
+scaled shape at code 3. Taking `pulse` and `pulseb` along the channel to the left end cell, so that their drops no longer
+cross the first CP1 unit's wiring, brought the failures at ss down to 3 of 256 for one modulus (model bench at ss,
+2026-12-21; the stand-in then read 51.6 uA against the real ring's 92.1, and the balance point lay 259 ps from
+CP1's zero). Taking the bias lines to the right end cell as well changed nothing (3 failures, the same balance
+point). The block is not yet back in the loop: its pump offset must come down further, or the model must take
+the characteristic from the real ring.
+
+**A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
+block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,
+because each slope comes from two points 40 ps apart. The bench keeps its 13 ps step.
