@@ -713,12 +713,18 @@ proc draw_timing {} {
     timing::via $tdone 0
     timing::via 11.0 0
 
-    # pulse drivers next to their pads, outputs dropping under the vss rail to the bottom edge
-    # the drops are 1.3 um apart, not 1.2, so the rail piece between them is wide enough for via1
-    set pulseb [timing::nand3 14.8]
+    # the nand3 drives the two pulse drivers alone; pulse is one inverter from it and pulseb two, through a
+    # small middle inverter, so that both bus edges are as sharp and close as the drivers make them
+    # outputs drop under the vss rail to the bottom edge
+    set pn [timing::nand3 14.8]
     set pulse [timing::inverter 18.1 0.15 1.26 2.52]
+    set pm [timing::inverter 19.5]
+    set pulseb [timing::inverter 20.7 0.15 1.26 2.52]
+    timing::via $pn 0
     timing::via 18.1 0
-    timing::via $pulseb 0
+    timing::via 19.5 0
+    timing::via $pm 3
+    timing::via 20.7 3
     foreach x [list $pulseb $pulse] {
         timing::column $x 0.8 2.7
         timing::landing $x 1.0
@@ -741,55 +747,55 @@ proc draw_timing {} {
     rect metal2 16.65 [expr {[timing::track 2] - 0.15}] 16.95 [expr {$gate + 0.2}]
 
     # the wide pfet wells reach below the shared well, so the notch between them is filled
-    rect nwell 14.255 6.98 18.645 7.4
+    rect nwell 14.255 6.98 21.245 7.4
 
     # enable gating
-    lassign [timing::nor2 19.5 4] enable1 enable2
-    set ssenb [timing::inverter 21.7]
-    timing::via 19.5 0
-    timing::pad 20.5 3 hlp_act
-    timing::via 20.5 3
+    lassign [timing::nor2 22.1 4] enable1 enable2
+    set ssenb [timing::inverter 24.3]
+    timing::via 22.1 0
+    timing::pad 23.1 3 hlp_act
+    timing::via 23.1 3
     foreach x [list $enable1 $enable2] { timing::via $x 4 }
     timing::via $enable1 1
-    timing::pad 21.7 1 ss_en
-    timing::via 21.7 1
+    timing::pad 24.3 1 ss_en
+    timing::via 24.3 1
     timing::via $ssenb 0
 
     # slow delay to the pulse start
-    set start [timing::inverter 23.6 1.5]
-    set d3 [timing::inverter 26.1 1.5]
-    timing::via 23.6 0
+    set start [timing::inverter 26.2 1.5]
+    set d3 [timing::inverter 28.7 1.5]
+    timing::via 26.2 0
     timing::via $start 2
-    timing::via 26.1 2
+    timing::via 28.7 2
     timing::via $d3 0
 
     # reference buffer and delay
-    set refb [timing::inverter 28.0]
-    set refd [timing::inverter 29.2]
-    set d1 [timing::inverter 30.4]
-    set late [timing::inverter 31.6]
-    timing::pad 28.0 1 ref
-    timing::via 28.0 1
+    set refb [timing::inverter 30.6]
+    set refd [timing::inverter 31.8]
+    set d1 [timing::inverter 33]
+    set late [timing::inverter 34.2]
+    timing::pad 30.6 1 ref
+    timing::via 30.6 1
     timing::via $refb 0
-    timing::via 29.2 0
+    timing::via 31.8 0
     timing::via $refd 3
-    timing::via 30.4 3
+    timing::via 33 3
     timing::via $d1 0
-    timing::via 31.6 0
+    timing::via 34.2 0
     timing::via $late 2
 
     # sampler clocks, drivers next to their pins
-    lassign [timing::nor2 32.9 0] trk1 trk2
-    set trkb [timing::inverter 35.1]
-    lassign [timing::nand2 36.4 4] xferb1 xferb2
-    set xfer [timing::inverter 38.6]
-    timing::via 32.9 3
-    timing::via 33.9 2
-    foreach x [list $trk1 $trk2 35.1] { timing::via $x 0 }
+    lassign [timing::nor2 35.5 0] trk1 trk2
+    set trkb [timing::inverter 37.7]
+    lassign [timing::nand2 39 4] xferb1 xferb2
+    set xfer [timing::inverter 41.2]
+    timing::via 35.5 3
+    timing::via 36.5 2
+    foreach x [list $trk1 $trk2 37.7] { timing::via $x 0 }
     timing::via $trkb 1
-    timing::via 36.4 3
-    timing::via 37.4 2
-    foreach x [list $xferb1 $xferb2 38.6] { timing::via $x 4 }
+    timing::via 39 3
+    timing::via 40 2
+    foreach x [list $xferb1 $xferb2 41.2] { timing::via $x 4 }
     timing::via $xfer 2
     timing::pad 40.0 0 trk
     timing::pad 41.0 1 trkb
@@ -801,27 +807,28 @@ proc draw_timing {} {
 
     # channel tracks
     timing::wire 0 $tdone 11.0
-    timing::wire 0 $pulseb 18.1
-    timing::wire 0 19.5 $ssenb
-    timing::wire 0 23.6 $d3
-    timing::wire 0 $refb 29.2
-    timing::wire 0 $d1 31.6
+    timing::wire 0 $pn 19.5
+    timing::wire 0 22.1 $ssenb
+    timing::wire 0 26.2 $d3
+    timing::wire 0 $refb 31.8
+    timing::wire 0 $d1 34.2
     timing::wire 0 $trk1 40.0
     timing::wire 1 3.3 9.8
     timing::wire 1 14.0 $enable1
     timing::wire 1 $trkb 41.0
     timing::wire 2 7.2 $start
-    timing::wire 2 26.1 37.4
+    timing::wire 2 28.7 40
     timing::wire 2 $xfer 43.0
     timing::wire 3 4.0 9.0
-    timing::wire 3 $refd 36.4
+    timing::wire 3 $pm 20.7
+    timing::wire 3 $refd 39
     timing::wire 4 $enable1 $enable2
     timing::wire 4 $xferb1 42.0
 
     # supply rails and body ties
     pin metal2 $left 1.6 $right 2.4 vss
     pin metal2 $left 10.3 $right 11.1 vdd
-    timing::rail psc 2.0 $left $right [list $pulseb $pulse]
+    timing::rail psc 2.0 $left $right [list $pulse $pulseb]
     timing::rail nsc 10.7 $left $right {}
     rect nwell $left 7.4 $right 11.2
 }
@@ -1235,28 +1242,9 @@ proc draw_sampler {} {
     sampler_via via1 $xrv [expr {$cap_y+3.0}]
     sampler_pin [expr {$xrv-0.2}] [expr {$cap_y+2.7}] [expr {$x0+15.0}] [expr {$cap_y+3.3}] vmid
 
-    # gate capacitors, top plates on the inner side next to samp and dum
-    # A top plate leaves through an m3 island at least 1.2 um from any bottom plate and 1.34 um
-    # from capm (capm.2b_a, capm.11), which sets the spacing of every capacitor below.
+    # no gate capacitors on samp and dum: their drawn wiring, about 37 fF each, is already more than the 20 fF MIMs
+    # that the schematic once had there, and with both the sampled difference fell by a fifth
     set cap_g [expr {$cap_ring + 1.75}]
-    set gate_cap [sampler_dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0+4.58}] $cap_g w 3.1 l 3.1]
-    sampler_turned $gate_cap h [expr {$x0-4.58}] $cap_g
-    foreach sign {-1 1} {
-        set x [expr {$x0 + $sign*4.58}]
-        set island [expr {$x0 + $sign*0.6}]
-        sampler_rect metal3 [expr {$island-0.3}] [expr {$cap_g-0.5}] [expr {$island+0.3}] [expr {$cap_g+0.5}]
-        sampler_rect metal4 [expr {min($island,$x-$sign*1.9)-0.2}] [expr {$cap_g-0.025}] [expr {max($island,$x-$sign*1.9)+0.2}] [expr {$cap_g+0.425}]
-        sampler_via via3 $island [expr {$cap_g+0.2}]
-        sampler_via via2 $island [expr {$cap_g-0.2}]
-        set riser [expr {$x0 + $sign*3}]
-        sampler_rect metal2 [expr {$riser-0.15}] $riser_top [expr {$riser+0.15}] [expr {$cap_g-0.05}]
-        sampler_rect metal2 [expr {min($riser,$island)-0.15}] [expr {$cap_g-0.35}] [expr {max($riser,$island)+0.15}] [expr {$cap_g-0.05}]
-
-        # bottom plate down to the vss rail
-        set tab [expr {$x0 + $sign*5.6}]
-        sampler_rect metal3 [expr {$tab-0.6}] [expr {$vss_mid-0.4}] [expr {$tab+0.6}] [expr {$cap_g-1.5}]
-        sampler_via via2 $tab $vss_mid
-    }
 
     # floating pair, stacked on the axis and cross-connected
     # ctop and cbot each take one long and one short branch, under their own bottom plates.
@@ -1287,20 +1275,20 @@ proc draw_sampler {} {
     # ring tap input: isolation inverter at the top right, far from samp and dum
     set xp [expr {$x0 + 12.7}]
     set xn [expr {$x0 + 15.2}]
-    sampler_dev sky130_fd_pr__pfet_01v8 $xp $top_y w 1 l 0.15 nf 1 guard 1
+    sampler_dev sky130_fd_pr__pfet_01v8 $xp $top_y w 1.25 l 0.15 nf 1 guard 1
     sampler_dev sky130_fd_pr__nfet_01v8 $xn $top_y w 0.5 l 0.15 nf 1 guard 1
     sampler_rect locali [expr {$xp-0.875}] [expr {$top_y-0.15}] [expr {$xp-0.135}] [expr {$top_y+0.15}]
     sampler_rect locali [expr {$xn+0.135}] [expr {$top_y-0.15}] [expr {$xn+0.875}] [expr {$top_y+0.15}]
-    sampler_via mcon [expr {$xp-0.79}] [expr {$top_y+1.33}]
-    sampler_rect metal1 [expr {$xp-0.935}] [expr {$top_y+1.33}] [expr {$xp-0.645}] [expr {$vdd_top+0.16}]
+    sampler_via mcon [expr {$xp-0.79}] [expr {$top_y+1.455}]
+    sampler_rect metal1 [expr {$xp-0.935}] [expr {$top_y+1.455}] [expr {$xp-0.645}] [expr {$vdd_top+0.16}]
     sampler_via via1 [expr {$xp-0.79}] $vdd_top
     sampler_via mcon [expr {$xn-0.79}] [expr {$top_y-1.035}]
     sampler_rect metal1 [expr {$xn-0.935}] [expr {$vss_top-0.16}] [expr {$xn-0.645}] [expr {$top_y-1.035}]
     sampler_via via1 [expr {$xn-0.79}] $vss_top
-    sampler_rect metal1 [expr {$xp-0.145}] [expr {$top_y-1.1}] [expr {$xp+0.145}] [expr {$top_y-0.705}]
+    sampler_rect metal1 [expr {$xp-0.145}] [expr {$top_y-1.225}] [expr {$xp+0.145}] [expr {$top_y-0.83}]
     sampler_rect metal1 [expr {$xn-0.145}] [expr {$top_y-0.85}] [expr {$xn+0.145}] [expr {$top_y-0.41}]
     set join [expr {$top_y + 1.8}]
-    sampler_rect metal1 [expr {$xp-0.145}] [expr {$top_y+0.705}] [expr {$xp+0.145}] [expr {$join+0.15}]
+    sampler_rect metal1 [expr {$xp-0.145}] [expr {$top_y+0.83}] [expr {$xp+0.145}] [expr {$join+0.15}]
     sampler_rect metal1 [expr {$xn-0.145}] [expr {$top_y+0.41}] [expr {$xn+0.145}] [expr {$vdd_top+0.16}]
     sampler_rect metal1 [expr {$xp-0.145}] [expr {$join-0.15}] [expr {$xn+0.145}] [expr {$join+0.15}]
     sampler_via via1 $xn $vdd_top
@@ -1424,7 +1412,7 @@ proc draw_sspd {} {
 
     # pulse and pulseb along the channel to the left end cell, then down onto the row's buses there, so that no
     # unit has a clock line over its own wiring
-    foreach {x y xe yc} {17.215 23.59 3.0 39.6 18.515 22.65 4.5 40.4} {
+    foreach {x y xe yc} {21.115 23.59 3.0 39.6 18.515 22.65 4.5 40.4} {
         drop $x [expr {$y2 + 1.0}] $yc
         hwire $yc $xe $x
         vwire $xe $y $yc
@@ -1499,14 +1487,14 @@ proc draw_sspd {} {
     via via3 114.5 41.2
 
     # ports: vctrl and x out on the left between their shields, the rest on the top edge
-    foreach {x y name} {20.5 6.6 hlp_act 21.7 5.4 ss_en 28.0 5.4 ref 74.9 33.2 tap 85.1 30.1 pcode0 91.6 30.1 pcode1 98.1 30.1 pcode2} {
+    foreach {x y name} {23.1 6.6 hlp_act 24.3 5.4 ss_en 30.6 5.4 ref 74.9 33.2 tap 85.1 30.1 pcode0 91.6 30.1 pcode1 98.1 30.1 pcode2} {
         vwire $x [expr {$y2 + $y}] $y_top
         via via2 $x [expr {$y2 + $y}]
     }
     set LABELS 1
     pin metal4 0 [expr {$t_vctrl - 0.2}] 0.6 [expr {$t_vctrl + 0.2}] vctrl
     pin metal4 0 [expr {$t_x - 0.2}] 0.6 [expr {$t_x + 0.2}] x
-    foreach {x name} {20.5 hlp_act 21.7 ss_en 28.0 ref 74.9 tap 77.35 vmid 85.1 pcode0 91.6 pcode1 98.1 pcode2} {
+    foreach {x name} {23.1 hlp_act 24.3 ss_en 30.6 ref 74.9 tap 77.35 vmid 85.1 pcode0 91.6 pcode1 98.1 pcode2} {
         pin metal3 [expr {$x - 0.16}] [expr {$y_top - 0.6}] [expr {$x + 0.16}] [expr {$y_top + 0.16}] $name
     }
     pin metal2 0 6.11 0.6 6.51 ibias

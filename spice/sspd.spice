@@ -16,7 +16,7 @@ xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends sspd_nand2
 
-* drives pulseb along the pump row, about 45 fF drawn
+* drives the two pulse drivers alone; three in series, wide for a sharp edge into them at ss
 .subckt sspd_nand3 a b c y vdd vss
 xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
 xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
@@ -26,7 +26,7 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.6
 xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends sspd_nand3
 
-* drives pulse along the pump row, three times the small inverter, so that pulse follows pulseb closely
+* drives pulse or pulseb along the pump row, about 60 fF each with the switch gates
 .subckt sspd_driver a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -122,9 +122,11 @@ xrt2 pbias nbit1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xrt4 pbias nbit2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
-* isolation inverter
+* isolation inverter; the ring's tap swings slowly, so this threshold sets the triangle's duty and its mean
+* against vmid: with a 1 um pfet the real ring's triangle sat 68 to 141 mV below vmid and CP1's charge at tt
+* never crossed zero; with 2 um it never went below zero at ss; 1.25 um leaves it crossing at every corner
 xisn iso tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xisp iso tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisp iso tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * 0.7 ns of rc turns the edges into a triangle about their mean, linear through the lock point
 xrf iso tri vss sky130_fd_pr__res_high_po w=0.69 l=19 m=1 mult=1
@@ -156,8 +158,8 @@ xrs samp vmidq trk trkb vdd vss sspd_switch
 xrd dum vmidq trk trkb vdd vss sspd_switch
 xxs ctop samp xfer xferb vdd vss sspd_track
 xxd cbot dum xfer xferb vdd vss sspd_track
-xcg samp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1 mult=1
-xcgd dum vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1 mult=1
+* samp and dum have no capacitors of their own: each carries about 37 fF of drawn wiring, more than the
+* 20 fF MIMs that once stood here, and with both the sampled difference fell by a fifth
 
 * pulse timer: held at vdd until start, then discharged by 8 uA for about 4 ns
 xen ss_en ss_enb vdd vss sspd_inv
@@ -167,8 +169,12 @@ xti tmr ntm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xct tmr vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=1 mult=1
 xt1 tmr tdone vdd vss sspd_inv
 xt2 tdone trun vdd vss sspd_inv
-xpl start trun enable pulseb vdd vss sspd_nand3
-xpi pulseb pulse vdd vss sspd_driver
+* pulse one stage and pulseb two from the nand3, through equal drivers; with pulse driven from pulseb its drawn
+* bus made the edges 450 ps slow and 310 ps apart at ss, and the pumps' offset charge twice the schematic's
+xpl start trun enable pn vdd vss sspd_nand3
+xpi pn pulse vdd vss sspd_driver
+xpm pn pm vdd vss sspd_inv
+xpb pm pulseb vdd vss sspd_driver
 
 * cp1 into vctrl, cp2 out of x
 xu1 dum samp vctrl dump pulse pulseb ibias nbit0 nbit1 nbit2 pbias vdd vss sspd_unit

@@ -18,7 +18,7 @@ channel, and the clamp sits at the right end of the row.
 | `sspd_pump_end` | dummy pair and tail, every terminal on vss, at both ends of the row | 7.0 x 30.8 |
 | `sspd_clamp` | the unity-gain clamp amplifier | 35.2 x 33.7 |
 | `sspd_hold` | the 14 pF hold on `dump`: four 16 um MIM squares over twelve 10/10 MOS capacitors | 44.1 x 36.6 |
-| `sspd_timing` | the sampler's clocks, the pulse timer and the pulse drivers, as one row of gates | 44.0 x 11.9 |
+| `sspd_timing` | the sampler's clocks, the pulse timer, its nand3 and the two equal pulse drivers, as one row of gates | 44.0 x 11.9 |
 | `sspd_sampler` | isolation inverter, triangle RC, the floating sampling capacitor, the track, transfer and reset switches | 32.0 x 34.3 |
 | `sspd_bias` | input diode, pump-code switches, the replica tail and load that set `pbias` | 40.0 x 31.2 |
 
@@ -53,19 +53,23 @@ block.
 
 ## Extracted against schematic
 
-The extracted block holds 13,294 um² of drawn area and 1,359 fF of wiring capacitance. `signoff run
-signoff/sspd.toml` of 2026-12-21 (09:33 UTC) passed DRC, LVS, the extraction and its three rows (SIGNOFF PASS).
-The schematic figures come from `signoff sim signoff/andsam.toml pumps --samples 0` on the schematic with its
-estimated wire loads, the same day. All are the nominal sample, from the pump bench.
+The extracted block holds 13,294 um² of drawn area and 1,371 fF of wiring capacitance. `signoff run
+signoff/sspd.toml` of 2026-12-21 (15:25 UTC, branch `sspd-layout`) passed DRC, LVS, the extraction and its rows
+(SIGNOFF PASS). The schematic figures are main's schematic, which still has the earlier pulse drivers, the 1 um
+isolation pfet and the 20 fF gate capacitors, from `signoff sim signoff/andsam.toml pumps --samples 0` the same
+morning with its estimated wire loads. All are the nominal sample, from the pump bench and its stand-in tap.
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff extracted | unit |
 |---|---|---|---|---|---|---|
-| C1 multiplication, lowest | 3.063 | 3.012 | 3.093 | 3.024 | 3.067 | |
-| C1 multiplication, highest | 3.089 | 3.161 | 3.153 | 3.257 | 3.325 | |
-| Kt1, code 0 | 130.2 | 109.4 | 65.5 | 54.1 | 175.8 | uA (C/s x 1e6) |
-| Kt1, code 7 | 295.8 | 256.0 | 150.7 | 120.5 | 339.2 | uA |
-| CP2 to CP1 ratio, code 0 | 0.675 | 0.684 | 0.679 | 0.674 | 0.675 | |
+| C1 multiplication, lowest | 3.063 | 3.057 | 3.093 | 3.022 | 3.071 | |
+| C1 multiplication, highest | 3.089 | 3.098 | 3.153 | 3.099 | 3.109 | |
+| Kt1, code 0 | 130.2 | 125.2 | 65.5 | 55.5 | 191.6 | uA (C/s x 1e6) |
+| Kt1, code 7 | 295.8 | 285.5 | 150.7 | 127.6 | 440.4 | uA |
+| CP2 to CP1 ratio, code 0 | 0.675 | 0.673 | 0.679 | 0.671 | 0.677 | |
 
-The sampler's gain Kt falls by 16 % at tt and 17 % at ss. The sampled nodes `samp` and `dum` each carry about 37 fF
-of wiring against the 2 fF estimate (Design failures, section sspd layout), and the pump table is fitted on the
-extracted block, so that the loop's bandwidth follows. The multiplication stays within 4 % of the schematic's at tt and ss.
+On the real ring (the model bench's detector run at code 3, `make table`, 2026-12-21) the extracted block reads
+Kt1 175, 94 and 273 uA at tt, ss and ff against the schematic's 183, 105 and 272 uA, with its balance point 3, 33
+and 2 ps from CP1's zero (schematic 52, 116 and 32 ps, from the clean-clone CI run on main of 2026-12-21,
+10:19 UTC). Design failures, section sspd layout, gives the three
+changes that brought the drawn block there: the pulse drivers, the isolation inverter's threshold, and the gate
+capacitors that the wiring replaced.
