@@ -395,8 +395,8 @@ sampler's own run, and the slope is read after the triangle's level has settled 
 
 ## sspd layout
 
-The drawing and the fixes below are in commit 40eb41e, which main keeps in its history without its changes
-(`git branch sspd-layout 40eb41e`); the loop still simulates the schematic.
+The drawing and the fixes below are in commit afa2e0f, which main keeps in its history without its changes
+(`git branch sspd-layout afa2e0f`); the loop still simulates the schematic.
 
 **Fingers of another width moved the clamp 47 mV.** The first drawing of the pump unit split the pair into w=3
 fingers and the pfet loads into w=4 fingers, against the schematic's w=6 and w=8 devices, and the replica load in
@@ -438,21 +438,60 @@ the extracted block.
 grew to thousands of DRC errors without any Magic error. `dev` now takes the edit cell from `use_cell` and clears the
 selection after every placement.
 
-**The extracted block breaks the model's hand-off at ss.** With the pump table fitted on the extracted block
-(`make table`, 2026-12-21, codes 3 and 4), the model's hand-off fails in all 256 starts at ss for N = 25 (band 15)
-and for N = 20 (band 13), both at code 3, against none on the schematic. After the helper stops, the phase keeps
-drifting by about 4 ps a cycle and the helper acts again. At code 3 the stand-in tap's gains at the balance point
-read 41.0 and 26.1 uA against the real ring's 87.5 and 58.1, so the stand-in's characteristic is scaled by 2.1 and
-2.2, offsets included; on the schematic the two agreed within 14 %. The balance point lies 249 ps from CP1's zero
-at ss (116 ps on the schematic, 115 and 70 ps extracted at tt and ff), because CP2's offset is still about twice the
-schematic's. Codes 2, 5 and 7 hand off in every start tried (8 starts each), so the failure is particular to the
-scaled shape at code 3. Taking `pulse` and `pulseb` along the channel to the left end cell, so that their drops no longer
-cross the first CP1 unit's wiring, brought the failures at ss down to 3 of 256 for one modulus (model bench at ss,
-2026-12-21; the stand-in then read 51.6 uA against the real ring's 92.1, and the balance point lay 259 ps from
-CP1's zero). Taking the bias lines to the right end cell as well changed nothing (3 failures, the same balance
-point). The block is not yet back in the loop: its pump offset must come down further, or the model must take
-the characteristic from the real ring.
+**The extracted block broke the model's hand-off at ss.** With the pump table fitted on the extracted block
+(`make table`, 2026-12-21, codes 3 and 4), the model's hand-off failed in all 256 starts at ss for N = 25 (band 15)
+and for N = 20 (band 13), both at code 3, against none on the schematic. After the helper stopped, the phase kept
+drifting by about 4 ps a cycle and the helper acted again. At code 3 the stand-in tap's gains at the balance point
+read 41.0 and 26.1 uA against the real ring's 87.5 and 58.1, so the stand-in's characteristic was scaled by 2.1 and
+2.2, offsets included; on the schematic the two agreed within 14 %. The balance point lay 249 ps from CP1's zero
+at ss (116 ps on the schematic, 115 and 70 ps extracted at tt and ff). Taking `pulse` and `pulseb` along the
+channel to the left end cell brought the failures at ss down to 3 of 256 for one modulus (model bench at ss,
+2026-12-21; the balance point then lay 259 ps from CP1's zero), and taking the bias lines to the right end cell as
+well changed nothing. The cause was the pulse drivers, in the next entry.
+
+**Pulse drove pulseb's bus from pulseb itself.** The timer's nand3 drove `pulseb` along the whole pump row (about
+45 fF drawn and ten switch gates), and `pulse` came from an inverter on that same bus. At ss `pulseb` fell in
+447 ps (20 to 80 %) and `pulse` rose 311 ps after it, so for about 300 ps at each edge both steering switches of
+every unit conducted, and each unit moved a fixed charge between `dump` and its output. The five units' common
+offset charge moves CP1's and CP2's zero crossings apart, because their gates are swapped, and the loop's balance
+point lies twice that distance beyond CP1's zero. Removing only the capacitances on `pulse` and `pulseb` from the
+extracted netlist brought CP2's charge at CP1's zero back from -4.8 to -2.8 fC at ss (schematic -2.5 fC). The
+nand3 now drives only two drivers of equal size: `pulse` is one inverter from it and `pulseb` two, through a small
+middle inverter. In the drawn block at ss `pulseb` falls in 176 ps and `pulse` rises in 246 ps, pulse leading by
+116 ps, and CP2's charge at CP1's zero is 0.0 fC at code 0 (hand-run pump deck on the extracted block at ss,
+2026-12-21, before the gate capacitors went). With the first isolation inverter, on the stand-in tap the balance point now lies 48, 6 and 0 ps from CP1's zero at ss, tt and ff,
+against 207, 83 and 53 ps before (code 3, the model's pump run repeated by hand on the extracted netlists).
+
+**The triangle's mean followed the isolation inverter's threshold.** The ring's tap swings slowly, so the isolation
+inverter's threshold sets the duty of its output and so the triangle's mean. With a 0.5/1 um inverter the real
+ring's triangle sat 109, 68 and 141 mV below vmid at tt, ss and ff (detector bench, `triangle_offset_mv`, on the
+schematic), so the loop locked near the top of the characteristic, where CP1's charge rose only 10.8 fC above
+zero at tt against 47 fC below it. With the new pulse drivers the last of that margin went: on the real ring at tt
+CP1's charge never crossed zero (highest -2.1 fC), and the model's detector run stopped. A 2 um pfet centres tt
+(-21 to +32 fC) and ff (-41 to +41 fC) but leaves CP1's charge above zero everywhere at ss; 1.5 um gave -32 to
++21 at tt, -5.8 to +16.6 at ss and -50 to +30 at ff; the pfet is now 1.25 um, and the balance point on the real
+ring lies 3, 33 and 2 ps from CP1's zero at tt, ss and ff (model bench, `make table`, 2026-12-21, with the next
+entry's change). `benches/ring.spice` carries the same inverter as the ring's tap load.
+A reference taken from the triangle's own mean instead of vmid (iso through 23 k into the 1.7 pF under the
+sampling capacitors) centred the real ring at every corner, but it settles for about 240 ns from the operating
+point, so the pump bench's lock search failed at every corner, and a two-pole version of it split CP1's and CP2's
+charges at tt and ff; it was not kept.
+
+**The drawn wiring on samp and dum cut the sampler's gain.** Each sampled node carries about 37 fF of drawn
+wiring against the 2 fF estimate, on top of the schematic's 20 fF gate MIM, so the floating capacitor's difference
+spread over almost twice the capacitance, and the real ring's Kt1 at code 3 read 157, 84 and 246 uA at tt, ss and
+ff against the schematic's 183, 105 and 272 uA. The gate MIMs are gone, since the wiring now does their work; Kt1
+reads 175, 94 and 273 uA (model bench, `make table`, 2026-12-21).
+
+**A centred characteristic leaves the hand-off at ss to the helper.** With the three changes above, the model's
+hand-off at ss fails in 7 of 256 starts for N = 20 and 15 for N = 25 (0 at tt and ff, and 0 at ss on the schematic).
+The helper's first burst leaves a frequency error that slips the phase through more than two ring periods, and a
+centred characteristic averages to nearly zero over a slip, where the schematic's lopsided one braked the lagging
+side by chance. The attempts and the traced start are in Attempts, handoff_failures at ss with the extracted
+sampling detector. Not fixed: the block stays out of the loop until the helper leaves less frequency error or the
+detector brakes a slip by design.
 
 **A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
 block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,
 because each slope comes from two points 40 ps apart. The bench keeps its 13 ps step.
+
