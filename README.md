@@ -73,7 +73,7 @@ N = 20, has 0.48 points to spare. The spur row binds the extracted sampling bloc
 the schematic, does not sign it. The logic's OpenROAD flow and the datasheet are not built yet. The sampling
 detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted, but that work (commit
 afa2e0f, kept in history without its changes) does not replace the schematic in the loop yet: with the extracted
-block the model's hand-off at ss fails in 7 and 15 of 256 starts (Attempts, handoff_failures at ss with the extracted
+block the model's hand-off at ss fails in 7 of 256 starts for N = 20 and 15 for N = 25 (Attempts, handoff_failures at ss with the extracted
 sampling detector). `signoff/pending` lists each open part with its reason, and `.ci/run` prints that list whole.
 
 Plots, drawn by `make plots` from the same run: the ring's tuning curves at tt (`doc/tuning_tt.png`), the whole

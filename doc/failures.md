@@ -451,16 +451,17 @@ well changed nothing. The cause was the pulse drivers, in the next entry.
 
 **Pulse drove pulseb's bus from pulseb itself.** The timer's nand3 drove `pulseb` along the whole pump row (about
 45 fF drawn and ten switch gates), and `pulse` came from an inverter on that same bus. At ss `pulseb` fell in
-447 ps (20 to 80 %) and `pulse` rose 311 ps after it, so for about 300 ps at each edge both steering switches of
-every unit conducted, and each unit moved a fixed charge between `dump` and its output. The five units' common
+447 ps (20 to 80 %) and `pulse` rose 311 ps after it, so for about 300 ps at each edge the two steering switches
+of every unit were out of step, which leaves each unit a fixed offset charge (an inference from the timing, not
+traced switch by switch). The five units' common
 offset charge moves CP1's and CP2's zero crossings apart, because their gates are swapped, and the loop's balance
 point lies twice that distance beyond CP1's zero. Removing only the capacitances on `pulse` and `pulseb` from the
-extracted netlist brought CP2's charge at CP1's zero back from -4.8 to -2.8 fC at ss (schematic -2.5 fC). The
+extracted netlist brought CP2's charge at CP1's zero back from -4.8 to -2.8 fC at ss (-2.5 fC with every wiring capacitance removed). The
 nand3 now drives only two drivers of equal size: `pulse` is one inverter from it and `pulseb` two, through a small
 middle inverter. In the drawn block at ss `pulseb` falls in 176 ps and `pulse` rises in 246 ps, pulse leading by
 116 ps, and CP2's charge at CP1's zero is 0.0 fC at code 0 (hand-run pump deck on the extracted block at ss,
-2026-12-21, before the gate capacitors went). With the first isolation inverter, on the stand-in tap the balance point now lies 48, 6 and 0 ps from CP1's zero at ss, tt and ff,
-against 207, 83 and 53 ps before (code 3, the model's pump run repeated by hand on the extracted netlists).
+2026-12-21, before the gate capacitors went). With the first isolation inverter, the stand-in tap's balance point
+then lay 48, 6 and 0 ps from CP1's zero at ss, tt and ff, against 207, 83 and 53 ps before (code 3, the model's pump run repeated by hand on the extracted netlists).
 
 **The triangle's mean followed the isolation inverter's threshold.** The ring's tap swings slowly, so the isolation
 inverter's threshold sets the duty of its output and so the triangle's mean. With a 0.5/1 um inverter the real

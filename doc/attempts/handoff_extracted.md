@@ -20,9 +20,10 @@ reran the hand-off alone on the ss measurements with `bench.handoff`.
 Attempts 4 and 5 fixed what attempts 1 to 3 chased: the balance point now lies within 41 ps of CP1's zero at every
 corner, the stand-in tap and the real ring read the same gain at ss (94.8 and 94.4 uA), and Kt1 is within 10 % of
 the schematic's at every corner. The hand-off got worse all the same, and every failure starts with the reference
-lagging. A traced start (side -1, delay 0, start 0.375, code 3) shows why: the helper's first burst leaves a
-frequency error that moves the phase about 85 ps a reference cycle, so the phase slips through more than two ring
-periods and out of the outer dead zone before the helper's second burst stops it. The sampling detector cannot
+lagging. A traced failing start (N = 20, side -1, delay 0.125, start 0.188, code 3) shows why: the helper's first
+burst (cycles 0 to 7) leaves a frequency error that moves the phase about 65 ps a reference cycle, so the phase
+slips through more than two ring periods and out of the outer dead zone; a second burst (cycles 49 to 56) brings
+it back, lock is declared at cycle 120, and the phase slips again until a third burst at cycle 135. The sampling detector cannot
 brake a slip, because its charge averages to nearly zero over a ring period now that its characteristic is centred.
 With the schematic's characteristic, which at ss reached only 5.9 fC above zero and 28.7 fC below it, the average
 over a slip was a large pull in one direction, and it happened to brake the lagging side. The hand-off at ss
