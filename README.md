@@ -70,11 +70,29 @@ mean + 3 sigma of 20 samples, as the row says. A range is over the row's points 
 The three planted faults were each caught in the same run (see the sign-off log). The phase drift row is missed
 at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and the search margin at ff,
 N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss, so the spur above, from
-the schematic, does not sign it. The logic's OpenROAD flow and the datasheet are not built yet. The sampling
-detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted, but that work (commit
-afa2e0f, kept in history without its changes) does not replace the schematic in the loop yet: with the extracted
-block the model's hand-off at ss fails in 7 of 256 starts for N = 20 and 15 for N = 25 (Attempts, handoff_failures at ss with the extracted
-sampling detector). `signoff/pending` lists each open part with its reason, and `.ci/run` prints that list whole.
+the schematic, does not sign it. The logic's OpenROAD flow and the datasheet are not built yet. `signoff/pending`
+lists each open part with its reason, and `.ci/run` prints that list whole.
+
+The sampling detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted. The
+side line `sspd-in-loop` (commit fa9f5bf, kept in main's history without its changes) puts the extracted block
+into every bench and the whole loop, with its own configuration run beside the loop's. Its clean-clone CI of
+2026-12-21, started 21:54 UTC (console output in `doc/runs/ci-2026-12-21-sspd-in-loop.log`), gave the figures below
+against the schematic's above. The block does not land in main's loop yet, because that CI spent 106 minutes in
+the spec group alone and was stopped at 00:09 UTC, 135 minutes in, with its faults group still running, and because
+the multiplication at ss and the hand-off at ss miss there (Design failures, section sspd layout).
+
+| figure, sspd extracted (side line's CI) | tt | ss | ff | limit | unit |
+|---|---|---|---|---|---|
+| reference spur at 40 MHz | -54.6 | -51.36 | -57.0 | at most -32 at ss | dBc |
+| C1 multiplication, mean - 3 sigma to mean + 3 sigma of 20 samples | 2.862 to 3.235 | 2.604 to 3.489 (19 samples, one without a lock point) | 2.807 to 3.254 | 2.55 to 3.45 | |
+| C1 multiplication, nominal sample | 3.057 to 3.098 | 3.022 to 3.099 | 3.071 to 3.109 | 2.55 to 3.45 | |
+| locked frequency error | -0.27 | -1.85 | -0.32 | within 100 | ppm |
+| phase drift, microsecond before the step | 0.083 | 1.911 | 0.346 | within 0.2 (own) | ps/us |
+| helper pump pulses before and after hand-off | 7, 0 | 17, 0 | 8, 0 | at least 1, 0 | |
+| model against transistors on a 10 ps step | 11.8 | 12.5 | 3.9 | at most 20 | % |
+| supply power, locked | 5.61 | | | at most 14 at tt | mW |
+| hand-off failures over 512 starts (model) | 0 | 34 | 0 | 0 | |
+| CPU time of the whole-loop transient | 3593 | 3661 | 3067 | 1800 (stretch) | s |
 
 Plots, drawn by `make plots` from the same run: the ring's tuning curves at tt (`doc/tuning_tt.png`), the whole
 transistor loop locking at tt with the model's course beside it (`doc/lock_tt.png`), and the phase noise at tt by

@@ -351,6 +351,11 @@ picks, and writing it stopped on the missing bands. The table now writes and rea
 asked for cycles past the end of the model's unstepped run, which stopped the bench after its transient. The
 model's run now covers the latest step.
 
+**The lagging run's window ended past the run.** With the drawn block in the loop, ngspice ended the lagging run a
+hair before its stop time, and the locked window, which ends at the stop time in a run without a step, no longer
+lay inside it, so the bench stopped after its 3.7 us transient (side line's CI of 2026-12-21, 21:54 UTC). The
+window now ends at the run's last point where that comes first.
+
 ## Control logic
 
 **A single toggle would alias on a slow divided clock.** A one-bit reference toggle, sampled in the divided domain,
@@ -395,8 +400,9 @@ sampler's own run, and the slope is read after the triangle's level has settled 
 
 ## sspd layout
 
-The drawing and the fixes below are in commit afa2e0f, which main keeps in its history without its changes
-(`git branch sspd-layout afa2e0f`); the loop still simulates the schematic.
+The drawing and the fixes below are in commit afa2e0f, and the block in every bench and the whole loop is on the
+side line `sspd-in-loop` (commit fa9f5bf). Main keeps both in its history without their changes
+(`git branch sspd-in-loop fa9f5bf`); its loop still simulates the schematic.
 
 **Fingers of another width moved the clamp 47 mV.** The first drawing of the pump unit split the pair into w=3
 fingers and the pfet loads into w=4 fingers, against the schematic's w=6 and w=8 devices, and the replica load in
@@ -491,6 +497,41 @@ centred characteristic averages to nearly zero over a slip, where the schematic'
 side by chance. The attempts and the traced start are in Attempts, handoff_failures at ss with the extracted
 sampling detector. Not fixed: the block stays out of the loop until the helper leaves less frequency error or the
 detector brakes a slip by design.
+
+**Magic's fingers doubled the pump bench's time.** Magic writes every drawn finger as its own transistor, so the
+extracted block holds 256 transistors where the schematic has multiplied devices, and one nominal pump run at tt
+took 4.0 minutes on one thread with klu, where the schematic took 2.0 minutes without klu. The first clean-clone CI
+with the block in the loop ran its mismatch samples at about 9 minutes each on eight busy cores. On the side line,
+`make layout` passes Magic's netlist through `layout/merge_parallel.py`, which joins fingers of one kind and size
+on the same gate, bulk and diffusion pair into one device with m = mult = N, sums the junction areas on each node
+and drops the four shorted dummies. The loop's configuration simulates the merged netlist (152 transistors,
+2.1 minutes for the same run, every printed charge the same to the last digit), and the block's own configuration
+keeps Magic's.
+
+**The extracted block doubled the whole loop's CPU time.** With the merged netlist in every bench, the side line's
+clean-clone CI of 2026-12-21 (21:54 UTC, console output in `doc/runs/ci-2026-12-21-sspd-in-loop.log`) ran the
+whole-loop transients in 3593, 3661 and 3067 CPU-seconds at tt, ss and ff, against 1480, 2027 and 1542 on the
+schematic, and the spec group alone took 106 minutes. The run was stopped at 00:09 UTC, 135 minutes in, with its
+faults group still running, past the 120-minute limit.
+The block's 533 wiring capacitors (1,371 fF, 309 fF of it between signal nodes) are a large part of it: the
+detector deck, which runs the ring with the whole sspd as its tap load, took 9.1 minutes at tt on one thread with
+them and 5.9 minutes with the block's capacitors removed (klu made no difference there). Not fixed: the whole loop
+at every corner is over the 30 minutes past which the specification's two-run substitute serves, and the block
+can land only with that substitute built.
+
+**The merged netlist turned LVS into the layout fault's build.** On the side line, `make layout` runs `signoff
+extract`, which matches the layout against the schematic before the netlist is merged. The planted layout slip
+(a CP1 drop on the vss shield) then stopped the fault's build with an LVS mismatch at `vctrl`, which signoff does not
+count as a catch, and the CP2 fault's patched schematic no longer matched the merged netlist, which gave errors, not
+failures (side line's CI of 2026-12-21, 21:54 UTC). The layout fault must be given as a command that expects the
+mismatch, or the drawing and the merge must be separate targets so that the pump bench sees the slip. Not fixed.
+
+**A mismatch sample at ss put CP1's zero outside the ring period.** In the same run, sample 13 of the pump bench at
+ss read CP1's charge between +2.1 and +14.3 fC over a whole ring period, so the run stopped with no lock point,
+and the other 19 samples gave mean + 3 sigma of 3.489 for the multiplication at ss (at most 3.45); tt and ff gave
+2.862 to 3.235 and 2.807 to 3.254. The drawn block's balance point lies near the edge of the triangle at ss, as
+the review of the drawn detector found, and the cure is the detector centred on the triangle's own level. Not
+fixed.
 
 **A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
 block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,
