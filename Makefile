@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit test signoff plots clean cases logic logic-synth table crossings
+.PHONY: setup loop model bench twins unit test signoff plots clean cases logic logic-synth table crossings layout
 
 setup: $(VENV)/.done
 
@@ -50,8 +50,23 @@ logic-synth:
 unit: setup
 	$(ACTIVATE) python -m pytest -q tests
 
-signoff: setup
-	$(ACTIVATE) signoff run signoff/andsam.toml
+# the drawn sampling detector: Magic draws it from the kit's generators into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set, so Magic has no SKY130 technology"; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/sspd.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/sspd.gds || { tail -n 20 build/layout/magic.log; echo "error: Magic wrote no build/layout/sspd.gds"; exit 1; }
+
+# both configurations side by side: the drawn block's on two cores, its log printed once the loop's run ends
+signoff: setup layout
+	@mkdir -p build
+	@$(ACTIVATE) { signoff run signoff/sspd.toml -j 2 > build/sspd-signoff.log 2>&1 & block=$$!; \
+	  signoff run signoff/andsam.toml; loop=$$?; \
+	  wait $$block; drawn=$$?; \
+	  echo "== signoff run signoff/sspd.toml"; cat build/sspd-signoff.log; \
+	  test $$loop -eq 0 && test $$drawn -eq 0; }
 
 test: unit signoff
 
@@ -78,3 +93,4 @@ plots: setup
 	$(ACTIVATE) python -m andsam_meas.plots tuning build/signoff/andsam/spec/ring/tt/run.log doc/tuning_tt.png "ring tuning at tt (schematic, real loads)"
 	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (schematic)"
 	$(ACTIVATE) python -m model.plot_noise build/signoff/andsam/spec/model/tt/jitter.json doc/phase_noise_tt.png
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/sspd.gds doc/sspd_layout.png

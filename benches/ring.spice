@@ -5,7 +5,7 @@ Andsam ring oscillator, every band over the control window
 * isolation inverter and rc of the sampling detector, all that loads tap while ref is low
 .subckt ring_bench_load tap vdd vss
 xisn iso tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xisp iso tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisp iso tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xrf iso tri vss sky130_fd_pr__res_high_po w=0.69 l=19 m=1 mult=1
 xcf tri vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1 mult=1
 cwiso iso vss 2f  $ wire load

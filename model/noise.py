@@ -52,6 +52,13 @@ def band_sources(band, vdd):
     return "\n".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(4))
 
 
+# the sampler's track switch as sspd.spice draws it, here because an extracted sspd netlist is flat
+TRACK_SWITCH = """.subckt noise_track a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18
+.ends noise_track"""
+
+
 def loaded_ring(name):
     """The ring as the loop loads it, with the sampling detector's input stage copied in and tracking."""
     return f"""* ring {name} and its loads
@@ -62,11 +69,11 @@ xdivider_{name} out_{name} vdd div_{name} vdd 0 divider
 cdiv_{name} div_{name} 0 10f
 * sampler input stage, as in the sspd, tracking
 xisn_{name} iso_{name} tap_{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xisp_{name} iso_{name} tap_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisp_{name} iso_{name} tap_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xrf_{name} iso_{name} tri_{name} 0 sky130_fd_pr__res_high_po w=0.69 l=19 m=1 mult=1
 xcf_{name} tri_{name} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1 mult=1
-xts_{name} tri_{name} ctop_{name} vdd 0 vdd 0 sspd_track
-xtd_{name} vmidq cbot_{name} vdd 0 vdd 0 sspd_track
+xts_{name} tri_{name} ctop_{name} vdd 0 vdd 0 noise_track
+xtd_{name} vmidq cbot_{name} vdd 0 vdd 0 noise_track
 xcs1_{name} ctop_{name} cbot_{name} sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1 mult=1
 xcs2_{name} cbot_{name} ctop_{name} sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1 mult=1
 * wire load
@@ -104,6 +111,7 @@ def node_vector(copy, node):
 
 def period_deck(vdd, band, vtune, stop, step):
     return f"""{ring_supplies(vdd, band, vtune, vdd / 2)}
+{TRACK_SWITCH}
 {loaded_ring("free")}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 .save v(out_free)
@@ -127,7 +135,7 @@ COPIES = {"ref": None, "out": ("out", 1.0), "tap": ("tap", 1.0), "mid": ("mid", 
 def isf_deck(vdd, band, vtune, vmid, period):
     times, spacing = kick_times(period)
     step = period / STEPS_PER_CYCLE
-    lines = [ring_supplies(vdd, band, vtune, vmid)]
+    lines = [ring_supplies(vdd, band, vtune, vmid), TRACK_SWITCH]
     saved = ["v(ctop_ref)", "v(cbot_ref)"]
     for copy, kick in COPIES.items():
         lines.append(loaded_ring(copy))
@@ -192,7 +200,7 @@ cref ref 0 10f
 vtap tap 0 {vdd:g}
 vctrl vctrl 0 {vctrl:.5f}
 vx x 0 {vctrl:.5f}
-.tran 10p 12n 0 10p
+.tran 10p 15n 0 10p
 .save {saved}
 .control
 set filetype=binary

@@ -2,7 +2,7 @@
 package andsam_pump_table_pkg;
 
   // sub-sampling pump code of each band, three bits a band, band 15 first
-  localparam logic [47:0] PUMP_CODES = {3'd2, 3'd3, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd1, 3'd2, 3'd1, 3'd2, 3'd2, 3'd1};
+  localparam logic [47:0] PUMP_CODES = {3'd2, 3'd3, 3'd2, 3'd2, 3'd3, 3'd2, 3'd2, 3'd2, 3'd3, 3'd3, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2};
 
   function automatic logic [2:0] pump_code(input logic [3:0] band);
     return PUMP_CODES[3 * band +: 3];
