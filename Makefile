@@ -55,9 +55,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set, so Magic has no SKY130 technology"; exit 1; }
 	mkdir -p build/layout
-	rm -f build/layout/sspd.gds
+	rm -f build/layout/sspd.gds build/extracted/sspd.spice build/layout/sspd_merged.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/sspd.gds || { tail -n 20 build/layout/magic.log; echo "error: Magic wrote no build/layout/sspd.gds"; exit 1; }
+	signoff extract signoff/sspd.toml sspd
+	python3 layout/merge_parallel.py build/extracted/sspd.spice build/layout/sspd_merged.spice
 
 # both configurations side by side: the drawn block's on two cores, its log printed once the loop's run ends
 signoff: setup layout

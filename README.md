@@ -6,7 +6,9 @@ A 40 MHz reference gives 1.0 GHz at N = 25 and 0.8 GHz at N = 20. The main loop 
 reference edge and drives two charge pumps: CP1 pushes into the loop filter's control node and CP2 pulls two thirds
 of that charge out of C1, so C1 acts as three times its drawn 36 pF. A frequency-locked helper loop with a
 dead-zone PFD brings the ring within capture range and then falls silent. Every analog block is a hand-written
-SPICE subcircuit on the kit's devices, simulated in ngspice.
+SPICE subcircuit on the kit's devices, simulated in ngspice. The sampling detector `sspd`, which sets the
+reference spur and the multiplication, is drawn in Magic (`layout/sspd.tcl`), and every bench simulates its
+capacitance-extracted netlist; the other blocks are simulated as schematics with estimated wire loads.
 
 ```
  ref --+--> sspd: isolation inverter, sampler, pulse, CP1 (3 units) --> vctrl --R1-- x --C1-- vss
@@ -115,13 +117,16 @@ missed and stands on the pending list.
 Running it
 ----------
 
-The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13 for the
-logic bench, and `signoff`, the sign-off tool that this project is judged by. `make logic-synth` also needs Yosys
+The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Magic, netgen and KLayout for the drawn block,
+Python 3 with `venv`, Icarus Verilog 13 for the logic bench, and `signoff`, the sign-off tool that this project is
+judged by. `make logic-synth` also needs Yosys
 with `read_slang`. On a fresh machine, from the clone:
 
 ```
+make layout    # draws the sampling detector in Magic into build/layout/sspd.gds
 make loop      # sets up .venv, then runs the whole transistor loop at the typical corner and prints its figures
-make test      # sets up .venv, then runs the unit tests and signoff run signoff/andsam.toml, whole
+make test      # sets up .venv, draws the layout, then runs the unit tests, signoff run signoff/sspd.toml and
+               # signoff run signoff/andsam.toml, each whole
 ```
 
 `make loop` runs the `loop` bench at tt: the block measurements that the comparison needs, the whole transistor
@@ -146,7 +151,11 @@ corners and holds the results.
 Sign-off
 --------
 
-`signoff run signoff/andsam.toml` holds every bench to the specification. The specification's limits are in the
+`signoff run signoff/sspd.toml` signs off the drawn sampling detector alone: zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match in netgen against `spice/sspd.spice`, the capacitance extraction, and
+the C1 multiplication of the extracted block at tt, ss and ff from the pump bench (`doc/layout.md` describes the
+drawing). `signoff run signoff/andsam.toml` holds every bench to the specification, with the extracted `sspd` in
+every one of them. The specification's limits are in the
 locked file `signoff/andsam.limits.toml`, which the project copies in and never edits. `signoff/andsam.toml` adds
 the cells, the benches and the project's own rows. The corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives
 high) and ff (1.89 V, -40 C, passives low).
@@ -156,7 +165,7 @@ Icarus Verilog 13 instead, and the row is judged on its `failures` figure as the
 
 | bench | what it runs |
 |---|---|
-| `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf and divider and by a copy of the sspd's isolation inverter and RC |
+| `ring` | every band at five vtune points over the control window (vmid +- 0.3 V), loaded by the real outbuf and divider and by a schematic copy of the sspd's isolation inverter and RC |
 | `pumps` | sspd with both pumps held at three vctrl levels, codes 0 and 7, two warm-up cycles and two tap offsets about the lock point in each run; 20 mismatch samples, and the nominal sample alone for the planted fault |
 | `helper` | 20 ns helper pulses up and down at five vctrl levels, and the charge of 60 ps to 20 ns pulses at mid-window, through the real bias block |
 | `deadzone` | the PFD's inner and outer dead zones for up and dn, and a scripted check of `hlp_act` |
@@ -191,6 +200,7 @@ Repository
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `andsam.spice`, which only wires them |
+| `layout/` | the Magic script that draws `sspd` from the kit's generators, and the script that plots its GDS |
 | `spice/beh/` | behavioural twins of the blocks, for bring-up |
 | `benches/` | ngspice testbenches |
 | `andsam_meas/` | measurement code: edge timing, spur, power, pump charges, post scripts, the whole-loop run and the crossings table |

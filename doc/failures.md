@@ -395,9 +395,6 @@ sampler's own run, and the slope is read after the triangle's level has settled 
 
 ## sspd layout
 
-The drawing and the fixes below are in commit afa2e0f, which main keeps in its history without its changes
-(`git branch sspd-layout afa2e0f`); the loop still simulates the schematic.
-
 **Fingers of another width moved the clamp 47 mV.** The first drawing of the pump unit split the pair into w=3
 fingers and the pfet loads into w=4 fingers, against the schematic's w=6 and w=8 devices, and the replica load in
 the bias part was drawn at w=8. LVS compares only total width, and passed. The kit's models are binned by finger
@@ -489,8 +486,9 @@ hand-off at ss fails in 7 of 256 starts for N = 20 and 15 for N = 25 (0 at tt an
 The helper's first burst leaves a frequency error that slips the phase through more than two ring periods, and a
 centred characteristic averages to nearly zero over a slip, where the schematic's lopsided one braked the lagging
 side by chance. The attempts and the traced start are in Attempts, handoff_failures at ss with the extracted
-sampling detector. Not fixed: the block stays out of the loop until the helper leaves less frequency error or the
-detector brakes a slip by design.
+sampling detector. Not fixed: the block is in the loop with the pump table fitted on it again (codes 2 and 3), and
+the hand-off at ss then fails in 17 of 256 starts for each modulus, which stands on the pending list. The helper
+must leave less frequency error, or the detector must brake a slip by design.
 
 **A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
 block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,

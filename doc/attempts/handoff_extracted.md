@@ -16,6 +16,7 @@ reran the hand-off alone on the ss measurements with `bench.handoff`.
 | 4 | pulse and pulseb from two equal drivers after the nand3, iso pfet 1.25 um | 20 | 27 | 83.5 uA, 41 ps |
 | 5 | as 4, without the 20 fF gate capacitors on samp and dum | 7 | 15 | 94.4 uA, 33 ps |
 | 5, codes | attempt 5's ss data at codes 2, 3, 4, 5, 6 for band 13 | 17, 7, 4, 2, 1 | | |
+| landed | attempt 5's drawing on main, pump table fitted on it again (code 2 in bands 13 and 15) | 17 | 17 | |
 
 Attempts 4 and 5 fixed what attempts 1 to 3 chased: the balance point now lies within 41 ps of CP1's zero at every
 corner, the stand-in tap and the real ring read the same gain at ss (94.8 and 94.4 uA), and Kt1 is within 10 % of
@@ -28,4 +29,10 @@ brake a slip, because its charge averages to nearly zero over a ring period now 
 With the schematic's characteristic, which at ss reached only 5.9 fC above zero and 28.7 fC below it, the average
 over a slip was a large pull in one direction, and it happened to brake the lagging side. The hand-off at ss
 therefore rests on the helper leaving less frequency error, or on a detector whose average over a slip is
-deliberately not zero, and no longer on the drawing. The block stays out of the loop until one of those is built.
+deliberately not zero, and no longer on the drawing.
+
+The block went into the loop as attempt 5 drew it. `make table` fitted the pump table on it again (2026-12-21,
+20:57 UTC, main), which gives code 2 in bands 13 and 15 and code 3 in bands 6, 7, 11 and 14, and the model's
+evaluation with that table, rerun on the same measurements, fails 17 of 256 starts at ss for each modulus and
+none at tt and ff. The table is fitted for bandwidth, and the hand-off is not a reason to move it, so the row
+stands missed at ss with 7 and 15 (attempt 5, code 3) as its best figure.
