@@ -93,6 +93,6 @@ clean:
 # the committed plots, redrawn from the last signoff run's logs (run make test first)
 plots: setup
 	$(ACTIVATE) python -m andsam_meas.plots tuning build/signoff/andsam/spec/ring/tt/run.log doc/tuning_tt.png "ring tuning at tt (schematic, real loads)"
-	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (schematic)"
+	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (sspd extracted, other blocks schematic)"
 	$(ACTIVATE) python -m model.plot_noise build/signoff/andsam/spec/model/tt/jitter.json doc/phase_noise_tt.png
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/sspd.gds doc/sspd_layout.png

@@ -355,6 +355,8 @@ write loop.raw {' '.join(probes)}
     time, level = wave["time"], bench.vdd / 2
     if time[-1] < stop * 0.999:
         raise Failed(f"the loop run stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
+    # ngspice's last point can fall a hair short of the stop time, and a window must end inside the run
+    stop = min(stop, float(time[-1]))
 
     ref_edges = timing.crossings(time, wave["v(ref)"], level)
     div_edges = timing.crossings(time, wave["v(div)"], level)

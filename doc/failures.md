@@ -490,6 +490,16 @@ sampling detector. Not fixed: the block is in the loop with the pump table fitte
 the hand-off at ss then fails in 17 of 256 starts for each modulus, which stands on the pending list. The helper
 must leave less frequency error, or the detector must brake a slip by design.
 
+**Magic's fingers doubled the pump bench's time.** Magic writes every drawn finger as its own transistor, so the
+extracted block holds 256 transistors where the schematic has multiplied devices, and one nominal pump run at tt
+took 4.0 minutes on one thread with klu, where the schematic took 2.0 minutes without klu. The first clean-clone CI with the drawn
+block ran its mismatch samples at about 9 minutes each on eight busy cores, which would have put CI over its
+120-minute limit. `make layout` now passes Magic's netlist through `layout/merge_parallel.py`, which joins fingers
+of one kind and size on the same gate, bulk and diffusion pair into one device with m = mult = N, sums the
+junction areas on each node and drops the four shorted dummies. The loop's configuration simulates the merged
+netlist (152 transistors, 2.1 minutes for the same run, every printed charge equal to the last digit), and the
+block's own configuration keeps Magic's.
+
 **A 40 ps step limit in the pump bench is not safe.** It halved the pump bench's CPU time and moved the extracted
 block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,
 because each slope comes from two points 40 ps apart. The bench keeps its 13 ps step.

@@ -49,7 +49,11 @@ and `ref` at the top, far from the sampled nodes.
 `signoff run signoff/sspd.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic's extraction
 against `spice/sspd.spice` in netgen), the capacitance extraction and the pump bench on the extracted netlist at tt,
 ss and ff. `signoff/andsam.toml` gives `sspd` its layout, so that every bench of the loop simulates the extracted
-block.
+block. There it simulates `build/layout/sspd_merged.spice`, which `make layout` writes from Magic's netlist
+(`signoff extract`) with `layout/merge_parallel.py`: the fingers of one device become one transistor with
+m = mult = N, the junction areas are summed on each node, and the shorted dummies are dropped. That halves the
+pump bench's time and leaves its printed charges unchanged (Design failures, section sspd layout). The kit's
+mismatch reads `mult`, so a merged device takes one draw with the spread of N parallel fingers.
 
 ## Extracted against schematic
 
