@@ -44,6 +44,9 @@ cwtap tap vss 10f
 
 xdut ref tap vctrl x vmid pcode0 pcode1 pcode2 ss_en hlp_act ibias vdd vss sspd
 
+* klu took 5 % off a one-thread run of the drawn block, with every printed charge the same to five digits
+.options klu
+
 .control
 * every run is two warm-up cycles, then tap offsets of -20 and +20 ps about the lock point, on one staircase
 * of 40 ps steps (-60, -60, -20, +20 ps)
