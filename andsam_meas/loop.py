@@ -1,10 +1,12 @@
 """The whole loop at transistor level, held against the phase-domain model.
 
 The bench measures what the comparison needs at the corner (the ring in the band that the logic's search picks,
-the pumps at the table's code scaled to the real ring's gain by the detector run, the filter, the dead zones and
-the helper's charges), starts the whole transistor loop with the reference beyond the outer dead zone, lets it
-hand off and settle, steps the reference by 10 ps and compares the response with the model's. Runs under signoff
-as a command bench. ANDSAM_TWINS (a comma list of block names, or "all") puts the behavioural twins of spice/beh/
+the pumps at the table's code, the filter, the dead zones and the helper's charges), starts the whole transistor
+loop with the reference beyond the outer dead zone, lets it hand off and settle, steps the reference by 10 ps and
+compares the response with the model's. The run's length comes from the model with the stand-in tap's pump gains,
+so that the transient starts while the detector run, which scales the pumps to the real ring's gain for the
+comparison, is still going; the comparison itself uses the real ring's gains. Runs under signoff as a command
+bench. ANDSAM_TWINS (a comma list of block names, or "all") puts the behavioural twins of spice/beh/
 in place of those blocks, for bring-up only.
 """
 
@@ -28,7 +30,7 @@ REFERENCE_HZ = 40e6
 TREF = 1 / REFERENCE_HZ
 BEYOND_OUTER = 0.3e-9
 LOCKED_CYCLES = 40  # the locked window, 1 us, ends at the step
-STEP_CYCLES = 40  # the response that is compared, 1 us
+STEP_CYCLES = 20  # the response that is compared, 500 ns: the step settles within about 12 cycles at every corner
 STEP = 10e-12
 DRIFT_LIMIT = 0.2e-12 / 1e-6
 MARGIN_CYCLES = 12  # added to the model's settling, against its error
@@ -288,8 +290,9 @@ def main(arguments=None, environment=None):
     side = -1 if options.lagging else 1
     target = options.modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
-    pool = ThreadPoolExecutor(2)
-    detector = pool.submit(measure.detector, bench)
+    # three ngspice runs beside the main thread's; the detector run goes on beside the whole-loop transient
+    pool = ThreadPoolExecutor(3)
+    detector = pool.submit(measure.detector, bench) if options.step else None
     charges = pool.submit(measure.helper_charges, bench)
     zones = pool.submit(measure.dead_zones, bench)
 
@@ -307,77 +310,121 @@ def main(arguments=None, environment=None):
     print(f"ring_band = {band}\nvtune_target_v = {vtune:.5f}")
 
     # the blocks that the model's loop needs
+    pump_run = pool.submit(measure.pumps, bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
-    pumps = measure.pumps(bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
     divided, tap_after, ring_period = prerun(bench, band, vtune, code, n25)
-    measured = {"pumps": measure.real_tap(pumps, detector.result()),
-                "helper": charges.result(), "zones": zones.result()}
-    (bench.folder / "measured.json").write_text(json.dumps(
-        {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
-    zones = measured["zones"]
+    standin = {"pumps": pump_run.result(), "helper": charges.result(), "zones": zones.result()}
+    zones = standin["zones"]
     print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
     print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
 
     # the tap's lock points against the divided edges
-    sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
-    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
+    sampler_phase = ((standin["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     start_error = side * (outer + BEYOND_OUTER)
 
-    # the model's own run of the same start, for the settling time and the step
-    free = cycles.simulate(plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
+    # the model's own run of the same start, with the stand-in tap's gains, for the run's length
+    timing_plant = model.plant(standin, band_ring, filter, band, options.modulus, code, sampler_phase)
+    free = cycles.simulate(timing_plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
     settled = cycles.settling_cycles(free, TREF, DRIFT_LIMIT)
     if settled is None:
         raise Failed(f"the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
     step_cycle = max(settled + MARGIN_CYCLES, LOCKED_CYCLES + 20)
     total = step_cycle + (STEP_CYCLES if options.step else 0)
-    print(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
+    print(f"model with the stand-in tap's gains: settles in {settled} cycles; the step comes at cycle {step_cycle}")
+    print(f"model_settle_standin_cycles = {settled}")
 
-    first_edge = divided - start_error
-    edges = [first_edge + cycle * TREF + (STEP if options.step and cycle >= step_cycle else 0.0) for cycle in range(total + 1)]
+    run = one_run(bench, options, band, vtune, code, n25, divided, start_error, step_cycle, total, target)
+    figures, trace = run["figures"], run["trace"]
+
+    # the model with the real ring's gains, from the detector run that went on beside the transients
+    measured = dict(standin, pumps=measure.real_tap(standin["pumps"], detector.result())) if options.step else standin
+    (bench.folder / "measured.json").write_text(json.dumps(
+        {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
+    if options.step:
+        plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
+        comparison = run["step"]
+        phase = -comparison["start_error"] / ring_period
+        count = comparison["step_cycle"] + STEP_CYCLES
+        unstepped = cycles.simulate(plant, count, vtune, phase=phase)
+        stepped = cycles.simulate(plant, count, vtune, phase=phase,
+                                  ref_offset=lambda cycle: STEP if cycle >= comparison["step_cycle"] else 0.0)
+        after = slice(comparison["step_cycle"], count)
+        modelled = (stepped.phase_error(TREF) - unstepped.phase_error(TREF))[after]
+        measured_response = comparison["response"]
+        figures["model_error_pct"] = model_error_pct(measured_response, modelled, STEP)
+        trace |= {"step_measured_ps": (measured_response * 1e12).tolist(), "step_model_ps": (modelled * 1e12).tolist()}
+        print(f"step, cycle by cycle, transistors against model (ps): " +
+              " ".join(f"{a:.2f}/{b:.2f}" for a, b in zip(measured_response[:12] * 1e12, modelled[:12] * 1e12)))
+        full = cycles.simulate(plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
+        real_settled = cycles.settling_cycles(full, TREF, DRIFT_LIMIT)
+        print(f"model with the real ring's gains: settles in {real_settled if real_settled is not None else 'no'} "
+              f"cycles from the start beyond the outer zone")
+        if real_settled is not None:
+            figures["model_settle_cycles"] = real_settled
+    else:
+        full = free
+    trace["model_phase_error_ns"] = (full.phase_error(TREF) * 1e9).tolist()
+    figures["cpu_total_s"] = sum(bench.cpu.values())
+    (bench.folder / "loop.json").write_text(json.dumps(trace))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if bench.twins:
+        print("behavioural twins: " + ", ".join(path.stem for path in bench.twins))
+
+
+PROBES = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)",
+          "v(xpll.x)", "v(xpll.vtune)", "i(vdd)"]
+
+
+def transient(bench, name, band, vtune, code, n25, edges):
+    """One whole transistor loop, the reference's rising edges at the times given; the helper is enabled 5 ns
+    before the first. Returns the waveforms and the run's end."""
     stop = edges[-1] - 1e-9
-    probes = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)",
-              "v(xpll.x)", "v(xpll.vtune)", "i(vdd)"]
     # KLU took a quarter off the whole top's CPU time with the same frequency to five digits
-    body = stimulus(bench, band, vtune, code, n25, ref_edges=edges, enable_at=first_edge - 5e-9) + f"""
+    body = stimulus(bench, band, vtune, code, n25, ref_edges=edges, enable_at=edges[0] - 5e-9) + f"""
 .options interp=0 klu
 .tran {TIME_STEP:.3g} {stop:.6e} 0 {TIME_STEP:.3g}
-.save {' '.join(probes)}
+.save {' '.join(PROBES)}
 .control
 set filetype=binary
 run
-write loop.raw {' '.join(probes)}
+write {name}.raw {' '.join(PROBES)}
 .endc"""
-    bench.simulate("loop", body)
-    wave = raw.read(bench.folder / "loop.raw")
-    if missing := [name for name in ["time", *probes] if name not in wave]:
-        raise Failed(f"loop.raw lacks {', '.join(missing)}")
-    time, level = wave["time"], bench.vdd / 2
+    bench.simulate(name, body)
+    wave = raw.read(bench.folder / f"{name}.raw")
+    if missing := [probe for probe in ["time", *PROBES] if probe not in wave]:
+        raise Failed(f"{name}.raw lacks {', '.join(missing)}")
+    time = wave["time"]
     if time[-1] < stop * 0.999:
-        raise Failed(f"the loop run stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
+        raise Failed(f"the {name} run stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
     # ngspice's last point can fall a hair short of the stop time, and a window must end inside the run
-    stop = min(stop, float(time[-1]))
+    return wave, min(stop, float(time[-1]))
 
+
+def examine(bench, wave, stop, edges, count, window, end_cycle, target):
+    """Phase at each reference edge and the figures of a locked window (a slice of cycles), which ends at the
+    reference edge end_cycle or, where that is None, at the run's end."""
+    time, level = wave["time"], bench.vdd / 2
     ref_edges = timing.crossings(time, wave["v(ref)"], level)
     div_edges = timing.crossings(time, wave["v(div)"], level)
-    if ref_edges.size < total:
-        raise Failed(f"the reference has {ref_edges.size} edges of {total}")
-    ref_edges = ref_edges[:total]
+    if ref_edges.size < count:
+        raise Failed(f"the reference has {ref_edges.size} edges of {count}")
+    ref_edges = ref_edges[:count]
     errors = phase_errors(ref_edges, div_edges)
-    locked = slice(step_cycle - LOCKED_CYCLES, step_cycle)
-    start, end = ref_edges[locked][0], ref_edges[step_cycle] if options.step else stop
-    slope, intercept = trend(ref_edges[locked], errors[locked])
-
+    start = ref_edges[window][0]
+    end = ref_edges[end_cycle] if end_cycle is not None else stop
+    slope, intercept = trend(ref_edges[window], errors[window])
     output = timing.within(timing.crossings(time, wave["v(clk_out)"], level), start, end)
-    pulses = {name: sum(timing.pulses(time, wave[f"v(xpll.{side_name})"], level, begin, finish) for side_name in ("up", "dn"))
+    pulses = {name: sum(timing.pulses(time, wave[f"v(xpll.{side})"], level, begin, finish) for side in ("up", "dn"))
               for name, begin, finish in (("start", edges[0], start), ("locked", start, stop))}
-    helper_edges = [timing.crossings(time, wave[f"v(xpll.{side_name})"], level) for side_name in ("up", "dn")]
+    helper_edges = [timing.crossings(time, wave[f"v(xpll.{side})"], level) for side in ("up", "dn")]
     last_pulse = max((float(found[-1]) for found in helper_edges if found.size), default=float("nan"))
     figures = {
         "freq_error_ppm": timing.frequency_error_ppm(output, target),
         "phase_drift_ps_per_us": slope * 1e12 / 1e6,
-        "phase_spread_ps": float(np.ptp(errors[locked])) * 1e12,
-        "phase_error_ns": float(np.mean(errors[locked])) * 1e9,
+        "phase_spread_ps": float(np.ptp(errors[window])) * 1e12,
+        "phase_error_ns": float(np.mean(errors[window])) * 1e9,
         "helper_pulses_start": pulses["start"],
         "helper_pulses_locked": pulses["locked"],
         "handoff_us": (last_pulse - edges[0]) * 1e6 if np.isfinite(last_pulse) else 0.0,
@@ -385,33 +432,33 @@ write loop.raw {' '.join(probes)}
         "spur_dbc": timing.spur_dbc(output, REFERENCE_HZ),
         "hlp_act_mismatches": activity_mismatches(wave, bench.vdd, ref_edges, stop),
         "vctrl_locked_v": timing.average(time, wave["v(xpll.vctrl)"], start, end),
-        "ref_lead_ns": start_error * 1e9,
-        "model_settle_cycles": settled,
     }
-
-    # the step against the model's, each less its own unstepped course
     trace = {"time_us": (time[::50] * 1e6).tolist(), "vctrl": wave["v(xpll.vctrl)"][::50].tolist(),
              "hlp_act": wave["v(hlp_act)"][::50].tolist(), "ref_edges_us": (ref_edges * 1e6).tolist(),
-             "phase_error_ns": (errors * 1e9).tolist(), "window_us": [start * 1e6, end * 1e6], "vdd": bench.vdd,
-             "model_phase_error_ns": (free.phase_error(TREF)[:total] * 1e9).tolist(),
-             "band": band, "modulus": options.modulus}
+             "phase_error_ns": (errors * 1e9).tolist(), "window_us": [start * 1e6, end * 1e6], "vdd": bench.vdd}
+    return {"ref_edges": ref_edges, "errors": errors, "line": (slope, intercept), "figures": figures, "trace": trace}
+
+
+def step_response(found, step_cycle, count):
+    """The transistors' divided-minus-reference change after the step, less the locked window's own line."""
+    after = slice(step_cycle, count)
+    return found["errors"][after] - np.polyval(found["line"], found["ref_edges"][after])
+
+
+def one_run(bench, options, band, vtune, code, n25, divided, start_error, step_cycle, total, target):
+    """The whole loop from the start beyond the outer zone, through hand-off and settling, to the step."""
+    first_edge = divided - start_error
+    edges = [first_edge + cycle * TREF + (STEP if options.step and cycle >= step_cycle else 0.0) for cycle in range(total + 1)]
+    wave, stop = transient(bench, "loop", band, vtune, code, n25, edges)
+    found = examine(bench, wave, stop, edges, total, slice(step_cycle - LOCKED_CYCLES, step_cycle),
+                    step_cycle if options.step else None, target)
+    figures = found["figures"] | {"ref_lead_ns": start_error * 1e9, "cpu_s": bench.cpu["loop"]}
+    trace = found["trace"] | {"band": band, "modulus": options.modulus}
+    result = {"figures": figures, "trace": trace}
     if options.step:
-        after = slice(step_cycle, step_cycle + STEP_CYCLES)
-        measured_response = errors[after] - np.polyval([slope, intercept], ref_edges[after])
-        stepped = cycles.simulate(plant, total, vtune, phase=-start_error / ring_period,
-                                  ref_offset=lambda cycle: STEP if cycle >= step_cycle else 0.0)
-        modelled = (stepped.phase_error(TREF) - free.phase_error(TREF)[:total])[after]
-        figures["model_error_pct"] = model_error_pct(measured_response, modelled, STEP)
-        trace |= {"step_measured_ps": (measured_response * 1e12).tolist(), "step_model_ps": (modelled * 1e12).tolist()}
-        print("step, cycle by cycle, transistors against model (ps): " +
-              " ".join(f"{a:.2f}/{b:.2f}" for a, b in zip(measured_response[:12] * 1e12, modelled[:12] * 1e12)))
-    figures["cpu_s"] = bench.cpu["loop"]
-    figures["cpu_total_s"] = sum(bench.cpu.values())
-    (bench.folder / "loop.json").write_text(json.dumps(trace))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if bench.twins:
-        print("behavioural twins: " + ", ".join(path.stem for path in bench.twins))
+        result["step"] = {"start_error": start_error, "step_cycle": step_cycle,
+                          "response": step_response(found, step_cycle, total)}
+    return result
 
 
 if __name__ == "__main__":

@@ -92,6 +92,7 @@ let mo = 0
 let mq = 0
 let slope = 0
 let zero = 0
+let secant = 0
 let vc = 0
 let ops = 0
 let qq1 = 0
@@ -148,7 +149,25 @@ while job < 6
         quit 1
       end
 
-      * no crossing within 20 ps: search the whole ring period in steps of 100 ps, after a warm-up cycle
+      * no crossing within 20 ps, but a rising slope that points at one within 200 ps: one secant step, which
+      * costs one 100 ns job where the search below costs a 285 ns run and a job (the lock point moves from
+      * -75 ps at ff to about -30 ps at tt and ss, so most runs at tt and ss used to search)
+      let shift = mo - zero
+      let secant = 0
+      if slope > 0
+        if abs(shift) < 200e-12
+          if tries < 2
+            let secant = 1
+          end
+        end
+      end
+      if secant = 1
+        let center = center + shift
+        let lock = zero
+        continue
+      end
+
+      * no crossing and no secant step: search the whole ring period in steps of 100 ps, after a warm-up cycle
       alterparam c = 0
       alterparam d0 = -600e-12
       let k = 1

@@ -5,6 +5,7 @@ its figure as 'name = number'. Random jitter and phase noise are estimates from 
 sensitivity function, and are printed as such.
 """
 
+import copy
 import json
 import sys
 import time
@@ -131,13 +132,20 @@ def main():
     started = time.process_time()
     runner = Runner()
 
-    # block measurements, three ngspice runs at a time at most
-    pool = ThreadPoolExecutor(2)
+    # block measurements, four ngspice runs beside the main thread's; the detector run is the longest
+    pool = ThreadPoolExecutor(4)
     detector = pool.submit(measure.detector, runner)
     charges = pool.submit(measure.helper_charges, runner)
     zones = pool.submit(measure.dead_zones, runner)
     hold = pool.submit(measure.hold_settling, runner)
     ring, ring_input = measure.ring_table(runner)
+    codes = table.read(runner.root / table.PACKAGE)
+
+    # the jitter's own runs need only the searched bands, so they start here, each band in a folder of its own,
+    # beside the detector run and the evaluation
+    bands = searched_bands(ring)
+    noise_data = [pool.submit(band_noise, runner, modulus, band, vtune, codes[band]) for modulus, band, vtune in bands]
+
     values = measure.filter_values(runner)
     filter = measure.make_filter(values, ring_input)
     pumps = measure.pumps(runner)
@@ -147,11 +155,6 @@ def main():
                 "pumps": measure.real_tap(pumps, found), "helper": charges.result(),
                 "zones": zones.result(), "hold_settle": hold.result()}
     (runner.folder / "measured.json").write_text(json.dumps(measured, indent=1))
-    codes = table.read(runner.root / table.PACKAGE)
-
-    # the jitter's own runs go on beside the evaluation, which is Python alone
-    bands = searched_bands(ring)
-    noise_data = pool.submit(lambda: [noise.measure(runner, band, vtune, code=codes[band]) for _, band, vtune in bands])
 
     print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
           f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
@@ -161,8 +164,19 @@ def main():
           f"the stand-in tap read {standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
     print("pump table: " + " ".join(map(str, codes)))
     evaluate(measured, ring, filter, codes)
-    random_jitter(runner, measured, ring, filter, codes, bands, noise_data.result())
+    random_jitter(runner, measured, ring, filter, codes, bands, [job.result() for job in noise_data])
     print(f"cpu_s = {time.process_time() - started + sum(runner.cpu.values()):.1f}")
+
+
+def band_noise(runner, modulus, band, vtune, code):
+    """noise.measure in a folder of the lock point's own, so that both run at once; its CPU time is counted."""
+    folder = runner.folder / f"noise_n{modulus}"
+    folder.mkdir(exist_ok=True)
+    own = copy.copy(runner)
+    own.folder, own.cpu = folder, {}
+    result = noise.measure(own, band, vtune, code=code)
+    runner.cpu.update({f"n{modulus}/{name}": value for name, value in own.cpu.items()})
+    return result
 
 
 def searched_bands(ring):

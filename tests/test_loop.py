@@ -94,3 +94,17 @@ def test_trend_needs_a_whole_window():
         loop.trend(times[:5], times[:5])
     with pytest.raises(loop.Failed):
         loop.trend(times, np.where(times > 1e-7, np.nan, times))
+
+
+def test_step_response_is_the_phase_less_the_windows_line():
+    # a window with a drift of 1 ps a cycle, then a 10 ps step that decays by half each cycle
+    ref_edges = np.arange(12) * 25e-9
+    errors = 1e-12 * np.arange(12) + 100e-12
+    errors[8:] += 10e-12 * 0.5 ** np.arange(4)
+    found = {"ref_edges": ref_edges, "errors": errors,
+             "line": np.polyfit(ref_edges[:8], errors[:8], 1)}
+    response = loop.step_response(found, 8, 12)
+    assert np.allclose(response, [10e-12, 5e-12, 2.5e-12, 1.25e-12], atol=1e-16)
+    # a correction of the other sign reads negative
+    errors[8:] -= 20e-12 * 0.5 ** np.arange(4)
+    assert np.all(loop.step_response(found, 8, 12) < 0)

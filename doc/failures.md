@@ -537,3 +537,22 @@ fixed.
 block's multiplication at tt by 0.2 %, but on the schematic at tt the lowest multiplication went from 3.06 to 2.80,
 because each slope comes from two points 40 ps apart. The bench keeps its 13 ps step.
 
+**A behavioural ring and divider do not shorten the whole loop.** The specification lets a settling run with a
+behavioural oscillator and dividers stand in for a whole loop that takes over 30 minutes. Tried on 2026-12-22 on
+the loop bench's own open-loop deck at ff (schematic, reference and helper enabled, 500 ns, one thread each, two
+or four runs at once): all transistors 269 CPU-seconds; an XSPICE `d_osc` ring with a `d_fdiv` divider and no
+output buffer 244 s; the older quadrature twin of `spice/beh/ring.spice` was slower than the transistors and was
+stopped. A 60 ns profile (`rusage all`) of the transistor top showed why: 3172 time points (about 19 ps apiece,
+at the 20 ps step limit) with 4.2 Newton iterations each, and 25 of the 33 transient seconds spent loading device
+equations of the whole top, of which the ring and the divider are about a third. A longer step limit does not
+help either: 200 ns at 20, 40 and 80 ps limits took 139, 123 and 142 s (10666, 6445 and 5407 points, 45188, 35827
+and 44310 iterations). So the behavioural settling run would cost nearly as much as the transistors.
+Two transistor runs side by side were weighed next, from the model of the loop bench's own run at ss
+(`signoff sim ... loop --corner ss`, 2026-12-22, 03:34 UTC, its measured.json): an acquisition run until the
+model's phase stays within 5 ps of its end needs 91 to 121 cycles plus the window (about 173), and a locked run
+started on the model's lock point needs 128 cycles to settle from 30 ps off it, where that run's transistors
+locked 61 ps from the model's point; so the longer of the two holds about 173 cycles against the whole loop's 223,
+and the locked run would start off its lock point. Not built: the settling to 0.2 ps a microsecond, which both
+runs need, is what makes the run long. The loop bench instead times its run on the stand-in tap's gains so that
+the detector run goes on beside the transient, and compares 20 cycles of the step where it compared 40; the run
+at ss holds 223 cycles (its figures: -0.82 ppm, 17 pulses then none, model 4.30 %, spur -40.19 dBc).
