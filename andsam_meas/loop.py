@@ -1,16 +1,15 @@
 """The whole loop at transistor level, held against the phase-domain model.
 
 The bench measures what the comparison needs at the corner (the ring in the band that the logic's search picks,
-the pumps at the table's code, the filter, the dead zones and the helper's charges), starts the whole transistor
-loop with the reference beyond the outer dead zone, lets it hand off and settle, steps the reference by 10 ps and
-compares the response with the model's. The run's length comes from the model with the stand-in tap's pump gains,
-so that the transient starts while the detector run, which scales the pumps to the real ring's gain for the
-comparison, is still going; the comparison itself uses the real ring's gains. Runs under signoff as a command
-bench. ANDSAM_TWINS (a comma list of block names, or "all") puts the behavioural twins of spice/beh/
+the pumps at the table's code scaled to the real ring's gain by the detector run, the filter, the dead zones and
+the helper's charges), starts the whole transistor loop with the reference beyond the outer dead zone, lets it
+hand off and settle, steps the reference by 10 ps and compares the response with the model's. Runs under signoff
+as a command bench. ANDSAM_TWINS (a comma list of block names, or "all") puts the behavioural twins of spice/beh/
 in place of those blocks, for bring-up only.
 """
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -141,11 +140,12 @@ class MeasuredRing:
         self.bench, self.n25 = bench, n25
         self.vmid = bench.vdd / 2
         self.found = {}
+        self.runs = itertools.count()
 
     def frequency(self, band, vtune):
         key = (band, round(float(vtune), 5))
         if key not in self.found:
-            name = f"ring_b{band}_{len(self.found)}"
+            name = f"ring_b{band}_{next(self.runs)}"
             rows = values(self.bench.simulate(name, ring_deck(self.bench, band, vtune, self.n25)), "ring")
             if len(rows) != 1 or not np.isfinite(rows[0].get("freq", np.nan)):
                 raise Failed(f"the ring at band {band}, vtune {vtune:.3f} V gave no frequency; see {name}.log")
@@ -154,8 +154,9 @@ class MeasuredRing:
 
     def band_table(self, band):
         half = measure.HALF_WINDOW
-        for vtune in np.linspace(self.vmid - half, self.vmid + half, RING_POINTS):
-            self.frequency(band, vtune)
+        # the points are independent runs, so they go side by side
+        with ThreadPoolExecutor(RING_POINTS) as pool:
+            list(pool.map(lambda vtune: self.frequency(band, vtune), np.linspace(self.vmid - half, self.vmid + half, RING_POINTS)))
         points = [(each, vtune, frequency) for (each, vtune), frequency in self.found.items() if each == band]
         return RingTable(points, self.vmid, half, bands=[band])
 
@@ -290,9 +291,9 @@ def main(arguments=None, environment=None):
     side = -1 if options.lagging else 1
     target = options.modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
-    # three ngspice runs beside the main thread's; the detector run goes on beside the whole-loop transient
-    pool = ThreadPoolExecutor(3)
-    detector = pool.submit(measure.detector, bench) if options.step else None
+    # up to five ngspice runs beside the main thread's
+    pool = ThreadPoolExecutor(5)
+    detector = pool.submit(measure.detector, bench)
     charges = pool.submit(measure.helper_charges, bench)
     zones = pool.submit(measure.dead_zones, bench)
 
@@ -309,62 +310,53 @@ def main(arguments=None, environment=None):
           f"Kvco {band_ring.gain(band, vtune) / 1e6:.0f} MHz/V; pump code {code}")
     print(f"ring_band = {band}\nvtune_target_v = {vtune:.5f}")
 
-    # the blocks that the model's loop needs
+    # the blocks that the model's loop needs, the pumps scaled to the real ring's gain by the detector run
     pump_run = pool.submit(measure.pumps, bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
+    opened = pool.submit(prerun, bench, band, vtune, code, n25)
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
-    divided, tap_after, ring_period = prerun(bench, band, vtune, code, n25)
-    standin = {"pumps": pump_run.result(), "helper": charges.result(), "zones": zones.result()}
-    zones = standin["zones"]
+    divided, tap_after, ring_period = opened.result()
+    standin = pump_run.result()
+    measured = {"pumps": measure.real_tap(standin, detector.result()),
+                "helper": charges.result(), "zones": zones.result()}
+    (bench.folder / "measured.json").write_text(json.dumps(
+        {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
+    zones = measured["zones"]
     print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
     print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
 
     # the tap's lock points against the divided edges
-    sampler_phase = ((standin["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
+    sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
+    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     start_error = side * (outer + BEYOND_OUTER)
 
-    # the model's own run of the same start, with the stand-in tap's gains, for the run's length
-    timing_plant = model.plant(standin, band_ring, filter, band, options.modulus, code, sampler_phase)
-    free = cycles.simulate(timing_plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
+    # the model's own run of the same start, for the run's length and the step
+    free = cycles.simulate(plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
     settled = cycles.settling_cycles(free, TREF, DRIFT_LIMIT)
     if settled is None:
         raise Failed(f"the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
     step_cycle = max(settled + MARGIN_CYCLES, LOCKED_CYCLES + 20)
     total = step_cycle + (STEP_CYCLES if options.step else 0)
-    print(f"model with the stand-in tap's gains: settles in {settled} cycles; the step comes at cycle {step_cycle}")
-    print(f"model_settle_standin_cycles = {settled}")
+    print(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
 
     run = one_run(bench, options, band, vtune, code, n25, divided, start_error, step_cycle, total, target)
     figures, trace = run["figures"], run["trace"]
 
-    # the model with the real ring's gains, from the detector run that went on beside the transients
-    measured = dict(standin, pumps=measure.real_tap(standin["pumps"], detector.result())) if options.step else standin
-    (bench.folder / "measured.json").write_text(json.dumps(
-        {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
+    figures["model_settle_cycles"] = settled
+    trace["model_phase_error_ns"] = (free.phase_error(TREF) * 1e9).tolist()
     if options.step:
-        plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
         comparison = run["step"]
         phase = -comparison["start_error"] / ring_period
         count = comparison["step_cycle"] + STEP_CYCLES
-        unstepped = cycles.simulate(plant, count, vtune, phase=phase)
         stepped = cycles.simulate(plant, count, vtune, phase=phase,
                                   ref_offset=lambda cycle: STEP if cycle >= comparison["step_cycle"] else 0.0)
         after = slice(comparison["step_cycle"], count)
-        modelled = (stepped.phase_error(TREF) - unstepped.phase_error(TREF))[after]
+        modelled = (stepped.phase_error(TREF) - free.phase_error(TREF)[:count])[after]
         measured_response = comparison["response"]
         figures["model_error_pct"] = model_error_pct(measured_response, modelled, STEP)
         trace |= {"step_measured_ps": (measured_response * 1e12).tolist(), "step_model_ps": (modelled * 1e12).tolist()}
-        print(f"step, cycle by cycle, transistors against model (ps): " +
+        print("step, cycle by cycle, transistors against model (ps): " +
               " ".join(f"{a:.2f}/{b:.2f}" for a, b in zip(measured_response[:12] * 1e12, modelled[:12] * 1e12)))
-        full = cycles.simulate(plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
-        real_settled = cycles.settling_cycles(full, TREF, DRIFT_LIMIT)
-        print(f"model with the real ring's gains: settles in {real_settled if real_settled is not None else 'no'} "
-              f"cycles from the start beyond the outer zone")
-        if real_settled is not None:
-            figures["model_settle_cycles"] = real_settled
-    else:
-        full = free
-    trace["model_phase_error_ns"] = (full.phase_error(TREF) * 1e9).tolist()
     figures["cpu_total_s"] = sum(bench.cpu.values())
     (bench.folder / "loop.json").write_text(json.dumps(trace))
     for name, value in figures.items():

@@ -553,6 +553,14 @@ model's phase stays within 5 ps of its end needs 91 to 121 cycles plus the windo
 started on the model's lock point needs 128 cycles to settle from 30 ps off it, where that run's transistors
 locked 61 ps from the model's point; so the longer of the two holds about 173 cycles against the whole loop's 223,
 and the locked run would start off its lock point. Not built: the settling to 0.2 ps a microsecond, which both
-runs need, is what makes the run long. The loop bench instead times its run on the stand-in tap's gains so that
-the detector run goes on beside the transient, and compares 20 cycles of the step where it compared 40; the run
-at ss holds 223 cycles (its figures: -0.82 ppm, 17 pulses then none, model 4.30 %, spur -40.19 dBc).
+runs need, is what makes the run long.
+
+**Timing the whole loop on the stand-in tap's gains moved its window.** So that the detector run could go on
+beside the transient, the loop bench took the run's length from the model with the stand-in tap's pump gains.
+Those gains are higher than the real ring's, and the model settled 24, 9 and 6 cycles sooner than with the real
+gains at ff, tt and ss (88 against 112, 113 against 122, 191 against 197; clean-clone CI of 2026-12-22, 04:38 UTC), so the locked window came earlier: the lagging start's drift at tt read -0.336 ps/us against its
+0.2 limit, where it had read 0.044, and the leading start's 0.894 against 0.637. Reverted: the run is timed on
+the real ring's gains again, and the detector run goes before the transient. The step comparison now takes 20
+cycles (500 ns) where it took 40; the step settles within about 12 at every corner (ss: -9.8 ps in the first cycle,
+under 0.5 ps from the eighth; `signoff sim ... loop --corner ss`, 2026-12-22, 03:34 UTC, 223 cycles, -0.82 ppm,
+17 pulses then none, model 4.30 %, spur -40.19 dBc).
