@@ -7,7 +7,6 @@ sensitivity function, and are printed as such.
 
 import copy
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,7 +27,6 @@ BIAS_START = 1e-6
 LOCK_LIMIT_CYCLES = 800
 SWEEP_PHASES = 16
 SWEEP_DELAYS = 8
-NICENESS = 10
 
 
 def lock_points(ring):
@@ -132,9 +130,6 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
 
 def main():
     started = time.process_time()
-    # the whole-loop transients run beside this bench in CI and are its longest runs, so this bench, its Python
-    # and its ngspice runs alike, yields the processor to them (nice); no figure depends on it
-    os.nice(NICENESS)
     runner = Runner()
 
     # block measurements, four ngspice runs beside the main thread's; the detector run is the longest

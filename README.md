@@ -104,30 +104,41 @@ source (`doc/phase_noise_tt.png`, an estimate from .noise and the ISF).
 
 ### CI time
 
-The same run took 79 minutes on eight cores (04:50 to 06:10 UTC), against the 45 that CI must end within. The
-report (`build/signoff/andsam/report.json`) gives the spec group 3771 s and the faults group 958 s, and no time
-for each bench. The table gives each run's wall time, read from the file times of its run folder (from its
-command file to its last output), with the time-out that applies to each run (30 minutes unless the bench sets
-its own). The pump and duty benches make one run for each of their 20 samples a corner.
+The run above took 79 minutes on eight cores (04:50 to 06:10 UTC), against the 45 that CI must end within, and
+the next submission's CI did not finish within the 120-minute limit on the machine that lands it. On 2026-12-22
+the loop bench's step comparison went from 40 cycles to 20, its five ring points and its open-loop run went side
+by side, the model bench started its jitter runs beside its detector run with both lock points at once (15.0 to
+6.9 minutes alone at tt, every figure the same), and the pump bench took a secant step before searching the
+whole ring period for its lock point (seven transients where most mismatch samples at tt and ss ran eight, the
+figures the same to four digits). The clean-clone CI of that tree (2026-12-22, 06:12 UTC, console output in
+`doc/runs/ci-2026-12-22.log`) took 90 minutes (06:12 to 07:42 UTC): the spec group 4621 s and the faults group 744
+s, verdict SIGNOFF OPEN. Its model benches ran with a lower scheduling priority (nice 10) and took 23 minutes, over half their
+30-minute time-out, so that priority was taken out again; the tree that lands is that run's tree without it, and
+its model bench is the one run in the CI of 04:38 UTC the same day, which took 16 to 17 minutes there. The table
+gives each run's wall time in the 06:12 run, from the file times of its run folder, with the run's time-out.
+Every bench ran beside seven others on a machine that ran ngspice slower than on 2026-12-21 (the same whole-loop
+transients took 2020 to 2711 CPU-seconds against 1480 to 2027).
 
 | bench | time-out (min) | tt | ss | ff |
 |---|---|---|---|---|
-| `ring` | 30 | 2.5 | 3.4 | 2.3 |
-| `divider` | 30 | 1.8 | 2.3 | 1.8 |
-| `pumps`, each sample | 30 | 1.0 to 4.2 over all 63 runs | | |
-| `helper` | 30 | 2.2 | 2.3 | 2.2 |
-| `duty`, each sample | 30 | 0.3 to 0.9 over all 60 runs | | |
-| `deadzone` | 30 | 1.3 | 1.4 | 1.6 |
-| `filter_hold`, `vmid_step` | 30 | 0.2, 0.3 | 0.2, 0.3 | 0.2, 0.4 |
-| `model` | 30 | 15.0 | 15.1 | 14.8 |
-| `loop` | 90 | 35.6 | 44.2 | 37.0 |
-| `loop_lagging` | 75 | 31.3 | | |
-| `logic` | 30 | 1.3 | | |
+| `ring` | 30 | 3.9 | 5.2 | 3.9 |
+| `divider` | 30 | 3.8 | 4.5 | 3.5 |
+| `pumps`, each sample | 30 | 1.4 to 3.2 over all 63 runs | | |
+| `helper` | 30 | 3.1 | 2.9 | 3.4 |
+| `duty`, each sample | 30 | 0.4 to 1.2 over all 60 runs | | |
+| `deadzone` | 30 | 1.3 | 1.0 | 1.0 |
+| `filter_hold`, `vmid_step` | 30 | 0.2, 0.2 | 0.1, 0.3 | 0.2, 0.2 |
+| `model` (nice 10 in this run) | 30 | 23.0 | 23.6 | 23.0 |
+| `loop` | 90 | 42.8 | 53.3 | 41.6 |
+| `loop_lagging` | 75 | 42.6 | | |
+| `logic` | 30 | 1.6 | | |
 
-The model bench and the loop bench at ss reach half their time-outs on this machine, so a machine twice as slow
-would time them out. The whole-loop run at ss is the longest. Its model settles only after 197 cycles, because
-the helper's hand-off at ss takes two passes (17 pulses, 1.2 us), so the run holds 249 reference cycles, and it
-starts only after the block benches that come before it in the specification's order. The 45-minute target is
+The whole loop at every corner, the lagging start and the model bench reach half their time-outs, so a machine
+twice as slow would time them out. The loop benches start only after the block benches that come before them in
+the specification's order (about 24 minutes in), and the run at ss holds 229 reference cycles, because its
+model settles only after 197 (the helper's hand-off at ss takes two passes, 17 pulses, 1.2 us, and the loop's
+slow settling to 0.2 ps a microsecond follows). The specification's two-run substitute does not shorten it: the
+sspd, the PFD and the helper cost about as much a cycle as the ring (Design failures). The 45-minute target is
 missed and stands on the pending list.
 
 Running it
