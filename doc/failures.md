@@ -564,3 +564,8 @@ the real ring's gains again, and the detector run goes before the transient. The
 cycles (500 ns) where it took 40; the step settles within about 12 at every corner (ss: -9.8 ps in the first cycle,
 under 0.5 ps from the eighth; `signoff sim ... loop --corner ss`, 2026-12-22, 03:34 UTC, 223 cycles, -0.82 ppm,
 17 pulses then none, model 4.30 %, spur -40.19 dBc).
+
+**A lower priority held the model bench at 23 of its 30 minutes.** So that the whole-loop transients would not
+share the processor with the model bench's five runs, the clean-clone CI of 2026-12-22 (06:12 UTC) ran the model
+bench at nice 10; it then took 23.0 to 23.6 minutes against its 30-minute time-out, where it had taken 16 to 17
+without it in the CI of 04:38 UTC, and the loop benches gained only their first minutes. Taken out again.
