@@ -345,14 +345,10 @@ def main(arguments=None, environment=None):
     figures["model_settle_cycles"] = settled
     trace["model_phase_error_ns"] = (free.phase_error(TREF) * 1e9).tolist()
     if options.step:
-        comparison = run["step"]
-        phase = -comparison["start_error"] / ring_period
-        count = comparison["step_cycle"] + STEP_CYCLES
-        stepped = cycles.simulate(plant, count, vtune, phase=phase,
-                                  ref_offset=lambda cycle: STEP if cycle >= comparison["step_cycle"] else 0.0)
-        after = slice(comparison["step_cycle"], count)
-        modelled = (stepped.phase_error(TREF) - free.phase_error(TREF)[:count])[after]
-        measured_response = comparison["response"]
+        stepped = cycles.simulate(plant, total, vtune, phase=-start_error / ring_period,
+                                  ref_offset=lambda cycle: STEP if cycle >= step_cycle else 0.0)
+        modelled = (stepped.phase_error(TREF) - free.phase_error(TREF)[:total])[step_cycle:total]
+        measured_response = run["response"]
         figures["model_error_pct"] = model_error_pct(measured_response, modelled, STEP)
         trace |= {"step_measured_ps": (measured_response * 1e12).tolist(), "step_model_ps": (modelled * 1e12).tolist()}
         print("step, cycle by cycle, transistors against model (ps): " +
@@ -448,8 +444,7 @@ def one_run(bench, options, band, vtune, code, n25, divided, start_error, step_c
     trace = found["trace"] | {"band": band, "modulus": options.modulus}
     result = {"figures": figures, "trace": trace}
     if options.step:
-        result["step"] = {"start_error": start_error, "step_cycle": step_cycle,
-                          "response": step_response(found, step_cycle, total)}
+        result["response"] = step_response(found, step_cycle, total)
     return result
 
 

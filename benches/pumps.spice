@@ -93,6 +93,7 @@ let mq = 0
 let slope = 0
 let zero = 0
 let secant = 0
+let secants = 0
 let vc = 0
 let ops = 0
 let qq1 = 0
@@ -143,28 +144,30 @@ while job < 6
 
   if job = 0
     if q1[0]*q1[1] > 0
-      let tries = tries + 1
-      if tries > 2
-        echo "error: the lock search did not settle"
-        quit 1
-      end
-
-      * no crossing within 20 ps, but a rising slope that points at one within 200 ps: one secant step, which
-      * costs one 100 ns job where the search below costs a 285 ns run and a job (the lock point moves from
-      * -75 ps at ff to about -30 ps at tt and ss, so most runs at tt and ss used to search)
+      * no crossing within 20 ps, but a rising slope that points at one within 200 ps: one secant step, once a run
+      * and outside the search's own count of tries, which costs one 100 ns job where the search below costs a
+      * 285 ns run and a job (the lock point moves from -75 ps at ff to about -30 ps at tt and ss, so most runs at
+      * tt and ss used to search)
       let shift = mo - zero
       let secant = 0
       if slope > 0
         if abs(shift) < 200e-12
-          if tries < 2
+          if secants < 1
             let secant = 1
           end
         end
       end
       if secant = 1
+        let secants = 1
         let center = center + shift
         let lock = zero
         continue
+      end
+
+      let tries = tries + 1
+      if tries > 2
+        echo "error: the lock search did not settle"
+        quit 1
       end
 
       * no crossing and no secant step: search the whole ring period in steps of 100 ps, after a warm-up cycle
