@@ -113,8 +113,9 @@ whole ring period for its lock point (seven transients where most mismatch sampl
 figures the same to four digits). The clean-clone CI of that tree (2026-12-22, 06:12 UTC, console output in
 `doc/runs/ci-2026-12-22.log`) took 90 minutes (06:12 to 07:42 UTC): the spec group 4621 s and the faults group 744
 s, verdict SIGNOFF OPEN. Its model benches ran with a lower scheduling priority (nice 10) and took 23 minutes, over half their
-30-minute time-out, so that priority was taken out again; the tree that lands is that run's tree without it, and
-its model bench is the one run in the CI of 04:38 UTC the same day, which took 16 to 17 minutes there. The table
+30-minute time-out, so that priority was taken out again, and its model bench is the one run in the CI of 04:38 UTC the same
+day, which took 16 to 17 minutes there. The pump bench's secant step was then moved outside the search's count
+of tries (two samples and the nominal at tt read the same to five digits); no whole CI has run since. The table
 gives each run's wall time in the 06:12 run, from the file times of its run folder, with the run's time-out.
 Every bench ran beside seven others on a machine that ran ngspice slower than on 2026-12-21 (the same whole-loop
 transients took 2020 to 2711 CPU-seconds against 1480 to 2027).
