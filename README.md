@@ -215,6 +215,26 @@ step, and the model's less its own unstepped run from the same start.
 The behavioural twins in `spice/beh/` served only to close the loop first (`make twins`), and no run that signs
 anything uses them.
 
+The `flow` bench (`bash flow/run.sh`) takes the control logic through the kit's stock OpenROAD flow scripts on
+sky130hd, from the RTL read by Yosys's `read_slang` to a routed GDS, in a build folder of its own (`$SIGNOFF_DIR`,
+or `build/flow` when it is run by hand). The flow repairs the ss_100C_1v60 and ff_n40C_1v95 libraries together,
+and the script then times the final database at each of them alone, on the flow's extracted parasitics with the
+5 % derate of `flow/constraint.sdc`, and runs the kit's KLayout deck on the GDS with pin shapes counted as metal.
+It prints the worse slack of the two libraries and one count of router markers, antenna nets, unrouted nets and
+KLayout markers. Its run on one core of 2026-12-22, started 13:30 UTC (`signoff sim signoff/andsam.toml flow`),
+took 7.8 minutes and gave the figures below for about 1,600 cells.
+
+| figure | value | limit |
+|---|---|---|
+| setup slack, slow library | 0.82 ns | at least 0 |
+| hold slack, fast library | 0.10 ns | at least 0 |
+| router markers, antenna nets, unrouted nets, KLayout markers | 0, 0, 0, 0 | 0 in all |
+
+The tightest path runs in the half cycle from the falling-edge synchroniser of the divided count, through its
+Gray decode and the search's count comparison, to the band register. The flow leaves the kit's full-adder cells
+out, because with them that path missed by 1.8 ns at the slow library in a run of the same flow on 2026-12-22,
+started 13:03 UTC.
+
 Repository
 ----------
 
