@@ -70,7 +70,7 @@ mean + 3 sigma of 20 samples, as the row says. A range is over the row's points 
 The three planted faults were each caught in the same run (see the sign-off log). The phase drift row is missed
 at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and the search margin at ff,
 N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss, so the spur above, from
-the schematic, does not sign it. The logic's OpenROAD flow and the datasheet are not built yet. `signoff/pending`
+the schematic, does not sign it. The datasheet is not built yet. `signoff/pending`
 lists each open part with its reason, and `.ci/run` prints that list whole.
 
 The sampling detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted. The
