@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit test signoff plots clean cases logic logic-synth table crossings
+.PHONY: setup loop model bench twins unit test signoff plots datasheet clean cases logic logic-synth table crossings
 
 setup: $(VENV)/.done
 
@@ -47,6 +47,13 @@ logic: setup
 logic-synth:
 	yosys -q -p "read_slang rtl/*.sv --top andsam_ctrl; synth -top andsam_ctrl; check -assert; select -assert-none t:*latch* t:*LATCH*"
 
+# the datasheet from doc/datasheet.in.md and the last whole signoff run (run make test first); RUN names that run
+DRAWN ?= sspd=163.0x81.5
+datasheet: setup
+	@test -n "$(RUN)" || { echo "error: give RUN, the run's name in words, such as RUN='the clean-clone CI of 2026-12-22, 14:02 UTC'" >&2; exit 1; }
+	$(ACTIVATE) python -m andsam_meas.datasheet --values build/signoff/andsam/spec/values.csv --run "$(RUN)" \
+	  --netlist build/signoff/andsam/spec/loop/tt/cells.spice --drawn $(DRAWN)
+
 unit: setup
 	$(ACTIVATE) python -m pytest -q tests
 
@@ -75,6 +82,8 @@ clean:
 
 # the committed plots, redrawn from the last signoff run's logs (run make test first)
 plots: setup
-	$(ACTIVATE) python -m andsam_meas.plots tuning build/signoff/andsam/spec/ring/tt/run.log doc/tuning_tt.png "ring tuning at tt (schematic, real loads)"
+	for corner in tt ss ff; do \
+	  $(ACTIVATE) python -m andsam_meas.plots tuning build/signoff/andsam/spec/ring/$$corner/run.log doc/tuning_$$corner.png "ring tuning at $$corner (schematic, real loads)" || exit 1; \
+	done
 	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (schematic)"
 	$(ACTIVATE) python -m model.plot_noise build/signoff/andsam/spec/model/tt/jitter.json doc/phase_noise_tt.png

@@ -27,51 +27,34 @@ never pull against each other.
 Results
 -------
 
-Every figure below is from the schematic view (no block is drawn yet), with junction areas and the plan's
-estimated wire loads, from one run: a clean-clone `.ci/run` (`signoff run signoff/andsam.toml`, whole) of
-2026-12-21, started 04:50 UTC, whose console output is kept in `doc/runs/ci-2026-12-21.log`. Its verdict is
-SIGNOFF OPEN: every failing item is on `signoff/pending`. Rows with mismatch samples give mean - 3 sigma or
-mean + 3 sigma of 20 samples, as the row says. A range is over the row's points (lock points, starts or bands).
+The datasheet (`doc/datasheet.md`) gives every row of the specification and the project's own rows with its limit,
+its figure at tt, ss and ff, its margin and its view, from one run: a clean-clone `.ci/run`
+(`signoff run signoff/andsam.toml`, whole) of commit 7d025fd on 2026-12-22, started 14:02 UTC, whose console
+output is kept in `doc/runs/ci-2026-12-22-1402.log`. Every figure is from the schematic view (no block is drawn in
+main's loop yet), with junction areas and the plan's estimated wire loads. Its verdict is SIGNOFF OPEN: the one
+failing item is the phase drift row, on `signoff/pending`, and the three planted faults were each caught. The
+main figures of that run:
 
-| figure | tt | ss | ff | limit | unit | bench |
-|---|---|---|---|---|---|---|
-| locked frequency error, microsecond before the step | -0.75 | -0.85 | -0.15 | within 100 | ppm | `loop` |
-| divided-minus-reference phase drift, same window | 0.637 | 0.684 | 0.058 | within 0.2 (own, pending) | ps/us | `loop` |
-| divided-minus-reference phase spread, same window | 0.667 | 0.663 | 0.061 | at most 2 (own) | ps | `loop` |
-| helper pump pulses before hand-off | 7 | 17 | 7 | at least 1 | | `loop` |
-| helper pump pulses after hand-off | 0 | 0 | 0 | 0 | | `loop` |
-| model against transistors on a 10 ps reference step | 4.68 | 4.08 | 11.75 | at most 20 | % | `loop` |
-| supply power, locked, output into 200 fF | 5.54 | | | at most 14 at tt | mW | `loop` |
-| reference spur at 40 MHz (schematic sspd) | | -40.2 | | at most -32 at ss, extracted | dBc | `loop` |
-| cycles where `hlp_act` departs from its definition | 0 | 0 | 0 | 0 | | `loop` |
-| CPU time of the whole-loop transient | 1480 | 2027 | 1542 | 1800 (stretch) | s | `loop` |
-| lagging start at N = 20: error, drift, pulses before and after | -0.18 ppm, 0.044 ps/us, 17, 0 | | | as above | | `loop_lagging` |
-| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | 1.95 to 1.99 | 2.96 to 3.09 | 1.49 to 1.51 | at most 15 | ps | `model` |
-| sub-sampling loop bandwidth, every lock point | 1.68 to 2.48 | 1.40 to 1.86 | 2.00 to 2.90 | 1 to 4 | MHz | `model` |
-| sub-sampling loop phase margin | 59.5 to 68.3 | 62.8 to 70.4 | 57.0 to 65.6 | at least 45 | deg | `model` |
-| helper loop phase margin, short pulses, up and dn | 61.5 to 64.0 | 65.6 to 66.3 | 54.3 to 59.4 | at least 45 | deg | `model` |
-| cold-start lock time, band search included | 10.68 to 10.75 | 11.05 to 11.40 | 10.55 to 11.53 | at most 20 | us | `model` |
-| hand-off failures over 512 starts | 0 | 0 | 0 | 0 | | `model` |
-| search margin of N x fref inside the picked band | 13.3 | 12.6 | 4.48 | at least 4 | % | `model` |
-| band margin of 0.8 and 1.0 GHz | 15.9 | 14.7 | 9.8 | at least 4 | % | `ring` |
-| divider margin above the ring's highest frequency | 73.5 | 111.6 | 41.7 | at least 10 | % | `divider` |
-| C1 multiplication, lowest (mean - 3 sigma) | 2.92 | 2.96 | 2.89 | at least 2.55 | | `pumps` |
-| C1 multiplication, highest (mean + 3 sigma) | 3.21 | 3.29 | 3.24 | at most 3.45 | | `pumps` |
-| helper net charge, lowest share of mid-window | 0.83 | 0.64 | 0.89 | at least 0.5 | | `helper` |
-| helper multiplication on 150 and 300 ps pulses, up and dn | 2.91 to 3.03 | 2.81 to 3.05 | 2.95 to 3.07 | 2.55 to 3.45 (own) | | `helper` |
-| output duty cycle, lowest (mean - 3 sigma) | 48.3 | 47.5 | 47.4 | at least 45 | % | `duty` |
-| output duty cycle, highest (mean + 3 sigma) | 52.5 | 53.8 | 51.5 | at most 55 | % | `duty` |
-| inner dead zone, larger of up and dn | 0.461 | 0.508 | 0.422 | at most 0.6 (own) | ns | `deadzone` |
-| outer dead zone, larger of up and dn | 1.99 | 2.52 | 1.54 | at most 6 (own) | ns | `deadzone` |
-| vmid settling after a 10 uA step, hold closed | 56 | 97 | 31 | at most 120 (own) | ns | `vmid_step` |
-| hold settling of C1 and vtune to vmid, worst start | 333 | 483 | 235 | at most 1000 (own) | ns | `filter_hold` |
-| logic bench failures, and unknown outputs after reset | 0, 0 | | | 0 | | `logic` |
+| figure | tt | ss | ff | limit | unit |
+|---|---|---|---|---|---|
+| locked frequency error, microsecond before the step | -0.75 | -0.85 | -0.15 | within 100 | ppm |
+| phase drift, same window | 0.637 | 0.684 | 0.058 | within 0.2 (own, pending) | ps/us |
+| helper pump pulses before and after hand-off | 7, 0 | 17, 0 | 7, 0 | at least 1, then 0 | |
+| model against transistors on a 10 ps reference step | 4.59 | 4.08 | 11.75 | at most 20 | % |
+| supply power, locked, output into 200 fF | 5.54 | | | at most 14 at tt | mW |
+| reference spur at 40 MHz (schematic sspd) | | -40.2 | | at most -32 at ss, extracted | dBc |
+| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | 1.95 to 1.99 | 2.96 to 3.09 | 1.49 to 1.51 | at most 15 | ps |
+| sub-sampling loop bandwidth, every lock point | 1.68 to 2.48 | 1.40 to 1.86 | 2.00 to 2.90 | 1 to 4 | MHz |
+| cold-start lock time, band search included | 10.68 to 10.75 | 11.05 to 11.40 | 10.55 to 11.53 | at most 20 | us |
+| C1 multiplication, mean - 3 sigma to mean + 3 sigma | 2.92 to 3.21 | 2.96 to 3.29 | 2.89 to 3.23 | 2.55 to 3.45 | |
+| output duty cycle, mean - 3 sigma to mean + 3 sigma | 48.3 to 52.5 | 47.5 to 53.8 | 47.4 to 51.5 | 45 to 55 | % |
+| logic's routed setup and hold slack, 5 % derate | 0.82, 0.10 | | | at least 0 | ns |
 
-The three planted faults were each caught in the same run (see the sign-off log). The phase drift row is missed
-at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and the search margin at ff,
-N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss, so the spur above, from
-the schematic, does not sign it. The datasheet is not built yet. `signoff/pending`
-lists each open part with its reason, and `.ci/run` prints that list whole.
+The phase drift row is missed at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and
+the search margin at ff, N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss,
+so the spur above, from the schematic, does not sign it. `signoff/pending` lists each open part with its reason,
+and `.ci/run` prints that list whole. `make datasheet RUN='...'` writes the datasheet again from the last whole
+`signoff run` in `build/`, and `make plots` draws its plots.
 
 The sampling detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted. The
 side line `sspd-in-loop` (commit fa9f5bf, kept in main's history without its changes) puts the extracted block
@@ -94,9 +77,10 @@ the multiplication at ss and the hand-off at ss miss there (Design failures, sec
 | hand-off failures over 512 starts (model) | 0 | 34 | 0 | 0 | |
 | CPU time of the whole-loop transient | 3593 | 3661 | 3067 | 1800 (stretch) | s |
 
-Plots, drawn by `make plots` from the same run: the ring's tuning curves at tt (`doc/tuning_tt.png`), the whole
-transistor loop locking at tt with the model's course beside it (`doc/lock_tt.png`), and the phase noise at tt by
-source (`doc/phase_noise_tt.png`, an estimate from .noise and the ISF).
+Plots, drawn by `make plots` from the run of 14:02 UTC: the ring's tuning curves at tt, ss and ff
+(`doc/tuning_tt.png` and its two siblings), the whole transistor loop locking at tt with the model's course beside
+it (`doc/lock_tt.png`), and the phase noise at tt by source (`doc/phase_noise_tt.png`, an estimate from .noise and
+the ISF).
 
 ![tuning curves at tt](doc/tuning_tt.png)
 ![lock transient at tt](doc/lock_tt.png)
@@ -104,50 +88,41 @@ source (`doc/phase_noise_tt.png`, an estimate from .noise and the ISF).
 
 ### CI time
 
-The run above took 79 minutes on eight cores (04:50 to 06:10 UTC), against the 45 that CI must end within, and
-the next submission's CI did not finish within the 120-minute limit on the machine that lands it. On 2026-12-22
-the loop bench's step comparison went from 40 cycles to 20, its five ring points and its open-loop run went side
-by side, the model bench started its jitter runs beside its detector run with both lock points at once (15.0 to
-6.9 minutes alone at tt, every figure the same), and the pump bench took a secant step before searching the
-whole ring period for its lock point (seven transients where most mismatch samples at tt and ss ran eight, the
-figures the same to four digits). The clean-clone CI of that tree (2026-12-22, 06:12 UTC, console output in
-`doc/runs/ci-2026-12-22.log`) took 90 minutes (06:12 to 07:42 UTC): the spec group 4621 s and the faults group 744
-s, verdict SIGNOFF OPEN. Its model benches ran with a lower scheduling priority (nice 10) and took 23 minutes, over half their
-30-minute time-out, so that priority was taken out again, and its model bench is the one run in the CI of 04:38 UTC the same
-day, which took 16 to 17 minutes there. The pump bench's secant step was then moved outside the search's count
-of tries (two samples and the nominal at tt read the same to five digits); no whole CI has run since. The table
-gives each run's wall time in the 06:12 run, from the file times of its run folder, with the run's time-out.
-Every bench ran beside seven others on a machine that ran ngspice slower than on 2026-12-21 (the same whole-loop
-transients took 2020 to 2711 CPU-seconds against 1480 to 2027).
+The clean-clone CI of 14:02 UTC took 37.5 minutes on eight cores (`time` of `.ci/run`, 2251 s): set-up and unit
+tests about 1 minute, the spec group 1907 s and the faults group 323 s. The table gives each bench's wall time in
+that run, from the file times of its run folder, with its time-out. Every bench ended within half its time-out.
 
 | bench | time-out (min) | tt | ss | ff |
 |---|---|---|---|---|
-| `ring` | 30 | 3.9 | 5.2 | 3.9 |
-| `divider` | 30 | 3.8 | 4.5 | 3.5 |
-| `pumps`, each sample | 30 | 1.4 to 3.2 over all 63 runs | | |
-| `helper` | 30 | 3.1 | 2.9 | 3.4 |
-| `duty`, each sample | 30 | 0.4 to 1.2 over all 60 runs | | |
-| `deadzone` | 30 | 1.3 | 1.0 | 1.0 |
-| `filter_hold`, `vmid_step` | 30 | 0.2, 0.2 | 0.1, 0.3 | 0.2, 0.2 |
-| `model` (nice 10 in this run) | 30 | 23.0 | 23.6 | 23.0 |
-| `loop` | 90 | 42.8 | 53.3 | 41.6 |
-| `loop_lagging` | 75 | 42.6 | | |
-| `logic` | 30 | 1.6 | | |
+| `ring` | 30 | 1.3 to 1.9 at the three corners | | |
+| `divider` | 30 | 1.0 to 1.3 at the three corners | | |
+| `pumps`, each sample | 30 | 0.7 to 1.0 over all 63 runs | | |
+| `helper` | 30 | 1.5 to 1.6 at the three corners | | |
+| `duty`, each sample | 30 | 0.2 to 0.7 over all 60 runs | | |
+| `deadzone` | 30 | 0.5 to 0.8 at the three corners | | |
+| `filter_hold`, `vmid_step` | 30 | 0.1 and 0.2 at every corner | | |
+| `model` | 30 | 6.6 to 7.5 at the three corners | | |
+| `loop` | 90 | 18.7 to 22.5 at the three corners | | |
+| `loop_lagging` | 75 | 16.9 | | |
+| `logic` | 30 | 1.1 | | |
+| `flow` | 30 | 11.7 | | |
 
-The whole loop at every corner, the lagging start and the model bench reach half their time-outs, so a machine
-twice as slow would time them out. The loop benches start only after the block benches that come before them in
-the specification's order (about 24 minutes in), and the run at ss holds 229 reference cycles, because its
-model settles only after 197 (the helper's hand-off at ss takes two passes, 17 pulses, 1.2 us, and the loop's
-slow settling to 0.2 ps a microsecond follows). The specification's two-run substitute does not shorten it: the
-sspd, the PFD and the helper cost about as much a cycle as the ring (Design failures). The 45-minute target is
-missed and stands on the pending list.
+The same tree's predecessor took 90 minutes in the clean-clone CI of 06:12 UTC the same day
+(`doc/runs/ci-2026-12-22.log`) on another machine, where the whole-loop transients took 2020 to 2711 CPU-seconds
+against 728 to 974 here, and the submission before it took 103 minutes on the machine that landed it. So CI
+time moves by a factor of about 2.5 between machines of the same kind, and the 45 minutes are met on this machine
+only. The loop benches start 9.3 minutes in, after the block benches that come before them in the specification's
+order, and the whole loop at ss is the longest run: it holds 229 reference cycles, because the model settles only
+after 197 (the helper's hand-off at ss takes two passes and the loop's slow settling to 0.2 ps a microsecond
+follows). The specification's two-run substitute does not shorten it (Design failures).
 
 Running it
 ----------
 
 The machine needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, Icarus Verilog 13 for the
-logic bench, and `signoff`, the sign-off tool that this project is judged by. `make logic-synth` also needs Yosys
-with `read_slang`. On a fresh machine, from the clone:
+logic bench, and `signoff`, the sign-off tool that this project is judged by. The `flow` bench needs the kit's
+OpenROAD flow scripts under `$FLOW_HOME`, OpenROAD, Yosys with `read_slang`, and a Python with KLayout's module
+(`$PYTHON_EXE`), and `make logic-synth` needs Yosys too. On a fresh machine, from the clone:
 
 ```
 make loop      # sets up .venv, then runs the whole transistor loop at the typical corner and prints its figures

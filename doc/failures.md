@@ -555,6 +555,19 @@ locked 61 ps from the model's point; so the longer of the two holds about 173 cy
 and the locked run would start off its lock point. Not built: the settling to 0.2 ps a microsecond, which both
 runs need, is what makes the run long.
 
+A second look on 2026-12-22 (the loop bench's own deck at ss, 300 ns, one thread on a core of its own, on the
+machine of the 14:02 UTC CI): all transistors took 48 CPU-seconds. With a `d_osc` ring, a `d_fdiv` divider, no
+output buffer and a 100 ps step limit it took 29 s, 40 % less, because the transistors that the 1 GHz tap drives
+(the sampler's isolation inverter and triangle) still set the time points. The settling run would be 40 % shorter
+and the locked transistor run would come on top, so it is not built. Simulator options on the transistor deck gave
+nothing usable: reltol 2e-3 and 3e-3 took 50 and 48 s (edges within 0.6 ps of the default's), trtol 10 took 49 s
+(the same edges), and bypass took 38 s but moved the divided edges 180 ps in 300 ns.
+
+**Hand runs of a bench deck took twice their CPU.** ngspice 45 here, run by hand on a deck from a run folder,
+started a second OpenMP thread that spun beside the first and was counted in the run's CPU time, so eight hand runs
+loaded sixteen threads. signoff's start-up file sets `num_threads=1`, so a hand run takes
+`SPICE_USERINIT_DIR=build/signoff/<run>/spice` (or its own `set num_threads=1`) to time what CI times.
+
 **Timing the whole loop on the stand-in tap's gains moved its window.** So that the detector run could go on
 beside the transient, the loop bench took the run's length from the model with the stand-in tap's pump gains.
 Those gains are higher than the real ring's, and the model settled 24, 9 and 6 cycles sooner than with the real

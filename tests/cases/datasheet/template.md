@@ -1,0 +1,7 @@
+# Datasheet
+
+## Performance
+
+<!-- rows -->
+
+End.
