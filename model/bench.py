@@ -15,7 +15,7 @@ import numpy as np
 
 from andsam_meas.runner import Failed, Runner
 
-from . import cycles, loop, measure, noise, search, table
+from . import cycles, handoff_budget, loop, measure, noise, search, table
 from .filter import Filter
 from .ring import RingTable
 
@@ -271,6 +271,12 @@ def evaluate(measured, ring, filter, codes):
         print(f"hand-off: N {modulus} band {band}, {2 * SWEEP_DELAYS * SWEEP_PHASES} starts, largest overshoot {worst * 1e9:.3f} ns")
         print(f"handoff_failures = {failures}")
         print(f"handoff_overshoot_ns = {worst * 1e9:.4f}")
+
+    # the hand-off budget: what the helper leaves against what the sub-sampling loop captures alone
+    for row in handoff_budget.budget_of(measured, ring, filter, codes):
+        print(f"hand-off budget: N {row['modulus']} band {row['band']}, the helper leaves {row['residual_ppm']:.0f} ppm, "
+              f"the sub-sampling loop captures {row['captured_ppm']:.0f} ppm alone")
+        print(f"handoff_share = {row['share']:.4f}")
 
 
 if __name__ == "__main__":

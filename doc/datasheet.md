@@ -116,6 +116,7 @@ Every figure in this table is from the clean-clone CI of commit 7d025fd on 2026-
 | flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.8217 |  |  | 0.8217 at tt | logic | met |
 | flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1019 |  |  | 0.1019 at tt | logic | met |
 | flow_violations: violations of the routed logic: router DRC markers, antenna violations and the kit's KLayout DRC markers | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
+| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  |  |  |  |  | model | no figure |
 | inner_zone_max: inner dead zone of the helper's PFD, larger of up and dn (dead-zone bench) | at most 0.6 | ns | 0.4609 | 0.5075 | 0.4219 | 0.0925 at ss | transistors, schematic | met |
 | inner_zone_min: inner dead zone of the helper's PFD, smaller of up and dn (dead-zone bench) | at least 0.3 | ns | 0.4609 | 0.5 | 0.4219 | 0.1219 at ff | transistors, schematic | met |
 | zone_gap: outer dead zone less the inner one, so that the sub-sampling lock point left by the helper lies inside the outer zone (dead-zone bench) | at least 0.85 | ns | 1.52 | 2.017 | 1.107 | 0.2566 at ff | transistors, schematic | met |
