@@ -167,3 +167,14 @@ entry of ``signoff/pending`` that stands until its part is built.
        start phases and 8 divider-to-sampler delays, at N = 20 and 25, printing the largest overshoot.
      - Bench ``loop_lagging`` (rows ``lock_lagging``, ``helper_acted_lagging``, ``handoff_lagging``,
        ``phase_drift_lagging``, ``activity_flag_lagging``) and the model's ``handoff_sweep`` at every corner.
+   * - 20
+     - From Design review of the plan, section Review of the model, the logic and the drawn detector, finding 15.
+       The helper's first burst leaves a frequency error that the sub-sampling loop cannot hold, so the phase
+       slips and the helper takes a second pass. The schematic detector passes the model's sweep only because its
+       lopsided characteristic brakes a slip in one direction, and the drawn block fails it at ss.
+     - The hand-off works by chance, and the whole loop at ss runs 229 reference cycles for the second pass.
+     - Pending: a hand-off budget on paper (Hand-off budget), which finds the helper leaving 5,300 to 6,300 ppm
+       against 2,200 to 3,900 ppm that the sub-sampling loop captures alone. The circuit change that meets it is
+       not built.
+     - Row ``handoff_share`` (at most 0.5, model, every corner, N = 20 and 25), pending as
+       ``andsam:spec:handoff_share``, and the model's ``handoff_sweep``.
