@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases through it from the
 specification and the plan alone. A second reading of the plan added cases 10 to 14. Cases 15 to 19 come from the
 review of the first whole loop (Design review of the plan, section Review of the first loop), which read its
-netlists, benches and scripts, ran a clean-clone CI and two more starts of the transistor loop. Each row gives the failing
+netlists, benches and scripts, ran a clean-clone CI and two more starts of the transistor loop. Cases from 20 on
+come from the review of the model, the logic and the drawn detector, each naming its finding. Each row gives the failing
 case, how much it costs, what was changed, and the test or run that now covers it. A row marked pending names the
 entry of ``signoff/pending`` that stands until its part is built.
 
