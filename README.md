@@ -114,7 +114,9 @@ time moves by a factor of about 2.5 between machines of the same kind, and the 4
 only. The loop benches start 9.3 minutes in, after the block benches that come before them in the specification's
 order, and the whole loop at ss is the longest run: it holds 229 reference cycles, because the model settles only
 after 197 (the helper's hand-off at ss takes two passes and the loop's slow settling to 0.2 ps a microsecond
-follows). The specification's two-run substitute does not shorten it (Design failures).
+follows). The specification's two-run substitute does not shorten it (Design failures). The hand-off budget
+(`doc/handoff.md`) shows why the second pass comes: the helper leaves 5,300 to 6,300 ppm at its first hand-off,
+and the sub-sampling loop captures 2,200 to 3,900 ppm alone.
 
 Running it
 ----------
