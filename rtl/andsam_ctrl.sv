@@ -1,5 +1,7 @@
 module andsam_ctrl #(
-  parameter int COUNT_WIDTH = 10
+  parameter int COUNT_WIDTH = 10,
+  parameter int TIMEOUT     = 480,
+  parameter int ACQUISITION = 160
 ) (
   input  logic        ref_clk,
   input  logic        div,
@@ -28,8 +30,8 @@ module andsam_ctrl #(
   logic                   lost, ref_lost, active;
   logic [COUNT_WIDTH-1:0] count_gray, count_gray_synced, divided_count;
 
-  logic                   start, n25_select, auto_restart, manual, manual_run;
-  logic [3:0]             manual_band, search_band;
+  logic                   start, n25_select, auto_restart, manual;
+  logic [3:0]             manual_band;
   logic [2:0]             manual_code;
   logic [7:0]             lock_window;
   logic [15:0][2:0]       pump_table;
@@ -67,14 +69,16 @@ module andsam_ctrl #(
 
   andsam_sync loss_sync (.clock(ref_clk), .reset_n(ref_reset_n), .data(lost), .synced(ref_lost));
 
-  andsam_sequencer #(.COUNT_WIDTH(COUNT_WIDTH)) sequencer (
+  andsam_sequencer #(.COUNT_WIDTH(COUNT_WIDTH), .TIMEOUT(TIMEOUT)) sequencer (
     .ref_clock(ref_clk), .reset_n(ref_reset_n),
-    .start, .n25_select, .auto_restart, .manual, .lock_window, .divided_count, .active, .ref_lost,
-    .band(search_band), .n25, .loops_on, .locked, .manual_run, .searching, .calibration_failed,
+    .start, .n25_select, .auto_restart, .manual, .manual_band, .manual_code, .pump_table, .lock_window,
+    .divided_count, .active, .ref_lost,
+    .band, .pcode, .n25, .loops_on, .locked, .searching, .calibration_failed,
     .lock_lost, .reference_lost, .last_count
   );
 
-  andsam_regs #(.COUNT_WIDTH(COUNT_WIDTH)) registers (
+  // two lock windows after the acquisition must fit into the time-out
+  andsam_regs #(.COUNT_WIDTH(COUNT_WIDTH), .WINDOW_MAX((TIMEOUT - ACQUISITION) / 2)) registers (
     .clock(ref_clk), .reset_n(ref_reset_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .start, .n25_select, .auto_restart, .manual, .manual_band, .manual_code, .lock_window, .pump_table,
@@ -86,7 +90,4 @@ module andsam_ctrl #(
   assign hold   = !loops_on || lost;
   assign hlp_en = loops_on && !lost;
   assign ss_en  = loops_on && !lost;
-
-  assign band  = manual_run ? manual_band : search_band;
-  assign pcode = manual_run ? manual_code : pump_table[band];
 endmodule

@@ -1,7 +1,8 @@
 module andsam_regs
   import andsam_pump_table_pkg::pump_code;
 #(
-  parameter int COUNT_WIDTH = 10
+  parameter int COUNT_WIDTH = 10,
+  parameter int WINDOW_MAX  = 160
 ) (
   input  logic                   clock,
   input  logic                   reset_n,
@@ -53,7 +54,7 @@ module andsam_regs
   // values that a write may not carry
   assign control_bad = pwdata[31:4] != '0;
   assign manual_bad  = pwdata[31:7] != '0;
-  assign window_bad  = pwdata[31:8] != '0 || pwdata[7:0] < 8'd16;
+  assign window_bad  = pwdata[31:8] != '0 || pwdata[7:0] < 8'd16 || pwdata[7:0] > 8'(WINDOW_MAX);
   assign table_bad   = pwdata[31:24] != '0;
   assign status_bad  = (pwdata & ~32'h0000_000a) != '0;
 

@@ -1,4 +1,6 @@
-module andsam_sequencer #(
+module andsam_sequencer
+  import andsam_pump_table_pkg::pump_code;
+#(
   parameter int COUNT_WIDTH   = 10,
   parameter int BIAS_CYCLES   = 40,
   parameter int SETTLE_CYCLES = 16,
@@ -14,16 +16,19 @@ module andsam_sequencer #(
   input  logic                   n25_select,
   input  logic                   auto_restart,
   input  logic                   manual,
+  input  logic [3:0]             manual_band,
+  input  logic [2:0]             manual_code,
+  input  logic [15:0][2:0]       pump_table,
   input  logic [7:0]             lock_window,
   input  logic [COUNT_WIDTH-1:0] divided_count,
   input  logic                   active,
   input  logic                   ref_lost,
 
   output logic [3:0]             band,
+  output logic [2:0]             pcode,
   output logic                   n25,
   output logic                   loops_on,
   output logic                   locked,
-  output logic                   manual_run,
   output logic                   searching,
   output logic                   calibration_failed,
   output logic                   lock_lost,
@@ -41,6 +46,8 @@ module andsam_sequencer #(
   logic [8:0]              timer;
   logic [1:0]              step;
   logic                    start_pending, n25_seen;
+  logic                    load_pending, reacquire, manual_run;
+  logic [3:0]              next_band;
   logic [COUNT_WIDTH-1:0]  window_start;
 
   // search record
@@ -51,17 +58,25 @@ module andsam_sequencer #(
   logic [7:0]              window_timer, window_length, last_window;
   logic                    clean, stepped, other_up;
 
-  logic                    closed, running, bias_done, begin_run, lock_loss;
+  logic                    closed, running, held, bias_done, begin_run, lock_loss;
+  logic [3:0]              start_band;
+  logic [2:0]              start_code;
   logic [COUNT_WIDTH-1:0]  window_count, search_window;
   logic                    pass, pick_low;
-  logic [3:0]              step_bit, kept;
+  logic [3:0]              step_bit, kept, trial, picked;
   logic [SCALED_WIDTH-1:0] scaled;
   logic                    window_end, count_good, window_good;
   logic                    slow, fast, step_up, step_blocked;
 
   assign closed    = state == ACQUIRE || state == TRACK || state == LOCKED;
   assign running   = closed || state == SETTLE || state == COUNT;
-  assign searching = (state == SETTLE || state == COUNT) && !manual_run;
+  assign searching = (state == COUNT || (state == SETTLE && !reacquire)) && !manual_run;
+
+  // band and pcode may change on an edge only when hold is on before and after it
+  assign held = !loops_on && !closed;
+
+  assign start_band = manual ? manual_band : 4'd8;
+  assign start_code = manual ? manual_code : pump_table[8];
 
   assign window_count = divided_count - window_start;
 
@@ -70,12 +85,19 @@ module andsam_sequencer #(
   assign pass          = window_count <= search_window;
   assign step_bit      = 4'b1000 >> step;
   assign kept          = pass ? band : band & ~step_bit;
+  assign trial         = kept | step_bit >> 1;
   assign scaled        = (step == 2'd3) ? SCALED_WIDTH'(window_count)
                                         : SCALED_WIDTH'(window_count) * (FINAL_WINDOW / STEP_WINDOW);
 
   // after the final step: the band counted over the final window wins a tie
   assign pick_low = pass ? FINAL_SCALED - scaled <= fail_scaled - FINAL_SCALED
                          : FINAL_SCALED - pass_scaled < scaled - FINAL_SCALED;
+
+  // no pass leaves band 0 and all passes band 15
+  always_comb
+    if (!has_pass && !pass) picked = 4'd0;
+    else if (kept == 4'd15) picked = 4'd15;
+    else picked = pick_low ? kept : kept + 1'b1;
 
   // lock window
   assign window_end  = window_timer == window_length - 8'd1;
@@ -115,6 +137,10 @@ module andsam_sequencer #(
       step               <= '0;
       start_pending      <= 1'b0;
       band               <= 4'd8;
+      pcode              <= pump_code(4'd8);
+      next_band          <= 4'd8;
+      load_pending       <= 1'b0;
+      reacquire          <= 1'b0;
       n25_seen           <= 1'b1;
       manual_run         <= 1'b0;
       window_start       <= '0;
@@ -139,6 +165,12 @@ module andsam_sequencer #(
       lock_lost      <= 1'b0;
       reference_lost <= 1'b0;
 
+      // follow register writes while held
+      if (held) begin
+        if (manual_run) band <= manual_band;
+        pcode <= manual_run ? manual_code : pump_table[manual_run ? manual_band : band];
+      end
+
       if (ref_lost) begin
         // the watchdog already holds the loop, so wait for the reference to come back
         reference_lost <= 1'b1;
@@ -160,10 +192,19 @@ module andsam_sequencer #(
         stepped            <= 1'b0;
         has_pass           <= 1'b0;
         has_fail           <= 1'b0;
+        reacquire          <= 1'b0;
         step               <= '0;
         timer              <= '0;
-        band               <= 4'd8;
+        next_band          <= start_band;
         manual_run         <= manual;
+        // a running loop keeps its band until the hold is on
+        if (held) begin
+          band         <= start_band;
+          pcode        <= start_code;
+          load_pending <= 1'b0;
+        end else begin
+          load_pending <= 1'b1;
+        end
         // manual runs close the loops at once when the hold has already been on
         if (manual && !running) begin
           window_timer  <= '0;
@@ -184,13 +225,21 @@ module andsam_sequencer #(
             state <= IDLE;
 
           SETTLE:
-            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+            if (load_pending) begin
+              timer <= '0;
+              if (!loops_on) begin
+                band         <= next_band;
+                pcode        <= manual_run ? manual_code : pump_table[next_band];
+                load_pending <= 1'b0;
+              end
+            end else if (timer == 9'(SETTLE_CYCLES - 1)) begin
               timer         <= '0;
               window_timer  <= '0;
               window_start  <= divided_count;
               window_length <= lock_window;
               clean         <= 1'b1;
               if (manual_run) state <= TRACK;
+              else if (reacquire) state <= ACQUIRE;
               else state <= COUNT;
             end
 
@@ -210,20 +259,14 @@ module andsam_sequencer #(
               clean        <= 1'b1;
 
               if (step != 2'd3) begin
-                band  <= kept | step_bit >> 1;
+                band  <= trial;
+                pcode <= pump_table[trial];
                 step  <= step + 1'b1;
                 state <= SETTLE;
               end else begin
-                if (!has_pass && !pass) begin
-                  band     <= 4'd0;
-                  other_up <= 1'b1;
-                end else if (kept == 4'd15) begin
-                  band     <= 4'd15;
-                  other_up <= 1'b1;
-                end else begin
-                  band     <= pick_low ? kept : kept + 1'b1;
-                  other_up <= pick_low;
-                end
+                band          <= picked;
+                pcode         <= pump_table[picked];
+                other_up      <= picked == kept;
                 window_length <= lock_window;
                 state         <= ACQUIRE;
               end
@@ -250,17 +293,17 @@ module andsam_sequencer #(
               locked <= 1'b1;
               state  <= LOCKED;
             end else if (state == ACQUIRE && timer == 9'(TIMEOUT - 1)) begin
-              timer         <= '0;
-              window_timer  <= '0;
-              window_start  <= divided_count;
-              window_length <= lock_window;
-              clean         <= 1'b1;
+              timer <= '0;
               if (step_blocked) begin
                 calibration_failed <= 1'b1;
                 state              <= FAILED;
               end else begin
-                stepped <= 1'b1;
-                band    <= step_up ? band + 1'b1 : band - 1'b1;
+                // the step waits in a held settle, and acquisition starts again after it
+                stepped      <= 1'b1;
+                next_band    <= step_up ? band + 1'b1 : band - 1'b1;
+                load_pending <= 1'b1;
+                reacquire    <= 1'b1;
+                state        <= SETTLE;
               end
             end
           end

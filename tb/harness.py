@@ -10,7 +10,7 @@ from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Tim
 from cocotb.utils import get_sim_time
 
 from model.ring import RingTable
-from tb.loop_model import FREF, LoopModel
+from tb.loop_model import FREF, HOLD_SETTLE, LoopModel
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD_PS = round(1e12 / FREF)
@@ -29,8 +29,9 @@ def now():
 
 
 class Bench:
-    def __init__(self, dut, ring, **model_options):
+    def __init__(self, dut, ring, corner="tt", **model_options):
         self.dut = dut
+        model_options.setdefault("hold_time_constant", HOLD_SETTLE[corner] / 3)
         self.model = LoopModel(ring, **model_options)
         self.failed = 0
         self.checked = 0
@@ -40,6 +41,7 @@ class Bench:
         self.lock_edges = []
         self.ever_locked = False
         self.reset_released = 0.0
+        self.unheld_moves = []
 
     # record
     def check(self, condition, message):
@@ -50,6 +52,8 @@ class Bench:
         return bool(condition)
 
     def finish(self, name):
+        self.check(not self.unheld_moves, "band or pcode moved with hold low, at "
+                   + ", ".join(f"{time * 1e6:.3f} us" for time in self.unheld_moves[:5]))
         path = os.environ.get("ANDSAM_CHECKS")
         if path:
             with open(path, "a") as record:
@@ -66,6 +70,7 @@ class Bench:
         cocotb.start_soon(self._divided_clock())
         cocotb.start_soon(self._controls())
         cocotb.start_soon(self._lock_monitor())
+        cocotb.start_soon(self._held_moves())
         await self.reset(reset_cycles)
 
     async def reset(self, cycles=4):
@@ -125,6 +130,21 @@ class Bench:
                 level = int(self.dut.lock.value)
                 self.lock_edges.append((now(), level))
                 self.ever_locked |= bool(level)
+
+    async def _held_moves(self):
+        # every change of band or pcode, glitches too, must find hold on before and after it
+        dut = self.dut
+        last = None
+        while True:
+            await First(dut.band.value_change, dut.pcode.value_change, dut.hold.value_change)
+            await ReadOnly()
+            values = (self.output("band"), self.output("pcode"), self.output("hold"))
+            if None in values or not int(dut.rst_n.value):
+                last = None
+                continue
+            if last is not None and values[:2] != last[:2] and not (last[2] == 1 and values[2] == 1):
+                self.unheld_moves.append(now())
+            last = values
 
     # time
     async def cycles(self, count):

@@ -15,7 +15,8 @@ from model import table as pump_table
 PACKAGE = pathlib.Path(__file__).resolve().parents[1] / pump_table.PACKAGE
 
 TREF = 1 / FREF
-BIAS_CYCLES, SEARCH_CYCLES, TIMEOUT_CYCLES = 40, 288, 480
+BIAS_CYCLES, SETTLE_CYCLES, SEARCH_CYCLES, TIMEOUT_CYCLES = 40, 16, 288, 480
+WINDOW_MAX = 160
 COLD_START_US = 20
 
 
@@ -44,7 +45,7 @@ async def lock_and_check(bench, n, limit_us, reference_time, label, expected=Non
 @cocotb.test(timeout_time=200, timeout_unit="us")
 @cocotb.parametrize(corner=["tt", "ss", "ff"], n=[25, 20])
 async def cold_start(dut, corner, n):
-    bench = Bench(dut, ring_table(corner))
+    bench = Bench(dut, ring_table(corner), corner)
     await bench.start()
     await bench.start_search(n)
     hold_released = await bench.wait_for(lambda: bench.output("hold") == 0, 12)
@@ -65,6 +66,14 @@ async def n_change_after_lock(dut):
     await bench.start_search(25, auto_restart=False)
     await lock_and_check(bench, 25, COLD_START_US, bench.reset_released, "N = 25")
 
+    # a new pump table waits for the next run
+    code = bench.output("pcode")
+    table = [(value + 1) % 8 for value in await bench.pump_table()]
+    await bench.write(TABLE_LOW, sum(value << 3 * i for i, value in enumerate(table[:8])))
+    await bench.write(TABLE_HIGH, sum(value << 3 * i for i, value in enumerate(table[8:])))
+    await bench.cycles(4)
+    bench.check(bench.output("pcode") == code, "a table write moved pcode in lock")
+
     # a write of the same N changes nothing
     await bench.write(CONTROL, N25)
     lock_kept = await bench.wait_for(lambda: bench.output("lock") != 1 or bench.output("hold") != 0, 3)
@@ -73,17 +82,22 @@ async def n_change_after_lock(dut):
     # a new N restarts the whole search, even with automatic restart off
     await bench.write(CONTROL, 0)
     written = now()
-    for _ in range(4):
+    samples = []
+    while now() - written < 2e-6:
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        if bench.output("n25") == 0:
-            bench.check(bench.output("hold") == 1, "the new N reached the divider before hold")
-            break
-    bench.check(bench.output("n25") == 0, "n25 did not follow the write")
-    await bench.cycles(1)
-    bench.check(bench.output("lock") == 0 and bench.output("hold") == 1 and bench.output("hlp_en") == 0,
-                "lock not cleared and hold not asserted within three cycles of the change of N")
-    bench.check(bench.output("band") == 8, f"search did not restart from band 8 (band {bench.output('band')})")
+        samples.append(tuple(bench.output(name) for name in ("band", "pcode", "hold", "n25", "lock", "hlp_en")))
+    held_at = next((index for index, sample in enumerate(samples) if sample[2] == 1), None)
+    if bench.check(held_at is not None and held_at <= 2, "hold not asserted within three cycles of the change of N"):
+        bench.check(samples[held_at][3] == 0, "n25 did not change with hold")
+        bench.check(all(sample[3] == 1 for sample in samples[:held_at]), "the new N reached the divider before hold")
+        bench.check(samples[held_at][4:] == (0, 0), "lock not cleared and loops not off with hold")
+    for index in range(1, len(samples)):
+        before, after = samples[index - 1], samples[index]
+        if before[:2] != after[:2]:
+            bench.check(before[2] == 1 and after[2] == 1,
+                        f"band and pcode {before[:2]} to {after[:2]} with hold {before[2]} and {after[2]}")
+    bench.check(8 in [sample[0] for sample in samples], "search did not restart from band 8")
     status = await bench.status()
     bench.check(status & SEARCHING, "search not running after the change of N")
     bench.check(not status & LOSS_OF_LOCK, "a change of N set the loss-of-lock flag")
@@ -277,17 +291,28 @@ async def band_cannot_lock(dut, neighbours_too):
     bench.model.settled = False
     side = 1 if float(ring.frequency(band, ring.vmid)) < target else -1
 
-    stepped = await bench.wait_for(lambda: bench.output("band") != band or bench.output("hold") == 1,
-                                   (TIMEOUT_CYCLES + 20) * TREF * 1e6)
-    if bench.check(stepped is not None, "no time-out"):
-        cycles = (stepped - acquiring) / TREF
+    # the time-out asserts hold first, and the band steps only under it
+    held = await bench.wait_for(lambda: bench.output("band") != band or bench.output("hold") == 1,
+                                (TIMEOUT_CYCLES + 20) * TREF * 1e6)
+    if bench.check(held is not None, "no time-out"):
+        cycles = (held - acquiring) / TREF
         bench.check(TIMEOUT_CYCLES - 2 <= cycles <= TIMEOUT_CYCLES + 3, f"time-out after {cycles:.0f} cycles")
+        bench.check(bench.output("band") == band and bench.output("hold") == 1,
+                    f"band {bench.output('band')} with hold {bench.output('hold')} at the time-out")
     if not neighbours_too:
+        stepped = await bench.wait_for(lambda: bench.output("band") != band, 1)
+        released = await bench.wait_for(lambda: bench.output("hold") == 0, 2)
         bench.check(bench.output("band") == band + side,
                     f"stepped from band {band} to {bench.output('band')}, not toward the target")
+        if bench.check(stepped is not None and released is not None, "no release after the band step"):
+            cycles = (released - stepped) / TREF
+            bench.check(SETTLE_CYCLES <= cycles <= SETTLE_CYCLES + 2,
+                        f"hold released {cycles:.0f} cycles after the band step, not after the settle")
         await lock_and_check(bench, 25, 20, acquiring, "in the neighbour", band + side)
         bench.check(not await bench.status() & CALIBRATION_FAILURE, "failure flagged after a good step")
     else:
+        released = await bench.wait_for(lambda: bench.output("hold") == 0, 2)
+        bench.check(released is not None, "no second acquisition after the band step")
         await bench.wait_for(lambda: bench.output("hold") == 1, (TIMEOUT_CYCLES + 20) * TREF * 1e6)
         status = await bench.status()
         bench.check(status & CALIBRATION_FAILURE, "calibration failure not flagged after the second time-out")
@@ -296,6 +321,33 @@ async def band_cannot_lock(dut, neighbours_too):
         await Timer(5, "us")
         bench.check(not bench.ever_locked, "lock claimed in a band that cannot hold N x fref")
     bench.finish(f"band_cannot_lock {'with its neighbours' if neighbours_too else 'alone'}")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def longest_lock_window(dut, corner):
+    bench = Bench(dut, ring_table(corner), corner)
+    await bench.start()
+
+    # windows that two of them and the acquisition cannot fit are refused
+    for window in (WINDOW_MAX + 1, 255):
+        bench.check(await bench.write(LOCK_WINDOW, window) == 1, f"lock window {window} not refused")
+        bench.check(await bench.read(LOCK_WINDOW) == 64, f"refused lock window {window} changed the register")
+    bench.check(await bench.write(LOCK_WINDOW, WINDOW_MAX) == 0, f"lock window {WINDOW_MAX} refused")
+    bench.check(await bench.read(LOCK_WINDOW) == WINDOW_MAX, f"lock window {WINDOW_MAX} does not read back")
+
+    # the longest window locks inside the first time-out
+    await bench.start_search(25)
+    acquiring = await bench.wait_for(lambda: bench.output("hold") == 0, 12)
+    if bench.check(acquiring is not None, "acquisition never began"):
+        band = bench.output("band")
+        locked_at = await lock_and_check(bench, 25, COLD_START_US - (now() - bench.reset_released) * 1e6,
+                                         bench.reset_released, f"{corner} window {WINDOW_MAX}")
+        if locked_at is not None:
+            cycles = (locked_at - acquiring) / TREF
+            bench.check(cycles < TIMEOUT_CYCLES, f"lock {cycles:.0f} cycles after the loops closed")
+            bench.check(bench.output("band") == band, "the band stepped before lock")
+    bench.finish(f"longest_lock_window {corner}")
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
@@ -313,6 +365,14 @@ async def manual_mode(dut):
     bench.check(not status & SEARCHING, "manual mode searched")
     locked = await bench.wait_lock(COLD_START_US)
     bench.check(locked is not None, "no lock in manual mode")
+
+    # register writes in lock wait for the next run
+    await bench.write(MANUAL, 2 << 4 | (band + 1) % 16)
+    await bench.write(TABLE_LOW, 0)
+    await bench.write(TABLE_HIGH, 0)
+    await bench.cycles(20)
+    bench.check((bench.output("band"), bench.output("pcode"), bench.output("lock")) == (band, 5, 1),
+                "a register write moved band or pcode in lock")
     bench.finish("manual_mode")
 
 
@@ -346,7 +406,8 @@ async def count_on_falling_edge(dut):
 
 ILLEGAL = [
     (CONTROL, 1 << 4), (CONTROL, 1 << 31), (MANUAL, 1 << 7), (MANUAL, 0xFFFF_FFFF),
-    (LOCK_WINDOW, 15), (LOCK_WINDOW, 0), (LOCK_WINDOW, 256), (LOCK_WINDOW, 1 << 8 | 64),
+    (LOCK_WINDOW, 15), (LOCK_WINDOW, 0), (LOCK_WINDOW, WINDOW_MAX + 1), (LOCK_WINDOW, 255), (LOCK_WINDOW, 256),
+    (LOCK_WINDOW, 1 << 8 | 64),
     (TABLE_LOW, 1 << 24), (TABLE_HIGH, 1 << 31), (STATUS, LOCK), (STATUS, CALIBRATION_FAILURE),
     (STATUS, SEARCHING), (STATUS, 1 << 8), (LAST_COUNT, 0), (LAST_COUNT, 5),
     (0x1C, 0), (0x20, 1), (0xFC, 0), (0x01, 0), (0x02, 0), (0x05, 0),
@@ -385,7 +446,7 @@ async def registers(dut):
     # legal writes read back
     generator = random.Random(7)
     legal = [(CONTROL, 0), (CONTROL, N25 | AUTO_RESTART | MANUAL_MODE), (CONTROL, N25 | AUTO_RESTART),
-             (LOCK_WINDOW, 16), (LOCK_WINDOW, 255), (LOCK_WINDOW, 100), (LOCK_WINDOW, 64)]
+             (LOCK_WINDOW, 16), (LOCK_WINDOW, WINDOW_MAX), (LOCK_WINDOW, 100), (LOCK_WINDOW, 64)]
     legal += [(MANUAL, generator.getrandbits(7)) for _ in range(3)] + [(MANUAL, table[8] << 4 | 8)]
     legal += [(TABLE_LOW, generator.getrandbits(24)), (TABLE_HIGH, generator.getrandbits(24))]
     for address, data in legal:
@@ -393,7 +454,7 @@ async def registers(dut):
         bench.check(await bench.read(address) == data, f"{address:#04x} does not read back {data:#x}")
     bench.check(await bench.write(STATUS, LOSS_OF_LOCK | REFERENCE_LOSS) == 0, "write 1 to clear refused")
 
-    # pcode follows the table
+    # pcode follows the table while held
     high = await bench.read(TABLE_HIGH)
     bench.check(bench.output("pcode") == high & 7, "pcode does not follow table[8] after a table write")
 

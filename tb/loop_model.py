@@ -7,6 +7,10 @@ from model.ring import RingTable
 FREF = 40e6
 TREF = 1 / FREF
 
+# time for C1 and vtune to settle within 1 mV of vmid under hold, worst of the filter bench's starts (datasheet row
+# hold_settle, schematic), taken as three time constants of a first-order settle
+HOLD_SETTLE = {"tt": 333.1e-9, "ss": 483.1e-9, "ff": 235.1e-9}
+
 
 def flattened(ring, bands, spread=1e-4):
     """The same ring with the given bands nearly untunable, as if their tuning had failed."""
@@ -26,9 +30,10 @@ class LoopModel:
     """
 
     def __init__(self, ring, slew=0.15e6, frequency_threshold=300e-6, dead_zone=1.5e-9, phase_gain=0.1,
-                 lock_offset=0.0):
+                 lock_offset=0.0, hold_time_constant=HOLD_SETTLE["tt"] / 3):
         self.ring = ring
         self.slew = slew
+        self.hold_time_constant = hold_time_constant
         self.frequency_threshold = frequency_threshold
         self.dead_zone = dead_zone
         self.phase_gain = phase_gain
@@ -49,8 +54,6 @@ class LoopModel:
         if n != self.n:
             self.transition = math.floor(self.phase / (n / 2))
         self.band, self.n, self.hold, self.loops = band, n, bool(hold), bool(loops)
-        if self.hold:
-            self.vtune = self.ring.vmid
         self.frequency = self._frequency()
 
     def jump(self, time, factor):
@@ -64,14 +67,18 @@ class LoopModel:
     def target(self):
         return self.n * FREF
 
+    @property
+    def supply(self):
+        return 2 * self.ring.vmid
+
     def target_vtune(self):
-        """vtune that gives N x fref in the present band, or the window edge on its side."""
+        """vtune that gives N x fref in the present band, or the supply rail on its side."""
         vtune = self.ring.vtune_for(self.band, self.target / self.factor)
         if vtune is not None:
             return vtune, True
-        low, high = self.ring.window
+        high = self.ring.window[1]
         top = self.factor * float(self.ring.frequency(self.band, high))
-        return (high, False) if top < self.target else (low, False)
+        return (self.supply, False) if top < self.target else (0.0, False)
 
     def phase_error(self, time):
         """Divided phase against the lock point at a reference edge, in seconds (positive when early)."""
@@ -86,7 +93,7 @@ class LoopModel:
                                  or abs(error) > self.dead_zone)
 
         if self.hold:
-            self.vtune = self.ring.vmid
+            self.vtune = self.ring.vmid + (self.vtune - self.ring.vmid) * math.exp(-TREF / self.hold_time_constant)
         elif self.loops and not self.settled:
             goal, reachable = self.target_vtune()
             step = self.slew * TREF
@@ -123,7 +130,9 @@ class LoopModel:
         self.anchor = time
 
     def _free_frequency(self):
-        return self.factor * float(self.ring.frequency(self.band, self.vtune))
+        # the ring tables end at the window, so past it the ring stays at the edge's frequency
+        low, high = self.ring.window
+        return self.factor * float(self.ring.frequency(self.band, min(max(self.vtune, low), high)))
 
     def _frequency(self):
         return self.target if (self.loops and self.settled) else self._free_frequency()
