@@ -1,10 +1,14 @@
 import json
+import math
+import pathlib
 
 import pytest
 
 from model.ring import BadData, RingTable
-from tb.loop_model import TREF, LoopModel, flattened, predicted_band, search_band
+from tb.loop_model import HOLD_SETTLE, TREF, LoopModel, flattened, predicted_band, search_band
 from tests.cases import ring_cases
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def ring():
@@ -71,16 +75,28 @@ def test_lock_offset_places_the_divided_edge(offset):
 
 
 def test_unreachable_band_rails_and_stays_active():
-    # band 0 tops out at 0.6 GHz, so the loop rails at the top of the window
+    # band 0 tops out at 0.6 GHz, so the loop rails at the supply, 0.9 V above vmid in 240 cycles
     model = closed(0)
-    active, _ = run(model, 200)
-    assert model.vtune == pytest.approx(1.2)
+    active, _ = run(model, 300)
+    assert model.vtune == pytest.approx(1.8)
     assert model.frequency == pytest.approx(0.6e9)
     assert all(active[1:])
-    # band 15 starts at 1.125 GHz, so it rails at the bottom
+    # band 15 starts at 1.125 GHz, so it rails at ground
     model = closed(15)
-    run(model, 200)
-    assert model.vtune == pytest.approx(0.6)
+    run(model, 300)
+    assert model.vtune == pytest.approx(0.0)
+    assert model.frequency == pytest.approx(1.125e9)
+
+
+def test_hold_settles_from_the_rail():
+    model = closed(0)
+    run(model, 300)
+    model.set_controls(300 * TREF, 0, 25, hold=True, loops=False)
+    run(model, 16, start=300)
+    # 400 ns at a time constant of 111 ns
+    assert model.vtune - 0.9 == pytest.approx(0.9 * math.exp(-400e-9 / (HOLD_SETTLE["tt"] / 3)), rel=1e-6)
+    run(model, 84, start=316)
+    assert model.vtune == pytest.approx(0.9, abs=1e-6)
 
 
 def test_jump_unsettles_and_relocks():
@@ -132,3 +148,20 @@ def test_ring_cases_refuse_missing_or_garbled_logs(tmp_path):
         ring_cases.convert("ss", tmp_path / "ring_ss", "run")
     with pytest.raises(SystemExit):
         ring_cases.corner_vdd("nokit")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_acquisition_fits_the_lock_window_bound(corner):
+    # the logic refuses lock windows over (480 - 160) / 2, which allows the acquisition 160 cycles
+    table = RingTable.from_json(ROOT / "tests" / "cases" / f"ring_{corner}.json")
+    longest = 0
+    for n in (20, 25):
+        for band in range(16):
+            if table.vtune_for(band, n * 40e6) is None:
+                continue
+            model = LoopModel(table, hold_time_constant=HOLD_SETTLE[corner] / 3)
+            model.set_controls(0.0, band, n, hold=False, loops=True)
+            active, _ = run(model, 480)
+            longest = max(longest, max((k for k, flag in enumerate(active) if flag), default=-1) + 1)
+    print(f"{corner}: longest acquisition {longest} cycles")
+    assert longest <= 160
