@@ -167,3 +167,24 @@ entry of ``signoff/pending`` that stands until its part is built.
        start phases and 8 divider-to-sampler delays, at N = 20 and 25, printing the largest overshoot.
      - Bench ``loop_lagging`` (rows ``lock_lagging``, ``helper_acted_lagging``, ``handoff_lagging``,
        ``phase_drift_lagging``, ``activity_flag_lagging``) and the model's ``handoff_sweep`` at every corner.
+   * - 20
+     - A lock window of 241 to 255 was accepted and never locked, and 240 locked at 20.2 us. Lock needs a window
+       with helper activity and a quiet one inside the 480-cycle time-out (Design review of the plan, section
+       Review of the model, the logic and the drawn detector, finding 17).
+     - One register write breaks calibration: the time-out steps a good band and then flags a failure.
+     - LOCK_WINDOW refuses with ``pslverr`` every value over 160, which leaves 160 cycles of acquisition beside two
+       windows. The loop model's longest acquisition from vmid is 88 cycles.
+     - Logic bench case ``longest_lock_window`` at tt, ss and ff (161 and 255 refused and without effect, 160 locks
+       before the time-out), the ``registers`` case, and ``test_acquisition_fits_the_lock_window_bound``.
+   * - 21
+     - The time-out stepped the band with hold low and both pumps on, a restart loaded band 8 one reference edge
+       before hold rose, and ``pcode`` was a combinational lookup that could glitch on the reference edge (Design
+       review of the plan, section Review of the model, the logic and the drawn detector, finding 18).
+     - A band switch with the loops closed after vctrl has run toward a rail, and acquisition after a time-out or a
+       change of N starting from a disturbed filter.
+     - ``band`` and ``pcode`` are flops of the sequencer that load only on an edge with hold on before and after
+       it. The time-out asserts hold, steps the band one cycle later and settles 16 cycles before acquiring again.
+       The loop model rails vtune at the supply and settles it under hold with a third of the measured hold
+       settling time.
+     - Every logic bench case checks each change of ``band`` and ``pcode`` against ``hold``, the ``n_change_after_lock``
+       case samples them every reference cycle, and ``band_cannot_lock`` checks the held step.

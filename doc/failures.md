@@ -384,6 +384,17 @@ falling edge, so every flop stayed X. The test now drives reset from X to 0 at t
 so an edge that fell exactly on a reference edge was skipped when that edge moved the phase (found by its unit
 test, where a window came out one edge short). The model now counts its transitions.
 
+**Lock windows over 240 never locked.** The register took lock windows up to 255, while the sequencer looks for a
+quiet window after a first window with helper activity, inside a 480-cycle time-out. A window of 240 locked at
+20.2 us and 241 or more stepped the band and then flagged a calibration failure. Windows over 160 are now refused,
+which leaves 160 cycles for the acquisition beside two windows.
+
+**Band moved with the loops closed.** The time-out stepped the band with hold low and both pumps on, a restart
+loaded band 8 one edge before hold rose, and `pcode` was a lookup of the table by band that could glitch on a
+reference edge. The loop model hid all three, because it put vtune back at vmid the instant hold rose and railed it
+at the window's edge. `band` and `pcode` are now flops that load only with hold on, the time-out steps through a
+held settle, and the model settles hold with a time constant and rails vtune at the supply.
+
 ## Noise model
 
 **Device noise did not add up.** The kit's resistors report their noise as `onoise_r.PATH.rbody` with `_1overf` and

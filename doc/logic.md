@@ -6,8 +6,8 @@ the register block. It is synthesisable SystemVerilog in `rtl/`, one module a fi
 
 | module | clock | contents |
 |---|---|---|
-| `andsam_ctrl` | both | top: synchronisers, reference beat, output gating, pcode selection |
-| `andsam_sequencer` | `ref_clk` | start-up, band search, acquisition, lock and loss of lock, time-out |
+| `andsam_ctrl` | both | top: synchronisers, reference beat, output gating |
+| `andsam_sequencer` | `ref_clk` | start-up, band search, acquisition, lock and loss of lock, time-out, band and pump code |
 | `andsam_regs` | `ref_clk` | APB3 register block and pump table |
 | `andsam_gray_counter` | `div` | free-running 10-bit Gray count of divided edges |
 | `andsam_watchdog` | `div` | reference-loss watchdog |
@@ -40,9 +40,9 @@ matches the `andsam` top.
 | `pready` | out | 1 | always 1 |
 | `pslverr` | out | 1 | refused access |
 
-`n25`, `hold`, `ss_en`, `hlp_en` and `lock` come straight from flops, the last four gated by the watchdog's loss
-signal. `band` and `pcode` are selected from registers (the manual register in manual mode, the pump table by band otherwise), so they can
-glitch for a gate delay when a selecting register changes.
+Every analog-side output comes straight from a flop. `hold`, `ss_en`, `hlp_en` and `lock` are also gated by the watchdog's loss
+signal. `band` and `pcode` are flops of the sequencer that load only on a reference edge with `hold` asserted both
+before and after it, so the ring and the pumps never see a band or code change while a loop is closed.
 
 ## Start-up
 
@@ -67,10 +67,19 @@ candidate, and when every trial passed, band 15 is.
 
 ## Acquisition and lock
 
-After the search `hold` is released and `hlp_en` and `ss_en` are asserted, with `pcode` at `table[band]`. The
-divided count is then read over back-to-back windows of the lock-window length (64 cycles from reset). Lock is
-declared at the end of a window in which `hlp_act` stayed low on every cycle and the count lies within one of the
-window length. Lock can therefore take up to two windows after the helper falls silent.
+The picked band and its code load on the last edge of the search, and one cycle later `hold` is released and
+`hlp_en` and `ss_en` are asserted. The divided count is then read over back-to-back windows of the lock-window
+length (64 cycles from reset). Lock is declared at the end of a window in which `hlp_act` stayed low on every cycle
+and the count lies within one of the window length. Lock can therefore take up to two windows after the helper
+falls silent.
+
+The lock window is limited to 160 cycles so that the acquisition and two windows fit into the 480-cycle time-out.
+The first window always holds helper activity, so a loop that acquires in A cycles locks by A plus two windows at
+the latest. The acquisition is allowed 160 cycles (4 us), the time that the bench's loop model needs to slew vtune
+across the whole 0.6 V control window. From vmid the model's longest acquisition in any band that holds N x fref is
+88 cycles at tt and ff and 65 at ss, for N = 20 and 25 (`python -m pytest -q -s tests/test_loop_model.py -k
+acquisition`, 2026-12-22, 15:08 UTC). A larger window would leave the time-out to step the band of a loop that is
+about to lock, and from 241 cycles up lock could never be declared at all.
 
 While locked, `hlp_act` high in any cycle or a window count outside the window length plus or minus one clears
 `lock` and sets the sticky loss-of-lock flag. With automatic restart enabled the whole search then runs again.
@@ -78,16 +87,19 @@ Without it the loops stay on and lock may be declared again in the same band, wi
 
 If lock has not been declared 480 cycles (12 us) after acquisition began, the band is stepped once toward the side
 that the last window count shows. A count below the window means the ring is slow, so the band rises by one, and a
-count above it lowers the band by one. An equal count steps toward the other bracketing band. The time-out then
-starts again. A second time-out, or a step that would leave bands 0 to 15, sets the calibration-failure flag,
-asserts `hold` and turns both loops off. Lock is never declared again until a new start.
+count above it lowers the band by one. An equal count steps toward the other bracketing band. The step is made
+under hold. The loops are turned off and `hold` asserted on the time-out, the new band and its code load one cycle
+later, and after 16 cycles of settling acquisition starts again with a new time-out. The searching bit of STATUS
+stays 0 through this settle. A second time-out, or a step that would leave bands 0 to 15, sets the
+calibration-failure flag, asserts `hold` and turns both loops off. Lock is never declared again until a new start.
 
 ## Change of N
 
 A write that changes the N bit clears lock, asserts `hold` and restarts the whole search, whatever the
 automatic-restart setting, because a band chosen for one N need not reach the other. The new N reaches `n25` on the
-same edge as `hold`. A write of the same N changes nothing. Before the first start, after a calibration failure
-and while idle after a reference loss the N bit only changes `n25`.
+same edge as `hold`, and band 8 loads one edge later. Every restart from a closed loop waits for `hold` this way, and
+the search's first 16 settling cycles count from the band's load. A write of the same N changes nothing. Before the
+first start, after a calibration failure and while idle after a reference loss the N bit only changes `n25`.
 
 ## Manual mode
 
@@ -95,6 +107,10 @@ With the manual bit set when a run begins, the band and pump code come from the 
 made. The loops close two reference cycles after the start bit is written (or at the end of the bias start, for a
 start written during it), and lock detection runs as in acquisition, without the time-out. A restart from a
 running loop in manual mode holds for 16 cycles first. The mode bit is read only when a run begins.
+
+A write to the manual register or the pump table reaches `band` and `pcode` only while they are held, that is
+before a run, during the search and after it has ended. A write made while the loops are closed takes effect at
+the next run.
 
 ## Reference loss
 
@@ -137,16 +153,17 @@ moves, and the lock test accepts a difference of one for that reason.
 |---|---|---|---|
 | bias | 1 | off | after 40 cycles, to idle or to a run if a start is pending |
 | idle | 1 | off | on the start bit |
-| settle | 1 | off | after 16 cycles, to count (or to track in manual mode) |
+| settle | 1 | off | 16 cycles after the band loads, to count (to track in manual mode, to acquire after a time-out step) |
 | count | 1 | off | after the window, to the next settle or to acquire |
-| acquire | 0 | on | to locked, or on the time-out to a band step or to failed |
+| acquire | 0 | on | to locked, or on the time-out to settle with the next band or to failed |
 | track | 0 | on | to locked (manual mode, or after a loss of lock without restart) |
 | locked | 0 | on | on loss of lock, to a new run or to track |
 | failed | 1 | off | on the start bit |
 | lost | 1 | off | when the watchdog releases, to a new run or to idle |
 
 `hold` and the loop enables follow the state one reference cycle later from flops of their own, so that a state
-change cannot glitch them.
+change cannot glitch them. On entry to settle from a closed state the band therefore waits one more cycle, until
+`hold` is asserted.
 
 ## Timing figures
 
@@ -157,7 +174,9 @@ change cannot glitch them.
 | search windows | 32 and 128 cycles | `STEP_WINDOW`, `FINAL_WINDOW` |
 | whole search | 288 cycles (7.2 us) | |
 | acquisition time-out | 480 cycles (12 us) | `TIMEOUT` |
-| lock window | 64 cycles from reset, 16 to 255 | register |
+| lock window | 64 cycles from reset, 16 to 160 | register, `WINDOW_MAX` of `(TIMEOUT - ACQUISITION) / 2` |
+| acquisition allowed for | 160 cycles (4 us) | `ACQUISITION` |
+| time-out band step | 1 cycle to `hold`, 1 to the band, 16 of settling | |
 | lock tolerance | plus or minus 1 count | `LOCK_MARGIN` |
 | reference loss to lock cleared | 4 divided cycles | `QUIET_LIMIT` of 2 |
 | watchdog release | 8 beats | `REARM_BEATS` |
@@ -166,14 +185,14 @@ change cannot glitch them.
 ## Registers
 
 The registers are 32 bits wide at word-aligned byte addresses. A write that the design cannot take is refused
-with `pslverr` and changes nothing: a reserved bit set, a read-only bit set, a lock window outside 16 to 255, any
+with `pslverr` and changes nothing: a reserved bit set, a read-only bit set, a lock window outside 16 to 160, any
 write to a read-only register, and any access to an unmapped or unaligned address. Reserved bits read 0.
 
 | address | name | access | fields |
 |---|---|---|---|
 | 0x00 | CONTROL | read, write | bit 0 start (reads 0), bit 1 N select (1 for 25, reset 1), bit 2 automatic restart (reset 1), bit 3 manual mode (reset 0) |
 | 0x04 | MANUAL | read, write | bits 3:0 band (reset 8), bits 6:4 pump code (reset `table[8]`) |
-| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 255) |
+| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 160) |
 | 0x0C | TABLE_LOW | read, write | pump codes of bands 0 to 7, band k in bits 3k+2:3k |
 | 0x10 | TABLE_HIGH | read, write | pump codes of bands 8 to 15, band k in bits 3(k-8)+2:3(k-8) |
 | 0x14 | STATUS | read, write 1 to clear | bit 0 lock, bit 1 loss of lock (sticky, write 1 to clear), bit 2 calibration failure, bit 3 reference loss (sticky, write 1 to clear), bit 4 searching, bits 11:8 present band |
@@ -190,8 +209,12 @@ The `logic` bench (`python3 -m tb.run`) runs the cases below under cocotb with I
 reset test, and prints `failures` (every failed check of every case, and one for a case that stops before its
 checks are recorded) and `unknown_outputs`. The loop model in `tb/loop_model.py` takes the ring's frequency
 against band and vtune from the ring bench's tables in `tests/cases/` (written by `make cases`). With the loops on,
-vtune slews at 0.15 V/us toward the value that gives N x fref, or rails at the window edge. `hlp_act` is high
-after a cycle with a frequency error over 300 ppm or a phase error beyond 1.5 ns. Icarus 13 takes no array
+vtune slews at 0.15 V/us toward the value that gives N x fref, or toward the supply rail on its side when the band
+cannot reach it. Past the window's edges the ring keeps the edge's frequency, because the tables stop there. Under
+hold, vtune settles to vmid with a time constant of a third of the filter bench's hold settling time (the
+`hold_settle` row of the datasheet: 333 ns at tt, 483 ns at ss, 235 ns at ff), so a band counted or closed too soon
+after a rail is counted off frequency. `hlp_act` is high after a cycle with a frequency error over 300 ppm or a
+phase error beyond 1.5 ns. Icarus 13 takes no array
 parameters, so the package holds the table as one 48-bit vector with a lookup function, which the bench compiles
 as it stands.
 The stress case swaps `andsam_sync` for `tb/andsam_sync_random.sv`, whose first flop resolves at random (fixed
@@ -199,23 +222,27 @@ seed) when its input moves within 100 ps of the clock edge.
 
 | case | what it checks |
 |---|---|
+| every case | every change of `band` or `pcode` finds `hold` asserted before and after it |
 | cold start, tt, ss and ff, N = 25 and 20 | lock within 20 us of reset in the band that holds N x fref nearest vmid, `pcode` = `table[band]`, search after the bias start |
-| change of N after lock | hold with the new N, restart from band 8 with automatic restart off, lock at the other N, no effect from the same N |
+| change of N after lock | a pump-table write in lock leaves `pcode` alone, hold with the new N, `band` and `pcode` sampled every reference cycle and unchanged while `hold` is low, restart from band 8 with automatic restart off, lock at the other N with the new table, no effect from the same N |
 | start bit | nothing moves for 5 us without it, a start written in the bias start begins at its end |
 | reference loss | reference stopped 2 us: lock cleared within 4 divided cycles, hold, loops off, flag set and cleared by writing 1, relock with automatic restart, wait for a start without it |
 | loss of lock | a 3 % frequency jump: flag set, search restarted or loops kept on, lock again |
 | reset during the search | outputs at their reset values 1 ns into reset, no restart without a start |
 | calibration failure | ring at half speed: failure flagged, hold and loops off, lock never declared |
-| band that cannot lock | the chosen band untunable: one step after 480 cycles toward the target and lock there, or with its neighbours untunable too a failure |
-| manual mode | loops closed on the manual band and code, lock declared |
+| band that cannot lock | the chosen band untunable: `hold` after 480 cycles with the band unchanged, one step under hold toward the target, release 16 cycles later and lock there, or with its neighbours untunable too a failure after the second time-out |
+| longest lock window, tt, ss and ff | 161 and 255 refused with `pslverr` and the register unchanged, 160 taken and locking before the time-out without a band step |
+| manual mode | loops closed on the manual band and code, lock declared, manual and table writes in lock without effect |
 | count on the falling edge | locked divided edge on the falling reference edge with the random synchroniser: 1000 locked cycles without a loss of lock, at least two of the counts 63, 64 and 65 seen |
 | registers | every illegal write refused and without effect, legal writes read back, reset values |
 
-`signoff sim signoff/andsam.toml logic` of 2026-12-20 printed `failures = 0` and `unknown_outputs = 0` in 13 s of
-CPU. Every cold start locked 11.45 us after reset (bands 11 and 7 at tt, 15 and 13 at ss, 3 and 0 at ff for
-N = 25 and 20), because the model settles inside the first lock window and lock follows the second. The planted
-fault `logic_n_change_no_restart` drops the restart on a change of N. Applied to a copy of the project and run the
-same way on 2026-12-20, it failed 5 checks of the change-of-N case.
+`signoff sim signoff/andsam.toml logic` of 2026-12-22, started 15:09 UTC, printed `failures = 0` and
+`unknown_outputs = 0` in 23 s of CPU. Every cold start locked 11.45 us after reset (bands 11 and 7 at tt, 15 and 13
+at ss, 3 and 0 at ff for N = 25 and 20), because the model settles inside the first lock window and lock follows
+the second. With the lock window at 160 every corner locked 16.25 us after reset, and the time-out case locked in
+the neighbouring band 15.62 us after the loops first closed. The planted fault `logic_n_change_no_restart` drops
+the restart on a change of N. Applied to a copy of the project and run the same way at 15:09 UTC the same day, it
+failed 5 checks of the change-of-N case.
 
 The reset test (`tb/reset_test.sv`, plain Icarus) holds `ref_clk` and `div` low with reset asserted and checks
 every output bit for X or Z, then releases reset and checks again with both clocks running for about ten
