@@ -247,4 +247,6 @@ failed 5 checks of the change-of-N case.
 The reset test (`tb/reset_test.sv`, plain Icarus) holds `ref_clk` and `div` low with reset asserted and checks
 every output bit for X or Z, then releases reset and checks again with both clocks running for about ten
 reference cycles and one register read. `make logic-synth` reads the RTL with Yosys's `read_slang`, synthesises
-it and fails on a latch.
+it and fails on a latch. The flow bench (`signoff sim signoff/andsam.toml flow`, started 2026-12-22 at 15:07 UTC
+on this RTL) gave a setup slack of 0.65 ns at the slow library, a hold slack of 0.11 ns at the fast library and no
+violation.
