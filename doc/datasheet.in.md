@@ -64,13 +64,15 @@ The registers are 32 bits wide at word-aligned byte addresses. A write that the 
 |---|---|---|---|
 | 0x00 | CONTROL | read, write | bit 0 start (reads 0), bit 1 N select (1 for 25, reset 1), bit 2 automatic restart (reset 1), bit 3 manual mode (reset 0) |
 | 0x04 | MANUAL | read, write | bits 3:0 band (reset 8), bits 6:4 pump code (reset `table[8]`) |
-| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 255) |
+| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 160) |
 | 0x0C | TABLE_LOW | read, write | pump codes of bands 0 to 7, band k in bits 3k+2:3k |
 | 0x10 | TABLE_HIGH | read, write | pump codes of bands 8 to 15, band k in bits 3(k-8)+2:3(k-8) |
 | 0x14 | STATUS | read, write 1 to clear | bit 0 lock, bit 1 loss of lock, bit 2 calibration failure, bit 3 reference loss, bit 4 searching, bits 11:8 present band |
 | 0x18 | LAST_COUNT | read | bits 9:0 divided count of the last window |
 
-The pump table resets to one set of codes for every corner, fitted by the model to the block data of tt, ss and ff
+A lock window above 160 is refused, because two windows and the acquisition must fit into the 480-cycle
+time-out. Writes to MANUAL or the pump table reach `band` and `pcode` only while the loops are held, so a write
+made in lock takes effect at the next run. The pump table resets to one set of codes for every corner, fitted by the model to the block data of tt, ss and ff
 at once.
 
 ## Performance
