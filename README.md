@@ -50,6 +50,12 @@ main figures of that run:
 | output duty cycle, mean - 3 sigma to mean + 3 sigma | 48.3 to 52.5 | 47.5 to 53.8 | 47.4 to 51.5 | 45 to 55 | % |
 | logic's routed setup and hold slack, 5 % derate | 0.82, 0.10 | | | at least 0 | ns |
 
+The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
+started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group
+fails on the phase drift row alone, which a release cannot carry as pending, and its faults group passes. The row
+is not out of reach (a resistor across each band capacitor removes the creep, and the bank must be re-sized with
+it), so it has no out-of-reach records.
+
 The phase drift row is missed at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and
 the search margin at ff, N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss,
 so the spur above, from the schematic, does not sign it. `signoff/pending` lists each open part with its reason,
