@@ -52,10 +52,9 @@ main figures of that run:
 
 The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
 started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group
-fails on the phase drift row alone (the hand-off share row came after it), which a release cannot carry as pending,
-and its faults group passes. The row
-is not out of reach (a resistor across each band capacitor removes the creep, and the bank must be re-sized with
-it), so it has no out-of-reach records.
+fails on the phase drift row alone (the hand-off share row came after it), which a release cannot carry as
+pending, and its faults group passes. The row is not out of reach (a resistor across each band capacitor removes
+the creep, and the bank must be re-sized with it), so it has no out-of-reach records.
 
 The phase drift row is missed at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and
 the search margin at ff, N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss,
