@@ -29,11 +29,11 @@ Results
 
 The datasheet (`doc/datasheet.md`) gives every row of the specification and the project's own rows with its limit,
 its figure at tt, ss and ff, its margin and its view, from one run: a clean-clone `.ci/run`
-(`signoff run signoff/andsam.toml`, whole) of commit 7d025fd on 2026-12-22, started 14:02 UTC, whose console
-output is kept in `doc/runs/ci-2026-12-22-1402.log`. Every figure is from the schematic view (no block is drawn in
-main's loop yet), with junction areas and the plan's estimated wire loads. Its verdict is SIGNOFF OPEN: the one
-failing item is the phase drift row, on `signoff/pending`, and the three planted faults were each caught. The
-main figures of that run:
+(`signoff run signoff/andsam.toml`, whole) of commit ca08855 on 2026-12-22, started 15:45 UTC, whose console
+output is kept in `doc/runs/ci-2026-12-22-1545.log`. Every figure is from the schematic view (no block is drawn in
+main's loop yet), with junction areas and the plan's estimated wire loads. Its verdict is SIGNOFF OPEN: the two
+failing items are the phase drift and hand-off share rows, both on `signoff/pending`, and the three planted faults
+were each caught. The main figures of that run:
 
 | figure | tt | ss | ff | limit | unit |
 |---|---|---|---|---|---|
@@ -48,7 +48,8 @@ main figures of that run:
 | cold-start lock time, band search included | 10.68 to 10.75 | 11.05 to 11.40 | 10.55 to 11.53 | at most 20 | us |
 | C1 multiplication, mean - 3 sigma to mean + 3 sigma | 2.92 to 3.21 | 2.96 to 3.29 | 2.89 to 3.23 | 2.55 to 3.45 | |
 | output duty cycle, mean - 3 sigma to mean + 3 sigma | 48.3 to 52.5 | 47.5 to 53.8 | 47.4 to 51.5 | 45 to 55 | % |
-| logic's routed setup and hold slack, 5 % derate | 0.82, 0.10 | | | at least 0 | ns |
+| logic's routed setup and hold slack, 5 % derate | 0.65, 0.11 | | | at least 0 | ns |
+| hand-off share, what the helper leaves over what the sub-sampling loop captures | 1.78 to 1.79 | 2.40 to 2.42 | 1.49 to 1.60 | at most 0.5 (own, pending) | |
 
 The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
 started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group
@@ -94,31 +95,34 @@ the ISF).
 
 ### CI time
 
-The clean-clone CI of 14:02 UTC took 37.5 minutes on eight cores (`time` of `.ci/run`, 2251 s): set-up and unit
-tests about 1 minute, the spec group 1907 s and the faults group 323 s. The table gives each bench's wall time in
+The clean-clone CI of 15:45 UTC took 42.1 minutes on eight cores (`time` of `.ci/run`, 2525 s): set-up and unit
+tests about 1 minute, the spec group 2125 s and the faults group 377 s. The table gives each bench's wall time in
 that run, from the file times of its run folder, with its time-out. Every bench ended within half its time-out.
+The flow bench's time-out was raised from 30 to 60 minutes after that run, because its 14.1 minutes leave little
+room on a slower machine.
 
-| bench | time-out (min) | tt | ss | ff |
-|---|---|---|---|---|
-| `ring` | 30 | 1.3 to 1.9 at the three corners | | |
-| `divider` | 30 | 1.0 to 1.3 at the three corners | | |
-| `pumps`, each sample | 30 | 0.7 to 1.0 over all 63 runs | | |
-| `helper` | 30 | 1.5 to 1.6 at the three corners | | |
-| `duty`, each sample | 30 | 0.2 to 0.7 over all 60 runs | | |
-| `deadzone` | 30 | 0.5 to 0.8 at the three corners | | |
-| `filter_hold`, `vmid_step` | 30 | 0.1 and 0.2 at every corner | | |
-| `model` | 30 | 6.6 to 7.5 at the three corners | | |
-| `loop` | 90 | 18.7 to 22.5 at the three corners | | |
-| `loop_lagging` | 75 | 16.9 | | |
-| `logic` | 30 | 1.1 | | |
-| `flow` | 30 | 11.7 | | |
+| bench | time-out (min) | wall time (min) |
+|---|---|---|
+| `ring` | 30 | 1.4 to 2.2 at the three corners |
+| `divider` | 30 | 1.2 to 1.5 |
+| `pumps`, each sample | 30 | 0.7 to 1.1 over all 63 runs |
+| `helper` | 30 | 1.6 to 1.7 |
+| `duty`, each sample | 30 | 0.2 to 0.8 over all 60 runs |
+| `deadzone` | 30 | 0.7 to 0.9 |
+| `filter_hold`, `vmid_step` | 30 | 0.1 to 0.2 |
+| `model` | 30 | 7.6 to 8.3 |
+| `loop` | 90 | 20.2 to 25.1 |
+| `loop_lagging` | 75 | 18.0 |
+| `logic` | 30 | 1.7 |
+| `flow` | 30 in that run | 14.1 |
 
-The same tree's predecessor took 90 minutes in the clean-clone CI of 06:12 UTC the same day
-(`doc/runs/ci-2026-12-22.log`) on another machine, where the whole-loop transients took 2020 to 2711 CPU-seconds
-against 728 to 974 here, and the submission before it took 103 minutes on the machine that landed it. So CI
-time moves by a factor of about 2.5 between machines of the same kind, and the 45 minutes are met on this machine
-only. The loop benches start 9.3 minutes in, after the block benches that come before them in the specification's
-order, and the whole loop at ss is the longest run: it holds 229 reference cycles, because the model settles only
+The CI of 14:02 UTC, on the tree before the logic repairs and the hand-off share row, took 37.5 minutes
+(`doc/runs/ci-2026-12-22-1402.log`). A tree close to it took 90 minutes in the clean-clone CI of 06:12 UTC the
+same day (`doc/runs/ci-2026-12-22.log`) on another machine, where the whole-loop transients took 2020 to 2711
+CPU-seconds against 728 to 974 at 14:02, and the tree submitted after it (e012cd1) took 103 minutes on the
+machine that landed it. So CI time moves by a factor of about 2.5 between machines of the same kind, and the 45 minutes are met
+on this machine only. The loop benches start about 10 minutes in, after the block benches that come before them
+in the specification's order, and the whole loop at ss is the longest run: it holds 229 reference cycles, because the model settles only
 after 197 (the helper's hand-off at ss takes two passes and the loop's slow settling to 0.2 ps a microsecond
 follows). The specification's two-run substitute does not shorten it (Design failures). The hand-off budget
 (`doc/handoff.md`) shows why the second pass comes: the helper leaves 5,300 to 6,300 ppm at its first hand-off,
@@ -204,13 +208,13 @@ or `build/flow` when it is run by hand). The flow repairs the ss_100C_1v60 and f
 and the script then times the final database at each of them alone, on the flow's extracted parasitics with the
 5 % derate of `flow/constraint.sdc`, and runs the kit's KLayout deck on the GDS with pin shapes counted as metal.
 It prints the worse slack of the two libraries and one count of router markers, antenna nets, unrouted nets and
-KLayout markers. Its run on one core of 2026-12-22, started 13:30 UTC (`signoff sim signoff/andsam.toml flow`),
-took 7.8 minutes and gave the figures below for about 1,600 cells.
+KLayout markers. In the clean-clone CI of 15:45 UTC it took 14.1 minutes on one core beside the loop runs and
+gave the figures below, on the logic whose band and pump code are registered (19,416 um2 of cells).
 
 | figure | value | limit |
 |---|---|---|
-| setup slack, slow library | 0.82 ns | at least 0 |
-| hold slack, fast library | 0.10 ns | at least 0 |
+| setup slack, slow library | 0.65 ns | at least 0 |
+| hold slack, fast library | 0.11 ns | at least 0 |
 | router markers, antenna nets, unrouted nets, KLayout markers | 0, 0, 0, 0 | 0 in all |
 
 The tightest path runs in the half cycle from the falling-edge synchroniser of the divided count, through its

@@ -123,8 +123,8 @@ resistor's body, from the netlists of the run named under Performance.
 
 <!-- areas -->
 
-The control logic, placed and routed by the `flow` bench (run of 2026-12-22, 13:30 UTC), holds 16,238 um2 of cells
-at 48 % utilisation, so its core takes about 34,000 um2. With the analog blocks above, Andsam comes to about
+The control logic, placed and routed by the `flow` bench in the run named under Performance, holds 19,416 um2 of
+cells at 49 % utilisation, so its core takes about 40,000 um2. With the analog blocks above, Andsam comes to about
 0.08 mm2 before the blocks are placed together, against 0.064 mm2 for the 55 nm design. The loop filter's C1 is
 the largest part even at a third of its effective size, because SKY130's MIM capacitor holds 2 fF/um2.
 

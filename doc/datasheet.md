@@ -65,13 +65,15 @@ The registers are 32 bits wide at word-aligned byte addresses. A write that the 
 |---|---|---|---|
 | 0x00 | CONTROL | read, write | bit 0 start (reads 0), bit 1 N select (1 for 25, reset 1), bit 2 automatic restart (reset 1), bit 3 manual mode (reset 0) |
 | 0x04 | MANUAL | read, write | bits 3:0 band (reset 8), bits 6:4 pump code (reset `table[8]`) |
-| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 255) |
+| 0x08 | LOCK_WINDOW | read, write | bits 7:0 lock window in reference cycles (reset 64, 16 to 160) |
 | 0x0C | TABLE_LOW | read, write | pump codes of bands 0 to 7, band k in bits 3k+2:3k |
 | 0x10 | TABLE_HIGH | read, write | pump codes of bands 8 to 15, band k in bits 3(k-8)+2:3(k-8) |
 | 0x14 | STATUS | read, write 1 to clear | bit 0 lock, bit 1 loss of lock, bit 2 calibration failure, bit 3 reference loss, bit 4 searching, bits 11:8 present band |
 | 0x18 | LAST_COUNT | read | bits 9:0 divided count of the last window |
 
-The pump table resets to one set of codes for every corner, fitted by the model to the block data of tt, ss and ff
+A lock window above 160 is refused, because two windows and the acquisition must fit into the 480-cycle
+time-out. Writes to MANUAL or the pump table reach `band` and `pcode` only while the loops are held, so a write
+made in lock takes effect at the next run. The pump table resets to one set of codes for every corner, fitted by the model to the block data of tt, ss and ff
 at once.
 
 ## Performance
@@ -83,7 +85,7 @@ unit, negative where the row is missed. A stretch row gates nothing. Rows with m
 and mean + 3 sigma of 20 samples. Rows from `tt` alone (the lagging start and the typical lock) are the project's
 own or the specification's typical rows.
 
-Every figure in this table is from the clean-clone CI of commit 7d025fd on 2026-12-22, started 14:02 UTC (console output in `doc/runs/ci-2026-12-22-1402.log`).
+Every figure in this table is from the clean-clone CI of commit ca08855 on 2026-12-22, started 15:45 UTC (console output in `doc/runs/ci-2026-12-22-1545.log`).
 
 | row | limit | unit | tt | ss | ff | margin | view | status |
 |---|---|---|---|---|---|---|---|---|
@@ -102,7 +104,7 @@ Every figure in this table is from the clean-clone CI of commit 7d025fd on 2026-
 | spur: reference spur at 40 MHz offset, extracted sampling block (locked loop, transistors) | at most -32 | dBc |  | -40.19 |  | 8.189 at ss | transistors, schematic | met on the schematic, and the row binds the extracted block |
 | spur_stretch: reference spur, stretch goal | at most -35 | dBc |  | -40.19 |  | 5.189 at ss | transistors, schematic | stretch, met |
 | power: supply power, locked at 1.0 GHz, output into 200 fF (whole loop, transistors) | at most 14 | mW | 5.542 |  |  | 8.458 at tt | transistors, schematic | met |
-| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 728.1 | 974 | 728.2 | 826 at ss | transistors, schematic | stretch, met |
+| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 770.6 | 1072 | 776 | 728.2 at ss | transistors, schematic | stretch, met |
 | jitter: integrated random jitter, 10 kHz to 20 MHz (model from .noise and the impulse sensitivity function) | at most 15 | ps | 1.947 to 1.987 | 2.962 to 3.092 | 1.486 to 1.508 | 11.91 at ss | model | met |
 | jitter_stretch: integrated random jitter, stretch goal | at most 12 | ps | 1.947 to 1.987 | 2.962 to 3.092 | 1.486 to 1.508 | 8.908 at ss | model | stretch, met |
 | ss_bandwidth: sub-sampling loop bandwidth, every band (model) | 1 to 4 | MHz | 1.677 to 2.481 | 1.399 to 1.858 | 2.002 to 2.898 | 0.3994 at ss | model | met |
@@ -113,10 +115,10 @@ Every figure in this table is from the clean-clone CI of commit 7d025fd on 2026-
 | search_margin: margin of N x fref inside the band that the search picks, lowest over 64 ring-frequency offsets spanning one band step, N = 20 and 25 (model with measured hold settling and count quantisation) | at least 4 | % | 13.31 to 13.91 | 12.62 to 14.15 | 4.479 to 13.87 | 0.479 at ff | model | met |
 | logic_bench: failed checks in the logic's self-checking bench, loops closed around the loop model (Verilator) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
 | logic_reset: outputs still unknown after reset (Icarus reset test) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.8217 |  |  | 0.8217 at tt | logic | met |
-| flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1019 |  |  | 0.1019 at tt | logic | met |
+| flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.6524 |  |  | 0.6524 at tt | logic | met |
+| flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1051 |  |  | 0.1051 at tt | logic | met |
 | flow_violations: violations of the routed logic: router DRC markers, antenna violations and the kit's KLayout DRC markers | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  |  |  |  |  | model | no figure |
+| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 1.778 to 1.786 | 2.403 to 2.423 | 1.49 to 1.596 | -1.923 at ss | model | missed, pending |
 | inner_zone_max: inner dead zone of the helper's PFD, larger of up and dn (dead-zone bench) | at most 0.6 | ns | 0.4609 | 0.5075 | 0.4219 | 0.0925 at ss | transistors, schematic | met |
 | inner_zone_min: inner dead zone of the helper's PFD, smaller of up and dn (dead-zone bench) | at least 0.3 | ns | 0.4609 | 0.5 | 0.4219 | 0.1219 at ff | transistors, schematic | met |
 | zone_gap: outer dead zone less the inner one, so that the sub-sampling lock point left by the helper lies inside the outer zone (dead-zone bench) | at least 0.85 | ns | 1.52 | 2.017 | 1.107 | 0.2566 at ff | transistors, schematic | met |
@@ -139,7 +141,9 @@ Every figure in this table is from the clean-clone CI of commit 7d025fd on 2026-
 | helper_mult_short_max: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, highest (helper bench) | at most 3.45 |  | 3.032 | 3.05 | 3.066 | 0.3838 at ff | transistors, schematic | met |
 
 The rows that are missed stand in `signoff/pending` with their causes. The phase drift at tt and ss comes from
-the ring's start-up creep (Design failures, section Whole loop). The reference spur binds the extracted sampling
+the ring's start-up creep (Design failures, section Whole loop). The hand-off share is missed at every corner: the
+helper's first hand-off leaves more frequency error than the sub-sampling loop captures alone, so the loop locks
+after a second pass of the helper (Hand-off budget). The reference spur binds the extracted sampling
 detector at ss. The figure above is from the schematic, and the drawn block's extracted spur (-51.4 dBc at ss in
 the side line's run of 2026-12-21, 21:54 UTC) is not yet part of main's loop. The ring's gain lies outside the
 plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
