@@ -29,7 +29,7 @@ xdiv_b div_b 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 venable ensrc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xenable ensrc 0 0 vdd vdd hlp_en sky130_fd_sc_hd__inv_1
 
-xdut ref div hlp_en up dn hlp_act vdd 0 pfd_dz
+xdut ref div hlp_en up dn up_near dn_near hlp_act vdd 0 pfd_dz
 
 * helper pump switches, sspd and logic inputs
 xup_n up_load up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,7 +13,7 @@ xbias iref ibias_ss ibias_hp vmid vdd 0 bias
 xss_load ibias_ss ibias_ss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * idle helper pump on vctrl and x, ring input on vtune
-xhelper 0 0 vctrl x ibias_hp vdd 0 helper_cp
+xhelper 0 0 0 0 vctrl x ibias_hp vdd 0 helper_cp
 cring vtune 0 0.3p
 
 * hold through kit inverters

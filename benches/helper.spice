@@ -2,7 +2,7 @@ helper pump pair: net charge into c1 across the control window, and charge again
 
 * off steps vctrl from vmid; at +-0.6 V x stays at the window end, so vctrl carries the helper's 0.3 V step on top of it
 * width is the pulse's width at half supply at the source, whose edges take 50 ps
-.param off=0 width=20n dn_start=60n
+.param off=0 width=20n dn_start=60n near=0
 .param level={vdd/2+off}
 .param xlevel={vdd/2+min(max(off,-0.3),0.3)}
 
@@ -28,7 +28,15 @@ xup_driver2 up up_mid vdd_driver 0 helper_bench_inverter
 xdn_driver1 dn_mid dn_source vdd_driver 0 helper_bench_inverter
 xdn_driver2 dn dn_mid vdd_driver 0 helper_bench_inverter
 
-xdut up dn vctrl x ibias_hp vdd_helper 0 helper_cp
+* near pulses, on with the main ones while near is 1
+vupn_source upn_source 0 pulse(0 {vdd*near} 10n 50p 50p {width-5e-11} 200n)
+vdnn_source dnn_source 0 pulse(0 {vdd*near} {dn_start} 50p 50p {width-5e-11} 200n)
+xupn_driver1 upn_mid upn_source vdd_driver 0 helper_bench_inverter
+xupn_driver2 up_near upn_mid vdd_driver 0 helper_bench_inverter
+xdnn_driver1 dnn_mid dnn_source vdd_driver 0 helper_bench_inverter
+xdnn_driver2 dn_near dnn_mid vdd_driver 0 helper_bench_inverter
+
+xdut up dn up_near dn_near vctrl x ibias_hp vdd_helper 0 helper_cp
 
 .subckt helper_bench_inverter out in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,6 +148,32 @@ foreach pulse 1n 3n 10n 20n
   let q2d = q2_dn
   echo "helper_width: dir up width $&nominal input $&input_up q1 $&q1u q2 $&q2u"
   echo "helper_width: dir dn width $&nominal input $&input_dn q1 $&q1d q2 $&q2d"
+end
+
+* the same inside the outer zone, near on with the pulse:
+*   helper_near: dir DIR width W input WIN q1 Q1 q2 Q2
+alterparam near = 1
+foreach pulse 60p 150p 300p 1n 3n
+  alterparam width = $pulse
+  alterparam dn_start = 30n
+  reset
+  tran 2p 50n 0 2p
+  let nominal = $pulse
+  let half = v(vdd_helper)[0]/2
+  let up_high = v(up) gt half
+  let dn_high = v(dn) gt half
+  meas tran input_up integ up_high from=9n to=29n
+  meas tran input_dn integ dn_high from=29n to=50n
+  meas tran q1_up integ i(vvctrl) from=9n to=29n
+  meas tran q2_up integ i(vx) from=9n to=29n
+  meas tran q1_dn integ i(vvctrl) from=29n to=50n
+  meas tran q2_dn integ i(vx) from=29n to=50n
+  let q1u = q1_up
+  let q2u = -q2_up
+  let q1d = -q1_dn
+  let q2d = q2_dn
+  echo "helper_near: dir up width $&nominal input $&input_up q1 $&q1u q2 $&q2u"
+  echo "helper_near: dir dn width $&nominal input $&input_dn q1 $&q1d q2 $&q2d"
 end
 .endc
 

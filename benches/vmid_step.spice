@@ -13,7 +13,7 @@ xss_load ibias_ss ibias_ss 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 * filter on vmid, its outputs kept near vmid while hold is open
 vhold hold 0 {hold_level*vdd}
 xfilter vctrl x vtune vmid hold vdd 0 filter
-xhelper 0 0 vctrl x ibias_hp vdd 0 helper_cp
+xhelper 0 0 0 0 vctrl x ibias_hp vdd 0 helper_cp
 vcentre centre 0 {vdd/2}
 rcentre centre x 1meg
 cring vtune 0 0.3p

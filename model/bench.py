@@ -90,7 +90,8 @@ def build_helper(charges, zones):
                          {side: np.asarray(charges[side]["q1"]) for side in sides},
                          {side: np.asarray(charges[side]["q2"]) for side in sides},
                          {side: zones[f"inner_{side}"] for side in sides},
-                         {side: zones[f"outer_{side}"] for side in sides})
+                         {side: zones[f"outer_{side}"] for side in sides},
+                         {side: charges["near"][side] for side in sides})
 
 
 def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0):

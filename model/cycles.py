@@ -6,7 +6,7 @@ edge the sampler reads the tap's offset from the ring's phase, and, unless the h
 before, both sub-sampling pumps deliver their charge a pulse centre later. The helper's PFD compares the
 reference with the divided clock, whose edges fall where the ring's phase passes a multiple of N. Its pulses
 lose the dead zone of the present state, inner while hlp_act is high and outer otherwise, and deliver the
-measured charge for the width that is left, into vctrl and out of x.
+measured charge for the width that is left, into vctrl and out of x, with the near units on until the outer tap.
 """
 
 from dataclasses import dataclass, field
@@ -44,34 +44,54 @@ class Pump:
         return self.scale * q1, self.scale * self.alpha_scale * q2
 
 
+def _extended(widths, values, width):
+    """Interpolated inside the measured widths, extended past the longest by the last slope."""
+    widths, values = np.asarray(widths), np.asarray(values)
+    if width <= widths[-1]:
+        return float(np.interp(width, widths, values))
+    slope = (values[-1] - values[-2]) / (widths[-1] - widths[-2])
+    return float(values[-1] + slope * (width - widths[-1]))
+
+
 @dataclass
 class Helper:
-    """Charge against pulse width, each side: into vctrl (q1) and out of or into x (q2), both positive."""
+    """Charge against pulse width, each side: into vctrl (q1) and out of or into x (q2), both positive.
+
+    width, q1 and q2 hold pulses of the outer zone. near holds, for each side, the same with the pump's near
+    input on throughout, as a pulse of the inner zone has it until the outer tap fires.
+    """
 
     width: dict  # side -> widths, s
     q1: dict
     q2: dict
     inner: dict  # side -> dead zone, s
     outer: dict
+    near: dict = None  # side -> {"width", "q1", "q2"}
 
-    def charge(self, side, width):
-        """Charge of a pulse of the given width after its zone, extended past the longest width by its slope.
+    def _far(self, side, width):
+        return (_extended(self.width[side], self.q1[side], width),
+                _extended(self.width[side], self.q2[side], width))
+
+    def _near(self, side, width):
+        table = self.near[side]
+        return _extended(table["width"], table["q1"], width), _extended(table["width"], table["q2"], width)
+
+    def charge(self, side, width, zone=None):
+        """Charge of a pulse of the given width after the zone it started with, outer when zone is None.
 
         Below the shortest measured width the charge is that width's, since the helper's input catcher stretches
-        every pulse it sees to the same least length.
+        every pulse it sees to the same least length. A pulse of the inner zone has near on for the first
+        outer less inner of its width, and the outer zone's charge for the rest.
         """
         if width <= 0:
             return 0.0, 0.0
-        widths = np.asarray(self.width[side])
-        found = []
-        for values in (self.q1[side], self.q2[side]):
-            values = np.asarray(values)
-            if width <= widths[-1]:
-                found.append(float(np.interp(width, widths, values)))
-            else:
-                slope = (values[-1] - values[-2]) / (widths[-1] - widths[-2])
-                found.append(float(values[-1] + slope * (width - widths[-1])))
-        return found[0], found[1]
+        if self.near is None or zone is None or zone >= self.outer[side]:
+            return self._far(side, width)
+        split = self.outer[side] - self.inner[side]
+        if width <= split:
+            return self._near(side, width)
+        near, far, far_split = self._near(side, split), self._far(side, width), self._far(side, split)
+        return near[0] + far[0] - far_split[0], near[1] + far[1] - far_split[1]
 
 
 @dataclass
@@ -140,7 +160,7 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
     trace = Trace()
     raw = {"up": None, "dn": None}  # start of a raw PFD pulse that is still high
     zone = {}
-    delivered = {"up": 0.0, "dn": 0.0}
+    delivered = {"up": (0.0, 0.0), "dn": (0.0, 0.0)}
     pending = []  # (time, into vctrl, out of x)
     quiet = 0
     counts = []
@@ -151,7 +171,7 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
     def start(side, time):
         raw[side] = time
         zone[side] = (plant.helper.inner if state["inner"] else plant.helper.outer)[side]
-        delivered[side] = 0.0
+        delivered[side] = (0.0, 0.0)
 
     def deliver(side, time):
         """The charge that the pulse has given by now, less what it gave before.
@@ -165,13 +185,13 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         # the PFD's output pulse sets the activity flag, whether or not the pump delivers charge for it
         state["activity"] = True
         width += EDGE_PULSE
-        q1, q2 = plant.helper.charge(side, width)
-        step = q1 - delivered[side]
-        if step <= 0:
+        q1, q2 = plant.helper.charge(side, width, zone[side])
+        step = q1 - delivered[side][0], q2 - delivered[side][1]
+        if step[0] <= 0:
             return
-        delivered[side] = q1
+        delivered[side] = (q1, q2)
         sign = 1.0 if side == "up" else -1.0
-        plant.inject(voltages, sign * step, sign * step * q2 / q1)
+        plant.inject(voltages, sign * step[0], sign * step[1])
 
     def end(side, time):
         deliver(side, time)

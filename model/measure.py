@@ -49,19 +49,28 @@ def hold_settling(runner):
 
 
 def helper_charges(runner):
-    """Charge into vctrl (q1) and through x (q2) against pulse width, up and dn, from the helper bench's deck."""
+    """Charge into vctrl (q1) and through x (q2) against pulse width, up and dn, from the helper bench's deck:
+    pulses of the outer zone under up and dn, and with the near input on under near."""
     log = runner.simulate("helper", runner.bench_deck("benches/helper.spice"))
-    try:
-        records = read(log, "helper_width", ("dir", "width", "input", "q1", "q2"))
-    except BadInput as error:
-        raise Failed(f"helper bench: {error}; see helper.log") from None
+    return helper_tables(log)
+
+
+def helper_tables(log):
     found = {}
-    for direction in ("up", "dn"):
-        # the width at the helper's own input, which is what the PFD's output pulse sets in the loop
-        rows = sorted((record["input"], record["q1"], record["q2"]) for record in records if record["dir"] == direction)
-        if len(rows) < 4:
-            raise Failed(f"the helper bench gave {len(rows)} widths for {direction} pulses; the model needs four or more")
-        found[direction] = {"width": [row[0] for row in rows], "q1": [row[1] for row in rows], "q2": [row[2] for row in rows]}
+    for kind, place in (("helper_width", found), ("helper_near", found.setdefault("near", {}))):
+        try:
+            records = read(log, kind, ("dir", "width", "input", "q1", "q2"))
+        except BadInput as error:
+            raise Failed(f"helper bench: {error}; see helper.log") from None
+        for direction in ("up", "dn"):
+            # the width at the helper's own input, which is what the PFD's output pulse sets in the loop
+            rows = sorted((record["input"], record["q1"], record["q2"])
+                          for record in records if record["dir"] == direction)
+            if len(rows) < 4:
+                raise Failed(f"the helper bench gave {len(rows)} {kind} widths for {direction} pulses; "
+                             "the model needs four or more")
+            place[direction] = {"width": [row[0] for row in rows], "q1": [row[1] for row in rows],
+                                "q2": [row[2] for row in rows]}
     return found
 
 

@@ -1,6 +1,6 @@
-* helper pump pair: hp1 at vctrl, hp2 at x carrying two thirds of what hp1 delivers
+* helper pump pair: hp1 at vctrl, hp2 at x carrying two thirds of what hp1 delivers, and more while near is high
 
-.subckt helper_cp up dn vctrl x ibias vdd vss
+.subckt helper_cp up dn up_near dn_near vctrl x ibias vdd vss
 
 * bias
 xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,6 +40,28 @@ xup_hp2_true up_true_hp2 up_bar vdd vss helper_cp_inverter wn=1.5 wp=3
 xup_hp2_bar up_bar_hp2 up_true vdd vss helper_cp_inverter wn=0.5 wp=3
 xdn_hp2_true dn_true_hp2 dn_bar vdd vss helper_cp_inverter wn=1 wp=2
 xdn_hp2_bar dn_bar_hp2 dn_true vdd vss helper_cp_inverter wn=1 wp=2
+
+* near drivers
+* the main chain without its catcher, so that the least pulses, which the catcher stretches, keep the
+* outer zone's share on C1 and pull a small frequency offset out of the zone
+xupn_first upn_low up_near vdd vss helper_cp_inverter wn=1 wp=2
+xupn_sharpen upn_held upn_low vdd vss helper_cp_inverter wn=0.5 wp=1
+xupn_input upn_inv upn_held vdd vss helper_cp_inverter wn=1 wp=2
+xupn_stage upn_to_bar upn_inv vdd vss helper_cp_inverter wn=1 wp=2
+xupn_pass upn_inv upn_to_true vdd vss helper_cp_pass_gate wn=0.8 wp=1.6
+xupn_true upn_true upn_to_true vdd vss helper_cp_inverter wn=1 wp=2
+xupn_bar upn_bar upn_to_bar vdd vss helper_cp_inverter wn=1 wp=2
+xupn_hp2_true upn_true_hp2 upn_bar vdd vss helper_cp_inverter wn=1 wp=2
+xupn_hp2_bar upn_bar_hp2 upn_true vdd vss helper_cp_inverter wn=0.5 wp=2
+xdnn_first dnn_low dn_near vdd vss helper_cp_inverter wn=1 wp=2
+xdnn_sharpen dnn_held dnn_low vdd vss helper_cp_inverter wn=0.5 wp=1
+xdnn_input dnn_inv dnn_held vdd vss helper_cp_inverter wn=1 wp=2
+xdnn_stage dnn_to_bar dnn_inv vdd vss helper_cp_inverter wn=1 wp=2
+xdnn_pass dnn_inv dnn_to_true vdd vss helper_cp_pass_gate wn=0.8 wp=1.6
+xdnn_true dnn_true dnn_to_true vdd vss helper_cp_inverter wn=1 wp=2
+xdnn_bar dnn_bar dnn_to_bar vdd vss helper_cp_inverter wn=1 wp=2
+xdnn_hp2_true dnn_true_hp2 dnn_bar vdd vss helper_cp_inverter wn=1 wp=2
+xdnn_hp2_bar dnn_bar_hp2 dnn_true vdd vss helper_cp_inverter wn=1 wp=2
 
 * hp1 up, three 30 uA units steered between vctrl and the dump
 * switches at l=0.25 because a hot l=0.15 pfet leaks into vctrl
@@ -89,6 +111,16 @@ xhp2_dn2 hp2_dn_drain dn_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.
 xhp2_dn_switch x dn_bar_hp2 hp2_dn_drain hp2_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xhp2_dn_dump dump dn_true_hp2 hp2_dn_drain hp2_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
+* hp2 near units, 0.7 of a unit each
+* inside the outer zone the helper then leaves about a tenth of its charge on C1 instead of a third, so that
+* the last approach builds little frequency error, and that tenth still pulls a small offset out of the zone
+xhp2n_up hp2n_up_drain up_mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xhp2n_up_switch x upn_true_hp2 hp2n_up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp2n_up_dump dump upn_bar_hp2 hp2n_up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp2n_dn hp2n_dn_drain dn_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xhp2n_dn_switch x dnn_bar_hp2 hp2n_dn_drain hp2n_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp2n_dn_dump dump dnn_true_hp2 hp2n_dn_drain hp2n_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * dump follower
 * idle, the four pumps' currents cancel in the dump, so the followers carry only their mismatch of a few uA
 * an offset between dump and vctrl is shared into both outputs as a pulse starts, and 10 mV moves the
@@ -133,6 +165,26 @@ cw_dn_replica_source dn_replica_source vss 2f
 cw_dn_mirror dn_mirror vss 2f
 cw_hp2_up_drain hp2_up_drain vss 2f
 cw_hp2_dn_drain hp2_dn_drain vss 2f
+cw_upn_low upn_low vss 2f
+cw_upn_held upn_held vss 2f
+cw_upn_inv upn_inv vss 2f
+cw_upn_to_true upn_to_true vss 2f
+cw_upn_to_bar upn_to_bar vss 2f
+cw_upn_true upn_true vss 2f
+cw_upn_bar upn_bar vss 2f
+cw_upn_true_hp2 upn_true_hp2 vss 2f
+cw_upn_bar_hp2 upn_bar_hp2 vss 2f
+cw_dnn_low dnn_low vss 2f
+cw_dnn_held dnn_held vss 2f
+cw_dnn_inv dnn_inv vss 2f
+cw_dnn_to_true dnn_to_true vss 2f
+cw_dnn_to_bar dnn_to_bar vss 2f
+cw_dnn_true dnn_true vss 2f
+cw_dnn_bar dnn_bar vss 2f
+cw_dnn_true_hp2 dnn_true_hp2 vss 2f
+cw_dnn_bar_hp2 dnn_bar_hp2 vss 2f
+cw_hp2n_up_drain hp2n_up_drain vss 2f
+cw_hp2n_dn_drain hp2n_dn_drain vss 2f
 .ends helper_cp
 
 .subckt helper_cp_inverter out in vdd vss wn=1 wp=2

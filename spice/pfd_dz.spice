@@ -1,4 +1,4 @@
-.subckt pfd_dz ref div hlp_en up dn hlp_act vdd vss
+.subckt pfd_dz ref div hlp_en up dn up_near dn_near hlp_act vdd vss
 
 * phase-frequency detector
 xup_flop ref reset up_state vdd vss pfd_dz_flop
@@ -22,8 +22,8 @@ xc_reset vss reset_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 xreset_detect reset reset_ramp vdd vss pfd_dz_detector
 
 * dead zones
-xup_zone up_state hlp_act up vdd vss pfd_dz_zone
-xdn_zone dn_state hlp_act dn vdd vss pfd_dz_zone
+xup_zone up_state hlp_act up up_near vdd vss pfd_dz_zone
+xdn_zone dn_state hlp_act dn dn_near vdd vss pfd_dz_zone
 
 * activity in the reference cycle
 * a flop of the detector's kind: set while up or dn is high, cleared by ref_late unless a pulse is still high
@@ -73,6 +73,8 @@ chold hold vss 2f
 cflag_n flag_n vss 2f
 cup up vss 10f
 cdn dn vss 10f
+cup_near up_near vss 10f
+cdn_near dn_near vss 10f
 chlp_act hlp_act vss 10f
 .ends pfd_dz
 
@@ -88,7 +90,8 @@ carm arm vss 2f
 .ends pfd_dz_flop
 
 * pulse = raw pulse (state low) less the zone: outer, or inner while flag is high, held once started
-.subckt pfd_dz_zone state flag pulse vdd vss
+* near = the part of the pulse before the outer tap, which only a pulse of the inner zone has
+.subckt pfd_dz_zone state flag pulse near vdd vss
 
 * taps
 * high_po resistors into gate or mim capacitance, read by low-threshold detectors on the falling ramp:
@@ -117,12 +120,23 @@ xmpulse_wait pulse wait pulse_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.
 xmidle_state pulse state vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmidle_wait pulse wait vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* near output
+* the outer tap rises before wait falls in the outer zone, so near stays low through such a pulse
+xmnear_outer near_stack_outer outer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnear_state near_stack_state state near_stack_outer vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnear_wait near wait near_stack_state vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfar_outer near outer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmfar_state near state vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmfar_wait near wait vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * wire load
 cinner_ramp inner_ramp vss 2f
 couter_ramp outer_ramp vss 2f
 cinner inner vss 2f
 couter outer vss 2f
 cwait wait vss 2f
+cnear_stack_outer near_stack_outer vss 2f
+cnear_stack_state near_stack_state vss 2f
 .ends pfd_dz_zone
 
 .subckt pfd_dz_inverter out in vdd vss wn=0.42 wp=0.84

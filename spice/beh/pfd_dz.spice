@@ -1,6 +1,6 @@
-* behavioural twin of pfd_dz: a digital pfd with two dead zones and the activity flag
+* behavioural twin of pfd_dz: a digital pfd with two dead zones, the near part of inner-zone pulses and the activity flag
 
-.subckt pfd_dz ref div hlp_en up dn hlp_act vdd vss
+.subckt pfd_dz ref div hlp_en up dn up_near dn_near hlp_act vdd vss
 .param vdd_level=1.8 inner=0.45e-9 outer=1.5e-9
 aadc [ref div hlp_en] [dref ddiv den] pfd_dz_adc
 aone one pfd_dz_one
@@ -22,6 +22,10 @@ auo [qup qup_outer staten] uo pfd_dz_and3
 adi [qdn qdn_inner state] di pfd_dz_and3
 ado [qdn qdn_outer staten] do pfd_dz_and3
 aupo [ui uo] upo pfd_dz_or
+aup_outer_n qup_outer qup_outer_n pfd_dz_inv
+adn_outer_n qdn_outer qdn_outer_n pfd_dz_inv
+aun [ui qup_outer_n] un pfd_dz_and
+adn_near [di qdn_outer_n] dn_near_digital pfd_dz_and
 adno [di do] dno pfd_dz_or
 
 * activity in the cycle before each rising ref edge selects the zone and is the flag
@@ -33,7 +37,7 @@ arefdn drefd drefdn pfd_dz_inv
 aedge [dref drefdn] edge pfd_dz_and
 aclear [edge denn] clear pfd_dz_or
 
-adac [upo dno state] [up dn hlp_act] pfd_dz_dac
+adac [upo dno un dn_near_digital state] [up dn up_near dn_near hlp_act] pfd_dz_dac
 .model pfd_dz_adc adc_bridge(in_low={vdd_level/2 - 0.05} in_high={vdd_level/2 + 0.05} rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_dz_dac dac_bridge(out_low=0 out_high={vdd_level} out_undef={vdd_level/2} t_rise=40e-12 t_fall=40e-12)
 .model pfd_dz_one d_pullup
