@@ -98,7 +98,7 @@ carm arm vss 2f
 * the delay follows the resistor, which spreads far less over corners than gate delays
 xr_inner state inner_ramp vss sky130_fd_pr__res_high_po w=0.35 l=31
 xc_inner vss inner_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr_outer state outer_ramp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr_outer state outer_ramp vss sky130_fd_pr__res_high_po w=0.35 l=39
 xc_outer outer_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=1 mult=1
 xinner_tap inner inner_ramp vdd vss pfd_dz_detector
 xouter_tap outer outer_ramp vdd vss pfd_dz_detector

@@ -57,6 +57,19 @@ def test_helper_charge_interpolates_and_extends():
     assert HELPER.charge("dn", 40e-9)[1] == pytest.approx(60e-6 * 40e-9)
 
 
+def test_helper_near_units_act_until_the_outer_tap():
+    near = {side: {"width": WIDTHS, "q1": 90e-6 * WIDTHS, "q2": 85e-6 * WIDTHS} for side in ("up", "dn")}
+    helper = cycles.Helper(HELPER.width, HELPER.q1, HELPER.q2, HELPER.inner, HELPER.outer, near)
+    # an outer-zone pulse, or one with no zone given, has the outer table throughout
+    assert helper.charge("up", 1e-9, 1.9e-9)[1] == pytest.approx(60e-6 * 1e-9)
+    assert helper.charge("up", 1e-9)[1] == pytest.approx(60e-6 * 1e-9)
+    # an inner-zone pulse has the near table up to outer less inner, 1.4 ns, and the outer one after it
+    assert helper.charge("dn", 1e-9, 0.5e-9)[1] == pytest.approx(85e-6 * 1e-9)
+    q1, q2 = helper.charge("dn", 2e-9, 0.5e-9)
+    assert q1 == pytest.approx(90e-6 * 2e-9)
+    assert q2 == pytest.approx(85e-6 * 1.4e-9 + 60e-6 * 0.6e-9)
+
+
 def test_pump_is_periodic_and_stretched_by_phase():
     assert PUMP.charges(30e-12, 1e-9)[0] == pytest.approx(190e-6 * 30e-12)
     assert PUMP.charges(30e-12 + 1e-9, 1e-9)[0] == pytest.approx(PUMP.charges(30e-12, 1e-9)[0])

@@ -34,3 +34,28 @@ def test_real_tap_needs_the_detector_code():
 def test_real_tap_needs_both_gains():
     with pytest.raises(KeyError):
         measure.real_tap(standin(), {"kt1_ua": 150.0})
+
+
+def helper_log(near=True):
+    lines = []
+    for kind in ("helper_width", "helper_near") if near else ("helper_width",):
+        share = 0.95 if kind == "helper_near" else 0.65
+        for direction in ("up", "dn"):
+            for width in (60e-12, 150e-12, 300e-12, 1e-9):
+                q1 = 90e-6 * width
+                lines.append(f"{kind}: dir {direction} width {width:g} input {width:g} q1 {q1:g} q2 {share * q1:g}")
+    return "\n".join(lines)
+
+
+def test_helper_tables_keep_the_outer_and_the_near_pulses_apart():
+    found = measure.helper_tables(helper_log())
+    assert found["up"]["width"] == pytest.approx([60e-12, 150e-12, 300e-12, 1e-9])
+    assert found["dn"]["q2"][-1] == pytest.approx(0.65 * 90e-6 * 1e-9)
+    assert found["near"]["dn"]["q2"][-1] == pytest.approx(0.95 * 90e-6 * 1e-9)
+
+
+def test_helper_tables_need_the_near_pulses():
+    with pytest.raises(Failed):
+        measure.helper_tables(helper_log(near=False))
+    with pytest.raises(Failed):
+        measure.helper_tables(helper_log().replace("q2 8.55e-14", "q2 nan"))
