@@ -16,7 +16,7 @@ SPICE subcircuit on the kit's devices, simulated in ngspice.
        |                                                                    |
        |                                            ring (3 stages, 16 bands) --+--> outbuf --> clk_out (200 fF)
        |                                                                        +--> divider 4/5 and /5 --> div
-       +--> pfd_dz (inner and outer dead zone) --> helper_cp: HP1 -> vctrl, HP2 <- x        |
+       +--> pfd_dz (inner and outer dead zone, near) --> helper_cp: HP1 -> vctrl, HP2 <- x  |
               ^------------------------------------------------------------------------------+
        bias: 10 uA reference, pump and helper bias, vmid = vdd/2
 ```

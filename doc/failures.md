@@ -148,6 +148,15 @@ long pfet about 0.2 ns after it ends), so every pulse the PFD passes reaches bot
 read 15 to 23 fC for 60 ps pulses and a multiplication on short pulses of 2.81 to 3.07 at tt, ss and ff (single
 `signoff sim` runs of the helper bench, 2026-12-21).
 
+**Near units that held the phase in the outer zone.** The helper's extra CP2 units for the part of a pulse inside
+the outer zone first had a copy of the input catcher, so that they switched with the main units. The catcher
+stretches the least pulses, and the near unit then took back 0.92 to 1.02 of their charge at ss. Such pulses
+leave nothing on C1, and a small frequency offset was held by one of them every cycle at a fixed phase inside the
+outer zone: the model's cold start at ss never locked for the two targets at the low end of the window (helper
+bench at ss and the model's evaluation on the checklist CI's model data, 2026-12-22). The near chain has no
+catcher now, so the least pulses keep the outer zone's share (0.64 to 0.68 at 60 ps) and pull such an offset out,
+and the near share grows with width to 0.95 to 1.0 at 3 ns.
+
 ## pfd_dz
 
 **Gate delays cannot hold the zones.** The kit's plain gates spread by 1.9 to 2.1 times between ss and ff, against
@@ -176,6 +185,13 @@ inverter, so the zones follow the resistor rather than gate delays. The reset pa
 tracks the zones over corners. The deadzone bench read an inner zone of 0.46, 0.51 and 0.42 ns and a zone gap of
 1.52, 2.02 and 1.11 ns at tt, ss and ff, with no flag errors and no search misses (single `signoff sim` runs of
 the deadzone bench, 2026-12-21).
+
+**The near gate's load moved the outer zone.** The three-input gate that forms `near` from the raw pulse, `wait`
+and the outer tap loads the outer tap's detector, and the outer zone grew by 49, 70 and 35 ps at tt, ss and ff
+(dead-zone bench, 2026-12-22). At ss this put one of the model's 256 hand-off starts at N = 20 on a lock point at
+the zone's edge, which the loop's settling crossed after lock was declared, and the helper as built failed the
+same start with the same zones. The outer ramp's resistor was trimmed from 40 to 39 um, which gave 1.99, 2.53 and
+1.53 ns, within 6 ps of the zones before, and the sweep passed at every corner again.
 
 ## divider and outbuf
 
@@ -343,6 +359,14 @@ whenever a bank is switched off while its stage output is high, as in the band s
 alone, but it moves every band's frequency (+0.25 % at tt, -0.9 % at ss), so it waits for the band table to be
 measured again, and the `phase_drift` row stays open (Ring frequency creep after a start from the operating
 point, and the attempts on phase_drift).
+
+**A locked window that came before the ring's creep had faded.** With the helper's near units the model settled
+at ss in 136 cycles instead of 197, and the locked window moved to cycles 108 to 148. There the transistor loop's
+phase still rose with the ring's start-up creep, which the model does not hold: 2.42 ps/us of drift and 2.40 ps
+of spread at ss, against a spread of at most 2 (loop bench at ss, 2026-12-22, 20:03 UTC). The window now starts
+no earlier than 160 cycles (4 us) after the start, and the same run then read 0.79 ps/us and 0.78 ps at ss,
+0.17 ps/us at tt and 0.04 ps/us at ff (loop bench at each corner, 20:30 UTC). This stays until the band bank
+holds its off plates.
 
 **A ring table of one band could not be written.** The loop bench's ring table holds only the band that the search
 picks, and writing it stopped on the missing bands. The table now writes and reads back its own bands.

@@ -7,6 +7,15 @@ period. The design target is a margin of 2, that is a residual of at most half t
 and crossing and at both N. Below that the hand-off works by chance: the phase slips, leaves the outer zone, and
 the helper takes a second pass, which the model's sweep and the whole loop at ss both show today.
 
+The helper's residual is the charge that its last approach leaves on C1. A pulse moves the phase mostly through
+its kick on vctrl, which passes into C1 within a few cycles, and with the outer zone's CP2 share of two thirds it
+leaves a third of its charge on C1 as frequency error. Inside the outer zone the phase only needs moving, so
+there the helper takes back nearly all of its charge. The zone cell of `pfd_dz` gives a `near` output for the part
+of an inner-zone pulse before the outer tap fires, and `helper_cp` switches one more CP2 unit on each side while it
+is high. The near chain has no input catcher, so the least pulses, which the catcher stretches, keep the outer
+zone's share and still pull a small frequency offset out of the zone. A share of one on every pulse would hold
+such an offset at a fixed phase inside the outer zone, with a pulse every cycle, and the loop would never lock.
+
 ## Definitions
 
 Both figures are computed by `python3 -m model.handoff_budget FOLDER ...` from the block data that a model bench
