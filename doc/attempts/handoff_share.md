@@ -55,7 +55,8 @@ a fixed phase inside the outer zone, and the loop never locks. The share must st
 pulled out, and the cold start slows as it nears 1. A smaller current inside the outer zone (a third or a fifth of
 the present one, at the present share) made the residual only 20 to 30 % smaller and the sweep failed 3 to 14 starts.
 
-Attempts 2 to 5 built it (side line `helper-near`, commits 87890c3, 8072346 and 22be921). The PFD's zone cell got a
+Attempts 2 to 5 built it. Attempt 2 was not committed, and attempts 3, 4 and 5 are commits 87890c3, 8072346 and
+22be921. The PFD's zone cell got a
 `near` output, high for the part of an inner-zone pulse before the outer tap, and the helper got an extra CP2 unit
 on each side switched by it. Each attempt ran the helper bench (`signoff sim signoff/andsam.toml helper`) and the
 dead-zone bench at the corner, and then the model's own evaluation (`model.bench.evaluate`) on the checklist CI's
