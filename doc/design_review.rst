@@ -200,3 +200,14 @@ entry of ``signoff/pending`` that stands until its part is built.
        settling time.
      - Every logic bench case checks each change of ``band`` and ``pcode`` against ``hold``, the ``n_change_after_lock``
        case samples them every reference cycle, and ``band_cannot_lock`` checks the held step.
+   * - 23
+     - The model built every N = 20 lock point on the detector measured with the tap at 1.0 GHz, while the
+       characteristic beyond its linear part depends on the ring's period (Design review of the plan, section
+       Review of the model, the logic and the drawn detector, finding 19).
+     - Every 0.8 GHz bandwidth, margin, hand-off, lock time and jitter figure rested on data that is not the
+       circuit's at that frequency.
+     - The model bench runs the stand-in pump runs and the detector deck with the tap at 0.8 GHz as well, beside
+       the 1.0 GHz runs, and every N = 20 lock point takes that data. At tt the N = 20 bandwidths rose by about 3 %
+       and the capture of the sub-sampling loop alone by 28 %, and at ss by 2 % and 33 %.
+     - Rows ``ss_bandwidth``, ``ss_phase_margin``, ``jitter``, ``lock_time``, ``handoff_sweep`` and
+       ``handoff_share`` at N = 20, and ``tests/test_model_bench.py`` and ``tests/test_model_measure.py``.

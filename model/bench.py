@@ -42,6 +42,21 @@ def lock_points(ring):
     return points
 
 
+def pumps_for(measured, modulus):
+    """The pump data measured with the ring's tap at N x fref.
+
+    Runs made before the detector was also run at 0.8 GHz hold the 1.0 GHz data alone, under "pumps", and
+    serve N = 25 only.
+    """
+    by_modulus = measured.get("pumps_by_modulus")
+    if by_modulus is None and modulus == 25:
+        return measured["pumps"]
+    if by_modulus is None or str(modulus) not in by_modulus:
+        raise Failed(f"the measurements hold no detector data with the tap at {modulus * REFERENCE_HZ / 1e9:g} GHz "
+                     f"for N = {modulus}; run the model bench again")
+    return by_modulus[str(modulus)]
+
+
 def pump_at(pumps, code):
     index = pumps["code"].index(code)
     return pumps["kt1"][index], pumps["kt2"][index], pumps["pulse_centre"][index]
@@ -81,7 +96,7 @@ def build_pump(pumps, code):
     return cycles.Pump(offsets, np.asarray(shape["q1"])[order], np.asarray(shape["q2"])[order],
                        scale=kt1 / pumps["kt1"][base],
                        alpha_scale=(kt2 / kt1) / (pumps["kt2"][base] / pumps["kt1"][base]),
-                       pulse_centre=centre, period=measure.TAP_PERIOD)
+                       pulse_centre=centre, period=pumps.get("tap_period", measure.TAP_PERIOD))
 
 
 def build_helper(charges, zones):
@@ -94,7 +109,7 @@ def build_helper(charges, zones):
 
 
 def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0):
-    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(measured["pumps"], code),
+    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(pumps_for(measured, modulus), code),
                         build_helper(measured["helper"], measured["zones"]), sampler_phase)
 
 
@@ -132,12 +147,15 @@ def main():
     started = time.process_time()
     runner = Runner()
 
-    # block measurements, four ngspice runs beside the main thread's; the detector run is the longest
+    # block measurements, four ngspice runs at a time beside the main thread's; the two detector runs are the
+    # longest, so they go first
     pool = ThreadPoolExecutor(4)
-    detector = pool.submit(measure.detector, runner)
+    detectors = {25: pool.submit(measure.detector, runner)}
+    detectors[20] = pool.submit(measure.detector, runner, 20 * REFERENCE_HZ, "detector_n20")
     charges = pool.submit(measure.helper_charges, runner)
     zones = pool.submit(measure.dead_zones, runner)
     hold = pool.submit(measure.hold_settling, runner)
+    standin_n20 = pool.submit(measure.pumps, runner, tap_period=1 / (20 * REFERENCE_HZ), suffix="_n20")
     ring, ring_input = measure.ring_table(runner)
     codes = table.read(runner.root / table.PACKAGE)
 
@@ -148,20 +166,23 @@ def main():
 
     values = measure.filter_values(runner)
     filter = measure.make_filter(values, ring_input)
-    pumps = measure.pumps(runner)
-    found = detector.result()
+    standins = {25: measure.pumps(runner), 20: standin_n20.result()}
+    found = {modulus: job.result() for modulus, job in detectors.items()}
+    pumps = {str(modulus): measure.real_tap(standins[modulus], found[modulus]) for modulus in MODULI}
     measured = {"corner": runner.corner, "vdd": runner.vdd, "temperature": runner.temperature,
                 "ring": json.loads(ring.to_json()), "ring_input": ring_input, "filter": values,
-                "pumps": measure.real_tap(pumps, found), "helper": charges.result(),
+                "pumps": pumps["25"], "pumps_by_modulus": pumps, "helper": charges.result(),
                 "zones": zones.result(), "hold_settle": hold.result()}
     (runner.folder / "measured.json").write_text(json.dumps(measured, indent=1))
 
     print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
           f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
-    standin = measured["pumps"]["real_tap"]
-    print(f"detector on the real ring at code {measure.SHAPE_CODE}: Kt1 {found['kt1_ua']:.1f} uA, Kt2 {found['kt2_ua']:.1f} uA, "
-          f"C1 multiplication {found['c1_mult']:.3f}, balance {found['balance_ps']:.1f} ps from CP1's zero; "
-          f"the stand-in tap read {standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
+    for modulus in MODULI:
+        figures, standin = found[modulus], pumps[str(modulus)]["real_tap"]
+        print(f"detector on the real ring at {modulus * REFERENCE_HZ / 1e9:.1f} GHz, code {measure.SHAPE_CODE}: "
+              f"Kt1 {figures['kt1_ua']:.1f} uA, Kt2 {figures['kt2_ua']:.1f} uA, C1 multiplication {figures['c1_mult']:.3f}, "
+              f"balance {figures['balance_ps']:.1f} ps from CP1's zero; the stand-in tap read "
+              f"{standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
     print("pump table: " + " ".join(map(str, codes)))
     evaluate(measured, ring, filter, codes)
     random_jitter(runner, measured, ring, filter, codes, bands, [job.result() for job in noise_data])
@@ -196,7 +217,7 @@ def random_jitter(runner, measured, ring, filter, codes, bands, data):
     and the ring's impulse sensitivity function, never from a transient, which ngspice runs without noise."""
     results = []
     for (modulus, band, vtune), measured_noise in zip(bands, data):
-        sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, codes[band])
+        sub = sub_sampling_loop(filter, ring, pumps_for(measured, modulus), band, vtune, codes[band])
         result = noise.jitter(measured_noise, sub, modulus * REFERENCE_HZ, runner.temperature + 273.15)
         results.append(result)
         split = ", ".join(f"{name} {value:.2f}" for name, value in sorted(result["jitter_ps_by_source"].items(),
@@ -215,7 +236,7 @@ def evaluate(measured, ring, filter, codes):
     widest = None
     for modulus, band, vtune in points:
         code = codes[band]
-        sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, code)
+        sub = sub_sampling_loop(filter, ring, pumps_for(measured, modulus), band, vtune, code)
         crossover = sub.crossover_hz()
         print(f"point: N {modulus} band {band} vtune {vtune:.4f} V code {code} Kvco/f {sub.kvco_over_f:.3f}/V "
               f"Kt {sub.gain * 1e6:.1f} uA CP2 share {sub.alpha:.3f}")

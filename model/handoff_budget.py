@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from andsam_meas.runner import Failed
+
 from . import bench, cycles, measure, table
 from .ring import BadData, RingTable
 
@@ -28,7 +30,9 @@ def load(folder):
         measured = json.loads(path.read_text())
         ring = RingTable(measured["ring"]["points"], measured["ring"]["vmid"], measured["ring"].get("half_window", 0.3))
         filter = measure.make_filter(measured["filter"], measured["ring_input"])
-    except (OSError, ValueError, KeyError, TypeError, BadData) as error:
+        for modulus in bench.MODULI:
+            bench.pumps_for(measured, modulus)
+    except (OSError, ValueError, KeyError, TypeError, BadData, Failed) as error:
         raise BadRun(f"{path}: {error}") from None
     return measured, ring, filter
 

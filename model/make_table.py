@@ -6,7 +6,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from . import measure, table
+from . import bench, measure, table
 from .ring import RingTable
 
 CORNERS = ("tt", "ss", "ff")
@@ -35,7 +35,8 @@ def main():
     for corner in CORNERS:
         data = measured(corner)
         ring = RingTable([tuple(point) for point in data["ring"]["points"]], data["ring"]["vmid"])
-        corners.append((ring, measure.make_filter(data["filter"], data["ring_input"]), data["pumps"]))
+        pumps = {modulus: bench.pumps_for(data, modulus) for modulus in bench.MODULI}
+        corners.append((ring, measure.make_filter(data["filter"], data["ring_input"]), pumps))
     codes, report = table.fit(corners)
     for band, code, worst in report:
         print(f"band {band:2d}: code {code}, bandwidth within {worst:.2f} times of 2 MHz at every corner")

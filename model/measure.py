@@ -114,11 +114,11 @@ def make_filter(values, ring_input):
     return Filter(values["r1"], values["c1"], values["c2"], values["r3"], values["c3"] + ring_input)
 
 
-def pump_deck(vdd, offsets, codes, name):
+def pump_deck(vdd, offsets, codes, name, tap_period=TAP_PERIOD):
     """The sampling detector with vctrl and x held at vmid, one reference edge a cycle at its own tap offset.
 
-    offsets[k] moves cycle k's reference edge against the 1 GHz tap. The run is repeated for each pump code,
-    from its own operating point, and writes NAME_CODE.raw.
+    offsets[k] moves cycle k's reference edge against the tap. The run is repeated for each pump code, from its
+    own operating point, and writes NAME_CODE.raw.
     """
     start = 10e-9
     ref = [(0.0, vdd)]
@@ -143,7 +143,7 @@ def pump_deck(vdd, offsets, codes, name):
         "xrefp ref refsource drive drive sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "cwref ref vss 10f",
         # the odd delay keeps the tap's corners off the reference's, where a round pair once stalled ngspice
-        f"vtapsource tapsource 0 pulse({vdd} 0 0.5137n 100p 100p {TAP_PERIOD / 2 - 100e-12:.4e} {TAP_PERIOD:.4e})",
+        f"vtapsource tapsource 0 pulse({vdd} 0 0.5137n 100p 100p {tap_period / 2 - 100e-12:.4e} {tap_period:.4e})",
         "xtapn tap tapsource vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
         "xtapp tap tapsource drive drive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "cwtap tap vss 10f",
@@ -160,7 +160,7 @@ def pump_deck(vdd, offsets, codes, name):
     return "\n".join(lines), start
 
 
-def cycle_charges(wave, vdd, start, cycles):
+def cycle_charges(wave, vdd, start, cycles, tap_period=TAP_PERIOD):
     """Tap offset, CP1 charge into vctrl and CP2 charge out of x, and the pulse's centre, for each cycle."""
     time = wave["time"]
     half = vdd / 2
@@ -172,7 +172,7 @@ def cycle_charges(wave, vdd, start, cycles):
         raise Failed(f"the pump run has {ref_edges.size} reference edges for {cycles} cycles")
     rows = []
     for edge in ref_edges:
-        after = tap_edges[tap_edges > edge - TAP_PERIOD / 2]
+        after = tap_edges[tap_edges > edge - tap_period / 2]
         rises = pulse_rise[(pulse_rise > edge) & (pulse_rise < edge + REFERENCE_PERIOD / 2)]
         if after.size == 0 or rises.size == 0:
             raise Failed(f"no tap edge or pump pulse after the reference edge at {edge * 1e9:.2f} ns")
@@ -192,48 +192,53 @@ def charge(time, current, begin, end):
     return timing.average(time, current, begin, end) * (end - begin)
 
 
-def zero_crossing(offsets, charges):
+def zero_crossing(offsets, charges, tap_period=TAP_PERIOD):
     """Offset of the rising zero crossing of charge against offset, taken round the tap period."""
     order = np.argsort(offsets)
     offsets, charges = np.asarray(offsets)[order], np.asarray(charges)[order]
-    wrapped_offsets = np.append(offsets, offsets[0] + TAP_PERIOD)
+    wrapped_offsets = np.append(offsets, offsets[0] + tap_period)
     wrapped_charges = np.append(charges, charges[0])
     for index in range(offsets.size):
         low, high = wrapped_charges[index], wrapped_charges[index + 1]
         if low < 0 <= high:
             crossing = wrapped_offsets[index] + (wrapped_offsets[index + 1] - wrapped_offsets[index]) * -low / (high - low)
-            return float((crossing + TAP_PERIOD / 2) % TAP_PERIOD - TAP_PERIOD / 2)
+            return float((crossing + tap_period / 2) % tap_period - tap_period / 2)
     raise Failed("the charge has no rising zero crossing over one tap period")
 
 
 FINE_OFFSETS = (-45e-12, -30e-12, -15e-12, 15e-12, 30e-12, 45e-12)
 
 
-def pumps(runner, shape_code=SHAPE_CODE, codes=CODES):
+def pumps(runner, shape_code=SHAPE_CODE, codes=CODES, tap_period=TAP_PERIOD, suffix=""):
     """The detector's characteristic over one tap period at one code, and both pumps' gain at each code.
 
     The loop settles where CP1 and CP2 move equal charge, which is not where CP1's alone is zero when the two
     pumps' offsets differ, so the gains and a finer part of the characteristic are taken about that point.
+    suffix names the runs, so that runs at two tap periods can share a folder.
     """
-    coarse = [0.0] + [TAP_PERIOD * (index / SHAPE_POINTS - 0.5) for index in range(SHAPE_POINTS)]
-    deck, start = pump_deck(runner.vdd, coarse, [shape_code], "pump_shape")
-    runner.simulate("pump_shape", deck)
-    rows = cycle_charges(raw.read(runner.folder / f"pump_shape_{shape_code}.raw"), runner.vdd, start, len(coarse))
+    shape_name = f"pump_shape{suffix}"
+    coarse = [0.0] + [tap_period * (index / SHAPE_POINTS - 0.5) for index in range(SHAPE_POINTS)]
+    deck, start = pump_deck(runner.vdd, coarse, [shape_code], shape_name, tap_period)
+    runner.simulate(shape_name, deck)
+    rows = cycle_charges(raw.read(runner.folder / f"{shape_name}_{shape_code}.raw"), runner.vdd, start, len(coarse),
+                         tap_period)
     # a later reference edge reads an earlier tap: the warm-up cycle, not moved, fixes the reference's place
     unmoved = rows[0]["offset"]
     rows = rows[1:]
     offsets = [row["offset"] for row in rows]
-    zero = zero_crossing(offsets, [row["q1"] for row in rows])
-    balance = zero_crossing(offsets, [row["q1"] - row["q2"] for row in rows])
+    zero = zero_crossing(offsets, [row["q1"] for row in rows], tap_period)
+    balance = zero_crossing(offsets, [row["q1"] - row["q2"] for row in rows], tap_period)
 
-    base = (unmoved - balance + TAP_PERIOD / 2) % TAP_PERIOD - TAP_PERIOD / 2
+    base = (unmoved - balance + tap_period / 2) % tap_period - tap_period / 2
     runs = {code: [base] + [base - offset for offset in (FINE_OFFSETS if code == shape_code else (-GAIN_OFFSET, GAIN_OFFSET))]
             for code in codes}
     gain = {"code": [], "kt1": [], "kt2": [], "pulse_centre": []}
     for code, ref_offsets in runs.items():
-        deck, start = pump_deck(runner.vdd, ref_offsets, [code], f"pump_gain{code}")
-        runner.simulate(f"pump_gain{code}", deck)
-        fine = cycle_charges(raw.read(runner.folder / f"pump_gain{code}_{code}.raw"), runner.vdd, start, len(ref_offsets))[1:]
+        name = f"pump_gain{code}{suffix}"
+        deck, start = pump_deck(runner.vdd, ref_offsets, [code], name, tap_period)
+        runner.simulate(name, deck)
+        fine = cycle_charges(raw.read(runner.folder / f"{name}_{code}.raw"), runner.vdd, start, len(ref_offsets),
+                             tap_period)[1:]
         fine.sort(key=lambda row: row["offset"])
         middle = [row for row in fine if abs(row["offset"] - balance) < GAIN_OFFSET * 1.5]
         if len(middle) < 2:
@@ -251,16 +256,28 @@ def pumps(runner, shape_code=SHAPE_CODE, codes=CODES):
     rows.sort(key=lambda row: row["offset"])
     shape = {"offset": [row["offset"] - zero for row in rows], "q1": [row["q1"] for row in rows],
              "q2": [row["q2"] for row in rows], "code": shape_code}
-    return {"zero_offset": zero, "balance_offset": balance, "shape": shape, **gain}
+    return {"zero_offset": zero, "balance_offset": balance, "shape": shape, "tap_period": tap_period, **gain}
 
 
-def detector(runner):
-    """Both pumps' gain at the shape code with the real ring as the tap, from the detector bench's own deck."""
-    log = runner.simulate("detector", runner.bench_deck("benches/detector.spice"))
+DETECTOR_TARGET = "let target = 1e9"
+DETECTOR_TOLERANCE = 0.005
+
+
+def detector(runner, frequency=1e9, name="detector"):
+    """Both pumps' gain at the shape code with the real ring as the tap, tuned to the given frequency, from the
+    detector bench's own deck."""
+    deck = runner.bench_deck("benches/detector.spice")
+    if deck.count(DETECTOR_TARGET) != 1:
+        raise Failed(f"the detector deck holds '{DETECTOR_TARGET}' {deck.count(DETECTOR_TARGET)} times, so its "
+                     f"ring cannot be tuned to {frequency / 1e9:g} GHz")
+    log = runner.simulate(name, deck.replace(DETECTOR_TARGET, f"let target = {frequency:.6g}"))
+    tuned = figures(log, ["freq_ghz"])["freq_ghz"] * 1e9
+    if abs(tuned / frequency - 1) > DETECTOR_TOLERANCE:
+        raise Failed(f"the detector run {name} tuned the ring to {tuned / 1e9:.4f} GHz, not {frequency / 1e9:g}; see {name}.log")
     try:
         return detector_post.compute(log)
     except BadInput as error:
-        raise Failed(f"the detector run: {error}") from None
+        raise Failed(f"the detector run {name}: {error}") from None
 
 
 def real_tap(pumps, found):

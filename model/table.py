@@ -57,9 +57,10 @@ CENTRE_HZ = 2e6
 def fit(corners):
     """The code of each band that keeps the sub-sampling bandwidth nearest 2 MHz at every corner and N at once.
 
-    corners: for each corner, (ring, filter, pumps) as the model bench measured them. A band's lock points are
-    where it holds 0.8 or 1.0 GHz inside the control window; a band that holds neither at any corner is judged
-    at vmid. The worst of a code is its largest ratio to 2 MHz either way; ties go to the lower code.
+    corners: for each corner, (ring, filter, pumps by N) as the model bench measured them. A band's lock points
+    are where it holds 0.8 or 1.0 GHz inside the control window, each with the pumps measured at its N; a band
+    that holds neither at a corner is judged at vmid with the N whose target lies nearer. The worst of a code is
+    its largest ratio to 2 MHz either way; ties go to the lower code.
     """
     from . import bench
 
@@ -69,10 +70,14 @@ def fit(corners):
         for code in range(8):
             worst = 0.0
             for ring, filter, pumps in corners:
-                points = [vtune for modulus in bench.MODULI
+                points = [(modulus, vtune) for modulus in bench.MODULI
                           if (vtune := ring.vtune_for(band, modulus * bench.REFERENCE_HZ)) is not None]
-                for vtune in points or [ring.vmid]:
-                    bandwidth = bench.sub_sampling_loop(filter, ring, pumps, band, vtune, code).crossover_hz()
+                if not points:
+                    middle = float(ring.frequency(band, ring.vmid))
+                    points = [(min(bench.MODULI, key=lambda modulus: abs(np.log(middle / (modulus * bench.REFERENCE_HZ)))),
+                               ring.vmid)]
+                for modulus, vtune in points:
+                    bandwidth = bench.sub_sampling_loop(filter, ring, pumps[modulus], band, vtune, code).crossover_hz()
                     worst = max(worst, abs(np.log(bandwidth / CENTRE_HZ)))
             worst_by_code.append(worst)
         best = int(np.argmin(worst_by_code))

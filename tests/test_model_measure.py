@@ -34,3 +34,58 @@ def test_real_tap_needs_the_detector_code():
 def test_real_tap_needs_both_gains():
     with pytest.raises(KeyError):
         measure.real_tap(standin(), {"kt1_ua": 150.0})
+
+
+def test_zero_crossing_wraps_round_the_tap_period_it_is_given():
+    offsets = [-0.6e-9, -0.3e-9, 0.0, 0.3e-9, 0.6e-9]
+    charges = [3.0, 1.0, -1.0, -3.0, -1.0]
+    # the only rising crossing lies between 0.6 ns and -0.6 ns plus one period, a quarter of the way
+    assert measure.zero_crossing(offsets, charges, 1.25e-9) == pytest.approx(0.6125e-9)
+    with pytest.raises(Failed):
+        measure.zero_crossing(offsets, [-1.0] * 5, 1.25e-9)
+
+
+def test_pump_deck_runs_the_tap_at_its_period():
+    deck, _ = measure.pump_deck(1.8, [0.0, 10e-12], [3], "pump_shape_n20", tap_period=1.25e-9)
+    assert "100p 100p 5.2500e-10 1.2500e-09)" in deck
+    assert "write pump_shape_n20_3.raw" in deck
+
+
+class Runner:
+    def __init__(self, deck, log):
+        self.deck, self.log, self.runs = deck, log, []
+
+    def bench_deck(self, path):
+        return self.deck
+
+    def simulate(self, name, body):
+        self.runs.append((name, body))
+        return self.log
+
+
+def detector_log(frequency_ghz):
+    # CP1 at 200 uA (0.2 fC/ps) through zero at 0 ps, CP2 at 130 uA through zero at -10 ps
+    lines = [f"detector: sweep 2 offset_ps {offset} q1 {0.2e-15 * offset:.6e} q2 {0.13e-15 * (offset + 10):.6e}"
+             for offset in range(-30, 31, 10)]
+    return "\n".join(lines + [f"freq_ghz = {frequency_ghz}"])
+
+
+def test_detector_tunes_the_ring_to_the_frequency_asked_for():
+    runner = Runner("let half = supply/2\nlet target = 1e9\nlet band = 0", detector_log(0.7996))
+    found = measure.detector(runner, 0.8e9, "detector_n20")
+    name, body = runner.runs[0]
+    assert name == "detector_n20"
+    assert "let target = 8e+08" in body and "1e9" not in body
+    assert found["kt1_ua"] == pytest.approx(200, rel=1e-3)
+    assert found["kt2_ua"] == pytest.approx(130, rel=1e-3)
+
+
+def test_detector_fails_on_a_ring_at_the_wrong_frequency_or_a_deck_without_its_target():
+    with pytest.raises(Failed):
+        measure.detector(Runner("let target = 1e9", detector_log(0.999)), 0.8e9)
+    with pytest.raises(Failed):
+        measure.detector(Runner("let target = 1e9", detector_log(0.8).replace("freq_ghz = 0.8", "")), 0.8e9)
+    with pytest.raises(Failed):
+        measure.detector(Runner("let target = 1.0e9", detector_log(0.8)), 0.8e9)
+    with pytest.raises(Failed):
+        measure.detector(Runner("let target = 1e9", "freq_ghz = 0.8"), 0.8e9)

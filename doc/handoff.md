@@ -40,6 +40,19 @@ speed that the burst built up. The sub-sampling loop captures 2,200 to 3,900 ppm
 lowest. The hand-off sweep still passes (0 failures of 512 at each corner in the same run) because the helper's
 second pass recovers the slip, and that second pass is what makes the whole loop at ss run 229 reference cycles.
 
+The N = 20 rows above were computed with the sampling detector measured at 1.0 GHz. The model bench now measures
+it with the tap at 0.8 GHz for N = 20, and `model.handoff_budget` refuses run folders without that data. In the
+model bench at tt and ss (`signoff sim signoff/andsam.toml model`, 2026-12-22, schematic) the helper leaves the
+same error at N = 20, while the sub-sampling loop captures more, because the detector's characteristic at
+0.8 GHz swings further past its linear part. The N = 25 rows are unchanged.
+
+| corner | N | band | captured alone, ppm | left by the helper, ppm | share |
+|---|---|---|---|---|---|
+| tt | 20 | 7 | 4341 | 6061 | 1.40 |
+| ss | 20 | 13 | 3135 | 5690 | 1.82 |
+
+The budget still fails at both, by a factor of 2.8 to 3.6 against its target.
+
 ## Levers
 
 A single-pass hand-off needs the residual below about 1,100 ppm at ss. The levers are a second, smaller helper current once the phase is inside the outer zone; a shorter least pulse in the

@@ -18,10 +18,10 @@ Every parameter comes from a simulation at the corner in the same run, through `
 | ring frequency against vtune, every band | the ring bench's own deck, five points over vmid +- 0.3 V | `measure.ring_table` |
 | ring vtune capacitance | charge of a 20 mV vtune step over whole cycles | `measure.ring_table` |
 | R1, R3, C1, C2, C3 | each device copied from the filter's netlist into a DC and a 1 MHz AC run with the corner's passives | `measure.filter_values` |
-| sampling detector characteristic | CP1 and CP2 charge a cycle against the tap's offset, 16 offsets over one 1 GHz period and six near the balance point | `measure.pumps` |
+| sampling detector characteristic | CP1 and CP2 charge a cycle against the tap's offset, 16 offsets over one tap period and six near the balance point, with the tap at 1.0 GHz and again at 0.8 GHz | `measure.pumps` |
 | sub-sampling gain Kt at every code | slope of each pump's charge against offset, +-15 ps about the balance point | `measure.pumps` |
 | pump pulse centre | from the pulse node, after the reference edge | `measure.pumps` |
-| both pumps' gain with the real ring as the tap, code 3 | the detector bench's deck: the ring at 1.0 GHz with its loop loads, two fine sweeps about the balance point | `measure.detector` |
+| both pumps' gain with the real ring as the tap, code 3 | the detector bench's deck: the ring tuned to 1.0 GHz and again to 0.8 GHz with its loop loads, two fine sweeps about the balance point | `measure.detector` |
 | helper charge against pulse width | into vctrl and through x, up and dn, 60 ps to 20 ns, from the helper bench's deck | `measure.helper_charges` |
 | inner and outer dead zones, up and dn | the dead-zone bench's deck | `measure.dead_zones` |
 | hold settling | the filter bench's three starts | `measure.hold_settling` |
@@ -30,13 +30,20 @@ The loop settles where CP1 and CP2 move equal charge, since then no net charge r
 zero offsets differ, that balance point lies away from CP1's own zero by the difference times 1 / (1 - alpha),
 so the gains are read about the balance point, not about CP1's zero.
 
-The pump runs use a stand-in tap, an inverter with 100 ps edges at exactly 1 GHz, because only a tap of known
+The pump runs use a stand-in tap, an inverter with 100 ps edges at exactly N x fref, because only a tap of known
 period can place each reference edge at a chosen offset in one short run. The real ring's tap has slower edges and
 its sampled triangle sits 68 to 141 mV below vmid, so the stand-in reads Kt1 8 to 14 % high, by corner (the model
 runs of `make table`, 2026-12-21). The detector run measures both gains on the real ring at code 3, and
 `measure.real_tap` scales every code's Kt1 and the characteristic's CP1 charge by the real ring's Kt1 over the
 stand-in's, and CP2's by its own ratio. The stand-in keeps the ratio between codes and the shape of the
 characteristic.
+
+Every lock point takes the data measured with the tap at its own N x fref, 1.0 GHz for N = 25 and 0.8 GHz for
+N = 20. The slope about the balance point hardly depends on the ring's period, but the characteristic beyond its
+linear part does. At tt the 0.8 GHz characteristic reaches +30 fC and -45 fC, against +22 fC and -37 fC at
+1.0 GHz, and the real ring's Kt1 reads 188 uA against 183 uA (the model bench at tt, 2026-12-22). The larger
+swing raises the frequency error that the sub-sampling loop captures alone at N = 20. `measured.json` keeps
+both sets under `pumps_by_modulus`, and `pumps` holds the 1.0 GHz set as before.
 
 ## Linear loops
 
