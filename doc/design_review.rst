@@ -211,3 +211,14 @@ entry of ``signoff/pending`` that stands until its part is built.
        and the capture of the sub-sampling loop alone by 28 %, and at ss by 2 % and 33 %.
      - Rows ``ss_bandwidth``, ``ss_phase_margin``, ``jitter``, ``lock_time``, ``handoff_sweep`` and
        ``handoff_share`` at N = 20, and ``tests/test_model_bench.py`` and ``tests/test_model_measure.py``.
+   * - 24
+     - The model declared lock after 64 quiet cycles on a sliding window with no time-out, while the logic
+       declares it at the end of aligned windows inside a 480-cycle time-out (Design review of the plan, section
+       Review of the model, the logic and the drawn detector, finding 20).
+     - ``lock_time`` read 0.33 to 1.60 us early at tt and ss, and the hand-off sweep judged lock by a rule that the
+       chip does not use.
+     - The model follows the sequencer: aligned windows from the first closed-loop edge, the count and
+       ``hlp_act`` read through the falling-edge synchronisers, lock loss, and the time-out with its one held band
+       step and the calibration failure after a second.
+     - Rows ``lock_time`` and ``handoff_sweep``, and the lock tests of ``tests/test_model_cycles.py`` and
+       ``tests/test_model_bench.py``.

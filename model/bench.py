@@ -24,7 +24,7 @@ TREF = 1 / REFERENCE_HZ
 MODULI = (20, 25)
 SHORT_PULSES = (60e-12, 300e-12)  # the hand-off's last helper pulses
 BIAS_START = 1e-6
-LOCK_LIMIT_CYCLES = 800
+HELD_STEP_CYCLES = 18  # from the time-out's edge: hold asserted, the band loaded, 16 settling cycles
 SWEEP_PHASES = 16
 SWEEP_DELAYS = 8
 
@@ -113,29 +113,59 @@ def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0):
                         build_helper(measured["helper"], measured["zones"]), sampler_phase)
 
 
-def lock_time(measured, ring, filter, band, modulus, code, vtune):
-    """Cold start: bias start, the search's 288 cycles, then acquisition from vtune until lock is declared."""
-    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code), LOCK_LIMIT_CYCLES, vtune)
-    if trace.locked_at < 0:
-        return None
-    return BIAS_START + search.total_cycles() * TREF + (trace.locked_at + 1) * TREF
+def band_step(trace, other_up, lock_window=64):
+    """The time-out's band step: up when the last lock window before it counted slow, down when fast, and
+    towards the search's other bracketing band when the count was exact."""
+    counts = [count for cycle, count in trace.windows if cycle < trace.timed_out_at]
+    if trace.timed_out_at < 0 or not counts:
+        raise ValueError("the run has no time-out after a lock window, so there is no band step")
+    if counts[-1] != lock_window:
+        return 1 if counts[-1] < lock_window else -1
+    return 1 if other_up else -1
+
+
+def lock_time(measured, ring, filter, band, modulus, codes, vtune, other_up):
+    """Cold start: bias start, the search's 288 cycles, then acquisition from vtune until lock is declared.
+
+    A time-out asserts hold and steps the band once, and acquisition starts again from vmid after the held
+    settle; a second time-out is a calibration failure. Returns the time at which lock is declared or the
+    failure flagged, whether lock was declared, and the time-outs as (band, band stepped to).
+    """
+    elapsed = BIAS_START + search.total_cycles() * TREF
+    timeouts = []
+    while True:
+        trace = cycles.simulate(plant(measured, ring, filter, band, modulus, codes[band]), cycles.TIMEOUT, vtune)
+        if trace.locked_at >= 0:
+            return elapsed + (trace.locked_at + 1) * TREF, True, timeouts
+        elapsed += cycles.TIMEOUT * TREF
+        step = band_step(trace, other_up)
+        timeouts.append((band, band + step))
+        if len(timeouts) > 1 or not 0 <= band + step < ring.BANDS:
+            return elapsed, False, timeouts
+
+        # the held settle leaves vctrl, x and vtune at vmid
+        band += step
+        vtune = ring.vmid
+        elapsed += HELD_STEP_CYCLES * TREF
 
 
 def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start):
     """A start beyond the outer zone, a fraction of a ring period further out, from one side.
 
     side +1 starts with the reference leading (up pulses), -1 lagging. delay places the tap's lock points
-    against the PFD's zero, in ring cycles. Fails when lock is not declared, or the helper acts after it is.
+    against the PFD's zero, in ring cycles. Fails when lock is not declared before the time-out, when the logic
+    drops it again, or when the helper acts after it is declared.
     """
     zones = measured["zones"]
     period = 1 / float(ring.frequency(band, vtune))
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     error = side * (outer + start * period)
-    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), 480, vtune,
+    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), cycles.TIMEOUT, vtune,
                             phase=-error / period)
     errors = trace.phase_error(TREF)
     final = errors[-20:]
-    failed = trace.locked_at < 0 or any(trace.pulses[trace.locked_at:]) or not np.all(np.isfinite(final))
+    failed = (trace.locked_at < 0 or trace.lost_at >= 0 or any(trace.pulses[trace.locked_at:])
+              or not np.all(np.isfinite(final)))
     if failed:
         return True, np.nan
     # the largest swing past the phase where the loop ends, against the side it started from
@@ -272,12 +302,15 @@ def evaluate(measured, ring, filter, codes):
             raise Failed(f"no search at N = {modulus} leaves the target inside the picked band's window")
         for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
             scaled = ring.scaled(case["scale"])
-            value = lock_time(measured, scaled, filter, case["band"], modulus, codes[case["band"]], ring.vmid)
+            value, locked, timeouts = lock_time(measured, scaled, filter, case["band"], modulus, codes, ring.vmid,
+                                                case["other_up"])
             print(f"cold start: N {modulus} band {case['band']}, target at vtune {case['vtune']:.3f} V, from vmid")
-            if value is None:
-                # a start that never locks is a result, judged by the row, so the figure is the run's end
-                value = BIAS_START + (search.total_cycles() + LOCK_LIMIT_CYCLES) * TREF
-                print(f"no lock in {LOCK_LIMIT_CYCLES} cycles: the figure below is the end of the run, a lower bound")
+            for old, new in timeouts:
+                print(f"time-out in band {old}: the logic steps to band {new}" if 0 <= new < ring.BANDS
+                      else f"time-out in band {old}: no band to step to")
+            if not locked:
+                # a start that never locks is a result, judged by the row, so the figure is where the logic gives up
+                print("no lock: the logic flags a calibration failure, and the figure below is a lower bound")
             print(f"lock_time_us = {value * 1e6:.3f}")
 
     # hand-off over start phases on both sides and the divider-to-sampler delay

@@ -6,9 +6,11 @@ edge the sampler reads the tap's offset from the ring's phase, and, unless the h
 before, both sub-sampling pumps deliver their charge a pulse centre later. The helper's PFD compares the
 reference with the divided clock, whose edges fall where the ring's phase passes a multiple of N. Its pulses
 lose the dead zone of the present state, inner while hlp_act is high and outer otherwise, and deliver the
-measured charge for the width that is left, into vctrl and out of x.
+measured charge for the width that is left, into vctrl and out of x. Lock is declared by the control logic's
+own rules, in LockDetector.
 """
 
+import bisect
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -18,6 +20,13 @@ from .filter import VCTRL, VTUNE, X, Filter
 
 GRID = 0.5e-9
 EDGE_PULSE = 20e-12  # the output pulse at a zone's edge, as the dead-zone bench defines the zone
+
+# the sequencer's lock windows and time-out
+WINDOW_MIN = 16
+WINDOW_MAX = 160
+LOCK_MARGIN = 1
+TIMEOUT = 480
+COUNT_WIDTH = 10
 
 
 @dataclass
@@ -104,6 +113,57 @@ class Plant:
         voltages[X] -= out_of_x / self.filter.c1
 
 
+class LockDetector:
+    """The sequencer's lock test during acquisition, one reference edge at a time.
+
+    Edge 0 is the first with the loops closed, one edge after the search's last window ends, where the first
+    lock window and the time-out start. Windows are aligned: window k ends at edge k * window - 1, and lock is
+    declared there when no edge of the window saw hlp_act and the divided count over it is within LOCK_MARGIN
+    of the window. The time-out falls on edge TIMEOUT - 1, after a window ending there has had its test.
+    After a time-out or a loss of lock the logic holds the loop and starts again, which is not followed here.
+    """
+
+    def __init__(self, window=64, timeout=TIMEOUT):
+        if not isinstance(window, (int, np.integer)) or not WINDOW_MIN <= window <= WINDOW_MAX:
+            raise ValueError(f"the logic takes lock windows of {WINDOW_MIN} to {WINDOW_MAX} cycles, not {window!r}")
+        self.window = int(window)
+        self.timeout = timeout
+        self.cycle = 0
+        self.start_count = 0
+        self.clean = True
+        self.locked_at = -1
+        self.lost_at = -1
+        self.timed_out_at = -1
+        self.windows = []  # (edge, divided count) at each window's end
+
+    def edge(self, count, active):
+        """One reference edge, with the divided count and hlp_act as the logic sees them on it."""
+        cycle = self.cycle
+        self.cycle += 1
+        if self.lost_at >= 0 or self.timed_out_at >= 0:
+            return
+        if cycle % self.window != self.window - 1:
+            self.clean = self.clean and not active
+            if self.locked_at >= 0 and active:
+                self.lost_at = cycle
+            elif self.locked_at < 0 and cycle == self.timeout - 1:
+                self.timed_out_at = cycle
+            return
+
+        counted = (count - self.start_count) % (1 << COUNT_WIDTH)
+        good = self.window - LOCK_MARGIN <= counted <= self.window + LOCK_MARGIN
+        self.windows.append((cycle, counted))
+        if self.locked_at >= 0:
+            if active or not good:
+                self.lost_at = cycle
+        elif self.clean and not active and good:
+            self.locked_at = cycle
+        elif cycle == self.timeout - 1:
+            self.timed_out_at = cycle
+        self.start_count = count
+        self.clean = True
+
+
 @dataclass
 class Trace:
     ref: list = field(default_factory=list)  # reference edge times
@@ -112,6 +172,9 @@ class Trace:
     active: list = field(default_factory=list)  # hlp_act during each cycle
     pulses: list = field(default_factory=list)  # helper pulses ending in each cycle
     locked_at: int = -1  # cycle at which lock is declared
+    lost_at: int = -1  # cycle at which the logic drops lock again
+    timed_out_at: int = -1  # cycle of the acquisition time-out, with no lock declared
+    windows: list = field(default_factory=list)  # (cycle, divided count) at each lock window's end
 
     def phase_error(self, tref):
         """Divided minus reference at each reference edge, from the nearest divided edge within half a cycle."""
@@ -125,25 +188,30 @@ class Trace:
 
 
 def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, helper_enabled=True,
-             lock_window=64, active=False):
+             lock_window=64, active=False, timeout=TIMEOUT):
     """Run the loop for a number of reference cycles from vctrl = x = vtune and a ring phase (cycles).
 
-    ref_offset(k) gives reference edge k's shift from its grid in seconds. Lock is declared after lock_window
-    cycles with hlp_act low and the divided count within one of the window, as the control logic does.
+    ref_offset(k) gives reference edge k's shift from its grid in seconds. Cycle 0 is the first with the loops
+    closed, and lock is declared as the control logic declares it (LockDetector), on the divided count and
+    hlp_act that its falling-edge synchronisers pass on, each read 1.5 cycles before the edge that uses it.
     """
     # the run starts half a cycle early, so that a divided edge just before the first reference edge is seen
     voltages = np.full(3, float(vtune))
     early = plant.tref / 2
-    state = {"time": -early, "theta": float(phase) - float(plant.ring.frequency(plant.band, vtune)) * early,
-             "inner": active, "activity": False}
+    start_frequency = float(plant.ring.frequency(plant.band, vtune))
+    state = {"time": -early, "theta": float(phase) - start_frequency * early, "inner": active, "activity": False}
     next_div = [(np.floor(state["theta"] / plant.modulus) + 1) * plant.modulus]
     trace = Trace()
     raw = {"up": None, "dn": None}  # start of a raw PFD pulse that is still high
     zone = {}
     delivered = {"up": 0.0, "dn": 0.0}
     pending = []  # (time, into vctrl, out of x)
-    quiet = 0
-    counts = []
+    detector = LockDetector(lock_window, timeout)
+
+    # the first window's count starts 2.5 cycles before the run, and the ring is taken to run at its
+    # starting frequency over the two cycles that the run does not hold
+    before = 2 * plant.tref * start_frequency
+    earlier_edges = int(np.floor(state["theta"] / plant.modulus) - np.floor((state["theta"] - before) / plant.modulus))
 
     def frequency(voltage):
         return float(plant.ring.frequency(plant.band, voltage))
@@ -256,15 +324,16 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
             q1, q2 = plant.pump.charges(offset, period)
             pending.append((edge + plant.pump.pulse_centre, q1, q2))
 
-        # lock: hlp_act low and the divided count within one of the window
-        counts.append(len(trace.div))
-        quiet = quiet + 1 if not state["inner"] else 0
-        if trace.locked_at < 0 and quiet >= lock_window and cycle >= lock_window:
-            if abs(counts[-1] - counts[-1 - lock_window] - lock_window) <= 1:
-                trace.locked_at = cycle
+        # lock test on what the synchronisers pass on
+        sampled = edge - 1.5 * plant.tref
+        count = earlier_edges + bisect.bisect_right(trace.div, sampled)
+        seen_active = trace.active[cycle - 2] if cycle >= 2 else active
+        detector.edge(count, seen_active)
 
     # half a cycle more, so that the last reference edge has its divided edge
     advance(trace.ref[-1] + plant.tref / 2)
+    trace.locked_at, trace.lost_at, trace.timed_out_at = detector.locked_at, detector.lost_at, detector.timed_out_at
+    trace.windows = detector.windows
     return trace
 
 

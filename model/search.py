@@ -44,12 +44,19 @@ def search(ring, modulus, tref, phase=0.0, vtune_error=0.0):
     return min(choices, key=distance), counts
 
 
+def other_up(band, counts):
+    """Whether the other band of the bracketing pair lies above the picked one, which the logic keeps for the
+    time-out's step when the lock window counts exactly."""
+    kept = max((candidate for candidate, (value, window) in counts.items() if value <= window), default=0)
+    return band == kept
+
+
 def sweep(ring, modulus, tref, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune_error=0.0):
     """Every search over ring offsets spanning one band step, divided-clock phases and hold residuals.
 
     The ring is scaled by (f[b+1] / f[b]) ** (k / offsets) about its own table, which moves the target across
-    one whole band step. Each result holds the scale, the phase, the picked band and the target's vtune in it
-    (None outside the window).
+    one whole band step. Each result holds the scale, the phase, the picked band, whether the other bracketing
+    band lies above it, and the target's vtune in it (None outside the window).
     """
     target = modulus / tref
     steps = [float(ring.frequency(band + 1, ring.vmid) / ring.frequency(band, ring.vmid)) for band in range(15)]
@@ -60,8 +67,9 @@ def sweep(ring, modulus, tref, offsets=64, phases=(0.0, 0.25, 0.5, 0.75), vtune_
         scaled = ring.scaled(scale)
         for phase in phases:
             for error in sorted({vtune_error, -vtune_error}):
-                band, _ = search(scaled, modulus, tref, phase, error)
+                band, counts = search(scaled, modulus, tref, phase, error)
                 results.append({"offset": index, "scale": scale, "phase": phase, "band": band,
+                                "other_up": other_up(band, counts),
                                 "margin_pct": scaled.margin_pct(band, target), "vtune": scaled.vtune_for(band, target)})
     return results
 

@@ -4,8 +4,14 @@ import numpy as np
 import pytest
 
 from andsam_meas.runner import Failed
-from model import bench, handoff_budget
+from model import bench, cycles, handoff_budget
+from model.ring import RingTable
 from test_model_cycles import FILTER, RING, WIDTHS
+
+CODES = [3] * 16
+TREF = 25e-9
+SEARCH_END = 1e-6 + 288 * TREF
+
 
 def pump_data(kt1, period):
     offsets = np.linspace(-period / 2, period / 2, 41)[:-1]
@@ -50,3 +56,49 @@ def test_a_run_folder_with_both_frequencies_loads(tmp_path):
     (tmp_path / "measured.json").write_text(json.dumps(measured()))
     data, ring, _ = handoff_budget.load(tmp_path)
     assert bench.pumps_for(data, 20)["tap_period"] == pytest.approx(1.25e-9)
+
+
+def timed_out(windows, at=479):
+    trace = cycles.Trace()
+    trace.windows, trace.timed_out_at = windows, at
+    return trace
+
+
+def test_band_step_follows_the_last_window_before_the_time_out():
+    assert bench.band_step(timed_out([(383, 60), (447, 63)]), other_up=False) == 1
+    assert bench.band_step(timed_out([(383, 60), (447, 66)]), other_up=True) == -1
+    assert bench.band_step(timed_out([(447, 64)]), other_up=True) == 1
+    assert bench.band_step(timed_out([(447, 64)]), other_up=False) == -1
+    # a window that ends on the time-out's own edge comes too late for the step
+    assert bench.band_step(timed_out([(319, 158), (479, 170)]), other_up=False, lock_window=160) == 1
+    with pytest.raises(ValueError):
+        bench.band_step(timed_out([(63, 64)], at=-1), other_up=True)
+
+
+def flattened(bands, frequency):
+    """The test ring with the given bands all but stuck at one frequency."""
+    points = [(band, vtune, frequency * (1 + 1e-4 * (vtune - 0.9)) if band in bands
+               else float(RING.frequency(band, vtune))) for band in range(16) for vtune in (0.6, 0.9, 1.2)]
+    return RingTable(points, vmid=0.9)
+
+
+def test_a_band_that_cannot_lock_is_stepped_once_after_the_time_out():
+    # band 9 stuck fast: time-out at 480 cycles, 18 cycles of held step, then band 8 locks at its first window
+    value, locked, timeouts = bench.lock_time(measured(), flattened({9}, 1.1e9), FILTER, 9, 25, CODES, 0.9, True)
+    assert locked
+    assert timeouts == [(9, 8)]
+    assert value == pytest.approx(SEARCH_END + (480 + 18 + 64) * TREF)
+    # stuck slow, up
+    value, locked, timeouts = bench.lock_time(measured(), flattened({7}, 0.9e9), FILTER, 7, 25, CODES, 0.9, False)
+    assert (locked, timeouts) == (True, [(7, 8)])
+
+
+def test_a_second_time_out_is_a_calibration_failure():
+    value, locked, timeouts = bench.lock_time(measured(), flattened({8, 9}, 1.1e9), FILTER, 9, 25, CODES, 0.9, True)
+    assert not locked
+    assert timeouts == [(9, 8), (8, 7)]
+    assert value == pytest.approx(SEARCH_END + (480 + 18 + 480) * TREF)
+    # band 0 running fast has no band to step to
+    value, locked, timeouts = bench.lock_time(measured(), flattened({0}, 1.1e9), FILTER, 0, 25, CODES, 0.9, False)
+    assert (locked, timeouts) == (False, [(0, -1)])
+    assert value == pytest.approx(SEARCH_END + 480 * TREF)

@@ -24,9 +24,94 @@ def plant(phase=0.0):
 def test_locked_loop_stays_locked():
     trace = cycles.simulate(plant(), 120, 0.9)
     errors = trace.phase_error(25e-9)
-    assert trace.locked_at == 64
+    # the first window ends on the 64th edge after the search's last, which is the run's cycle 63
+    assert trace.locked_at == 63
+    assert trace.windows == [(63, 64)]
+    assert trace.lost_at == -1
     assert sum(trace.pulses) == 0
     assert np.nanmax(np.abs(errors)) < 5e-12
+
+
+@pytest.mark.parametrize("window", [16, 160])
+def test_locked_loop_locks_at_its_first_window(window):
+    assert cycles.simulate(plant(), window + 10, 0.9, lock_window=window).locked_at == window - 1
+
+
+@pytest.mark.parametrize("phase", [-2.2, 1.9, 1.95, -1.95])
+def test_lock_waits_for_the_window_after_the_synchronised_activity(phase):
+    # starts whose helper burst ends on cycles 56, 63, 61 and 62, near the first window's end
+    trace = cycles.simulate(plant(), 300, 0.9, phase=phase)
+    last = max(cycle for cycle, active in enumerate(trace.active) if active)
+    # the logic reads hlp_act two edges late, so the first clean window starts at or after last + 3
+    clean = -(-(last + 3) // 64)
+    assert trace.locked_at == 64 * (clean + 1) - 1
+
+
+def test_a_ring_off_frequency_times_out_and_never_locks():
+    # 1.18 GHz against 1.0 GHz: 75.52 divided edges in each window of 64
+    trace = cycles.simulate(plant(), 600, 1.2, ss_enabled=False, helper_enabled=False)
+    assert trace.locked_at == -1
+    assert trace.timed_out_at == 479
+    assert [cycle for cycle, _ in trace.windows] == [64 * k - 1 for k in range(1, 8)]
+    assert {count for _, count in trace.windows} <= {75, 76}
+
+
+def feed(detector, cycles_fed, rate=1.0, active=()):
+    for cycle in range(cycles_fed):
+        detector.edge(int((cycle + 1) * rate), cycle in active)
+
+
+@pytest.mark.parametrize("window", [16, 64, 160])
+def test_lock_is_declared_at_the_end_of_an_aligned_window(window):
+    detector = cycles.LockDetector(window)
+    feed(detector, 2 * window)
+    assert detector.locked_at == window - 1
+
+
+@pytest.mark.parametrize("busy", [0, 40, 63])
+def test_activity_anywhere_in_a_window_holds_lock_to_the_next(busy):
+    detector = cycles.LockDetector(64)
+    feed(detector, 200, active={busy})
+    assert detector.locked_at == 127
+
+
+@pytest.mark.parametrize("count, locks", [(65, True), (63, True), (66, False), (62, False)])
+def test_count_within_one_of_the_window(count, locks):
+    detector = cycles.LockDetector(64)
+    feed(detector, 600, rate=count / 64)
+    assert detector.locked_at == (63 if locks else -1)
+    assert detector.timed_out_at == (-1 if locks else 479)
+
+
+def test_time_out_ends_the_acquisition():
+    # quiet from cycle 470 on: the window of 512 to 575 would pass, after the time-out at 479
+    detector = cycles.LockDetector(64)
+    feed(detector, 600, active=set(range(470)))
+    assert detector.timed_out_at == 479
+    assert detector.locked_at == -1
+    # a window that ends on the time-out's edge is tested first
+    detector = cycles.LockDetector(160)
+    feed(detector, 600, active=set(range(320)))
+    assert detector.locked_at == 479
+    assert detector.timed_out_at == -1
+
+
+def test_activity_or_a_bad_count_after_lock_drops_it():
+    detector = cycles.LockDetector(64)
+    feed(detector, 200, active={100})
+    assert (detector.locked_at, detector.lost_at) == (63, 100)
+    detector = cycles.LockDetector(64)
+    for cycle in range(200):
+        detector.edge(cycle + 1 + (3 if cycle >= 100 else 0), False)
+    assert (detector.locked_at, detector.lost_at) == (63, 127)
+
+
+@pytest.mark.parametrize("window", [15, 161, "64", None])
+def test_windows_that_the_register_refuses_are_an_error(window):
+    with pytest.raises(ValueError):
+        cycles.LockDetector(window)
+    with pytest.raises(ValueError):
+        cycles.simulate(plant(), 10, 0.9, lock_window=window)
 
 
 def test_step_response_returns_to_the_reference():

@@ -189,8 +189,8 @@ The `model` bench runs, through the corner's header and netlist, the ring bench'
 sspd with a stand-in tap at every pump code, the detector deck (`benches/detector.spice`, the ring with its loop
 loads as the sspd's tap, which scales the stand-in's gains to the real ring's), the helper, dead-zone and
 filter-hold decks, and the jitter's `.noise` and impulse-sensitivity runs. The stand-in and detector runs are made
-with the tap at 1.0 GHz and again at 0.8 GHz, and each lock point takes the pair at its own N.
-`doc/model.md` gives its method.
+with the tap at 1.0 GHz and again at 0.8 GHz, and each lock point takes the pair at its own N. The model declares
+lock by the sequencer's aligned windows and time-out. `doc/model.md` gives its method.
 
 The whole-loop run takes the band that the logic's search picks from ring-only runs with the real loads, measures
 the pumps at the table's code and the detector with the tap at N x fref, the filter, the dead zones and the helper,

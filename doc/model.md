@@ -78,8 +78,17 @@ band's f(vtune). At each reference edge the sampler reads the tap's offset from 
 the reference with the divided edges, which fall where the ring's phase passes a multiple of N. Each raw pulse
 loses the dead zone of the present state (inner while `hlp_act` is high) and delivers the measured charge for
 the width that is left, into vctrl and out of x, cycle by cycle while it lasts. `hlp_act` for a cycle is the
-helper's activity in the cycle before, and lock is declared as the logic declares it: 64 cycles with `hlp_act`
-low and the divided count within one of the window.
+helper's activity in the cycle before.
+
+Lock is declared by the sequencer's rules (`cycles.LockDetector`). The run's cycle 0 is the first reference edge
+with the loops closed, one edge after the search's last window ends, which is where the logic starts its first
+lock window and its 480-cycle time-out. Windows are aligned, 64 cycles long by the register's default, so they
+end on cycles 63, 127 and so on. A window passes when no edge in it saw `hlp_act` and its divided count is
+within one of its length, and lock is declared on its last edge. The logic reads the divided count and
+`hlp_act` through two flip-flops on the falling reference edge, so the model takes each 1.5 cycles before the
+edge that uses it. The first window's count begins 2.5 cycles before the run, where the ring is taken to run at
+its starting frequency. A time-out without lock ends the run's lock test, and so does a loss of lock, which
+the logic declares on any `hlp_act` or on a window whose count is off by more than one.
 
 ## Search, lock time and hand-off
 
@@ -90,14 +99,19 @@ prediction on the three corners' ring tables. The search margin is the lowest ma
 picked band over 64 ring offsets that span one band step, four divided-clock phases and a hold residual of
 +-1 mV, which the measured hold settling allows once the 1 us bias start has passed.
 
-The cold start is the bias start, the search's 288 cycles, then the cycle-by-cycle loop from vtune at either
-end of the control window until lock is declared, in the band that the search picks and in the lowest-gain band
-that holds the target.
+The cold start is the bias start, the search's 288 cycles, then the cycle-by-cycle loop from vmid until lock is
+declared, in the band that the search picks, for the two searches of the sweep that leave the target at the
+lowest and the highest vtune. A time-out steps the band as the logic does, up when the last window counted slow,
+down when fast, and towards the search's other bracketing band when the count was exact. Acquisition then
+starts again from vmid 18 cycles later (hold, the band's load and 16 settling cycles). A second time-out, or a
+step past band 0 or 15, is a calibration failure, and the figure is then the time of the failure, a lower
+bound.
 
 The hand-off sweep starts the cycle-by-cycle loop at the target's vtune with the phase error beyond the outer
 zone by 16 steps over one ring period, from either side, with the tap's lock points placed at 8 positions over
 one ring period against the PFD's zero (the divider-to-sampler delay), at N = 20 and 25. A start fails when lock
-is not declared within 480 cycles or the helper acts after it has been.
+is not declared before the time-out, when the logic drops it again, or when the helper acts after it has been
+declared.
 
 ## Pump table
 
