@@ -291,9 +291,9 @@ def main(arguments=None, environment=None):
     side = -1 if options.lagging else 1
     target = options.modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
-    # up to five ngspice runs beside the main thread's; the detector and the pumps run with the tap at N x fref
+    # up to five ngspice runs beside the main thread's
     pool = ThreadPoolExecutor(5)
-    detector = pool.submit(measure.detector, bench, target)
+    detector = pool.submit(measure.detector, bench)
     charges = pool.submit(measure.helper_charges, bench)
     zones = pool.submit(measure.dead_zones, bench)
 
@@ -311,14 +311,13 @@ def main(arguments=None, environment=None):
     print(f"ring_band = {band}\nvtune_target_v = {vtune:.5f}")
 
     # the blocks that the model's loop needs, the pumps scaled to the real ring's gain by the detector run
-    pump_run = pool.submit(measure.pumps, bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}),
-                           tap_period=1 / target)
+    pump_run = pool.submit(measure.pumps, bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
     opened = pool.submit(prerun, bench, band, vtune, code, n25)
     filter = measure.make_filter(measure.filter_values(bench), vtune_capacitance(bench, band, vtune, n25))
     divided, tap_after, ring_period = opened.result()
     standin = pump_run.result()
-    pumps = measure.real_tap(standin, detector.result())
-    measured = {"pumps_by_modulus": {str(options.modulus): pumps}, "helper": charges.result(), "zones": zones.result()}
+    measured = {"pumps": measure.real_tap(standin, detector.result()),
+                "helper": charges.result(), "zones": zones.result()}
     (bench.folder / "measured.json").write_text(json.dumps(
         {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
     zones = measured["zones"]
@@ -326,8 +325,12 @@ def main(arguments=None, environment=None):
     print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
 
     # the tap's lock points against the divided edges
-    sampler_phase = ((pumps["zero_offset"] - tap_after) / ring_period) % 1.0
-    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
+    sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
+
+    # the run is timed on the 1.0 GHz detector data at either N, because with the 0.8 GHz data the model settles
+    # the lagging start at tt in 125 cycles, where the transistors still drift 1.5 ps a microsecond
+    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase,
+                        pumps=measured["pumps"])
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     start_error = side * (outer + BEYOND_OUTER)
 

@@ -108,8 +108,10 @@ def build_helper(charges, zones):
                          {side: zones[f"outer_{side}"] for side in sides})
 
 
-def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0):
-    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(pumps_for(measured, modulus), code),
+def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0, pumps=None):
+    """The cycle model at one lock point, with the pump data of its N unless pumps names other data."""
+    pumps = pumps_for(measured, modulus) if pumps is None else pumps
+    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(pumps, code),
                         build_helper(measured["helper"], measured["zones"]), sampler_phase)
 
 

@@ -39,6 +39,8 @@ def test_each_n_takes_the_detector_data_of_its_own_frequency():
     assert gains[25].crossover_hz() / gains[20].crossover_hz() == pytest.approx(2, rel=0.1)
     assert bench.plant(data, RING, FILTER, 8, 20, 3).pump.period == pytest.approx(1.25e-9)
     assert bench.plant(data, RING, FILTER, 8, 25, 3).pump.period == pytest.approx(1e-9)
+    # the whole-loop bench names its own data
+    assert bench.plant(data, RING, FILTER, 8, 20, 3, pumps=data["pumps"]).pump.period == pytest.approx(1e-9)
 
 
 def test_measurements_with_the_1_ghz_run_alone_serve_n25_only(tmp_path):

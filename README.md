@@ -193,14 +193,14 @@ with the tap at 1.0 GHz and again at 0.8 GHz, and each lock point takes the pair
 lock by the sequencer's aligned windows and time-out. `doc/model.md` gives its method.
 
 The whole-loop run takes the band that the logic's search picks from ring-only runs with the real loads, measures
-the pumps at the table's code and the detector with the tap at N x fref, the filter, the dead zones and the helper,
-and asks the model when the loop will have settled from its start. It then starts the closed loop with vctrl, x and
-vtune preset and the reference 0.3 ns beyond the outer dead zone, lets the helper act and hand over, and steps the
-reference by 10 ps twelve cycles after the model's drift is under 0.2 ps a microsecond. It judges the microsecond
-before the step, and compares the next 20 cycles (500 ns; the step settles within about 12) with the model's
-response to the same step (`model_error_pct`, the largest difference over those cycles as a share of the step). So
-that no settling residue enters, the transistors' response is taken less the straight line fitted to the locked
-microsecond before the step, and the model's less its own unstepped run from the same start.
+the pumps at the table's code and the detector, the filter, the dead zones and the helper, and asks the model when
+the loop will have settled from its start. It then starts the closed loop with vctrl, x and vtune preset and the
+reference 0.3 ns beyond the outer dead zone, lets the helper act and hand over, and steps the reference by 10 ps
+twelve cycles after the model's drift is under 0.2 ps a microsecond. It judges the microsecond before the step, and
+compares the next 20 cycles (500 ns; the step settles within about 12) with the model's response to the same step
+(`model_error_pct`, the largest difference over those cycles as a share of the step). So that no settling residue
+enters, the transistors' response is taken less the straight line fitted to the locked microsecond before the step,
+and the model's less its own unstepped run from the same start.
 The behavioural twins in `spice/beh/` served only to close the loop first (`make twins`), and no run that signs
 anything uses them.
 

@@ -589,6 +589,17 @@ cycles (500 ns) where it took 40; the step settles within about 12 at every corn
 under 0.5 ps from the eighth; `signoff sim ... loop --corner ss`, 2026-12-22, 03:34 UTC, 223 cycles, -0.82 ppm,
 17 pulses then none, model 4.30 %, spur -40.19 dBc).
 
+**Timing the lagging run on the 0.8 GHz detector data left it unsettled (open).** With the detector measured at
+0.8 GHz, the model hands the lagging N = 20 start at tt off in one pass and settles in 125 cycles, against 164
+with the 1.0 GHz data. The transistor loop still takes two passes (17 helper pulses, hand-off at 0.98 us), so
+over the microsecond before cycle 137 it drifted -1.55 ps/us against the row's 0.2, where the run to cycle 176
+reads 0.044 (`signoff sim signoff/andsam.toml loop_lagging --corner tt`, 2026-12-22, both runs). The whole-loop
+bench therefore times its run on the 1.0 GHz data at either N, while the model bench's N = 20 figures use the
+0.8 GHz data. The model's characteristic beyond its linear part is larger than the real ring's, which fits the
+single pass: scaled to the real ring's slope, the stand-in tap's characteristic reaches +30 fC at 0.8 GHz and
++22 fC at 1.0 GHz, where the detector deck's coarse sweep on the real ring reads at most +21 and +11 fC over its
+100 ps steps (model bench at tt, 2026-12-22).
+
 **A lower priority held the model bench at 23 of its 30 minutes.** So that the whole-loop transients would not
 share the processor with the model bench's five runs, the clean-clone CI of 2026-12-22 (06:12 UTC) ran the model
 bench at nice 10; it then took 23.0 to 23.6 minutes against its 30-minute time-out, where it had taken 16 to 17

@@ -51,7 +51,9 @@ same error at N = 20, while the sub-sampling loop captures more, because the det
 | tt | 20 | 7 | 4341 | 6061 | 1.40 |
 | ss | 20 | 13 | 3135 | 5690 | 1.82 |
 
-The budget still fails at both, by a factor of 2.8 to 3.6 against its target.
+The budget still fails at both, by a factor of 2.8 to 3.6 against its target. The captured figures rest on the
+stand-in tap's characteristic beyond its linear part, which is larger than the real ring's, and the transistor
+loop's lagging start at N = 20 still takes two passes (Design failures, section Whole loop).
 
 ## Levers
 
