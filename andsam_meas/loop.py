@@ -328,7 +328,11 @@ def main(arguments=None, environment=None):
 
     # the tap's lock points against the divided edges
     sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
-    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase)
+
+    # the run is timed on the 1.0 GHz detector data at either N, because with the 0.8 GHz data the model settles
+    # the lagging start at tt in 125 cycles, where the transistors still drift 1.5 ps a microsecond
+    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase,
+                        pumps=measured["pumps"])
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     start_error = side * (outer + BEYOND_OUTER)
 

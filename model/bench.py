@@ -24,7 +24,7 @@ TREF = 1 / REFERENCE_HZ
 MODULI = (20, 25)
 SHORT_PULSES = (60e-12, 300e-12)  # the hand-off's last helper pulses
 BIAS_START = 1e-6
-LOCK_LIMIT_CYCLES = 800
+HELD_STEP_CYCLES = 18  # from the time-out's edge: hold asserted, the band loaded, 16 settling cycles
 SWEEP_PHASES = 16
 SWEEP_DELAYS = 8
 
@@ -40,6 +40,21 @@ def lock_points(ring):
     if not points:
         raise Failed("no band holds 0.8 or 1.0 GHz inside the control window")
     return points
+
+
+def pumps_for(measured, modulus):
+    """The pump data measured with the ring's tap at N x fref.
+
+    Runs made before the detector was also run at 0.8 GHz hold the 1.0 GHz data alone, under "pumps", and
+    serve N = 25 only.
+    """
+    by_modulus = measured.get("pumps_by_modulus")
+    if by_modulus is None and modulus == 25:
+        return measured["pumps"]
+    if by_modulus is None or str(modulus) not in by_modulus:
+        raise Failed(f"the measurements hold no detector data with the tap at {modulus * REFERENCE_HZ / 1e9:g} GHz "
+                     f"for N = {modulus}; run the model bench again")
+    return by_modulus[str(modulus)]
 
 
 def pump_at(pumps, code):
@@ -81,7 +96,7 @@ def build_pump(pumps, code):
     return cycles.Pump(offsets, np.asarray(shape["q1"])[order], np.asarray(shape["q2"])[order],
                        scale=kt1 / pumps["kt1"][base],
                        alpha_scale=(kt2 / kt1) / (pumps["kt2"][base] / pumps["kt1"][base]),
-                       pulse_centre=centre, period=measure.TAP_PERIOD)
+                       pulse_centre=centre, period=pumps.get("tap_period", measure.TAP_PERIOD))
 
 
 def build_helper(charges, zones):
@@ -94,34 +109,66 @@ def build_helper(charges, zones):
                          {side: charges["near"][side] for side in sides})
 
 
-def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0):
-    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(measured["pumps"], code),
+def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0, pumps=None):
+    """The cycle model at one lock point, with the pump data of its N unless pumps names other data."""
+    pumps = pumps_for(measured, modulus) if pumps is None else pumps
+    return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(pumps, code),
                         build_helper(measured["helper"], measured["zones"]), sampler_phase)
 
 
-def lock_time(measured, ring, filter, band, modulus, code, vtune):
-    """Cold start: bias start, the search's 288 cycles, then acquisition from vtune until lock is declared."""
-    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code), LOCK_LIMIT_CYCLES, vtune)
-    if trace.locked_at < 0:
-        return None
-    return BIAS_START + search.total_cycles() * TREF + (trace.locked_at + 1) * TREF
+def band_step(trace, other_up, lock_window=64):
+    """The time-out's band step: up when the last lock window before it counted slow, down when fast, and
+    towards the search's other bracketing band when the count was exact."""
+    counts = [count for cycle, count in trace.windows if cycle < trace.timed_out_at]
+    if trace.timed_out_at < 0 or not counts:
+        raise ValueError("the run has no time-out after a lock window, so there is no band step")
+    if counts[-1] != lock_window:
+        return 1 if counts[-1] < lock_window else -1
+    return 1 if other_up else -1
+
+
+def lock_time(measured, ring, filter, band, modulus, codes, vtune, other_up):
+    """Cold start: bias start, the search's 288 cycles, then acquisition from vtune until lock is declared.
+
+    A time-out asserts hold and steps the band once, and acquisition starts again from vmid after the held
+    settle; a second time-out is a calibration failure. Returns the time at which lock is declared or the
+    failure flagged, whether lock was declared, and the time-outs as (band, band stepped to).
+    """
+    elapsed = BIAS_START + search.total_cycles() * TREF
+    timeouts = []
+    while True:
+        trace = cycles.simulate(plant(measured, ring, filter, band, modulus, codes[band]), cycles.TIMEOUT, vtune)
+        if trace.locked_at >= 0:
+            return elapsed + (trace.locked_at + 1) * TREF, True, timeouts
+        elapsed += cycles.TIMEOUT * TREF
+        step = band_step(trace, other_up)
+        timeouts.append((band, band + step))
+        if len(timeouts) > 1 or not 0 <= band + step < ring.BANDS:
+            return elapsed, False, timeouts
+
+        # the held settle leaves vctrl, x and vtune at vmid
+        band += step
+        vtune = ring.vmid
+        elapsed += HELD_STEP_CYCLES * TREF
 
 
 def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start):
     """A start beyond the outer zone, a fraction of a ring period further out, from one side.
 
     side +1 starts with the reference leading (up pulses), -1 lagging. delay places the tap's lock points
-    against the PFD's zero, in ring cycles. Fails when lock is not declared, or the helper acts after it is.
+    against the PFD's zero, in ring cycles. Fails when lock is not declared before the time-out, when the logic
+    drops it again, or when the helper acts after it is declared.
     """
     zones = measured["zones"]
     period = 1 / float(ring.frequency(band, vtune))
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     error = side * (outer + start * period)
-    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), 480, vtune,
+    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), cycles.TIMEOUT, vtune,
                             phase=-error / period)
     errors = trace.phase_error(TREF)
     final = errors[-20:]
-    failed = trace.locked_at < 0 or any(trace.pulses[trace.locked_at:]) or not np.all(np.isfinite(final))
+    failed = (trace.locked_at < 0 or trace.lost_at >= 0 or any(trace.pulses[trace.locked_at:])
+              or not np.all(np.isfinite(final)))
     if failed:
         return True, np.nan
     # the largest swing past the phase where the loop ends, against the side it started from
@@ -133,12 +180,15 @@ def main():
     started = time.process_time()
     runner = Runner()
 
-    # block measurements, four ngspice runs beside the main thread's; the detector run is the longest
+    # block measurements, four ngspice runs at a time beside the main thread's; the two detector runs are the
+    # longest, so they go first
     pool = ThreadPoolExecutor(4)
-    detector = pool.submit(measure.detector, runner)
+    detectors = {25: pool.submit(measure.detector, runner)}
+    detectors[20] = pool.submit(measure.detector, runner, 20 * REFERENCE_HZ, "detector_n20")
     charges = pool.submit(measure.helper_charges, runner)
     zones = pool.submit(measure.dead_zones, runner)
     hold = pool.submit(measure.hold_settling, runner)
+    standin_n20 = pool.submit(measure.pumps, runner, tap_period=1 / (20 * REFERENCE_HZ), suffix="_n20")
     ring, ring_input = measure.ring_table(runner)
     codes = table.read(runner.root / table.PACKAGE)
 
@@ -149,20 +199,23 @@ def main():
 
     values = measure.filter_values(runner)
     filter = measure.make_filter(values, ring_input)
-    pumps = measure.pumps(runner)
-    found = detector.result()
+    standins = {25: measure.pumps(runner), 20: standin_n20.result()}
+    found = {modulus: job.result() for modulus, job in detectors.items()}
+    pumps = {str(modulus): measure.real_tap(standins[modulus], found[modulus]) for modulus in MODULI}
     measured = {"corner": runner.corner, "vdd": runner.vdd, "temperature": runner.temperature,
                 "ring": json.loads(ring.to_json()), "ring_input": ring_input, "filter": values,
-                "pumps": measure.real_tap(pumps, found), "helper": charges.result(),
+                "pumps": pumps["25"], "pumps_by_modulus": pumps, "helper": charges.result(),
                 "zones": zones.result(), "hold_settle": hold.result()}
     (runner.folder / "measured.json").write_text(json.dumps(measured, indent=1))
 
     print(f"filter: R1 {values['r1']:.5g} ohm, C1 {values['c1'] * 1e12:.4g} pF, C2 {values['c2'] * 1e12:.4g} pF, "
           f"R3 {values['r3']:.5g} ohm, C3 {values['c3'] * 1e15:.4g} fF with the ring's {ring_input * 1e15:.4g} fF")
-    standin = measured["pumps"]["real_tap"]
-    print(f"detector on the real ring at code {measure.SHAPE_CODE}: Kt1 {found['kt1_ua']:.1f} uA, Kt2 {found['kt2_ua']:.1f} uA, "
-          f"C1 multiplication {found['c1_mult']:.3f}, balance {found['balance_ps']:.1f} ps from CP1's zero; "
-          f"the stand-in tap read {standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
+    for modulus in MODULI:
+        figures, standin = found[modulus], pumps[str(modulus)]["real_tap"]
+        print(f"detector on the real ring at {modulus * REFERENCE_HZ / 1e9:.1f} GHz, code {measure.SHAPE_CODE}: "
+              f"Kt1 {figures['kt1_ua']:.1f} uA, Kt2 {figures['kt2_ua']:.1f} uA, C1 multiplication {figures['c1_mult']:.3f}, "
+              f"balance {figures['balance_ps']:.1f} ps from CP1's zero; the stand-in tap read "
+              f"{standin['standin_kt1'] * 1e6:.1f} and {standin['standin_kt2'] * 1e6:.1f} uA")
     print("pump table: " + " ".join(map(str, codes)))
     evaluate(measured, ring, filter, codes)
     random_jitter(runner, measured, ring, filter, codes, bands, [job.result() for job in noise_data])
@@ -197,7 +250,7 @@ def random_jitter(runner, measured, ring, filter, codes, bands, data):
     and the ring's impulse sensitivity function, never from a transient, which ngspice runs without noise."""
     results = []
     for (modulus, band, vtune), measured_noise in zip(bands, data):
-        sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, codes[band])
+        sub = sub_sampling_loop(filter, ring, pumps_for(measured, modulus), band, vtune, codes[band])
         result = noise.jitter(measured_noise, sub, modulus * REFERENCE_HZ, runner.temperature + 273.15)
         results.append(result)
         split = ", ".join(f"{name} {value:.2f}" for name, value in sorted(result["jitter_ps_by_source"].items(),
@@ -216,7 +269,7 @@ def evaluate(measured, ring, filter, codes):
     widest = None
     for modulus, band, vtune in points:
         code = codes[band]
-        sub = sub_sampling_loop(filter, ring, measured["pumps"], band, vtune, code)
+        sub = sub_sampling_loop(filter, ring, pumps_for(measured, modulus), band, vtune, code)
         crossover = sub.crossover_hz()
         print(f"point: N {modulus} band {band} vtune {vtune:.4f} V code {code} Kvco/f {sub.kvco_over_f:.3f}/V "
               f"Kt {sub.gain * 1e6:.1f} uA CP2 share {sub.alpha:.3f}")
@@ -252,12 +305,15 @@ def evaluate(measured, ring, filter, codes):
             raise Failed(f"no search at N = {modulus} leaves the target inside the picked band's window")
         for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
             scaled = ring.scaled(case["scale"])
-            value = lock_time(measured, scaled, filter, case["band"], modulus, codes[case["band"]], ring.vmid)
+            value, locked, timeouts = lock_time(measured, scaled, filter, case["band"], modulus, codes, ring.vmid,
+                                                case["other_up"])
             print(f"cold start: N {modulus} band {case['band']}, target at vtune {case['vtune']:.3f} V, from vmid")
-            if value is None:
-                # a start that never locks is a result, judged by the row, so the figure is the run's end
-                value = BIAS_START + (search.total_cycles() + LOCK_LIMIT_CYCLES) * TREF
-                print(f"no lock in {LOCK_LIMIT_CYCLES} cycles: the figure below is the end of the run, a lower bound")
+            for old, new in timeouts:
+                print(f"time-out in band {old}: the logic steps to band {new}" if 0 <= new < ring.BANDS
+                      else f"time-out in band {old}: no band to step to")
+            if not locked:
+                # a start that never locks is a result, judged by the row, so the figure is where the logic gives up
+                print("no lock: the logic flags a calibration failure, and the figure below is a lower bound")
             print(f"lock_time_us = {value * 1e6:.3f}")
 
     # hand-off over start phases on both sides and the divider-to-sampler delay
