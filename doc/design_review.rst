@@ -174,9 +174,10 @@ entry of ``signoff/pending`` that stands until its part is built.
        slips and the helper takes a second pass. The schematic detector passes the model's sweep only because its
        lopsided characteristic brakes a slip in one direction, and the drawn block fails it at ss.
      - The hand-off works by chance, and the whole loop at ss runs 229 reference cycles for the second pass.
-     - Pending: a hand-off budget on paper (Hand-off budget), which finds the helper leaving 5,300 to 6,300 ppm
-       against 2,200 to 3,900 ppm that the sub-sampling loop captures alone. The circuit change that meets it is
-       not built.
+     - Pending: a hand-off budget on paper (Hand-off budget), which found the helper leaving 5,300 to 6,300 ppm
+       against 2,200 to 3,900 ppm that the sub-sampling loop captures alone. The helper now takes back nearly all
+       of its charge inside the outer zone (near units in ``pfd_dz`` and ``helper_cp``), which halves what it
+       leaves, but the budget is still missed (attempts on handoff_share, 1 to 5). The capture side is not changed.
      - Row ``handoff_share`` (at most 0.5, model, every corner, N = 20 and 25), pending as
        ``andsam:spec:handoff_share``, and the model's ``handoff_sweep``.
    * - 21

@@ -29,27 +29,27 @@ Results
 
 The datasheet (`doc/datasheet.md`) gives every row of the specification and the project's own rows with its limit,
 its figure at tt, ss and ff, its margin and its view, from one run: a clean-clone `.ci/run`
-(`signoff run signoff/andsam.toml`, whole) of commit ca08855 on 2026-12-22, started 15:45 UTC, whose console
-output is kept in `doc/runs/ci-2026-12-22-1545.log`. Every figure is from the schematic view (no block is drawn in
+(`signoff run signoff/andsam.toml`, whole) of commit 28762cf on 2026-12-22, started 21:32 UTC, whose console
+output is kept in `doc/runs/ci-2026-12-22-2132.log`. Every figure is from the schematic view (no block is drawn in
 main's loop yet), with junction areas and the plan's estimated wire loads. Its verdict is SIGNOFF OPEN: the two
 failing items are the phase drift and hand-off share rows, both on `signoff/pending`, and the three planted faults
 were each caught. The main figures of that run:
 
 | figure | tt | ss | ff | limit | unit |
 |---|---|---|---|---|---|
-| locked frequency error, microsecond before the step | -0.75 | -0.85 | -0.15 | within 100 | ppm |
-| phase drift, same window | 0.637 | 0.684 | 0.058 | within 0.2 (own, pending) | ps/us |
-| helper pump pulses before and after hand-off | 7, 0 | 17, 0 | 7, 0 | at least 1, then 0 | |
-| model against transistors on a 10 ps reference step | 4.59 | 4.08 | 11.75 | at most 20 | % |
-| supply power, locked, output into 200 fF | 5.54 | | | at most 14 at tt | mW |
+| locked frequency error, microsecond before the step | -0.29 | -0.95 | -0.13 | within 100 | ppm |
+| phase drift, same window | 0.168 | 0.793 | 0.038 | within 0.2 (own, pending) | ps/us |
+| helper pump pulses before and after hand-off | 9, 0 | 7, 0 | 9, 0 | at least 1, then 0 | |
+| model against transistors on a 10 ps reference step | 8.25 | 3.89 | 8.97 | at most 20 | % |
+| supply power, locked, output into 200 fF | 5.60 | | | at most 14 at tt | mW |
 | reference spur at 40 MHz (schematic sspd) | | -40.2 | | at most -32 at ss, extracted | dBc |
-| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | 1.95 to 1.99 | 2.96 to 3.09 | 1.49 to 1.51 | at most 15 | ps |
-| sub-sampling loop bandwidth, every lock point | 1.68 to 2.48 | 1.40 to 1.86 | 2.00 to 2.90 | 1 to 4 | MHz |
-| cold-start lock time, band search included | 10.68 to 10.75 | 11.05 to 11.40 | 10.55 to 11.53 | at most 20 | us |
+| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | 1.92 to 1.99 | 2.96 to 3.06 | 1.49 | at most 15 | ps |
+| sub-sampling loop bandwidth, every lock point | 1.68 to 2.55 | 1.42 to 1.89 | 2.00 to 2.90 | 1 to 4 | MHz |
+| cold-start lock time, band search included | 13.0 | 13.0 to 14.6 | 11.4 to 13.0 | at most 20 | us |
 | C1 multiplication, mean - 3 sigma to mean + 3 sigma | 2.92 to 3.21 | 2.96 to 3.29 | 2.89 to 3.23 | 2.55 to 3.45 | |
 | output duty cycle, mean - 3 sigma to mean + 3 sigma | 48.3 to 52.5 | 47.5 to 53.8 | 47.4 to 51.5 | 45 to 55 | % |
 | logic's routed setup and hold slack, 5 % derate | 0.65, 0.11 | | | at least 0 | ns |
-| hand-off share, what the helper leaves over what the sub-sampling loop captures | 1.78 to 1.79 | 2.40 to 2.42 | 1.49 to 1.60 | at most 0.5 (own, pending) | |
+| hand-off share, what the helper leaves over what the sub-sampling loop captures | 0.68 to 0.83 | 0.82 to 1.01 | 0.64 to 0.73 | at most 0.5 (own, pending) | |
 
 The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
 started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group
@@ -57,7 +57,7 @@ fails on the phase drift row alone (the hand-off share row came after it), which
 pending, and its faults group passes. The row is not out of reach (a resistor across each band capacitor removes
 the creep, and the bank must be re-sized with it), so it has no out-of-reach records.
 
-The phase drift row is missed at tt and ss by the ring's start-up creep (Design failures, section Whole loop), and
+The phase drift row is missed at ss by the ring's start-up creep (Design failures, section Whole loop), and
 the search margin at ff, N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss,
 so the spur above, from the schematic, does not sign it. `signoff/pending` lists each open part with its reason,
 and `.ci/run` prints that list whole. `make datasheet RUN='...'` writes the datasheet again from the last whole
@@ -84,7 +84,7 @@ the multiplication at ss and the hand-off at ss miss there (Design failures, sec
 | hand-off failures over 512 starts (model) | 0 | 34 | 0 | 0 | |
 | CPU time of the whole-loop transient | 3593 | 3661 | 3067 | 1800 (stretch) | s |
 
-Plots, drawn by `make plots` from the run of 14:02 UTC: the ring's tuning curves at tt, ss and ff
+Plots, drawn by `make plots` from the run of 21:32 UTC: the ring's tuning curves at tt, ss and ff
 (`doc/tuning_tt.png` and its two siblings), the whole transistor loop locking at tt with the model's course beside
 it (`doc/lock_tt.png`), and the phase noise at tt by source (`doc/phase_noise_tt.png`, an estimate from .noise and
 the ISF).
@@ -95,38 +95,36 @@ the ISF).
 
 ### CI time
 
-The clean-clone CI of 15:45 UTC took 42.1 minutes on eight cores (`time` of `.ci/run`, 2525 s): set-up and unit
-tests about 1 minute, the spec group 2125 s and the faults group 377 s. The table gives each bench's wall time in
-that run, from the file times of its run folder, with its time-out. Every bench ended within half its time-out.
-The flow bench's time-out was raised from 30 to 60 minutes after that run, because its 14.1 minutes leave little
-room on a slower machine.
+The clean-clone CI of 21:32 UTC took 53.7 minutes on eight cores (21:32:28 to 22:26:11 UTC): set-up and unit
+tests about 1 minute, the spec group 2655 s and the faults group 545 s. That is longer than the 45 minutes that CI
+must end within, and `ci_time` stays on the pending list. The table gives each bench's wall time in that run, from
+the file times of its run folder, with its time-out. Every bench ended within half its time-out.
 
 | bench | time-out (min) | wall time (min) |
 |---|---|---|
-| `ring` | 30 | 1.4 to 2.2 at the three corners |
-| `divider` | 30 | 1.2 to 1.5 |
-| `pumps`, each sample | 30 | 0.7 to 1.1 over all 63 runs |
-| `helper` | 30 | 1.6 to 1.7 |
-| `duty`, each sample | 30 | 0.2 to 0.8 over all 60 runs |
-| `deadzone` | 30 | 0.7 to 0.9 |
-| `filter_hold`, `vmid_step` | 30 | 0.1 to 0.2 |
-| `model` | 30 | 7.6 to 8.3 |
-| `loop` | 90 | 20.2 to 25.1 |
-| `loop_lagging` | 75 | 18.0 |
+| `ring` | 30 | 1.3 to 1.9 at the three corners |
+| `divider` | 30 | 1.0 to 1.3 |
+| `pumps`, each sample | 30 | 0.7 to 1.2 over all 63 runs |
+| `helper` | 30 | 4.5 to 5.5 |
+| `duty`, each sample | 30 | 0.2 to 0.5 over all 60 runs |
+| `deadzone` | 30 | 1.0 to 1.3 |
+| `filter_hold`, `vmid_step` | 30 | 0.2 to 0.4 |
+| `model` | 30 | 10.7 to 11.5 |
+| `loop` | 90 | 30.4 to 33.5 |
+| `loop_lagging` | 75 | 23.6 |
 | `logic` | 30 | 1.7 |
-| `flow` | 30 in that run | 14.1 |
+| `flow` | 60 | 15.0 |
 
-The CI of 14:02 UTC, on the tree before the logic repairs and the hand-off share row, took 37.5 minutes
-(`doc/runs/ci-2026-12-22-1402.log`). A tree close to it took 90 minutes in the clean-clone CI of 06:12 UTC the
-same day (`doc/runs/ci-2026-12-22.log`) on another machine, where the whole-loop transients took 2020 to 2711
-CPU-seconds against 728 to 974 at 14:02, and the tree submitted after it (e012cd1) took 103 minutes on the
-machine that landed it. So CI time moves by a factor of about 2.5 between machines of the same kind, and the 45 minutes are met
-on this machine only. The loop benches start about 10 minutes in, after the block benches that come before them
-in the specification's order, and the whole loop at ss is the longest run: it holds 229 reference cycles, because the model settles only
-after 197 (the helper's hand-off at ss takes two passes and the loop's slow settling to 0.2 ps a microsecond
-follows). The specification's two-run substitute does not shorten it (Design failures). The hand-off budget
-(`doc/handoff.md`) shows why the second pass comes: the helper leaves 5,300 to 6,300 ppm at its first hand-off,
-and the sub-sampling loop captures 2,200 to 3,900 ppm alone.
+The whole loop is the longest run at every corner. The helper's near units let the model settle at ss in 136
+cycles instead of 197, but the locked window now starts no earlier than 160 cycles after the start, because the
+ring's start-up creep, which the model does not hold, would otherwise spread the locked phase at ss past its row
+(Design failures, section Whole loop). So every corner runs 220 reference cycles, and the transients took 1157 to
+1341 CPU-seconds against 728 to 1126 in the CI of 15:45 UTC (42.1 minutes, `doc/runs/ci-2026-12-22-1545.log`).
+The loop benches start about 10 minutes in, after the block benches that come before them in the specification's
+order. CI time moves by a factor of about 2.5 between machines of the same kind: a close tree took 90 minutes in
+the clean-clone CI of 06:12 UTC (`doc/runs/ci-2026-12-22.log`), and the tree submitted after it (e012cd1) took 103
+minutes on the machine that landed it. The whole loop's length is now set by the ring's creep, so the band bank
+with held off plates is the next lever on CI time.
 
 Running it
 ----------
@@ -210,8 +208,8 @@ or `build/flow` when it is run by hand). The flow repairs the ss_100C_1v60 and f
 and the script then times the final database at each of them alone, on the flow's extracted parasitics with the
 5 % derate of `flow/constraint.sdc`, and runs the kit's KLayout deck on the GDS with pin shapes counted as metal.
 It prints the worse slack of the two libraries and one count of router markers, antenna nets, unrouted nets and
-KLayout markers. In the clean-clone CI of 15:45 UTC it took 14.1 minutes on one core beside the loop runs and
-gave the figures below, on the logic whose band and pump code are registered (19,416 um2 of cells).
+KLayout markers. In the clean-clone CI of 21:32 UTC it took 15.0 minutes on one core beside the loop runs and
+gave the figures below, on the logic whose band and pump code are registered (19,416 um2 of cells in the CI of 15:45 UTC, on the same logic).
 
 | figure | value | limit |
 |---|---|---|

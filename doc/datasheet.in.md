@@ -86,10 +86,11 @@ own or the specification's typical rows.
 
 <!-- rows -->
 
-The rows that are missed stand in `signoff/pending` with their causes. The phase drift at tt and ss comes from
-the ring's start-up creep (Design failures, section Whole loop). The hand-off share is missed at every corner: the
-helper's first hand-off leaves more frequency error than the sub-sampling loop captures alone, so the loop locks
-after a second pass of the helper (Hand-off budget). The reference spur binds the extracted sampling
+The rows that are missed stand in `signoff/pending` with their causes. The phase drift at ss comes from the
+ring's start-up creep (Design failures, section Whole loop), and the whole loop's locked window starts 160 cycles
+after its start for the same reason. The hand-off share is missed at every corner: with the helper's near units
+its first hand-off leaves half the frequency error it left before, still more than half of what the sub-sampling
+loop captures alone, and at ss and N = 25 about as much (Hand-off budget). The reference spur binds the extracted sampling
 detector at ss. The figure above is from the schematic, and the drawn block's extracted spur (-51.4 dBc at ss in
 the side line's run of 2026-12-21, 21:54 UTC) is not yet part of main's loop. The ring's gain lies outside the
 plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.

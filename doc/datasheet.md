@@ -85,7 +85,7 @@ unit, negative where the row is missed. A stretch row gates nothing. Rows with m
 and mean + 3 sigma of 20 samples. Rows from `tt` alone (the lagging start and the typical lock) are the project's
 own or the specification's typical rows.
 
-Every figure in this table is from the clean-clone CI of commit ca08855 on 2026-12-22, started 15:45 UTC (console output in `doc/runs/ci-2026-12-22-1545.log`).
+Every figure in this table is from the clean-clone CI of 2026-12-22, 21:32 UTC.
 
 | row | limit | unit | tt | ss | ff | margin | view | status |
 |---|---|---|---|---|---|---|---|---|
@@ -93,24 +93,24 @@ Every figure in this table is from the clean-clone CI of commit ca08855 on 2026-
 | divider_margin: divider's highest correct input frequency above the ring's highest (fastest band, top of the control window), by at least (transistors) | at least 10 | % | 73.5 | 111.6 | 41.74 | 31.74 at ff | transistors, schematic | met |
 | c1_mult_min: C1 multiplication, lowest over the control window and pump codes, mean - 3 sigma (pump-pair bench) | at least 2.55 |  | 2.923 to 3.19 | 2.964 to 3.213 | 2.893 to 3.213 | 0.3428 at ff | transistors, schematic | met |
 | c1_mult_max: C1 multiplication, highest over the control window and pump codes, mean + 3 sigma (pump-pair bench) | at most 3.45 |  | 3.012 to 3.207 | 3.046 to 3.294 | 2.971 to 3.234 | 0.1555 at ss | transistors, schematic | met |
-| helper_charge: net charge into C1 of 20 ns helper pulses, up and down, lowest over the control window as a share of its mid-window value | at least 0.5 |  | 0.8332 | 0.6404 | 0.8872 | 0.1404 at ss | transistors, schematic | met |
+| helper_charge: net charge into C1 of 20 ns helper pulses, up and down, lowest over the control window as a share of its mid-window value | at least 0.5 |  | 0.8334 | 0.6408 | 0.8874 | 0.1408 at ss | transistors, schematic | met |
 | duty_min: output duty cycle into 200 fF, lowest of 0.8 and 1.0 GHz, mean - 3 sigma | at least 45 | % | 48.26 to 52.39 | 47.54 to 52.9 | 47.37 to 50.81 | 2.374 at ff | transistors, schematic | met |
 | duty_max: output duty cycle into 200 fF, highest of 0.8 and 1.0 GHz, mean + 3 sigma | at most 55 | % | 48.82 to 52.46 | 49.14 to 53.82 | 48.43 to 51.53 | 1.179 at ss | transistors, schematic | met |
-| lock_typical: locked output frequency error against 25 x 40 MHz over the last microsecond, typical corner (whole loop, transistors) | at most 100 | ppm | -0.7538 |  |  | 100.8 at tt | transistors, schematic | met |
-| lock: locked output frequency error against 25 x 40 MHz over the last microsecond, every corner (whole loop, transistors) | at most 100 | ppm | -0.7538 | -0.8546 | -0.1521 | 100.2 at ff | transistors, schematic | met |
-| helper_acted: helper pump pulses before hand-off: the run starts outside the dead zone (whole loop) | at least 1 |  | 7 | 17 | 7 | 6 at ff | transistors, schematic | met |
+| lock_typical: locked output frequency error against 25 x 40 MHz over the last microsecond, typical corner (whole loop, transistors) | at most 100 | ppm | -0.2879 |  |  | 100.3 at tt | transistors, schematic | met |
+| lock: locked output frequency error against 25 x 40 MHz over the last microsecond, every corner (whole loop, transistors) | at most 100 | ppm | -0.2879 | -0.9528 | -0.1269 | 100.1 at ff | transistors, schematic | met |
+| helper_acted: helper pump pulses before hand-off: the run starts outside the dead zone (whole loop) | at least 1 |  | 9 | 7 | 9 | 6 at ss | transistors, schematic | met |
 | handoff: helper pump pulses in the locked window: the helper loop falls silent (whole loop) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
-| model_match: phase-domain model against the transistor loop on a reference phase step, error as a share of the step | at most 20 | % | 4.591 | 4.084 | 11.75 | 8.246 at ff | transistors, schematic | met |
-| spur: reference spur at 40 MHz offset, extracted sampling block (locked loop, transistors) | at most -32 | dBc |  | -40.19 |  | 8.189 at ss | transistors, schematic | met on the schematic, and the row binds the extracted block |
-| spur_stretch: reference spur, stretch goal | at most -35 | dBc |  | -40.19 |  | 5.189 at ss | transistors, schematic | stretch, met |
-| power: supply power, locked at 1.0 GHz, output into 200 fF (whole loop, transistors) | at most 14 | mW | 5.542 |  |  | 8.458 at tt | transistors, schematic | met |
-| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 770.6 | 1072 | 776 | 728.2 at ss | transistors, schematic | stretch, met |
-| jitter: integrated random jitter, 10 kHz to 20 MHz (model from .noise and the impulse sensitivity function) | at most 15 | ps | 1.947 to 1.987 | 2.962 to 3.092 | 1.486 to 1.508 | 11.91 at ss | model | met |
-| jitter_stretch: integrated random jitter, stretch goal | at most 12 | ps | 1.947 to 1.987 | 2.962 to 3.092 | 1.486 to 1.508 | 8.908 at ss | model | stretch, met |
-| ss_bandwidth: sub-sampling loop bandwidth, every band (model) | 1 to 4 | MHz | 1.677 to 2.481 | 1.399 to 1.858 | 2.002 to 2.898 | 0.3994 at ss | model | met |
-| ss_phase_margin: sub-sampling loop phase margin, every band (model) | at least 45 | deg | 59.54 to 68.32 | 62.75 to 70.38 | 56.95 to 65.58 | 11.95 at ff | model | met |
-| helper_phase_margin: helper loop phase margin, every band, N = 20 and 25 (model) | at least 45 | deg | 61.46 to 63.99 | 65.56 to 66.31 | 54.31 to 59.39 | 9.31 at ff | model | met |
-| lock_time: cold-start lock, band search included, N = 20 and 25 (model) | at most 20 | us | 10.68 to 10.75 | 11.05 to 11.4 | 10.55 to 11.53 | 8.475 at ff | model | met |
+| model_match: phase-domain model against the transistor loop on a reference phase step, error as a share of the step | at most 20 | % | 8.253 | 3.889 | 8.968 | 11.03 at ff | transistors, schematic | met |
+| spur: reference spur at 40 MHz offset, extracted sampling block (locked loop, transistors) | at most -32 | dBc |  | -40.18 |  | 8.175 at ss | transistors, schematic | met on the schematic, and the row binds the extracted block |
+| spur_stretch: reference spur, stretch goal | at most -35 | dBc |  | -40.18 |  | 5.175 at ss | transistors, schematic | stretch, met |
+| power: supply power, locked at 1.0 GHz, output into 200 fF (whole loop, transistors) | at most 14 | mW | 5.604 |  |  | 8.396 at tt | transistors, schematic | met |
+| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 1218 | 1157 | 1341 | 459.2 at ff | transistors, schematic | stretch, met |
+| jitter: integrated random jitter, 10 kHz to 20 MHz (model from .noise and the impulse sensitivity function) | at most 15 | ps | 1.917 to 1.987 | 2.962 to 3.062 | 1.486 to 1.495 | 11.94 at ss | model | met |
+| jitter_stretch: integrated random jitter, stretch goal | at most 12 | ps | 1.917 to 1.987 | 2.962 to 3.062 | 1.486 to 1.495 | 8.938 at ss | model | stretch, met |
+| ss_bandwidth: sub-sampling loop bandwidth, every band (model) | 1 to 4 | MHz | 1.677 to 2.553 | 1.423 to 1.89 | 2.002 to 2.898 | 0.4233 at ss | model | met |
+| ss_phase_margin: sub-sampling loop phase margin, every band (model) | at least 45 | deg | 59.18 to 68.21 | 62.64 to 70.39 | 56.95 to 65.58 | 11.95 at ff | model | met |
+| helper_phase_margin: helper loop phase margin, every band, N = 20 and 25 (model) | at least 45 | deg | 61.46 to 63.99 | 65.55 to 66.33 | 54.25 to 59.42 | 9.25 at ff | model | met |
+| lock_time: cold-start lock, band search included, N = 20 and 25 (model) | at most 20 | us | 13 | 13 to 14.6 | 11.4 to 13 | 5.4 at ss | model | met |
 | handoff_sweep: start phases, of 16 offsets over one ring period from either side for N = 20 and 25, where the helper still pumps after hand-off or lock is not declared (model) | at most 0 |  | 0 | 0 | 0 | 0 at ff | model | met |
 | search_margin: margin of N x fref inside the band that the search picks, lowest over 64 ring-frequency offsets spanning one band step, N = 20 and 25 (model with measured hold settling and count quantisation) | at least 4 | % | 13.31 to 13.91 | 12.62 to 14.15 | 4.479 to 13.87 | 0.479 at ff | model | met |
 | logic_bench: failed checks in the logic's self-checking bench, loops closed around the loop model (Verilator) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
@@ -118,32 +118,33 @@ Every figure in this table is from the clean-clone CI of commit ca08855 on 2026-
 | flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.6524 |  |  | 0.6524 at tt | logic | met |
 | flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1051 |  |  | 0.1051 at tt | logic | met |
 | flow_violations: violations of the routed logic: router DRC markers, antenna violations and the kit's KLayout DRC markers | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 1.778 to 1.786 | 2.403 to 2.423 | 1.49 to 1.596 | -1.923 at ss | model | missed, pending |
-| inner_zone_max: inner dead zone of the helper's PFD, larger of up and dn (dead-zone bench) | at most 0.6 | ns | 0.4609 | 0.5075 | 0.4219 | 0.0925 at ss | transistors, schematic | met |
-| inner_zone_min: inner dead zone of the helper's PFD, smaller of up and dn (dead-zone bench) | at least 0.3 | ns | 0.4609 | 0.5 | 0.4219 | 0.1219 at ff | transistors, schematic | met |
-| zone_gap: outer dead zone less the inner one, so that the sub-sampling lock point left by the helper lies inside the outer zone (dead-zone bench) | at least 0.85 | ns | 1.52 | 2.017 | 1.107 | 0.2566 at ff | transistors, schematic | met |
-| outer_zone_max: outer dead zone, below a quarter of the reference period so that a slip to N +- 1 is seen (dead-zone bench) | at most 6 | ns | 1.988 | 2.524 | 1.536 | 3.476 at ss | transistors, schematic | met |
+| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 0.6821 to 0.8251 | 0.8156 to 1.014 | 0.644 to 0.7272 | -0.5136 at ss | model | missed, pending |
+| inner_zone_max: inner dead zone of the helper's PFD, larger of up and dn (dead-zone bench) | at most 0.6 | ns | 0.4688 | 0.5231 | 0.4297 | 0.07688 at ss | transistors, schematic | met |
+| inner_zone_min: inner dead zone of the helper's PFD, smaller of up and dn (dead-zone bench) | at least 0.3 | ns | 0.4688 | 0.5156 | 0.4222 | 0.1222 at ff | transistors, schematic | met |
+| zone_gap: outer dead zone less the inner one, so that the sub-sampling lock point left by the helper lies inside the outer zone (dead-zone bench) | at least 0.85 | ns | 1.517 | 2.007 | 1.095 | 0.2448 at ff | transistors, schematic | met |
+| outer_zone_max: outer dead zone, below a quarter of the reference period so that a slip to N +- 1 is seen (dead-zone bench) | at most 6 | ns | 1.986 | 2.53 | 1.532 | 3.47 at ss | transistors, schematic | met |
 | zone_search: dead-zone searches that never saw both a pulse and none (dead-zone bench) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
 | activity_flag: reference cycles of a scripted sequence where hlp_act departs from the activity of the cycle before (dead-zone bench) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
 | activity_flag_loop: reference cycles of the whole-loop run where hlp_act departs from the helper pump's activity in the cycle before | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
 | hold_settle: x and vtune within 1 mV of vmid after hold is asserted, from a cold start and from either end of the window, inside the 1 us bias start (filter bench) | at most 1000 | ns | 210 to 333.1 | 331.2 to 483.1 | 132.8 to 235.1 | 516.9 at ss | transistors, schematic | met |
 | vmid_settle: vmid within 1 mV after a 10 uA load step, hold open (bias bench) | at most 120 | ns | 8.548 | 10.35 | 6.148 | 109.7 at ss | transistors, schematic | met |
-| vmid_settle_hold: vmid within 1 mV after a 10 uA load step, hold closed with C1 and C2 on vmid (bias bench) | at most 120 | ns | 55.35 to 56.15 | 95.95 to 97.35 | 30.75 to 31.15 | 22.65 at ss | transistors, schematic | met |
-| phase_drift: drift of the divided-minus-reference phase over the microsecond before the 10 ps step: a phase lock, not only a frequency (whole loop) | -0.2 to 0.2 | ps/us | 0.637 | 0.6841 | 0.05804 | -0.4841 at ss | transistors, schematic | missed, pending |
-| phase_spread: peak-to-peak divided-minus-reference phase over the microsecond before the 10 ps step (whole loop) | at most 2 | ps | 0.6673 | 0.6631 | 0.06065 | 1.333 at tt | transistors, schematic | met |
-| lock_lagging: locked output frequency error against 20 x 40 MHz, the run started with the reference lagging beyond the outer zone (whole loop) | at most 100 | ppm | -0.178 |  |  | 100.2 at tt | transistors, schematic | met |
-| helper_acted_lagging: helper pump pulses before hand-off, reference lagging, N = 20 (whole loop) | at least 1 |  | 17 |  |  | 16 at tt | transistors, schematic | met |
+| vmid_settle_hold: vmid within 1 mV after a 10 uA load step, hold closed with C1 and C2 on vmid (bias bench) | at most 120 | ns | 55.55 to 56.15 | 95.95 to 97.35 | 30.75 to 31.15 | 22.65 at ss | transistors, schematic | met |
+| phase_drift: drift of the divided-minus-reference phase over the microsecond before the 10 ps step: a phase lock, not only a frequency (whole loop) | -0.2 to 0.2 | ps/us | 0.1684 | 0.7932 | 0.03829 | -0.5932 at ss | transistors, schematic | missed, pending |
+| phase_spread: peak-to-peak divided-minus-reference phase over the microsecond before the 10 ps step (whole loop) | at most 2 | ps | 0.1645 | 0.7829 | 0.04164 | 1.217 at ss | transistors, schematic | met |
+| lock_lagging: locked output frequency error against 20 x 40 MHz, the run started with the reference lagging beyond the outer zone (whole loop) | at most 100 | ppm | -0.2086 |  |  | 100.2 at tt | transistors, schematic | met |
+| helper_acted_lagging: helper pump pulses before hand-off, reference lagging, N = 20 (whole loop) | at least 1 |  | 9 |  |  | 8 at tt | transistors, schematic | met |
 | handoff_lagging: helper pump pulses in the locked window, reference lagging, N = 20 (whole loop) | at most 0 |  | 0 |  |  | 0 at tt | transistors, schematic | met |
-| phase_drift_lagging: drift of the divided-minus-reference phase over the last microsecond, reference lagging, N = 20 (whole loop) | -0.2 to 0.2 | ps/us | 0.04357 |  |  | 0.1564 at tt | transistors, schematic | met |
+| phase_drift_lagging: drift of the divided-minus-reference phase over the last microsecond, reference lagging, N = 20 (whole loop) | -0.2 to 0.2 | ps/us | 0.07434 |  |  | 0.1257 at tt | transistors, schematic | met |
 | activity_flag_lagging: reference cycles of the lagging run where hlp_act departs from the helper pump's activity in the cycle before | at most 0 |  | 0 |  |  | 0 at tt | transistors, schematic | met |
 | c1_mult_nominal_max: C1 multiplication, highest over the control window and pump codes, nominal sample alone, so that the pump fault reruns one short run a corner (pump-pair bench) | at most 3.45 |  | 3.089 | 3.153 | 3.079 | 0.2973 at ss | transistors, schematic | met |
-| helper_mult_short_min: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, lowest (helper bench) | at least 2.55 |  | 2.909 | 2.812 | 2.948 | 0.2619 at ss | transistors, schematic | met |
-| helper_mult_short_max: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, highest (helper bench) | at most 3.45 |  | 3.032 | 3.05 | 3.066 | 0.3838 at ff | transistors, schematic | met |
+| helper_mult_short_min: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, lowest (helper bench) | at least 2.55 |  | 2.918 | 2.833 | 2.952 | 0.2833 at ss | transistors, schematic | met |
+| helper_mult_short_max: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, highest (helper bench) | at most 3.45 |  | 3.026 | 3.029 | 3.056 | 0.3942 at ff | transistors, schematic | met |
 
-The rows that are missed stand in `signoff/pending` with their causes. The phase drift at tt and ss comes from
-the ring's start-up creep (Design failures, section Whole loop). The hand-off share is missed at every corner: the
-helper's first hand-off leaves more frequency error than the sub-sampling loop captures alone, so the loop locks
-after a second pass of the helper (Hand-off budget). The reference spur binds the extracted sampling
+The rows that are missed stand in `signoff/pending` with their causes. The phase drift at ss comes from the
+ring's start-up creep (Design failures, section Whole loop), and the whole loop's locked window starts 160 cycles
+after its start for the same reason. The hand-off share is missed at every corner: with the helper's near units
+its first hand-off leaves half the frequency error it left before, still more than half of what the sub-sampling
+loop captures alone, and at ss and N = 25 about as much (Hand-off budget). The reference spur binds the extracted sampling
 detector at ss. The figure above is from the schematic, and the drawn block's extracted spur (-51.4 dBc at ss in
 the side line's run of 2026-12-21, 21:54 UTC) is not yet part of main's loop. The ring's gain lies outside the
 plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
@@ -164,7 +165,7 @@ and band-switched ring. The table gives what changed and the simulation of this 
 | reference | 40 MHz | 40 MHz | kept: the helper's dead zones (0.4 to 2.5 ns) and the sampling detector's 4 ns pump pulse are sized for its 25 ns period | rows `ss_bandwidth`, `ss_phase_margin`, `outer_zone_max` |
 | bands | eight switched levels and a capacitor array | 16 bands from a binary bank of MIM capacitors on each stage, searched by the logic | 16 bands keep 0.8 and 1.0 GHz inside a band with at least 9.8 % of margin over the three corners (no eight-band bank was simulated) | rows `band_margin` (at least 4 %) and `search_margin` |
 | pump currents | CP1 30 to 120 uA, CP2 20 to 80 uA (90 and 60 uA in the results) | CP1 three and CP2 two units of 5.3 to 14.6 uA each, set by a 3-bit code a band | the sub-sampling detector's gain scales with the ring's tap slope, so the code keeps the loop gain even across bands, and the same 3 to 2 ratio keeps the multiplication near 3 | rows `c1_mult_min` and `c1_mult_max` over every code, and the model's `ss_bandwidth` at every band |
-| helper pump | at least 30 uA | three 30 uA units, up and down, with its own CP2 copy | the helper loop keeps its phase margin over the 16 bands' gains | row `helper_phase_margin`, `helper_charge` |
+| helper pump | at least 30 uA | three 30 uA units, up and down, with its own CP2 copy and one more CP2 unit inside the outer zone | the helper loop keeps its phase margin over the 16 bands' gains, and the near unit halves what its last approach leaves on C1 | rows `helper_phase_margin`, `helper_charge`, `handoff_share` |
 | filter | third order, values not stated | R1 3.3 kohm, C1 36 pF (108 pF multiplied), C2 1.35 pF, R3 1.1 kohm, C3 0.2 pF with about 0.3 pF of ring input | bandwidth of 1.4 to 2.9 MHz and a phase margin of at least 56.9 degrees over bands and corners | rows `ss_bandwidth`, `ss_phase_margin`, `jitter` |
 | ring | three stages of variable-resistor delay cells with tuning switches and cross-coupled nmos | three current-starved stages, low-Vt nfets in the switching pair and the tuned foot | the 0.6 V window about `vmid` starts near the low-Vt threshold, so the slowest corner still reaches 1.0 GHz inside it (no standard-Vt ring was simulated for comparison) | rows `band_margin` and `divider_margin` at ss |
 | lock detection | not described | the logic counts divided edges over two windows | lock must be a digital fact for the link | rows `logic_bench` and `lock_time` |
@@ -181,16 +182,16 @@ MIM plates are estimated at 1.2 times their area, and every other device at 3.08
 |---|---|---|---|
 | `ring` | 554 | 478 | 2,138 (estimated) |
 | `sspd` | 1,085 | 3,893 | 13,284 (drawn) |
-| `pfd_dz` | 54 | 148 | 521 (estimated) |
-| `helper_cp` | 600 | 523 | 2,330 (estimated) |
+| `pfd_dz` | 54 | 159 | 553 (estimated) |
+| `helper_cp` | 600 | 606 | 2,586 (estimated) |
 | `filter` | 18,585 | 45 | 22,440 (estimated) |
 | `divider` | 0 | 48 | 149 (estimated) |
 | `bias` | 400 | 371 | 1,623 (estimated) |
 | `outbuf` | 0 | 38 | 117 (estimated) |
-| analog blocks | 21,279 | 5,546 | 42,602 |
+| analog blocks | 21,279 | 5,639 | 42,889 |
 
-The control logic, placed and routed by the `flow` bench (run of 2026-12-22, 13:30 UTC), holds 16,238 um2 of cells
-at 48 % utilisation, so its core takes about 34,000 um2. With the analog blocks above, Andsam comes to about
+The control logic, placed and routed by the `flow` bench in the run named under Performance, holds 19,416 um2 of
+cells at 49 % utilisation, so its core takes about 40,000 um2. With the analog blocks above, Andsam comes to about
 0.08 mm2 before the blocks are placed together, against 0.064 mm2 for the 55 nm design. The loop filter's C1 is
 the largest part even at a third of its effective size, because SKY130's MIM capacitor holds 2 fF/um2.
 

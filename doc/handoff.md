@@ -29,44 +29,34 @@ run left in `FOLDER/measured.json`, with the committed pump table, at the band t
 
 ## Figures
 
-From the measured data of the clean-clone CI of 2026-12-22, started 14:02 UTC (its model bench at tt, ss and ff),
-computed on 2026-12-22 at 15:20 UTC. No crossing was run: the crossings' model data do not exist yet, because
-`make crossings` runs the block benches alone.
+From the model bench of the clean-clone CI of 2026-12-22, started 21:32 UTC, at tt, ss and ff, with the helper's
+near units and the sampling detector measured at 0.8 GHz for N = 20. No crossing was run: the crossings' model
+data do not exist yet, because `make crossings` runs the block benches alone.
 
 | corner | N | band | captured alone, ppm | left by the helper, ppm | share |
 |---|---|---|---|---|---|
-| tt | 20 | 7 | 3394 | 6061 | 1.79 |
-| tt | 25 | 11 | 3086 | 5486 | 1.78 |
-| ss | 20 | 13 | 2349 | 5690 | 2.42 |
-| ss | 25 | 15 | 2212 | 5315 | 2.40 |
-| ff | 20 | 0 | 3921 | 6258 | 1.60 |
-| ff | 25 | 3 | 3770 | 5616 | 1.49 |
+| tt | 20 | 7 | 4341 | 2961 | 0.68 |
+| tt | 25 | 11 | 3086 | 2546 | 0.83 |
+| ss | 20 | 13 | 3135 | 2557 | 0.82 |
+| ss | 25 | 15 | 2212 | 2242 | 1.01 |
+| ff | 20 | 0 | 4907 | 3160 | 0.64 |
+| ff | 25 | 3 | 3770 | 2741 | 0.73 |
 
-The budget fails everywhere, by a factor of 3 to 5 against its target. The helper leaves 5,300 to 6,300 ppm,
-because each of its pulses moves C1 by at least the charge of its shortest pulse (18 to 23 fC into `vctrl` at ss, with
-about two thirds of it taken back from `x`) and the burst ends only once the phase has reached the inner zone, at the
-speed that the burst built up. The sub-sampling loop captures 2,200 to 3,900 ppm, least at ss, where its gain is
-lowest. The hand-off sweep still passes (0 failures of 512 at each corner in the same run) because the helper's
-second pass recovers the slip, and that second pass is what makes the whole loop at ss run 229 reference cycles.
+Before the near units, in the clean-clone CI of 14:02 UTC with the detector at 1.0 GHz for both N, the helper left
+5,300 to 6,300 ppm and the share was 1.49 to 2.42. The near units halve the residual, and the budget still fails
+everywhere, by a factor of 1.3 to 2 against its target, most at ss and N = 25, where the sub-sampling loop
+captures least. The hand-off sweep passes at every corner (0 failures of 256 at each N), and the whole loop hands
+off after 7 to 9 helper pulses (17 at ss before). In the model the loop at ss settles in 136 cycles from the loop
+bench's start instead of 197.
 
-The N = 20 rows above were computed with the sampling detector measured at 1.0 GHz. The model bench now measures
-it with the tap at 0.8 GHz for N = 20, and `model.handoff_budget` refuses run folders without that data. In the
-model bench at tt and ss (`signoff sim signoff/andsam.toml model`, 2026-12-22, schematic) the helper leaves the
-same error at N = 20, while the sub-sampling loop captures more, because the detector's characteristic at
-0.8 GHz swings further past its linear part. The N = 25 rows are unchanged.
-
-| corner | N | band | captured alone, ppm | left by the helper, ppm | share |
-|---|---|---|---|---|---|
-| tt | 20 | 7 | 4341 | 6061 | 1.40 |
-| ss | 20 | 13 | 3135 | 5690 | 1.82 |
-
-The budget still fails at both, by a factor of 2.8 to 3.6 against its target. The captured figures rest on the
-stand-in tap's characteristic beyond its linear part, which is larger than the real ring's, and the transistor
-loop's lagging start at N = 20 still takes two passes (Design failures, section Whole loop).
+The captured figures rest on the stand-in tap's characteristic beyond its linear part, which is larger than the
+real ring's, so they may be optimistic (Design failures, section Whole loop).
 
 ## Levers
 
-A single-pass hand-off needs the residual below about 1,100 ppm at ss. The levers are a second, smaller helper current once the phase is inside the outer zone; a shorter least pulse in the
-helper's input catcher; more sub-sampling gain at the low-gain lock points; and a detector whose average over a
-slip does not act as a brake. Each is to be judged first with this budget and the model's sweep, and then with the
+A single-pass hand-off with the margin of 2 needs the residual below about 1,100 ppm at ss and N = 25. The near
+units are built, and the trials of a smaller current inside the outer zone and of shares up to one are recorded
+in the attempts on handoff_share. The levers left are on the capture side: more sub-sampling gain at the low-gain
+lock points, and a detector centred on the triangle's own level, whose capture does not depend on the direction
+of the slip. Each is to be judged first with this budget and the model's sweep, and then with the
 whole loop at ss started from the side and offset that the model finds hardest.

@@ -84,3 +84,7 @@ the outer zone's share because the catcher must stretch them. The rest must come
 the sub-sampling loop captures least at ss (2,212 ppm at N = 25) and least in the direction in which the detector's
 characteristic is weak (2,349 against 2,886 ppm at N = 20): a detector centred on the triangle's own level, and
 more sub-sampling gain at the low-gain lock points.
+
+The clean-clone CI of 2026-12-22, started 21:32 UTC, ran attempt 5 with the model's other repair, the sampling
+detector measured at 0.8 GHz for N = 20: 0.68 and 0.83 at tt, 0.82 and 1.01 at ss, 0.64 and 0.73 at ff for N = 20
+and 25, with the hand-off sweep at 0 everywhere and the cold start at 11.4 to 14.6 us.
