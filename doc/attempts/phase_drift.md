@@ -32,3 +32,8 @@ noise groups gained the four resistors). The band margins became 16.79 / 13.69 /
 15.9 / 14.7 / 9.8 % without them), but the model's `search_margin` at ff fell to 2.355 %, under its limit of 4 %,
 because the resistors' parasitics move the bands unevenly. The fix was not kept, because it breaks a met row. The
 loop run was not reached. The band bank has to be re-sized with the resistors in place before the fix can land.
+
+The whole loop's locked window now starts no earlier than 160 cycles after the start (Design failures, a locked
+window that came before the ring's creep had faded), so the figures after 2026-12-22, 21:32 UTC come from a later
+window than those above: 0.168 ps/us at tt, 0.793 at ss and 0.038 at ff in that clean-clone CI. This is no attempt
+on the creep itself, which stays until the band bank holds its off plates.
