@@ -123,6 +123,14 @@ the triangle's peak even at ss. A dummy plate on the triangle's own mean removes
 kept, because it spread CP1's slope at the balance point further and, with a replica pair, lowered the C1
 multiplication below 2.55 (Design failures, section sspd). No circuit was changed.
 
+**Whole loop at `ss_cold`.** The loop bench was run once at `ss_cold` on commit 716a6d1, with the helper's near
+units (`signoff sim -j 1 corners/crossings.toml loop --corner ss_cold`, 2026-12-22, 22:29 UTC). The search picked
+band 15, with 1.0 GHz at vtune 0.843 V and pump code 2. The bench then stopped in its own detector run with
+"CP1's charge has no rising zero over one ring period", before the whole-loop transient, because the model needs
+the detector's balance point and the triangle never reaches vmid there. So the transistor loop at `ss_cold` has
+no run of this tree. It waits for the detector centred on the triangle's own level. The review's run of the same
+deck with the stand-in tap's gains locked there, on a balance point with little gain.
+
 ## Mended
 
 **Duty bench at `ff_hot_low`.** The bench counted the ring's cycles with the period between the third and fourth
