@@ -111,9 +111,9 @@ xhp2_dn2 hp2_dn_drain dn_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.
 xhp2_dn_switch x dn_bar_hp2 hp2_dn_drain hp2_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xhp2_dn_dump dump dn_true_hp2 hp2_dn_drain hp2_dn_drain sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
-* hp2 near units, 0.7 of a unit each
-* inside the outer zone the helper then leaves about a tenth of its charge on C1 instead of a third, so that
-* the last approach builds little frequency error, and that tenth still pulls a small offset out of the zone
+* hp2 near units, one unit each
+* inside the outer zone the helper then leaves under a tenth of its charge on C1 instead of a third, so that
+* the last approach builds little frequency error
 xhp2n_up hp2n_up_drain up_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xhp2n_up_switch x upn_true_hp2 hp2n_up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp2n_up_dump dump upn_bar_hp2 hp2n_up_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
