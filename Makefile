@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit test signoff plots datasheet clean cases logic logic-synth table crossings
+.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings
 
 setup: $(VENV)/.done
 
@@ -57,10 +57,23 @@ datasheet: setup
 unit: setup
 	$(ACTIVATE) python -m pytest -q tests
 
+# the same unit tests under Debian's own Python, which a fresh machine may have alone
+DEBIAN_PYTHON ?= /usr/bin/python3
+DEBIAN_VENV := .venv-debian
+
+$(DEBIAN_VENV)/.done: requirements.txt
+	$(DEBIAN_PYTHON) -m venv $(DEBIAN_VENV)
+	$(DEBIAN_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+unit-debian: $(DEBIAN_VENV)/.done
+	$(DEBIAN_VENV)/bin/python --version
+	$(DEBIAN_VENV)/bin/python -m pytest -q tests
+
 signoff: setup
 	$(ACTIVATE) signoff run signoff/andsam.toml
 
-test: unit signoff
+test: unit unit-debian signoff
 
 # each block's shortest bench once at each crossing, three runs at a time, then one table (outside CI)
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high

@@ -6,6 +6,8 @@ import numpy as np
 
 from .records import BadInput, main, read
 
+EQUAL_SLOPES = 1e-6
+
 
 def slope(offsets, charges):
     """Least-squares slope of charge against offset, in C/s."""
@@ -23,7 +25,8 @@ def figures(records):
         offsets = [point["offset_ps"] for point in points]
         into_vctrl = slope(offsets, [point["q1"] for point in points])
         out_of_x = slope(offsets, [point["q2"] for point in points])
-        if into_vctrl == 0 or into_vctrl == out_of_x:
+        # equal slopes from one fit can differ in the last bits between numpy builds, so compare them relatively
+        if into_vctrl == 0 or abs(into_vctrl - out_of_x) <= EQUAL_SLOPES * abs(into_vctrl):
             raise BadInput(f"code {code:g}, vctrl {vctrl:g}: CP1's slope is {into_vctrl:g} and CP2's {out_of_x:g}, so no multiplication")
         # a net slope of opposite sign to CP1's means CP2 outweighs it: the filter's zero is lost
         multiplications.append(into_vctrl / (into_vctrl - out_of_x))
