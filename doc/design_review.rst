@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who worked c
 specification and the plan alone. A second reading of the plan added cases 10 to 14. Cases 15 to 19 come from the
 review of the first whole loop (Design review of the plan, section Review of the first loop), which read its
 netlists, benches and scripts, ran a clean-clone CI and two more starts of the transistor loop. Cases from 20 on
-come from the review of the model, the logic and the drawn detector, each naming its finding. Each row gives the failing
+come from the review of the model, the logic and the drawn detector, and from the review of the hand-off budget,
+the helper and the drawn block's cost, each naming its finding. Each row gives the failing
 case, how much it costs, what was changed, and the test or run that now covers it. A row marked pending names the
 entry of ``signoff/pending`` that stands until its part is built.
 
@@ -223,3 +224,25 @@ entry of ``signoff/pending`` that stands until its part is built.
        step and the calibration failure after a second.
      - Rows ``lock_time`` and ``handoff_sweep``, and the lock tests of ``tests/test_model_cycles.py`` and
        ``tests/test_model_bench.py``.
+   * - 25
+     - On a fresh machine whose ``python3`` is Debian's 3.13 with numpy 2.5.5, a unit test of the pump script
+       failed, because the script refused a pump pair only when two fitted slopes were exactly equal and the fits
+       there differed in the last bit. The requirements were unpinned (Design review of the plan, section Review
+       of the hand-off budget, the helper and the drawn block's cost, finding 30).
+     - The README's test command fails on a machine that CI may get.
+     - Equal slopes are refused within a relative 1e-6. ``requirements.txt`` pins every package at a version that
+       both Python 3.11 and Debian's 3.13 install, and ``make test`` runs the unit tests in a second environment
+       built on ``/usr/bin/python3``.
+     - ``make unit-debian`` in every CI run, and ``test_pumps_broken_input_fails``.
+   * - 26
+     - The datasheet's margin on the signed frequency error was the limit less the value (100.3 for -0.29 ppm),
+       and the row, a lone maximum on a signed figure, would have passed a loop locked 150 ppm low. The README
+       carried figures that no cited run held, and the kept run logs named neither their commit nor their times
+       (Design review of the plan, section Review of the hand-off budget, the helper and the drawn block's cost,
+       finding 31).
+     - A missed lock row could pass, and figures could not be traced to their runs.
+     - The loop benches print ``freq_error_ppm`` as a magnitude and the sign as ``freq_offset_ppm``. ``.ci/run``
+       prints the commit, the start and the wall time, and each run kept in ``doc/runs`` keeps its report's values
+       beside its log. The README's results table has a view column, and its figures come from the run that it
+       names.
+     - Rows ``lock``, ``lock_typical`` and ``lock_lagging``, and the run logs in ``doc/runs``.
