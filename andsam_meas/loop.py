@@ -33,8 +33,6 @@ STEP_CYCLES = 20  # the response that is compared, 500 ns: the step settles with
 STEP = 10e-12
 DRIFT_LIMIT = 0.2e-12 / 1e-6
 MARGIN_CYCLES = 12  # added to the model's settling, against its error
-# the ring's band plates creep for microseconds after a start, which the model does not hold
-CREEP_CYCLES = 160
 MAX_CYCLES = 200
 TIME_STEP = 20e-12
 RING_POINTS = 5
@@ -341,7 +339,7 @@ def main(arguments=None, environment=None):
     settled = cycles.settling_cycles(free, TREF, DRIFT_LIMIT)
     if settled is None:
         raise Failed(f"the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
-    step_cycle = max(settled + MARGIN_CYCLES, CREEP_CYCLES + LOCKED_CYCLES)
+    step_cycle = max(settled + MARGIN_CYCLES, LOCKED_CYCLES)
     total = step_cycle + (STEP_CYCLES if options.step else 0)
     print(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
 
