@@ -628,3 +628,8 @@ single pass: scaled to the real ring's slope, the stand-in tap's characteristic 
 share the processor with the model bench's five runs, the clean-clone CI of 2026-12-22 (06:12 UTC) ran the model
 bench at nice 10; it then took 23.0 to 23.6 minutes against its 30-minute time-out, where it had taken 16 to 17
 without it in the CI of 04:38 UTC, and the loop benches gained only their first minutes. Taken out again.
+
+**The loop bench copied its tap load out of the sspd's netlist.** `andsam_meas/loop.py` built the ring's tap load
+from the `xisn`, `xisp`, `xrf` and `xcf` lines of the sspd subcircuit, and Magic's flat netlist names its devices
+X0 onwards, so with the drawn block in `signoff/andsam.toml` the loop bench stopped before its first ring run. The
+tap load is now a whole `sspd` instance held in tracking with its pumps unbiased, as on the side line.
