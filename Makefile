@@ -57,18 +57,19 @@ datasheet: setup
 unit: setup
 	$(ACTIVATE) python -m pytest -q tests
 
-# the drawn sampling detector: Magic draws it from the kit's generators into build/layout, then the merged netlist
+# the drawn sampling detector: Magic draws it from the kit's generators into build/layout, then the loop's netlists
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set, so Magic has no SKY130 technology"; exit 1; }
 	mkdir -p build/layout
-	rm -f build/layout/sspd.gds build/extracted/sspd.spice build/layout/sspd_merged.spice
+	rm -f build/layout/sspd.gds build/extracted/sspd.spice build/layout/sspd_merged.spice build/layout/sspd_reduced.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/sspd.gds || { tail -n 20 build/layout/magic.log; echo "error: Magic wrote no build/layout/sspd.gds"; exit 1; }
 	signoff extract signoff/sspd.toml sspd
 	python3 layout/merge_parallel.py build/extracted/sspd.spice build/layout/sspd_merged.spice
+	python3 layout/reduce.py build/layout/sspd_merged.spice build/layout/sspd_reduced.spice
 
-signoff: setup
+signoff: setup layout
 	$(ACTIVATE) signoff run signoff/andsam.toml
 
 test: unit signoff
