@@ -633,3 +633,25 @@ without it in the CI of 04:38 UTC, and the loop benches gained only their first 
 from the `xisn`, `xisp`, `xrf` and `xcf` lines of the sspd subcircuit, and Magic's flat netlist names its devices
 X0 onwards, so with the drawn block in `signoff/andsam.toml` the loop bench stopped before its first ring run. The
 tap load is now a whole `sspd` instance held in tracking with its pumps unbiased, as on the side line.
+
+**The drawn block's cost in the whole loop is about 5 %, not twofold.** The loop bench's own whole-loop deck at tt,
+cut to 100 ns from its start and to 300 ns with the helper held off so that the pumps fire every cycle, ran with
+main's schematic sspd, the merged extracted netlist, the merged netlist with every coupling folded to ground and the
+reduced netlist, side by side on one thread each (2026-12-23, 03:12 to 03:26 UTC). The 20 ps step limit fixes the
+time points in every view, the Newton iterations agree within 0.4 %, and the merged netlist took 5 % more CPU than
+the schematic (256.6 against 244.9 s over the 300 ns). The 533 wiring capacitors add no node and 2 % to the matrix,
+so neither folding them nor the reduced netlist gains measurably there. On the pump bench, whose deck is nearly all
+sspd, the merged netlist takes half as much again as the schematic (145.8 against 96.6 s side by side at tt), and the
+reduced netlist 127.2 s. The twofold figure compared two separate CIs, whose runs need not hold the same number of
+cycles, on machines whose CPU seconds for one deck differ by more than three times (about 820 CPU-seconds a simulated
+microsecond here against about 230 in the CI of 2026-12-22, 21:32 UTC). Not traced further: the two whole loops were
+not run side by side (Sampling detector layout, section Simulation cost).
+
+**The reduced netlist reads the multiplication about 0.6 % low.** It reads C1's multiplication 0.5 to 0.8 % below the
+merged netlist's on the pump bench at tt, ss and ss at −40 °C, and Kt2 up to 0.6 % low, partly because `ibias`,
+`pbias` and `pbc` are not ideal rails: the pump units' inner nodes kick them through the couplings, and all units
+share them. Keeping those three lines' couplings (pump bench at tt, 2026-12-23, 03:38 UTC) put the lowest
+multiplication at 3.0528 against 3.0567 merged and 3.0366 reduced, and the highest at 3.0865 against 3.0982 and
+3.0802; keeping `dump`'s couplings alone moved it by 0.004. The bias lines stay folded, as the architecture's
+verification plan gives them, because the difference is about a twentieth of the rows' margin. The reduction buys no
+CPU time either, so the choice between the two netlists does not bear on CI time.

@@ -1,0 +1,195 @@
+# Sampling detector layout
+
+The sampling detector `sspd` is the one drawn block. `layout/sspd.tcl` draws it in Magic from the kit's device
+generators (`magic::gencell` on the `sky130::sky130_fd_pr__*` procedures), places every device and wires every net
+by explicit coordinates, and writes `build/layout/sspd.gds` and `sspd.mag`. `make layout` runs the script, extracts
+Magic's netlist with `signoff extract signoff/sspd.toml sspd` and writes the two netlists that the loop's benches can
+read (section Netlists), in about 7 s. Nothing drawn or extracted is committed. `layout/plot.py` draws
+`doc/sspd_layout.png` from the GDS with KLayout's Python module
+(`$PYTHON_EXE layout/plot.py build/layout/sspd.gds doc/sspd_layout.png`).
+
+![sspd layout](sspd_layout.png)
+
+## Floorplan
+
+The block is 163.0 x 81.5 um. The pump units form one row along the bottom, the other parts sit above a routing
+channel, and the clamp sits at the right end of the row.
+
+| cell | contents | size (um) |
+|---|---|---|
+| `sspd_unit` | one pump unit: tail cells, pair, loads, steering switches; placed five times, abutted | 20.6 x 30.8 |
+| `sspd_pump_end` | dummy pair and tail, every terminal on vss, at both ends of the row | 7.0 x 30.8 |
+| `sspd_clamp` | the unity-gain clamp amplifier | 35.2 x 33.7 |
+| `sspd_hold` | the 14 pF hold on `dump`: four 16 um MIM squares over twelve 10/10 MOS capacitors | 44.1 x 36.6 |
+| `sspd_timing` | the sampler's clocks, the pulse timer, its nand3 and the two equal pulse drivers, as one row of gates | 44.0 x 11.9 |
+| `sspd_sampler` | isolation inverter, triangle RC, the floating sampling capacitor, the track, transfer and reset switches | 32.0 x 34.3 |
+| `sspd_bias` | input diode, pump-code switches, the replica tail and load that set `pbias` | 40.0 x 31.2 |
+
+The row reads end, CP1, CP2, CP1, CP2, CP1, end, so that CP1's three units and CP2's two share one centroid and
+a gradient along the row moves both pumps alike. Every net that all units share (`dump`, `pulse`, `pulseb`, `nbase`,
+`nbit0` to `nbit2`, `pbias` and the rails) is a metal2 bus that abutment joins. Each unit brings `ga`, `gb` and its
+output up to pads on its top edge, and the channel above the row joins them: metal4 lines for `samp`, `dum`,
+`vctrl` and `x`, each between vss shields, and metal3 drops from the pads. A CP1 unit takes `dum` on `ga` and `samp`
+on `gb`, a CP2 unit the other way round. `vctrl` and `x` leave the block on the left edge on their shielded lines,
+and `vctrl` also reaches the clamp's input from above.
+
+Inside each part, wiring uses li, metal1 and metal2; metal3 and metal4 belong to the top level, except over the MIM
+capacitors. The ports other than `vctrl`, `x`, `ibias`, `vdd` and `vss` leave on metal3 at the top edge, with `tap`
+and `ref` at the top, far from the sampled nodes.
+
+## Rules kept in the drawing
+
+- Every finger has the width of its schematic device. LVS compares total width only, but the kit's models are
+  binned by finger width, and a drawn w=4 load against the replica's w=8 moved the clamp 47 mV (Design failures,
+  section sspd layout).
+- Matched pairs (the pump pair, its loads, the clamp's four pairs, the sampler's switches and capacitors) use one
+  generated cell each, side by side in the same orientation. The sampler is mirrored about its vertical axis, and
+  its floating capacitor is two MIMs cross-connected so that each plate sees one top and one bottom plate.
+- `pulse` and `pulseb` couple equally onto each unit's output node, so that their edges' kicks cancel.
+
+## Checks
+
+`signoff run signoff/sspd.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic's extraction
+against `spice/sspd.spice` in netgen), the capacitance extraction and the pump bench on Magic's own netlist at tt,
+ss and ff. `signoff/andsam.toml` gives `sspd` its layout and names the reduced netlist as its extracted view, so
+every bench of the loop simulates the drawn block. The loop bench loads the ring's tap with a whole `sspd` instance
+held in tracking, because a flat extracted netlist carries Magic's device names and its input stage can't be
+copied out of it.
+
+`signoff run signoff/sspd.toml -j 2 --out build/sspd-run2` on this tree (2026-12-23, started 03:46 UTC, 9.5
+minutes) ended SIGNOFF PASS: DRC, LVS, the extraction, the lock and both rows passed. An earlier run of the same
+tree (02:54 UTC) passed the same checks and failed only the lock, on a copy of the locked limits that had fallen
+behind the shared lock, which was then copied in again.
+
+| figure (Magic's netlist, nominal) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| C1 multiplication, lowest | 3.057 | 3.022 | 3.071 | at least 2.55 |
+| C1 multiplication, highest | 3.098 | 3.099 | 3.109 | at most 3.45 |
+| drawn area | 13,294 um² | | | |
+
+## Netlists
+
+| netlist | written by | transistors | capacitors | capacitance (fF) | simulated by |
+|---|---|---|---|---|---|
+| `build/extracted/sspd.spice` | `signoff extract` (Magic) | 256 | 533 | 1,371 | `signoff/sspd.toml` |
+| `build/layout/sspd_merged.spice` | `layout/merge_parallel.py` | 152 | 533 | 1,371 | the reduction's check below |
+| `build/layout/sspd_reduced.spice` | `layout/reduce.py` | 152 | 360 | 1,653 | `signoff/andsam.toml` |
+
+`layout/merge_parallel.py` joins fingers of one kind and size on the same gate, bulk and diffusion pair into one
+device with m = mult = N, sums the junction areas on each node and drops the four shorted dummies. The kit's
+mismatch reads `mult`, so a merged device takes one draw with the spread of N parallel fingers, and the pump
+bench's printed charges are the same as with Magic's fingers.
+
+`layout/reduce.py` then folds every coupling to a quiet node into ground capacitance: `vdd`, `vss`, `dump` (which
+carries the shields), the bias lines `ibias`, `pbias`, `pbc` and the code lines `nbit0` to `nbit2` and `pcode*`. A
+folded coupling becomes a capacitor to `vss` on each of its two nodes, so every node keeps its total capacitance
+and the sum over the netlist grows by the folded couplings' own. Couplings on the nodes that set the detector's
+gain, balance point, pump offset and spur stay as extracted, whatever the other node is: `samp`, `dum`, `ctop`,
+`cbot`, `vmid`, `vmidq`, `pulse`, `pulseb` and their drivers' inputs (`pn`, `pm`), `tap`, `iso`, `tri`, `vctrl`
+and `x`. Couplings between two nodes that are neither quiet nor listed (the sampler's clocks, the pump units'
+inner nodes) stay too. Of Magic's 466 couplings, 173 are folded and 293 (169 fF) stay, and each node ends with
+one capacitor to `vss`. signoff requires the project's netlist to match the schematic and to hold at least half of
+Magic's capacitance.
+
+## Extracted against schematic
+
+The extracted block holds 13,294 um² of drawn area and 1,371 fF of wiring capacitance. `signoff run
+signoff/sspd.toml` of 2026-12-21 (15:25 UTC, branch `sspd-layout`) passed DRC, LVS, the extraction and its rows
+(SIGNOFF PASS). The schematic figures are main's schematic, which still has the earlier pulse drivers, the 1 um
+isolation pfet and the 20 fF gate capacitors, from `signoff sim signoff/andsam.toml pumps --samples 0` the same
+morning with its estimated wire loads. All are the nominal sample, from the pump bench and its stand-in tap.
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff extracted | unit |
+|---|---|---|---|---|---|---|
+| C1 multiplication, lowest | 3.063 | 3.057 | 3.093 | 3.022 | 3.071 | |
+| C1 multiplication, highest | 3.089 | 3.098 | 3.153 | 3.099 | 3.109 | |
+| Kt1, code 0 | 130.2 | 125.2 | 65.5 | 55.5 | 191.6 | uA (C/s x 1e6) |
+| Kt1, code 7 | 295.8 | 285.5 | 150.7 | 127.6 | 440.4 | uA |
+| CP2 to CP1 ratio, code 0 | 0.675 | 0.673 | 0.679 | 0.671 | 0.677 | |
+
+On the real ring (the model bench's detector run at code 3, `make table`, 2026-12-21) the extracted block reads
+Kt1 175, 94 and 273 uA at tt, ss and ff against the schematic's 183, 105 and 272 uA, with its balance point 3, 33
+and 2 ps from CP1's zero (schematic 52, 116 and 32 ps, from the clean-clone CI run on main of 2026-12-21,
+10:19 UTC). Design failures, section sspd layout, gives the three
+changes that brought the drawn block there: the pulse drivers, the isolation inverter's threshold, and the gate
+capacitors that the wiring replaced.
+
+## Simulation cost
+
+The whole loop's transient is held to one time step limit (20 ps), so the step limit, not the drawn block, sets its
+time points. Each run below is the loop bench's own whole-loop deck at tt (`signoff sim` of the loop bench with the
+drawn block in, 2026-12-23, 02:57 UTC, stopped once the deck was written; band 11, vtune 0.8846 V, pump code 2) with
+only the sspd netlist swapped and the transient cut short, on one thread with `rusage all` after the run. Every run
+of a group ran side by side with the others on a machine shared with other work, so CPU seconds compare within a
+group only. The first group is 100 ns from the deck's start, which holds two reference edges while the helper starts.
+The second is 300 ns of the same deck with the helper held off, so the sub-sampling pumps fire on every one of its
+ten reference edges, as in lock.
+
+| sspd netlist | equations | matrix non-zeros | time points | rejected | Newton iterations | load time (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 100 ns, schematic of main with its wire loads | 2953 | 20030 | 5191 | 115 | 21790 | 60.5 | 82.2 |
+| 100 ns, Magic's, fingers merged | 2955 | 20414 | 5207 | 131 | 21901 | 63.6 | 87.3 |
+| 100 ns, merged, every coupling folded to ground | 2955 | 20016 | 5209 | 131 | 21900 | 65.0 | 89.7 |
+| 100 ns, reduced | 2955 | 20340 | 5207 | 131 | 21898 | 58.8 | 79.8 |
+| 300 ns pumping, schematic of main | 2953 | 20030 | 15585 | 335 | 63478 | 189.1 | 244.9 |
+| 300 ns pumping, merged | 2955 | 20414 | 15641 | 382 | 63630 | 195.6 | 256.6 |
+| 300 ns pumping, merged, every coupling folded | 2955 | 20016 | 15623 | 370 | 63595 | 188.7 | 247.8 |
+| 300 ns pumping, reduced | 2955 | 20340 | 15641 | 383 | 63632 | 194.3 | 252.9 |
+| 300 ns pumping, behavioural twin of sspd | 2146 | 14193 | 25057 | 4963 | 94037 | 187.0 | 242.2 |
+
+The drawn block costs the whole loop about 5 % over the schematic a simulated nanosecond. Time points and Newton
+iterations are the same within 0.4 %, and the wiring adds no node, because only capacitance is extracted. Its 533
+capacitors add 2 % to the matrix and about 3 % to the load time an iteration. Folding every coupling to ground
+takes back the matrix's share and nothing measurable of the CPU time, and the reduced netlist sits between the
+two. The sspd's transistors are about a third of the load: with the behavioural twin in its place, each iteration
+loaded in 2.0 ms against 3.0 ms, but its event-driven pulse added 60 % more time points and the run took as long.
+The rest of the load is the other blocks' 368 transistors, which neither view of the sspd changes.
+
+The deck therefore does not hold the twofold rise that the side line's clean-clone CI of 2026-12-21 showed (3,067 to
+3,661 CPU-seconds against 1,480 to 2,027 in an earlier CI on the schematic). Those were separate runs, and a run's
+length follows the model's settling at the measured gains, so the two CIs need not have simulated the same number of
+cycles. CPU seconds also move with the machine and its load: on this machine the same deck ran at about 820
+CPU-seconds a simulated microsecond on either netlist, against about 230 in the clean-clone CI of 2026-12-22 (21:32
+UTC), and the detector deck at ss took 348 s on the merged netlist and 456 s on the reduced one, eight minutes apart.
+The whole loop was not run on both netlists side by side, so the twofold figure is not traced further here.
+
+The pump bench is another matter, because the sspd is nearly all of its deck. Its nominal sample at tt
+(`signoff sim CONFIG pumps --corner tt --samples 0`, one thread) ran twice with the three netlists side by side
+(2026-12-23, 03:38 and 03:42 UTC). Magic's wiring costs it half as much again as the schematic, and the reduced
+netlist takes back 6 to 13 % of the merged netlist's time.
+
+| sspd netlist | CPU, first run (s) | CPU, second run (s) |
+|---|---|---|
+| schematic of main, with its wire loads | 96.6 | 108.1 |
+| Magic's, fingers merged | 145.8 | 160.2 |
+| reduced | 127.2 | 151.3 |
+
+## Reduced against Magic's netlist
+
+Each pair below was run on the same day with the same deck, once with the merged netlist (every coupling) and once
+with the reduced one: the pump bench's nominal sample with its stand-in tap (`signoff sim CONFIG pumps --corner C
+--samples 0`, with two copies of `signoff/andsam.toml` under `build/cmp` that differ only in the netlist), and the
+detector deck, which the model bench runs on the real ring at code 3 (`benches/detector.spice` as the loop bench
+wrote it at tt, run by hand with the corner's header). Kt1 and Kt2 are CP1's and CP2's slopes at the balance point,
+and the balance point is its distance from CP1's zero. All runs were made on 2026-12-23: the pump bench at tt at
+03:04 (merged) and 03:09 UTC (reduced), at ss and at ss and −40 °C (`--at temp=-40`) at 03:25 and 03:28 UTC; the
+detector deck at tt inside the loop bench's run of 02:54 UTC (merged) and by hand at 03:03 UTC (reduced), at ss at
+03:09 and 03:17 UTC, and at ss and −40 °C at 03:30 UTC.
+
+| figure | tt whole | tt reduced | difference | ss whole | ss reduced | difference | ss, −40 °C whole | ss, −40 °C reduced | difference |
+|---|---|---|---|---|---|---|---|---|---|
+| Kt1, real ring, code 3 (uA) | 175.4 | 175.34 | -0.03 % | 94.43 | 94.37 | -0.06 % | 154.56 | 156.11 | +1.00 % |
+| Kt2, real ring, code 3 (uA) | 118.93 | 118.67 | -0.22 % | 64.12 | 63.95 | -0.27 % | 106.5 | 106.94 | +0.41 % |
+| balance point from CP1's zero (ps) | -2.92 | -3.97 | -1.05 ps | -32.83 | -33.7 | -0.87 ps | -14.94 | -15.82 | -0.88 ps |
+| C1 multiplication, real ring, code 3 | 3.109 | 3.098 | -0.35 % | 3.115 | 3.102 | -0.42 % | 3.217 | 3.176 | -1.27 % |
+| C1 multiplication, pump bench, lowest | 3.0567 | 3.0366 | -0.66 % | 3.0222 | 2.9992 | -0.76 % | 3.0438 | 3.0253 | -0.61 % |
+| C1 multiplication, pump bench, highest | 3.0982 | 3.0802 | -0.58 % | 3.099 | 3.0839 | -0.49 % | 3.1489 | 3.1274 | -0.68 % |
+| Kt1, pump bench, code 0 (uA) | 124.89 | 124.6 | -0.23 % | 55.32 | 55.27 | -0.09 % | 118.91 | 118.68 | -0.19 % |
+| Kt2, pump bench, code 0 (uA) | 84.06 | 83.57 | -0.58 % | 37.13 | 37.09 | -0.11 % | 80.21 | 79.84 | -0.46 % |
+
+The reduced netlist holds Kt1 within 1 % and Kt2 within 0.6 % of the whole netlist's, and its balance point lies
+about 1 ps further from CP1's zero at every corner. C1's multiplication reads 0.5 to 0.8 % lower on the pump bench
+and up to 1.3 % lower on the real ring at ss and −40 °C. Part of that comes from the folded bias lines (Design
+failures, section sspd layout): with the couplings of `ibias`, `pbias` and `pbc` kept, the multiplication at tt reads
+3.0528 to 3.0865, against 3.0567 to 3.0982 whole and 3.0366 to 3.0802 reduced. The whole loop's spur at ss was not
+run against the whole netlist.
