@@ -642,10 +642,12 @@ time points in every view, the Newton iterations agree within 0.4 %, and the mer
 the schematic (256.6 against 244.9 s over the 300 ns). The 533 wiring capacitors add no node and 2 % to the matrix,
 so neither folding them nor the reduced netlist gains measurably there. On the pump bench, whose deck is nearly all
 sspd, the merged netlist takes half as much again as the schematic (145.8 against 96.6 s side by side at tt), and the
-reduced netlist 127.2 s. The twofold figure compared two separate CIs, whose runs need not hold the same number of
-cycles, on machines whose CPU seconds for one deck differ by more than three times (about 820 CPU-seconds a simulated
-microsecond here against about 230 in the CI of 2026-12-22, 21:32 UTC). Not traced further: the two whole loops were
-not run side by side (Sampling detector layout, section Simulation cost).
+reduced netlist 127.2 s. The detector deck at tt took 385, 407 and 396 s side by side with the schematic, the merged
+netlist and the merged netlist without couplings, not the 9.1 and 5.9 minutes measured before. The twofold figure
+compared two separate CIs, whose runs need not hold the same number of cycles, on machines whose CPU seconds for one
+deck differ by more than three times (about 820 CPU-seconds a simulated microsecond here against about 230 in the CI
+of 2026-12-22, 21:32 UTC). Not traced further: the two whole loops were not run side by side (Sampling detector
+layout, section Simulation cost).
 
 **The reduced netlist reads the multiplication about 0.6 % low.** It reads C1's multiplication 0.5 to 0.8 % below the
 merged netlist's on the pump bench at tt, ss and ss at −40 °C, and Kt2 up to 0.6 % low, partly because `ibias`,

@@ -164,6 +164,12 @@ netlist takes back 6 to 13 % of the merged netlist's time.
 | Magic's, fingers merged | 145.8 | 160.2 |
 | reduced | 127.2 | 151.3 |
 
+The detector deck, which runs the ring with the whole sspd as its tap load, shows no large share either. Run by
+hand at tt with three netlists side by side (2026-12-23, 03:56 UTC, one thread), it took 385 s with the schematic of
+main, 407 s with the merged netlist and 396 s with every coupling folded to ground. The same netlists read Kt1
+182.8, 175.4 and 177.0 uA and the balance point 52.1, 2.9 and 21.7 ps before CP1's zero, so folding the couplings
+of the sampled nodes and `vmid` moves the balance point by 19 ps, which is why the reduced netlist keeps them.
+
 ## Reduced against Magic's netlist
 
 Each pair below was run on the same day with the same deck, once with the merged netlist (every coupling) and once
