@@ -36,7 +36,7 @@ RING_GROUPS = {
     "xtune": "tuned feet", "xfix": "fixed feet",
     "xhead": "heads", "xhfix": "heads",
     "xrep": "replica and diode", "xdiode": "replica and diode",
-    **{f"x{kind}{bit}": "band switches" for kind in ("s", "selp", "seln") for bit in range(4)},
+    **{f"x{kind}{bit}": "band switches" for kind in ("s", "k", "selp", "seln") for bit in range(4)},
 }
 SAMPLER_GROUPS = {"xsspd.": "sampler", "xbias.": "vmid"}
 SOURCE_NAMES = {"sampler": "sampler kT/C", "vmid": "vmid"}

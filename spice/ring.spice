@@ -17,15 +17,24 @@ xhfix head vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=
 * fixed load
 xc out vss sky130_fd_pr__cap_mim_m3_1 w=5.595 l=5.595
 
-* band bank, binary weighted from 21.4 fF
-xc0 out bank0 sky130_fd_pr__cap_mim_m3_1 w=3.121 l=3.121
-xc1 out bank1 sky130_fd_pr__cap_mim_m3_1 w=4.476 l=4.476
-xc2 out bank2 sky130_fd_pr__cap_mim_m3_1 w=6.392 l=6.392
-xc3 out bank3 sky130_fd_pr__cap_mim_m3_1 w=9.102 l=9.102
+* band bank, binary weighted from 22.7 fF
+xc0 out bank0 sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xc1 out bank1 sky130_fd_pr__cap_mim_m3_1 w=4.615 l=4.615
+xc2 out bank2 sky130_fd_pr__cap_mim_m3_1 w=6.585 l=6.585
+xc3 out bank3 sky130_fd_pr__cap_mim_m3_1 w=9.375 l=9.375
 xs0 bank0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xs1 bank1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=2 mult=2
 xs2 bank2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4
 xs3 bank3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=8 mult=8
+
+* off-plate keepers, on while their bit is off
+* each ties its plate to the output, so an off capacitor holds no charge and its plate swings inside the rails;
+* one minimum device a bit, because it still settles the largest plate in nanoseconds, and every keeper's channel
+* and junctions load out in every band
+xk0 bank0 sel0 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1 bank1 sel1 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2 bank2 sel2 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk3 bank3 sel3 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load
 cfoot foot vss 2f
