@@ -49,7 +49,8 @@ point, the timing PSD of the free-running ring is
     S(f) = [ <(sum h sqrt(B))^2> + <sum h sqrt(A f^-n)>^2 ] / (2 pi f)^2
 
 where < > is the average over the cycle, and L(f) is 10 log10((2 pi f0)^2 S(f) / 2). The devices are grouped as
-switching pairs, tuned feet, fixed feet, heads (mirrored and fixed), replica and diode, and band switches.
+switching pairs, tuned feet, fixed feet, heads (mirrored and fixed), replica and diode, and band switches (with
+the off-plate keepers).
 
 In-band sources
 ---------------
