@@ -54,12 +54,14 @@ were each caught. The main figures of that run:
 The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
 started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group
 fails on the phase drift row alone (the hand-off share row came after it), which a release cannot carry as
-pending, and its faults group passes. The row is not out of reach (a resistor across each band capacitor removes
-the creep, and the bank must be re-sized with it), so it has no out-of-reach records.
+pending, and its faults group passes. The row is not out of reach (the band bank now holds its switched-off
+plates, which removes the creep in the ring alone, and the whole loop has yet to be run with it), so it has no
+out-of-reach records.
 
-The phase drift row is missed at ss by the ring's start-up creep (Design failures, section Whole loop), and
-the search margin at ff, N = 20, has 0.48 points to spare. The spur row binds the extracted sampling block at ss,
-so the spur above, from the schematic, does not sign it. `signoff/pending` lists each open part with its reason,
+In that run the phase drift row is missed at ss by the ring's start-up creep (Design failures, section Whole
+loop), and the search margin at ff, N = 20, has 0.48 points to spare. With the held-plate bank the margin there
+is 7.92 % (`signoff sim signoff/andsam.toml model --corner ff -j 1`, 2026-12-23, started 03:10 UTC). The spur
+row binds the extracted sampling block at ss, so the spur above, from the schematic, does not sign it. `signoff/pending` lists each open part with its reason,
 and `.ci/run` prints that list whole. `make datasheet RUN='...'` writes the datasheet again from the last whole
 `signoff run` in `build/`, and `make plots` draws its plots.
 
@@ -123,8 +125,8 @@ ring's start-up creep, which the model does not hold, would otherwise spread the
 The loop benches start about 10 minutes in, after the block benches that come before them in the specification's
 order. CI time moves by a factor of about 2.5 between machines of the same kind: a close tree took 90 minutes in
 the clean-clone CI of 06:12 UTC (`doc/runs/ci-2026-12-22.log`), and the tree submitted after it (e012cd1) took 103
-minutes on the machine that landed it. The whole loop's length is now set by the ring's creep, so the band bank
-with held off plates is the next lever on CI time.
+minutes on the machine that landed it. The whole loop's length is set by the ring's creep, which the band bank
+with held off plates removes from the ring, so the loop's locked window is the next lever on CI time.
 
 Running it
 ----------

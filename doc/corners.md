@@ -80,6 +80,11 @@ An earlier run of the same target, started at 02:18 UTC on the same day before t
 the same figures for every other bench, and duty figures within 0.01 points of these at the other crossings. In
 that run 13 of the 20 duty samples at `ff_hot_low` were voided, as described under Mended below.
 
+The ring bench was run again at the four crossings after the band bank gained its off-plate keepers and its
+larger unit (`signoff sim corners/crossings.toml ring --corner X`, 2026-12-23, started 03:44 to 03:48 UTC, commit
+5a5ba32). Its band margin is 14.73 % at `ss_cold`, 17.75 % at `ff_hot_low`, 17.76 % at `ss_passives_low` and
+17.61 % at `ff_passives_high`, each met. The other benches were not run again.
+
 ## Open cases
 
 **Output duty cycle at `ss_cold` and `ff_hot_low`.** The duty cycle misses its lower limit when cold on slow

@@ -79,6 +79,25 @@ windows lost about a third of the step's charge. A current-controlled source int
 which is averaged over four whole cycles before and after the step. At tt the bench reads 206 fF
 (`signoff sim signoff/andsam.toml ring --corner tt`, 2026-12-20). C2 of 1.35 pF is still more than twice that.
 
+**Switched-off band plates left floating.** Each band capacitor's plate was tied to vss by its switch when the bit
+was low and left floating when it was high. The off switch's drain junction clamped the plate whenever the stage
+output pulled it below ground and charged it a little more every cycle, so after a start or a band switch the
+ring's frequency rose by 206 ppm at tt, 484 ppm at ss and 26 ppm at ff from the window at 0.1 us to the one at
+1.6 us (Ring frequency creep after a start from the operating point). A minimum pfet keeper per bit, gated by the
+select line, now ties an off plate to the stage output, and the creep is within 1 ppm at every corner.
+
+**Keepers sized with the bank slowed the fast bands.** The first keepers followed the binary bank (1, 2, 4 and 8
+devices a stage). Their channels and junctions load `out` in every band, and band 15 at tt fell from 1.387 to
+1.307 GHz at vmid (`signoff sim signoff/andsam.toml ring --corner tt`, 2026-12-23, started 02:58 UTC). One
+device a bit still settles a switched-off plate within tens of nanoseconds (bank 2 in about 12 ns at tt), and
+with it band 15's top at ss fell only from 1.147 to 1.130 GHz.
+
+**Search margin at ff with the keepers.** The search's sweep scales the ring up by one band step, so at ff and
+N = 20 its margin is set by the bottom of band 0. The keepers alone left that bottom at 0.720 GHz and the margin at
+4.76 % (the model's band search on the table of `signoff sim signoff/andsam.toml ring --corner ff`, 2026-12-23,
+started 03:03 UTC). The bank unit was raised from 21.4 to 22.7 fF, 6 % on every bit, which puts the bottom at
+0.695 GHz and the model bench's search margin at 7.92 % (attempts on phase_drift, the fifth).
+
 ## helper_cp, filter and bias
 
 **Up replica out of regulation.** An nfet-input amplifier driving the HP2 mirror gate lost regulation near the top
@@ -356,9 +375,10 @@ below ground, and the off switch's junction pumps charge onto them every cycle, 
 climb by about a kT/q for each e-fold of time and load the output less and less. The same happens on silicon
 whenever a bank is switched off while its stage output is high, as in the band search. A resistor of about
 100 kohm across each band capacitor holds an off plate at the output's mean and removed the creep in the ring
-alone, but it moves every band's frequency (+0.25 % at tt, -0.9 % at ss), so it waits for the band table to be
-measured again, and the `phase_drift` row stays open (Ring frequency creep after a start from the operating
-point, and the attempts on phase_drift).
+alone, but it moves every band's frequency (+0.25 % at tt, -0.9 % at ss) and was not kept. The bank now holds
+its off plates with a keeper on each (section ring, switched-off band plates left floating), and the ring alone
+no longer creeps. The whole loop has not been run with it, so the `phase_drift` row stays open (Ring frequency
+creep after a start from the operating point, and the attempts on phase_drift).
 
 **A locked window that came before the ring's creep had faded.** With the helper's near units the model settled
 at ss in 136 cycles instead of 197, and the locked window moved to cycles 108 to 148. There the transistor loop's

@@ -51,7 +51,7 @@ ten times smaller at ff. At ss all four banks are off.
 | ff, -40 C, 1.89 V | 3 | 0.96831 | 1000.029 | 26 | 55.7 |
 | ss, 125 C, 1.71 V | 15 | 0.92124 | 1000.389 | 513 | 88.6 |
 
-## Proposed fix
+## A resistor across each capacitor (not kept)
 
 A resistor of about 100 kOhm across each band capacitor, from `bankN` to the stage output, holds an off plate at the
 output's mean. The clamp then never conducts, and after a start or a band change the largest plate settles with a time constant of
@@ -68,3 +68,31 @@ band table must be checked again. A 500 kOhm version (l=68) also removed the cre
 
 For benches without the fix, an `.ic` of vdd on the off plates of the stage whose output starts high removes the
 creep from the start.
+
+The resistors moved the bands unevenly and took the model's search margin at ff under its limit (attempts on
+phase_drift, the fourth), so they were not kept.
+
+## Fix: a keeper on each off plate
+
+Each band capacitor has a keeper, one minimum pfet (w=0.42 l=0.15) from its plate to the stage output, gated by the
+bit's select line. While the bit is on, the select line is high and the keeper is off. While the bit is off, the
+keeper conducts whenever the output is high and ties the plate to it, so the capacitor carries no charge and the
+plate swings with the output, inside the rails, from the first cycle on. The off switch's junction never
+conducts. The bank unit was raised from 21.4 to 22.7 fF at the same time (attempts on phase_drift, the fifth).
+
+The table gives the check above, run with `python3 -m andsam_meas.creep` on 2026-12-23 at each corner's band and
+vtune for 1.0 GHz from the ring bench, on the ring runs of commit cc15f92 (before) and of commit 5a5ba32 (after).
+The plate columns are for an off bank of `x3` (`bank3`, and at ff `bank0` before and `bank2` after), its rise as
+defined above and its range from 1.7 to 2.0 us.
+
+| corner | band before, after | first window before (MHz) | creep before (ppm) | plate before: rise (mV), range (V) | first window after (MHz) | creep after (ppm) | plate after: range (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 11, 11 | 998.851 | 206.2 | 65.6, -0.357 to 1.281 | 1000.025 | 0.0 | 0.120 to 1.758 |
+| ss | 15, 15 | 1000.253 | 484.2 | 88.9, -0.266 to 1.296 | 1000.562 | -0.1 | 0.140 to 1.704 |
+| ff | 3, 4 | 1000.895 | 25.7 | 55.0, -0.384 to 1.170 | 1000.515 | 0.1 | 0.133 to 1.809 |
+
+A band switch was checked the same way at tt: the ring starts in band 11 with bit 2 on, and the bit turns off at
+50 ns (band 15 after it), with `--switch 2` at vtune 0.8795 V before and 0.9124 V after the fix. Before it, the
+frequency rose by 482.6 ppm from the window at 0.1 us to the one at 1.6 us, and the switched plate of `x3` by
+75.2 mV. After it, the frequency moved by 0.3 ppm, and that plate's swing was settled to within 10 mV of its
+final 0.125 to 1.775 V about 12 ns after the switch.
