@@ -143,7 +143,7 @@ def main(argv=None):
         print(f"creep: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 
