@@ -28,9 +28,9 @@ xs2 bank2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd
 xs3 bank3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=8 mult=8
 
 * off-plate keepers, on while their bit is off
-* each ties its plate to the output, so an off capacitor holds no charge and its plate swings inside the rails;
-* one minimum device a bit, because that settles even the largest plate within tens of nanoseconds, and every
-* keeper's channel and junctions load out in every band
+* each ties its plate to the output, so an off capacitor holds no charge and its plate stays inside the rails
+* one minimum device a bit settles even the largest plate within tens of nanoseconds, and a larger one would only
+* load out more in every band
 xk0 bank0 sel0 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk1 bank1 sel1 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk2 bank2 sel2 out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
