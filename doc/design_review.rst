@@ -246,3 +246,25 @@ entry of ``signoff/pending`` that stands until its part is built.
        beside its log. The README's results table has a view column, and its figures come from the run that it
        names.
      - Rows ``lock``, ``lock_typical`` and ``lock_lagging``, and the run logs in ``doc/runs``.
+   * - 27
+     - The drawn block's extracted netlist seemed to double the whole loop's CPU time (3,067 to 3,661 against
+       1,480 to 2,027 CPU-seconds in two separate CIs), and the cause was never profiled (Design review of the
+       plan, section Review of the hand-off budget, the helper and the drawn block's cost, finding 29).
+     - The drawn block stayed out of the loop, because its CI ran past 120 minutes.
+     - The loop's own deck was profiled with each view of the sampling detector (Sampling detector layout,
+       section Simulation cost). With the 20 ps step limit the time points and Newton iterations agree within
+       0.4 %, and the drawn block costs about 5 % a simulated nanosecond, so the doubling came from longer runs
+       and slower machines, not from the wiring. The loop's benches simulate a reduced netlist, fingers merged and
+       couplings to quiet nodes folded to ground, while the block's own configuration keeps Magic's.
+     - The profile and the reduction's check in Sampling detector layout, ``tests/test_reduce.py``, and the bench
+       times of every clean-clone CI in the README.
+   * - 28
+     - ``vmid`` feeds the dummy plate, so folding its couplings to ground would hide a shift of Kt and of the
+       balance point that the pump rows do not see (Design review of the plan, section Review of the hand-off
+       budget, the helper and the drawn block's cost, finding 36).
+     - The loop's benches would simulate a detector whose zero is not the drawn one.
+     - The reduction keeps every coupling on ``samp``, ``dum``, ``ctop``, ``cbot``, ``vmid``, ``vmidq``, the
+       pulse lines, ``tap``, ``iso``, ``tri``, ``vctrl`` and ``x``. Folding every coupling moved the balance
+       point 19 ps at tt, the reduction about 1 ps.
+     - The reduction's check at tt, ss and ss at -40 C against Magic's netlist on Kt1, Kt2, the multiplication
+       and the balance point (Sampling detector layout, section Reduced against Magic's netlist).
