@@ -94,3 +94,8 @@ At the four crossings the ring bench's band margin is 14.73 % (`ss_cold`), 17.75
 (started 03:44 to 03:48 UTC). The logic bench's ring tables were written again from the three ring runs above
 (`python3 tests/cases/ring_cases.py --runs build/s106 --reuse`), and `signoff sim signoff/andsam.toml logic`
 (started 03:53 UTC) gave 0 failures.
+
+The keepers load `out` only while it is high, so the duty rows were run again too (`signoff sim
+signoff/andsam.toml duty --corner C -j 1`, 20 samples, started 03:59 UTC). Over 0.8 and 1.0 GHz, mean - 3 sigma to
+mean + 3 sigma, the output's duty is 48.47 to 52.05 % at tt, 47.92 to 53.02 % at ss and 47.61 to 51.02 % at ff,
+against 48.26 to 52.46 %, 47.54 to 53.82 % and 47.37 to 51.53 % in the clean-clone CI of 2026-12-22, 21:32 UTC.
