@@ -86,17 +86,6 @@ the multiplication at ss and the hand-off at ss miss there (Design failures, sec
 | hand-off failures over 512 starts (model) | 0 | 34 | 0 | 0 | |
 | CPU time of the whole-loop transient | 3593 | 3661 | 3067 | 1800 (stretch) | s |
 
-The drawn block is now back in every bench of `signoff/andsam.toml`, which simulates a reduced copy of Magic's
-netlist: parallel fingers merged and couplings to quiet nodes folded to ground (`make layout` writes it).
-`signoff/sspd.toml` keeps Magic's own netlist and passes DRC, LVS, the extraction and its rows. A profile of the loop
-bench's own deck puts the drawn block's cost in the whole loop at about 5 % a simulated nanosecond, since the 20 ps
-step limit sets the time points in either view, so the twofold rise above does not come from the block's cost a step.
-On the pump bench, whose deck is nearly all sspd, Magic's wiring costs half as much again as the schematic, and the
-reduced netlist takes back 6 to 13 % of that bench's time. It moves C1's multiplication by 0.5 to 0.8 % against the
-whole netlist. The reference manual Sampling detector layout gives the profile and the check. No whole loop and no
-`signoff run` of `signoff/andsam.toml` has been made with the block back in yet, so the figures above are still those
-of the schematic and of the side line.
-
 Plots, drawn by `make plots` from the run of 21:32 UTC: the ring's tuning curves at tt, ss and ff
 (`doc/tuning_tt.png` and its two siblings), the whole transistor loop locking at tt with the model's course beside
 it (`doc/lock_tt.png`), and the phase noise at tt by source (`doc/phase_noise_tt.png`, an estimate from .noise and
