@@ -1,5 +1,33 @@
 # Sampling detector layout
 
+The drawn block is not in main's tree. Its Magic script, its drawn schematic, its own configuration, the finger
+merge and the reduction below were merged into main at commit d51dbd1 and taken out again at commit f233c96,
+because the clean-clone CI of commit d8e785b (2026-12-23, started 04:29 UTC) was on course to pass CI's
+120 minutes on this machine: its pump bench ran 2.6 minutes a sample ahead of the loop benches, the whole-loop
+transients started 62 minutes in, and after 25 minutes they had not ended at about 800 CPU-seconds a simulated
+microsecond. That run was stopped at 05:55 UTC, after its model and block benches but before its loop figures
+and its faults. The runs of this manual were made on that tree (`git checkout d8e785b`) unless they name the side
+line `sspd-in-loop`, and main's benches simulate the schematic `spice/sspd.spice` with its estimated wire loads.
+
+What that stopped CI measured with the drawn block in every bench, read from its run folders:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `signoff run signoff/sspd.toml -j 2` (DRC, LVS, extraction, rows) | SIGNOFF PASS | | | |
+| C1 multiplication, nominal sample, lowest to highest | 3.037 to 3.080 | 2.999 to 3.084 | 3.087 to 3.099 | 2.55 to 3.45 |
+| C1 multiplication, 20 samples, highest sample | 3.150 | 3.250 (19 samples; sample 13 has no lock point) | 3.146 | |
+| sub-sampling bandwidth, every lock point (MHz) | 1.59 to 2.56 | 1.34 to 1.87 | 1.95 to 2.89 | 1 to 4 |
+| sub-sampling phase margin (degrees) | 57.8 to 68.1 | 61.6 to 70.2 | 55.6 to 65.5 | at least 45 |
+| helper phase margin (degrees) | 61.3 to 64.0 | 65.5 to 66.3 | 54.4 to 59.6 | at least 45 |
+| cold-start lock time (us) | 13.0 | 13.0 to 14.6 | 11.4 to 13.0 | at most 20 |
+| hand-off failures of 256 starts, each N | 0 | 0 | 0 | 0 |
+| search margin (%) | 12.8 to 13.4 | 12.7 to 13.0 | 7.9 to 14.5 | at least 4 |
+| hand-off share (own row) | 0.72 to 0.77 | 0.94 to 1.12 | 0.66 to 0.68 | at most 0.5 |
+| model's settling of the loop bench's start (cycles) | 123 | 142 | 101 | |
+
+The hand-off sweep at ss, which failed 7 and 15 of 256 starts on the side line, passes with the helper's near
+units. The multiplication at ss fails on its mismatch sample 13 (Attempts, c1_mult at ss).
+
 The sampling detector `sspd` is the one drawn block. `layout/sspd.tcl` draws it in Magic from the kit's device
 generators (`magic::gencell` on the `sky130::sky130_fd_pr__*` procedures), places every device and wires every net
 by explicit coordinates, and writes `build/layout/sspd.gds` and `sspd.mag`. `make layout` runs the script, extracts

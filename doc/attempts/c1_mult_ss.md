@@ -8,7 +8,7 @@ A sample whose run stops counts as a failure of both rows, because the row can't
 | attempt | what was tried | ss, sample 13 | ss, the other 19: mean - 3 sigma to mean + 3 sigma | run |
 |---|---|---|---|---|
 | 1 | the drawn block in every bench, fingers merged, every coupling kept, pump table fitted on it | CP1's charge +2.1 to +14.3 fC over a whole ring period, no lock point | 2.604 to 3.489 | side line `sspd-in-loop`, clean-clone CI of 2026-12-21, 21:54 UTC |
-| 2 | the same drawing on the reduced netlist (couplings to quiet nodes folded to ground), the held-plate band bank, the pump table fitted again | the same, +2.1 to +14.3 fC, no lock point | 2.673 to 3.439 (mean 3.056, sigma 0.128) | clean-clone CI of commit d8e785b, 2026-12-23, started 04:29 UTC |
+| 2 | the same drawing on the reduced netlist (couplings to quiet nodes folded to ground), the held-plate band bank, the pump table fitted again | the same, +2.1 to +14.3 fC, no lock point | 2.673 to 3.439 (mean 3.056, sigma 0.128) | clean-clone CI of commit d8e785b, 2026-12-23, started 04:29 UTC and stopped at 05:55 UTC after its block benches |
 
 Sample 13 is the same draw in both runs, because every sample has its own fixed seed. Its offset keeps CP1's
 charge above zero over the whole ring period, so the sampled triangle never reaches the dummy's level there.
