@@ -254,10 +254,12 @@ entry of ``signoff/pending`` that stands until its part is built.
      - The loop's own deck was profiled with each view of the sampling detector (Sampling detector layout,
        section Simulation cost). With the 20 ps step limit the time points and Newton iterations agree within
        0.4 %, and the drawn block costs about 5 % a simulated nanosecond, so the doubling came from longer runs
-       and slower machines, not from the wiring. The loop's benches simulate a reduced netlist, fingers merged and
-       couplings to quiet nodes folded to ground, while the block's own configuration keeps Magic's.
-     - The profile and the reduction's check in Sampling detector layout, ``tests/test_reduce.py``, and the bench
-       times of every clean-clone CI in the README.
+       and slower machines, not from the wiring. A reduced netlist (fingers merged, couplings to quiet nodes
+       folded to ground) was built for the loop's benches while the block's own configuration keeps Magic's, but
+       the block is out of main's loop again: on this machine the whole loop runs at about 800 CPU-seconds a
+       simulated microsecond, and with the drawn block's pump bench ahead of it the CI would pass 120 minutes.
+     - Pending as ``layout`` and ``ci_time``. The profile and the reduction's check in Sampling detector layout,
+       and the reduction's tests at commit d8e785b.
    * - 28
      - ``vmid`` feeds the dummy plate, so folding its couplings to ground would hide a shift of Kt and of the
        balance point that the pump rows do not see (Design review of the plan, section Review of the hand-off
@@ -267,4 +269,5 @@ entry of ``signoff/pending`` that stands until its part is built.
        pulse lines, ``tap``, ``iso``, ``tri``, ``vctrl`` and ``x``. Folding every coupling moved the balance
        point 19 ps at tt, the reduction about 1 ps.
      - The reduction's check at tt, ss and ss at -40 C against Magic's netlist on Kt1, Kt2, the multiplication
-       and the balance point (Sampling detector layout, section Reduced against Magic's netlist).
+       and the balance point (Sampling detector layout, section Reduced against Magic's netlist), made on commit
+       d8e785b's tree. The block is not in main's loop (pending ``layout``).
