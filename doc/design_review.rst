@@ -242,10 +242,10 @@ entry of ``signoff/pending`` that stands until its part is built.
        finding 31).
      - A missed lock row could pass, and figures could not be traced to their runs.
      - The loop benches print ``freq_error_ppm`` as a magnitude and the sign as ``freq_offset_ppm``. ``.ci/run``
-       prints the commit, the start and the wall time, and each run kept in ``doc/runs`` keeps its report's values
-       beside its log. The README's results table has a view column, and its figures come from the run that it
-       names.
-     - Rows ``lock``, ``lock_typical`` and ``lock_lagging``, and the run logs in ``doc/runs``.
+       prints the commit, the start and the wall time. The README's results table has a view column, and its
+       figures come from the run that it names. No run kept in ``doc/runs`` has its report's values beside it
+       yet, because no whole run of this tree has ended.
+     - Rows ``lock``, ``lock_typical`` and ``lock_lagging``, and the console output of every later CI.
    * - 27
      - The drawn block's extracted netlist seemed to double the whole loop's CPU time (3,067 to 3,661 against
        1,480 to 2,027 CPU-seconds in two separate CIs), and the cause was never profiled (Design review of the
