@@ -190,7 +190,7 @@ MIM plates are estimated at 1.2 times their area, and every other device at 3.08
 | `outbuf` | 0 | 38 | 117 (estimated) |
 | analog blocks | 21,279 | 5,639 | 42,889 |
 
-The control logic, placed and routed by the `flow` bench in the run named under Performance, holds 19,416 um2 of
+The control logic, placed and routed by the `flow` bench in the clean-clone CI of 2026-12-22, 15:45 UTC, holds 19,416 um2 of
 cells at 49 % utilisation, so its core takes about 40,000 um2. With the analog blocks above, Andsam comes to about
 0.08 mm2 before the blocks are placed together, against 0.064 mm2 for the 55 nm design. The loop filter's C1 is
 the largest part even at a third of its effective size, because SKY130's MIM capacitor holds 2 fF/um2.
