@@ -651,8 +651,9 @@ without it in the CI of 04:38 UTC, and the loop benches gained only their first 
 
 **The loop bench copied its tap load out of the sspd's netlist.** `andsam_meas/loop.py` built the ring's tap load
 from the `xisn`, `xisp`, `xrf` and `xcf` lines of the sspd subcircuit, and Magic's flat netlist names its devices
-X0 onwards, so with the drawn block in `signoff/andsam.toml` the loop bench stopped before its first ring run. The
-tap load is now a whole `sspd` instance held in tracking with its pumps unbiased, as on the side line.
+X0 onwards, so with the drawn block in `signoff/andsam.toml` the loop bench stopped before its first ring run. On
+commit d51dbd1's tree the tap load became a whole `sspd` instance held in tracking with its pumps unbiased, as on
+the side line. Main, back on the schematic detector, copies the input stage again.
 
 **The drawn block's cost in the whole loop is about 5 %, not twofold.** The loop bench's own whole-loop deck at tt,
 cut to 100 ns from its start and to 300 ns with the helper held off so that the pumps fire every cycle, ran with
@@ -677,3 +678,11 @@ multiplication at 3.0528 against 3.0567 merged and 3.0366 reduced, and the highe
 3.0802; keeping `dump`'s couplings alone moved it by 0.004. The bias lines stay folded, as the architecture's
 verification plan gives them, because the difference is about a twentieth of the rows' margin. The reduction buys no
 CPU time either, so the choice between the two netlists does not bear on CI time.
+**The drawn block in every bench made the CI too long for this machine.** The clean-clone CI of commit d8e785b
+(2026-12-23, started 04:29 UTC) ran the drawn block's reduced netlist in every bench and `signoff/sspd.toml`
+beside it. signoff starts benches in the order of the specification's rows, and the pump bench's 63 runs on the
+drawn block took about 2.6 minutes each, so the loop benches began 36 minutes in and their transients, after the
+block measurements, 62 minutes in. At about 800 CPU-seconds a simulated microsecond on this machine, a transient
+of 133 to 174 reference cycles takes 45 to 60 CPU-minutes, which put the run's end past CI's 120 minutes. It was
+stopped at 86 minutes. The block went out of main's loop again (commit f233c96), and the loop's length on this
+machine stays open under `ci_time`.
