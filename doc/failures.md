@@ -385,8 +385,8 @@ at ss in 136 cycles instead of 197, and the locked window moved to cycles 108 to
 phase still rose with the ring's start-up creep, which the model does not hold: 2.42 ps/us of drift and 2.40 ps
 of spread at ss, against a spread of at most 2 (loop bench at ss, 2026-12-22, 20:03 UTC). The window now starts
 no earlier than 160 cycles (4 us) after the start, and the same run then read 0.79 ps/us and 0.78 ps at ss,
-0.17 ps/us at tt and 0.04 ps/us at ff (loop bench at each corner, 20:30 UTC). This stays until the band bank
-holds its off plates.
+0.17 ps/us at tt and 0.04 ps/us at ff (loop bench at each corner, 20:30 UTC). With the held-plate band bank the
+guard was taken out again, and the window ends 12 cycles after the model's settling.
 
 **A ring table of one band could not be written.** The loop bench's ring table holds only the band that the search
 picks, and writing it stopped on the missing bands. The table now writes and reads back its own bands.
