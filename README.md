@@ -118,10 +118,13 @@ took 97 to 108 CPU-seconds beside other runs, against 0.7 to 1.2 minutes of wall
 benches start after the ring, divider, pump, helper and duty runs with their 120 mismatch samples. The held-plate
 bank lets every whole loop step its reference 12 cycles after the model's settling (cycle 113 to 154 in the
 stopped CI) instead of no earlier than cycle 200, which is the main saving. `ci_time` stays on the pending list, because no CI of main on
-this machine has ended within 45 minutes. The bench times of the run of 21:32 UTC, from the file times of its run
-folders, with their time-outs:
+this machine has ended within 45 minutes. In the stopped CI the model bench took 29 minutes beside the loop
+benches, against its time-out of 30, and the flow 42, so the time-outs of the model, the loop benches and the flow
+were raised to 60, 160, 160 and 90 minutes. The filter fault now reruns a bandwidth row held at tt alone, one model
+run in place of three. The bench times of the run of 21:32 UTC, from the file times of its run folders, with the
+time-outs that stand now:
 
-| bench | time-out (min) | wall time (min), CI of 2026-12-22, 21:32 UTC |
+| bench | time-out now (min) | wall time (min), CI of 2026-12-22, 21:32 UTC |
 |---|---|---|
 | `ring` | 30 | 1.3 to 1.9 at the three corners |
 | `divider` | 30 | 1.0 to 1.3 |
@@ -130,11 +133,11 @@ folders, with their time-outs:
 | `duty`, each sample | 30 | 0.2 to 0.5 over all 60 runs |
 | `deadzone` | 30 | 1.0 to 1.3 |
 | `filter_hold`, `vmid_step` | 30 | 0.2 to 0.4 |
-| `model` | 30 | 10.7 to 11.5 |
-| `loop` | 90 | 30.4 to 33.5 |
-| `loop_lagging` | 75 | 23.6 |
+| `model` | 60 | 10.7 to 11.5 |
+| `loop` | 160 | 30.4 to 33.5 |
+| `loop_lagging` | 160 | 23.6 |
 | `logic` | 30 | 1.7 |
-| `flow` | 60 | 15.0 |
+| `flow` | 90 | 15.0 |
 
 Running it
 ----------
