@@ -75,7 +75,23 @@ The band margin at the four crossings is 14.73 % (slow and cold), 17.75 % (fast 
 ss is 1.5 % slower with the keepers and gains an N = 20 lock point near the window's bottom, where the ring's gain
 is lowest. The search never picks that band for 0.8 GHz, but the row judges every lock point.
 
-{LOOP}
+The whole loop was run again on this tree at each corner, and the lagging start at tt (`signoff sim
+signoff/andsam.toml loop --corner C -j 1` and `loop_lagging`, commit f233c96's tree, 2026-12-23, started 05:56
+UTC). Its locked window now ends 12 cycles after the model's settling, with no earlier bound:
+
+| figure | view | tt | ss | ff | tt, lagging, N = 20 | limit | unit |
+|---|---|---|---|---|---|---|---|
+| locked frequency error, microsecond before the step | schematic | 0.19 | 0.21 | 0.23 | 1.06 | within 100 | ppm |
+| phase drift, same window | schematic | 0.149 | 0.092 | -0.518 | -1.314 | within 0.2 (own, pending at ff and lagging) | ps/us |
+| phase spread, same window | schematic | 0.15 | 0.10 | 0.61 | 1.50 | at most 2 (own) | ps |
+| helper pump pulses before and after hand-off | schematic | 8, 0 | 7, 0 | 10, 0 | 8, 0 | at least 1, then 0 | |
+| model against transistors on a 10 ps reference step | schematic and model | 4.63 | 5.72 | 6.40 | | at most 20 | % |
+| supply power, locked | schematic | 5.71 | 4.60 | 7.51 | 5.36 | at most 14 at tt | mW |
+| reference spur at 40 MHz | schematic (the row binds the extracted block) | -39.7 | -41.2 | -39.9 | -41.2 | at most -32 at ss | dBc |
+| CPU time of the whole-loop transient | schematic | 2643 | 2673 | 2278 | 2253 | 1800 (stretch) | s |
+
+The phase drift is met at ss for the first time. At ff and on the lagging start the window comes while the
+transistor loop is still settling, earlier than the model says, and both rows are pending with these figures.
 
 ### The drawn sampling detector
 

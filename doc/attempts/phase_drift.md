@@ -99,3 +99,19 @@ The keepers load `out` only while it is high, so the duty rows were run again to
 signoff/andsam.toml duty --corner C -j 1`, 20 samples, started 03:59 UTC). Over 0.8 and 1.0 GHz, mean - 3 sigma to
 mean + 3 sigma, the output's duty is 48.47 to 52.05 % at tt, 47.92 to 53.02 % at ss and 47.61 to 51.02 % at ff,
 against 48.26 to 52.46 %, 47.54 to 53.82 % and 47.37 to 51.53 % in the clean-clone CI of 2026-12-22, 21:32 UTC.
+
+The whole loop with the held-plate bank, the window ending 12 cycles after the model's settling and no earlier
+bound, and the pump table of the schematic detector (loop and loop_lagging benches, `signoff sim
+signoff/andsam.toml loop --corner C -j 1` on commit f233c96's tree, 2026-12-23, all four started 05:56 UTC):
+
+| run | model's settling (cycles) | step at cycle | phase drift (ps/us) | phase spread (ps) | transient CPU (s) |
+|---|---|---|---|---|---|
+| loop, tt | 120 | 132 | 0.149 | 0.147 | 2643 |
+| loop, ss | 135 | 147 | 0.092 | 0.104 | 2673 |
+| loop, ff | 91 | 103 | -0.518 | 0.614 | 2278 |
+| loop_lagging, tt, N = 20 | 121 | 133 (no step) | -1.314 | 1.505 | 2253 |
+
+The creep is gone, and the row is met at ss for the first time. At ff and on the lagging start the window now comes
+while the transistor loop is still settling, earlier than the model says. A later window would meet them at about
+7 CPU-minutes a 20 cycles on this machine, which CI's time can't carry yet, so both rows stay pending with these
+figures.
