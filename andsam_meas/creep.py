@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import raw, timing
 from .records import BadInput
 
 WINDOW = 0.3e-6
@@ -73,15 +73,6 @@ write creep.raw v(out) {plates}
 """
 
 
-def rising_edges(time, wave, level):
-    """Times at which wave rises through level, interpolated between points."""
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    if time.shape != wave.shape or time.size < 2 or np.any(np.diff(time) <= 0):
-        raise BadInput("time and wave must be arrays of one length with rising time")
-    up = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
-    return time[up] + (level - wave[up]) / (wave[up + 1] - wave[up]) * (time[up + 1] - time[up])
-
-
 def window_frequency(edges, start, length=WINDOW):
     """Whole cycles over the time they span, from the edges inside [start, start + length]."""
     inside = edges[(edges >= start) & (edges <= start + length)]
@@ -95,7 +86,7 @@ def figures(time, out, plates, vdd):
     time = np.asarray(time, float)
     if time[-1] < PLATE_LATE[1] * 0.999:
         raise BadInput(f"the run ends at {time[-1] * 1e6:.3f} us, before {PLATE_LATE[1] * 1e6:.1f} us")
-    edges = rising_edges(time, out, vdd / 2)
+    edges = timing.crossings(time, out, vdd / 2)
     first, last = window_frequency(edges, FIRST), window_frequency(edges, LAST)
     result = {"first_mhz": first / 1e6, "last_mhz": last / 1e6, "creep_ppm": 1e6 * (last / first - 1)}
     for name, plate in plates.items():
@@ -139,7 +130,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = run(args.run_deck, args.band, args.vtune, args.out, args.switch)
-    except (BadInput, raw.BadRaw, OSError) as error:
+    except (BadInput, timing.BadWave, raw.BadRaw, OSError) as error:
         print(f"creep: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

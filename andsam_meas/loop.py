@@ -412,9 +412,10 @@ def examine(bench, wave, stop, edges, count, window, end_cycle, target):
               for name, begin, finish in (("start", edges[0], start), ("locked", start, stop))}
     helper_edges = [timing.crossings(time, wave[f"v(xpll.{side})"], level) for side in ("up", "dn")]
     last_pulse = max((float(found[-1]) for found in helper_edges if found.size), default=float("nan"))
+    offset_ppm = timing.frequency_error_ppm(output, target)
     figures = {
-        "freq_error_ppm": abs(timing.frequency_error_ppm(output, target)),
-        "freq_offset_ppm": timing.frequency_error_ppm(output, target),
+        "freq_error_ppm": abs(offset_ppm),
+        "freq_offset_ppm": offset_ppm,
         "phase_drift_ps_per_us": slope * 1e12 / 1e6,
         "phase_spread_ps": float(np.ptp(errors[window])) * 1e12,
         "phase_error_ns": float(np.mean(errors[window])) * 1e9,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from andsam_meas import creep
+from andsam_meas import creep, timing
 from andsam_meas.records import BadInput
 
 VDD = 1.8
@@ -31,12 +31,6 @@ def test_falling_frequency_reads_negative():
     assert creep.figures(time, out, {}, VDD)["creep_ppm"] == pytest.approx(-300.0, abs=3.0)
 
 
-def test_rising_edges_ignore_falling_ones():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    wave = np.array([0.0, 1.8, 0.0, 1.8, 0.0])
-    assert creep.rising_edges(time, wave, 0.9) == pytest.approx([0.5, 2.5])
-
-
 def test_short_dead_or_garbled_runs_fail():
     time, out = chirp(1.0e9, 0.0, stop=1.0e-6)
     with pytest.raises(BadInput):
@@ -44,8 +38,8 @@ def test_short_dead_or_garbled_runs_fail():
     time, out = chirp(1.0e9, 0.0)
     with pytest.raises(BadInput):
         creep.figures(time, np.zeros_like(out), {}, VDD)
-    with pytest.raises(BadInput):
-        creep.rising_edges(time, out[:-1], 0.9)
+    with pytest.raises(timing.BadWave):
+        creep.figures(time, out[:-1], {}, VDD)
     with pytest.raises(BadInput):
         creep.deck("", "cells.spice", VDD, 16, 0.9)
 
