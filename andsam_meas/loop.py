@@ -286,13 +286,46 @@ def main(arguments=None, environment=None):
     parser.add_argument("--modulus", type=int, choices=(20, 25), default=25)
     parser.add_argument("--lagging", action="store_true", help="start with the reference lagging")
     parser.add_argument("--no-step", dest="step", action="store_false", help="no 10 ps step and no comparison")
+    parser.add_argument("--lagging-beside", metavar="CORNER", action="append", default=[],
+                        help="at this corner the lagging start at N = 20 runs beside, without the step, in its own "
+                             "folder, and its figures are printed with the prefix lagging_")
     options = parser.parse_args(arguments)
-    bench = Bench(os.environ if environment is None else environment)
-    n25 = int(options.modulus == 25)
-    side = -1 if options.lagging else 1
-    target = options.modulus * REFERENCE_HZ
+    environment = os.environ if environment is None else environment
+    bench = Bench(environment)
+    starts = [(bench, options.modulus, options.lagging, options.step, "")]
+    if bench.corner in options.lagging_beside:
+        folder = bench.folder / "lagging"
+        folder.mkdir(exist_ok=True)
+        starts.append((Bench({**environment, "SIGNOFF_DIR": str(folder)}), 20, True, False, "lagging_"))
+
+    # the two starts are independent runs, so they go side by side; the second's failure leaves its figures
+    # unprinted, so that its rows fail and the first's are still judged
+    with ThreadPoolExecutor(len(starts)) as pool:
+        running = [pool.submit(whole_loop, *start) for start in starts]
+        results = [running[0].result()]
+        for each in running[1:]:
+            try:
+                results.append(each.result())
+            except (Failed, timing.BadWave, raw.BadRaw, table.BadTable, OSError) as error:
+                print(f"error: the lagging start: {error}", file=sys.stderr)
+    for (prefix, lines, figures), (each, *_) in zip(results, starts):
+        for line in lines:
+            print(f"{prefix}{line}" if prefix else line)
+        for name, value in figures.items():
+            print(f"{prefix}{name} = {value:.6g}")
+        if each.twins:
+            print("behavioural twins: " + ", ".join(path.stem for path in each.twins))
+
+
+def whole_loop(bench, modulus, lagging, step, prefix):
+    """One start of the whole loop with the block measurements that it needs. Returns the prefix, the report's
+    lines and the figures."""
+    lines = []
+    n25 = int(modulus == 25)
+    side = -1 if lagging else 1
+    target = modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
-    # up to five ngspice runs beside the main thread's
+    # up to five ngspice runs beside this thread's
     pool = ThreadPoolExecutor(5)
     detector = pool.submit(measure.detector, bench)
     charges = pool.submit(measure.helper_charges, bench)
@@ -300,16 +333,16 @@ def main(arguments=None, environment=None):
 
     # the ring where the search leaves it, and the band's curve over the window
     ring = MeasuredRing(bench, n25)
-    band, _ = search.search(ring, options.modulus, TREF)
+    band, _ = search.search(ring, modulus, TREF)
     band_ring = ring.band_table(band)
     vtune = band_ring.vtune_for(band, target)
     if vtune is None:
         low, high = band_ring.range(band)
-        raise Failed(f"band {band} runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window and misses {target / 1e9:.1f} GHz")
+        raise Failed(f"{prefix}band {band} runs {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window and misses {target / 1e9:.1f} GHz")
     code = codes[band]
-    print(f"ring: N {options.modulus}, the search picks band {band}; {target / 1e9:.1f} GHz at vtune {vtune:.4f} V, "
-          f"Kvco {band_ring.gain(band, vtune) / 1e6:.0f} MHz/V; pump code {code}")
-    print(f"ring_band = {band}\nvtune_target_v = {vtune:.5f}")
+    lines.append(f"ring: N {modulus}, the search picks band {band}; {target / 1e9:.1f} GHz at vtune {vtune:.4f} V, "
+                 f"Kvco {band_ring.gain(band, vtune) / 1e6:.0f} MHz/V; pump code {code}")
+    lines += [f"ring_band = {band}", f"vtune_target_v = {vtune:.5f}"]
 
     # the blocks that the model's loop needs, the pumps scaled to the real ring's gain by the detector run
     pump_run = pool.submit(measure.pumps, bench, shape_code=code, codes=sorted({code, measure.SHAPE_CODE}))
@@ -319,19 +352,19 @@ def main(arguments=None, environment=None):
     standin = pump_run.result()
     measured = {"pumps": measure.real_tap(standin, detector.result()),
                 "helper": charges.result(), "zones": zones.result()}
+    pool.shutdown()
     (bench.folder / "measured.json").write_text(json.dumps(
         {**measured, "ring": json.loads(band_ring.to_json()), "filter": filter.__dict__}, indent=1))
     zones = measured["zones"]
-    print(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
-    print(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
+    lines.append(f"inner_dz_ns = {max(zones['inner_up'], zones['inner_dn']) * 1e9:.4f}")
+    lines.append(f"outer_dz_ns = {max(zones['outer_up'], zones['outer_dn']) * 1e9:.4f}")
 
     # the tap's lock points against the divided edges
     sampler_phase = ((measured["pumps"]["zero_offset"] - tap_after) / ring_period) % 1.0
 
     # the run is timed on the 1.0 GHz detector data at either N, because with the 0.8 GHz data the model settles
     # the lagging start at tt in 125 cycles, where the transistors still drift 1.5 ps a microsecond
-    plant = model.plant(measured, band_ring, filter, band, options.modulus, code, sampler_phase,
-                        pumps=measured["pumps"])
+    plant = model.plant(measured, band_ring, filter, band, modulus, code, sampler_phase, pumps=measured["pumps"])
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     start_error = side * (outer + BEYOND_OUTER)
 
@@ -339,31 +372,28 @@ def main(arguments=None, environment=None):
     free = cycles.simulate(plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
     settled = cycles.settling_cycles(free, TREF, DRIFT_LIMIT)
     if settled is None:
-        raise Failed(f"the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
+        raise Failed(f"{prefix}the model does not settle to {DRIFT_LIMIT * 1e6 * 1e12:.1f} ps a microsecond within {MAX_CYCLES} cycles")
     step_cycle = max(settled + MARGIN_CYCLES, LOCKED_CYCLES)
-    total = step_cycle + (STEP_CYCLES if options.step else 0)
-    print(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
+    total = step_cycle + (STEP_CYCLES if step else 0)
+    lines.append(f"model: settles in {settled} cycles; the step comes at cycle {step_cycle}")
 
-    run = one_run(bench, options, band, vtune, code, n25, divided, start_error, step_cycle, total, target)
+    run = one_run(bench, step, band, vtune, code, n25, divided, start_error, step_cycle, total, target, modulus)
     figures, trace = run["figures"], run["trace"]
 
     figures["model_settle_cycles"] = settled
     trace["model_phase_error_ns"] = (free.phase_error(TREF) * 1e9).tolist()
-    if options.step:
+    if step:
         stepped = cycles.simulate(plant, total, vtune, phase=-start_error / ring_period,
                                   ref_offset=lambda cycle: STEP if cycle >= step_cycle else 0.0)
         modelled = (stepped.phase_error(TREF) - free.phase_error(TREF)[:total])[step_cycle:total]
         measured_response = run["response"]
         figures["model_error_pct"] = model_error_pct(measured_response, modelled, STEP)
         trace |= {"step_measured_ps": (measured_response * 1e12).tolist(), "step_model_ps": (modelled * 1e12).tolist()}
-        print("step, cycle by cycle, transistors against model (ps): " +
-              " ".join(f"{a:.2f}/{b:.2f}" for a, b in zip(measured_response[:12] * 1e12, modelled[:12] * 1e12)))
+        lines.append("step, cycle by cycle, transistors against model (ps): " +
+                     " ".join(f"{a:.2f}/{b:.2f}" for a, b in zip(measured_response[:12] * 1e12, modelled[:12] * 1e12)))
     figures["cpu_total_s"] = sum(bench.cpu.values())
     (bench.folder / "loop.json").write_text(json.dumps(trace))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if bench.twins:
-        print("behavioural twins: " + ", ".join(path.stem for path in bench.twins))
+    return prefix, lines, figures
 
 
 PROBES = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)",
@@ -440,17 +470,17 @@ def step_response(found, step_cycle, count):
     return found["errors"][after] - np.polyval(found["line"], found["ref_edges"][after])
 
 
-def one_run(bench, options, band, vtune, code, n25, divided, start_error, step_cycle, total, target):
+def one_run(bench, step, band, vtune, code, n25, divided, start_error, step_cycle, total, target, modulus):
     """The whole loop from the start beyond the outer zone, through hand-off and settling, to the step."""
     first_edge = divided - start_error
-    edges = [first_edge + cycle * TREF + (STEP if options.step and cycle >= step_cycle else 0.0) for cycle in range(total + 1)]
+    edges = [first_edge + cycle * TREF + (STEP if step and cycle >= step_cycle else 0.0) for cycle in range(total + 1)]
     wave, stop = transient(bench, "loop", band, vtune, code, n25, edges)
     found = examine(bench, wave, stop, edges, total, slice(step_cycle - LOCKED_CYCLES, step_cycle),
-                    step_cycle if options.step else None, target)
+                    step_cycle if step else None, target)
     figures = found["figures"] | {"ref_lead_ns": start_error * 1e9, "cpu_s": bench.cpu["loop"]}
-    trace = found["trace"] | {"band": band, "modulus": options.modulus}
+    trace = found["trace"] | {"band": band, "modulus": modulus}
     result = {"figures": figures, "trace": trace}
-    if options.step:
+    if step:
         result["response"] = step_response(found, step_cycle, total)
     return result
 

@@ -1,6 +1,7 @@
 """Block measurements for the phase-domain model, each run at the corner through the command bench's Runner."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,6 +20,7 @@ CODES = range(8)
 SHAPE_CODE = 3
 SHAPE_POINTS = 16
 GAIN_OFFSET = 15e-12
+GAIN_RUNS = 4
 PUMP_STEP = 40e-12  # max step: Kt at 40 ps agreed with 9 ps within 0.5 % at codes 0 and 7 (tt)
 
 
@@ -241,13 +243,20 @@ def pumps(runner, shape_code=SHAPE_CODE, codes=CODES, tap_period=TAP_PERIOD, suf
     base = (unmoved - balance + tap_period / 2) % tap_period - tap_period / 2
     runs = {code: [base] + [base - offset for offset in (FINE_OFFSETS if code == shape_code else (-GAIN_OFFSET, GAIN_OFFSET))]
             for code in codes}
-    gain = {"code": [], "kt1": [], "kt2": [], "pulse_centre": []}
-    for code, ref_offsets in runs.items():
+
+    def gain_run(code):
         name = f"pump_gain{code}{suffix}"
-        deck, start = pump_deck(runner.vdd, ref_offsets, [code], name, tap_period)
+        deck, start = pump_deck(runner.vdd, runs[code], [code], name, tap_period)
         runner.simulate(name, deck)
-        fine = cycle_charges(raw.read(runner.folder / f"{name}_{code}.raw"), runner.vdd, start, len(ref_offsets),
+        return cycle_charges(raw.read(runner.folder / f"{name}_{code}.raw"), runner.vdd, start, len(runs[code]),
                              tap_period)[1:]
+
+    # one run a code, side by side
+    with ThreadPoolExecutor(GAIN_RUNS) as pool:
+        charges = dict(zip(runs, pool.map(gain_run, runs)))
+    gain = {"code": [], "kt1": [], "kt2": [], "pulse_centre": []}
+    for code in runs:
+        fine = charges[code]
         fine.sort(key=lambda row: row["offset"])
         middle = [row for row in fine if abs(row["offset"] - balance) < GAIN_OFFSET * 1.5]
         if len(middle) < 2:
