@@ -12,6 +12,7 @@ import argparse
 import itertools
 import json
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -63,18 +64,16 @@ def values(log, tag):
 
 
 def tap_load(bench):
-    """The whole sampling detector as the ring's tap load, tracking (ref low) with its pumps unbiased.
-
-    The sspd is instantiated rather than copied, because a drawn sspd arrives as one flat extracted netlist
-    whose devices carry Magic's names.
-    """
-    vmid = bench.vdd / 2
-    return "\n".join([
-        ".subckt loop_tap_load tap vdd vss",
-        f"vmid vmid vss {vmid:g}",
-        "xsspd vss tap vmid vmid vmid vss vss vss vss vss vss vdd vss sspd",
-        ".ends loop_tap_load",
-    ])
+    """The sampling detector's input stage, copied from its netlist, as the ring's tap load."""
+    text = bench.netlist.read_text()
+    body = re.search(r"(?ms)^\.subckt sspd .*?^\.ends", text)
+    if not body:
+        raise Failed(f"{bench.netlist} holds no sspd subcircuit")
+    devices = {line.split()[0]: line for line in body[0].splitlines() if line.split()[:1] and line.split()[0] in
+               ("xisn", "xisp", "xrf", "xcf")}
+    if len(devices) != 4:
+        raise Failed("the sspd subcircuit lacks its isolation inverter (xisn, xisp) or its filter (xrf, xcf)")
+    return "\n".join([".subckt loop_tap_load tap vdd vss", *devices.values(), ".ends loop_tap_load"])
 
 
 def ring_deck(bench, band, vtune, n25, stop=30e-9, step_at=None, measures=None):

@@ -65,8 +65,8 @@ xisn_{name} iso_{name} tap_{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.
 xisp_{name} iso_{name} tap_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrf_{name} iso_{name} tri_{name} 0 sky130_fd_pr__res_high_po w=0.69 l=19 m=1 mult=1
 xcf_{name} tri_{name} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 m=1 mult=1
-xts_{name} tri_{name} ctop_{name} vdd 0 vdd 0 sspd_track
-xtd_{name} vmidq cbot_{name} vdd 0 vdd 0 sspd_track
+xts_{name} tri_{name} ctop_{name} vdd 0 vdd 0 noise_track
+xtd_{name} vmidq cbot_{name} vdd 0 vdd 0 noise_track
 xcs1_{name} ctop_{name} cbot_{name} sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1 mult=1
 xcs2_{name} cbot_{name} ctop_{name} sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1 mult=1
 * wire load
@@ -77,8 +77,16 @@ cwcbot_{name} cbot_{name} 0 2f
 .ic v(xr_{name}.mid)=0"""
 
 
+# the sspd's track switch as its schematic draws it; a drawn sspd arrives flat, with no sspd_track to instantiate
+TRACK_SWITCH = """.subckt noise_track a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18
+.ends noise_track"""
+
+
 def ring_supplies(vdd, band, vtune, vmid):
-    return f"""vdd vdd 0 {vdd:g}
+    return f"""{TRACK_SWITCH}
+vdd vdd 0 {vdd:g}
 vtune vtune 0 {vtune:.5f}
 vmidq vmidq 0 {vmid:.5f}
 {band_sources(band, vdd)}"""

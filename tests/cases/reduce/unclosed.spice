@@ -1,3 +1,0 @@
-* no closing line
-.subckt small a vss
-Cw0 a vss 1f

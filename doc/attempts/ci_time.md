@@ -1,0 +1,25 @@
+# ci_time: clean-clone CI within 45 minutes on 8 cores
+
+The row is missed. The last clean-clone CI of main before the drawn block returned took 95 minutes (5,699 s, the
+landing CI of commit 7054791). On this machine the whole loop's deck runs at about 800 CPU-seconds a simulated
+microsecond, and each whole loop simulates 3.1 to 4.2 us, so a whole-loop bench alone takes 40 to 55 minutes, and
+signoff starts the loop benches only after every block bench and mismatch sample ahead of them in the row order
+(about 25 to 33 minutes in).
+
+Attempts 1 to 3 were runs of a shortened deck or of one bench. Attempts 1 and 2 change the simulator's numerics
+and were refused on accuracy. Attempt 3 was kept because it changes only when runs start.
+
+| attempt | what was tried | figure | run | kept |
+|---|---|---|---|---|
+| 1 | ngspice device bypass (`.options bypass=1`), which skips a device's evaluation while its terminal voltages stay within tolerance | loop deck, first 300 ns at tt: 110 s against 142 s of CPU (-22 %) with the same time points; pump bench at tt, nominal: C1's multiplication -0.385 to 3.498 against 3.037 to 3.080 without bypass | loop deck of the tt loop bench of commit f233c96's tree, run by hand on one thread, 2026-12-23, 09:10 UTC; `signoff sim signoff/andsam.toml pumps --corner tt --samples 0 -j 1` in two copies of the tree, 09:30 UTC | no: the pump charges are wrong |
+| 2 | a longer time step: the loop deck at 40 ps in place of 20 ps, the pump bench at 41 ps in place of 13 ps | loop deck, first 300 ns at tt: 99 s against 142 s, but the output ran about 4,000 ppm slow over its first 60 ns (80 ps every 20 ns); pump bench, nominal: 2.952 to 3.099 at tt, 2.675 to 2.942 at ss and 3.148 to 3.601 at ff, against 3.037 to 3.080, 2.999 to 3.084 and 3.087 to 3.099 at 13 ps, for 1.7 against 2.6 to 3.0 minutes a run | the same loop deck, 09:10 UTC; `signoff sim signoff/andsam.toml pumps --corner tt,ss,ff --samples 0 -j 3` in two copies of the tree, 09:37 UTC | no: the ring's frequency and the multiplication move, and the ff maximum misses its row |
+| 3 | the run order: the lagging start at N = 20 runs beside the leading start in the loop bench at tt, instead of as a bench of its own that signoff started after every other bench (52 minutes into the clean-clone CI of commit d8e785b); the model bench's eight pump gain runs go four at a time instead of one after another | see the clean-clone CI below | | yes |
+
+The behavioural twins of the ring and the divider (`spice/beh/`), which the specification's two-run substitute would
+put in its settling run, were timed on the same 300 ns of the loop deck, each run on one thread beside the others
+(2026-12-23, 09:10 to 09:20 UTC). With both twins the deck took 136 s against 142 s for the transistor deck,
+because the divider twin's event-driven edges added 47 % more time points (22,934 against 15,615). With the ring's
+twin alone the time points stayed at 15,552, and the run took 160 s while the machine's load rose, so its share is
+below what these runs resolve. The other blocks' transistors (sspd 152, helper 126, PFD 102 of about 530) carry
+most of the load, so a settling run with both twins would cost nearly as much as the whole loop, and the
+substitute was not built.
