@@ -167,7 +167,7 @@ entry of ``signoff/pending`` that stands until its part is built.
      - Half of the helper's behaviour and the 0.8 GHz mode were never closed on transistors.
      - A whole-loop run at tt from the lagging side at N = 20, and the model's hand-off sweep over both sides, 16
        start phases and 8 divider-to-sampler delays, at N = 20 and 25, printing the largest overshoot.
-     - Bench ``loop_lagging`` (rows ``lock_lagging``, ``helper_acted_lagging``, ``handoff_lagging``,
+     - The lagging start in the ``loop`` bench at tt (rows ``lock_lagging``, ``helper_acted_lagging``, ``handoff_lagging``,
        ``phase_drift_lagging``, ``activity_flag_lagging``) and the model's ``handoff_sweep`` at every corner.
    * - 20
      - From Design review of the plan, section Review of the model, the logic and the drawn detector, finding 15.
@@ -259,7 +259,8 @@ entry of ``signoff/pending`` that stands until its part is built.
        the block is out of main's loop again: on this machine the whole loop runs at about 800 CPU-seconds a
        simulated microsecond, and with the drawn block's pump bench ahead of it the CI would pass 120 minutes.
      - Pending as ``layout`` and ``ci_time``. The profile and the reduction's check in Sampling detector layout,
-       and the reduction's tests at commit d8e785b.
+       and the reduction's tests at commit d8e785b. The clean-clone CI of commit 8c1ef7e put the block into every
+       bench again and took 123 minutes (``doc/runs/ci-2026-12-23-0944-drawn.log``), so it is out again.
    * - 28
      - ``vmid`` feeds the dummy plate, so folding its couplings to ground would hide a shift of Kt and of the
        balance point that the pump rows do not see (Design review of the plan, section Review of the hand-off
@@ -270,4 +271,5 @@ entry of ``signoff/pending`` that stands until its part is built.
        point 19 ps at tt, the reduction about 1 ps.
      - The reduction's check at tt, ss and ss at -40 C against Magic's netlist on Kt1, Kt2, the multiplication
        and the balance point (Sampling detector layout, section Reduced against Magic's netlist), made on commit
-       d8e785b's tree. The block is not in main's loop (pending ``layout``).
+       d8e785b's tree, and the whole loop's spur at ss on both netlists (-48.05 and -48.03 dBc, commit 8c1ef7e's
+       tree). The block is not in main's loop (pending ``layout``).

@@ -207,8 +207,7 @@ high) and ff (1.89 V, -40 C, passives low).
 | `duty` | ring, outbuf and 200 fF at 0.8 and 1.0 GHz; 20 mismatch samples |
 | `filter_hold`, `vmid_step` | hold settling of C1 to vmid, and vmid after a load step |
 | `model` | the phase-domain model (`model/bench.py`): the block measurements at the corner, then every model row with the committed pump table |
-| `loop` | the whole transistor loop at N = 25 from the leading side (`andsam_meas/loop.py`), its settling, and a 10 ps reference step against the model |
-| `loop_lagging` | the same run at tt from the lagging side at N = 20, without the step |
+| `loop` | the whole transistor loop at N = 25 from the leading side (`andsam_meas/loop.py`), its settling, and a 10 ps reference step against the model; at tt the same run from the lagging side at N = 20, without the step, runs beside it in its own folder and prints its figures with the prefix `lagging_` |
 | `logic` | the control logic under cocotb and Icarus, closed around the behavioural loop model, then the Icarus reset test; run once, without corners |
 
 The `model` bench runs, through the corner's header and netlist, the ring bench's deck, the filter's devices, the

@@ -156,6 +156,6 @@ each with its 20 samples, on 2026-12-21.
 
 ## Not run
 
-The whole loop (`loop`, `loop_lagging`) and the phase-domain model were not run at the crossings. The pump bench
+The whole loop (`loop`, with its lagging start at tt) and the phase-domain model were not run at the crossings. The pump bench
 ran without its mismatch samples, so the specification's C1 multiplication rows, which take mean - 3 sigma and
 mean + 3 sigma of 20 samples, were not judged there. Every crossing was run once, with the default seed.

@@ -453,6 +453,12 @@ bias block's vmid sits 16 mV lower at tt (0.8835 V) and 15 mV lower at ss. The t
 its peak, so this moved the slope at ss from 0.34 to 0.12 V/ns. The copy now tracks the bias block's vmid from the
 sampler's own run, and the slope is read after the triangle's level has settled (twelve cycles).
 
+**The loaded ring needed the schematic's track switch.** The ring copies of the period and kick runs load their tap
+with the sspd's input stage, whose track switches were instances of `sspd_track`. With the drawn block in the
+netlist that subcircuit does not exist, because Magic's netlist is flat, so the model bench stopped at every corner
+in the clean-clone CI of commit 8c1ef7e (2026-12-23, 09:44 UTC), and the filter fault's row went unread. The decks
+now carry their own copy of the switch, and the period deck of that run ran with it.
+
 ## sspd layout
 
 The drawing and the fixes below are in commit afa2e0f, and the block in every bench and the whole loop is on the
@@ -580,6 +586,12 @@ extract`, which matches the layout against the schematic before the netlist is m
 count as a catch, and the CP2 fault's patched schematic no longer matched the merged netlist, which gave errors, not
 failures (side line's CI of 2026-12-21, 21:54 UTC). The layout fault must be given as a command that expects the
 mismatch, or the drawing and the merge must be separate targets so that the pump bench sees the slip. Not fixed.
+
+**No wiring slip reaches the multiplication rows.** A slip that passes LVS was looked for in its place: four shields
+left out (between `samp` and `dum` in the channel, and each of the three `dump` shields in the pump unit) moved C1's
+multiplication by at most 1.7 %, the largest at tt to 3.016 to 3.079 (pump bench, nominal sample, 2026-12-23), because
+both pumps share the sampled lines and one drawn cell. Section Planted layout fault of the layout manual gives the
+couplings and runs. The layout fault keeps its LVS-refused patch, so it still can't be caught. Not fixed.
 
 **A mismatch sample at ss put CP1's zero outside the ring period.** In the same run, sample 13 of the pump bench at
 ss read CP1's charge between +2.1 and +14.3 fC over a whole ring period, so the run stopped with no lock point,

@@ -1,15 +1,35 @@
 # Sampling detector layout
 
 The drawn block is not in main's tree. Its Magic script, its drawn schematic, its own configuration, the finger
-merge and the reduction below were merged into main at commit d51dbd1 and taken out again at commit f233c96,
-because the clean-clone CI of commit d8e785b (2026-12-23, started 04:29 UTC) was on course to pass CI's
-120 minutes on this machine: its pump bench ran 2.6 minutes a sample ahead of the loop benches, the whole-loop
-transients started 62 minutes in, and after 25 minutes they had not ended at about 800 CPU-seconds a simulated
-microsecond. That run was stopped at 05:55 UTC, after its model and block benches but before its loop figures
-and its faults. The runs of this manual were made on that tree (`git checkout d8e785b`) unless they name the side
-line `sspd-in-loop`, and main's benches simulate the schematic `spice/sspd.spice` with its estimated wire loads.
+merge and the reduction below were put into main twice and taken out twice: at commits d51dbd1 and f233c96, and at
+commits 99a34fd and 0419830. The runs of this manual were made on those trees (`git checkout 8c1ef7e` holds the
+latest whole set) unless they name the side line `sspd-in-loop`, and main's benches simulate the schematic
+`spice/sspd.spice` with its estimated wire loads.
 
-What that stopped CI measured with the drawn block in every bench, read from its run folders:
+The clean-clone CI of commit 8c1ef7e (2026-12-23, started 09:44 UTC, console output and the report's values in
+`doc/runs/ci-2026-12-23-0944-drawn*`) simulated the reduced netlist in every bench of `signoff/andsam.toml` and
+ran `signoff/sspd.toml` beside it. It took 7,409 s, 123 minutes, past CI's limit of 120, on a machine that also
+carried two other runs for most of that time. The block benches took the first 42 minutes, the whole loops
+(2,178 to 2,368 CPU-seconds of transient each) most of the next hour, and the faults 12 minutes. The block's own
+configuration passed (SIGNOFF PASS: DRC, LVS, the extraction and its three rows). The loop's configuration ended
+SIGNOFF FAIL, because the model bench stopped at every corner on a noise deck that instantiated the schematic's
+`sspd_track`, which the flat extracted netlist does not hold (mended since in `model/noise.py`), and with it the
+filter fault, whose row could not be read. The whole-loop figures with the drawn block:
+
+| figure (whole loop, drawn sspd reduced) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| locked frequency error (ppm) | 0.20 | 0.46 | 0.42 | within 100 |
+| phase drift before the step (ps/us) | 0.199 | 0.397 | 0.419 | within 0.2 (own) |
+| helper pulses before and after hand-off | 8, 0 | 7, 0 | 10, 0 | at least 1, then 0 |
+| model against transistors on the 10 ps step (%) | 3.44 | 4.51 | 5.70 | at most 20 |
+| reference spur at 40 MHz (dBc) | | -48.03 | | at most -32 at ss |
+| supply power (mW) | 5.76 | | | at most 14 at tt |
+| lagging start at N = 20: error (ppm), drift (ps/us), pulses | 1.77, -1.862, 8 and 0 | | | |
+| C1 multiplication, nominal sample | 3.037 to 3.080 | 2.999 to 3.084 | 3.087 to 3.099 | 2.55 to 3.45 |
+
+Mismatch sample 13 of the pump bench at ss again had no CP1 zero over a ring period (Attempts, c1_mult at ss).
+
+What the earlier, stopped CI of commit d8e785b (2026-12-23, started 04:29 UTC) measured with the drawn block in every bench, read from its run folders:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -225,5 +245,54 @@ The reduced netlist holds Kt1 within 1 % and Kt2 within 0.6 % of the whole netli
 about 1 ps further from CP1's zero at every corner. C1's multiplication reads 0.5 to 0.8 % lower on the pump bench
 and up to 1.3 % lower on the real ring at ss and −40 °C. Part of that comes from the folded bias lines (Design
 failures, section sspd layout): with the couplings of `ibias`, `pbias` and `pbc` kept, the multiplication at tt reads
-3.0528 to 3.0865, against 3.0567 to 3.0982 whole and 3.0366 to 3.0802 reduced. The whole loop's spur at ss was not
-run against the whole netlist.
+3.0528 to 3.0865, against 3.0567 to 3.0982 whole and 3.0366 to 3.0802 reduced.
+
+The whole loop at ss was run on the merged netlist, every coupling kept (`signoff sim` of the loop bench at ss in a
+copy of commit 8c1ef7e's tree whose `signoff/andsam.toml` names `build/layout/sspd_merged.spice` as the extracted
+view, 2026-12-23, 09:44 to 11:12 UTC), beside the clean-clone CI of the same commit, which ran it on the reduced
+netlist (started 09:44 UTC).
+
+| figure, whole loop at ss | whole netlist | reduced netlist | difference |
+|---|---|---|---|
+| reference spur at 40 MHz (dBc) | -48.05 | -48.03 | +0.02 dB |
+| locked frequency error (ppm) | 0.34 | 0.46 | |
+| phase drift before the step (ps/us) | 0.291 | 0.397 | |
+| model against transistors on the step (%) | 4.94 | 4.51 | |
+| helper pulses before and after hand-off | 7, 0 | 7, 0 | |
+| whole-loop transient (CPU s) | 2950 | 2368 | |
+
+## Planted layout fault
+
+The layout fault must be a slip that passes LVS and moves a short row of the loop's configuration. The first
+patch moved a CP1 output drop onto a vss shield, which LVS refuses, so `make layout` stopped before any bench ran
+and the fault could not be caught. No slip that changes only the drawn wiring was found to replace it. The runs
+below were made on commit 99a34fd's tree, with the drawn block in every bench.
+
+Four parasitic slips were drawn, each in a copy of the tree with `make layout` rerun (LVS matched every time, and
+`layout/reduce.py` kept 293 couplings and folded 173 in each), and the pump bench's nominal sample was run on the
+reduced netlist with `signoff sim signoff/andsam.toml pumps --corner C --samples 0 -j 1` on 2026-12-23. The
+coupling named is the extracted capacitor that the slip changes.
+
+| slip | coupling as drawn, with the slip (fF) | corner, start (UTC) | C1 multiplication | lock point (ps) |
+|---|---|---|---|---|
+| none | | tt, 09:49 | 3.037 to 3.080 | 6.6 |
+| | | ss, 10:30 | 2.999 to 3.084 | 17.5 |
+| | | ff, 10:30 | 3.087 to 3.099 | -6.9 |
+| channel shield between `samp` and `dum` left out | `samp` to `dum`, 2.96 and 6.63 | tt, 09:39 | 3.041 to 3.085 | 6.8 |
+| unit's upper `dump` shield left out (`pulseb` to the `ga`/`gb` risers) | `pulseb` to `samp`, 0.05 and 0.10 | tt, 09:39 | 3.046 to 3.088 | 5.3 |
+| unit's lower `dump` shield left out (`pulse` to the `a` strap) | `pulse` to each unit's `a`, 0.28 and 0.92 | tt, 09:43 | 3.016 to 3.079 | -10.0 |
+| | | ss, 09:58 | 3.000 to 3.031 | -20.4 |
+| | | ff, 09:58 | 3.054 to 3.094 | -17.4 |
+| unit's middle `dump` shield left out | `pulse` to `pulseb`, 5.08 and 10.73 | tt, 09:43 | 3.026 to 3.079 | 10.3 |
+| 40 fF from `pulse` to `vss` added to the reduced netlist (edge skew, not a drawing) | | tt, 09:49 | 3.043 to 3.085 | 3.5 |
+
+None comes near the limits of 2.55 and 3.45. CP1 and CP2 take their gates from the same `samp` and `dum` lines and
+are the same drawn cell, and the bench holds `vctrl` and `x`, so a coupling on the sampled nodes scales both pumps'
+slopes alike and a kick on them or on `a` only moves the lock point. The lower shield, whose slip moved the lock
+point most (17 ps at tt and 38 ps at ss, about 2 fC a cycle into `vctrl` at tt), changed the multiplication by at
+most 1.7 % (its highest at ss). An edge skew from 40 fF more on `pulse` alone changed nothing either. The one
+mechanism on record that moved the ratio this far is a common-mode step on the pair's gates (Design failures,
+section sspd), and through the floating capacitor that needs an imbalance between `samp` and `dum` comparable to
+their whole load, far beyond any one missing shield. The helper bench simulates `helper_cp` alone, so its rows can't see the drawn block, and the other short
+benches load the ring with a stand-in of the sspd's input. A slip that couples a clock onto a bias line (`pbias`,
+`nbase`) is folded to ground by the reduction and reaches no bench of the loop's configuration at all.

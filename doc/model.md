@@ -43,8 +43,8 @@ N = 20. The slope about the balance point hardly depends on the ring's period, b
 linear part does. At tt the 0.8 GHz characteristic reaches +30 fC and -45 fC, against +22 fC and -37 fC at
 1.0 GHz, and the real ring's Kt1 reads 188 uA against 183 uA (the model bench at tt, 2026-12-22). The larger
 swing raises the frequency error that the sub-sampling loop captures alone at N = 20. `measured.json` keeps
-both sets under `pumps_by_modulus`, and `pumps` holds the 1.0 GHz set as before. The `loop` and `loop_lagging`
-benches still time their runs on the 1.0 GHz set at either N (Design failures, section Whole loop).
+both sets under `pumps_by_modulus`, and `pumps` holds the 1.0 GHz set as before. The `loop` bench still times both
+of its starts on the 1.0 GHz set at either N (Design failures, section Whole loop).
 
 ## Linear loops
 
