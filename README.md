@@ -96,18 +96,27 @@ transistor loop is still settling, earlier than the model says, and both rows ar
 ### The drawn sampling detector
 
 The sampling detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted
-(SIGNOFF PASS of `signoff run signoff/sspd.toml` in the clean-clone CI of commit d8e785b, 2026-12-23, 04:29 UTC).
-Commit d51dbd1 put a reduced copy of its extracted netlist (fingers merged, couplings to quiet nodes folded to
-ground, every coupling of the sampled, reference, pulse, tap and control nodes kept) into every bench, with the
-block's own configuration beside the loop's. A profile of the loop's own deck put the drawn block's cost at about
-5 % a simulated nanosecond, so the twofold rise that an earlier side line showed came from longer runs and a
-slower machine, and the reduction held Kt1, Kt2, the multiplication and the balance point within 1.3 % and 1.1 ps
-of Magic's netlist at tt, ss and ss at -40 C. With it the model's hand-off sweep passed at every corner, where the
-side line failed 7 and 15 of 256 starts at ss. The clean-clone CI of that tree was stopped at 86 minutes, because
-on this machine the whole loop runs at about 800 CPU-seconds a simulated microsecond and its transients had only
-started 62 minutes in, behind the drawn block's pump bench at 2.6 minutes a sample. Its pump bench at ss also lost
-mismatch sample 13, whose CP1 charge has no zero over a ring period. Commit f233c96 took the block out of main's
-loop again. The reference manual Sampling detector layout gives the profile, the check and that run's figures.
+(SIGNOFF PASS of `signoff run signoff/sspd.toml` in the clean-clone CI of commit 8c1ef7e, 2026-12-23, started
+09:44 UTC). That CI also put a reduced copy of its extracted netlist (fingers merged, couplings to quiet nodes
+folded to ground, every coupling of the sampled, reference, pulse, tap and control nodes kept) into every bench of
+`signoff/andsam.toml`. The whole loop locked at every corner with it:
+
+| figure | view | tt | ss | ff | limit | unit |
+|---|---|---|---|---|---|---|
+| locked frequency error, microsecond before the step | extracted sspd | 0.20 | 0.46 | 0.42 | within 100 | ppm |
+| phase drift, same window | extracted sspd | 0.199 | 0.397 | 0.419 | within 0.2 (own) | ps/us |
+| helper pump pulses before and after hand-off | extracted sspd | 8, 0 | 7, 0 | 10, 0 | at least 1, then 0 | |
+| model against transistors on a 10 ps reference step | extracted sspd and model | 3.44 | 4.51 | 5.70 | at most 20 | % |
+| reference spur at 40 MHz | extracted sspd | | -48.03 | | at most -32 at ss | dBc |
+| supply power, locked | extracted sspd | 5.76 | | | at most 14 at tt | mW |
+
+The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. That CI took 123
+minutes, past CI's limit of 120, while the machine also carried two other runs, and its pump bench at ss again
+lost mismatch sample 13, whose CP1 charge has no zero over a ring period. The model bench stopped on a noise deck
+that needed the schematic's track switch (mended since). Commit 0419830 took the block out of main's loop again,
+so main's benches simulate the schematic detector. The console output and the report's values of that CI are in
+`doc/runs/ci-2026-12-23-0944-drawn*`, and the reference manual Sampling detector layout gives the profile, the
+reduction's check and the layout fault that was looked for.
 
 The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
 started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group

@@ -16,4 +16,7 @@ Which device's mismatch does it was not traced. The reduction moved
 the multiplication by under 1 % (Sampling detector layout, section Reduced against Magic's netlist), so it is
 neither the cause nor the cure. The cure is the detector centred on the triangle's own level (the dummy plate's
 reference taken from the triangle's mean), which needs the block redrawn and measured again at every corner and
-crossing. It is not built, so there is no third attempt yet, and the rows stay pending with attempt 2's figures.
+crossing. It is not built, so there is no third attempt yet, and the rows stay pending with attempt 2's figures. The
+clean-clone CI of commit 8c1ef7e (2026-12-23, 09:44 UTC), which put attempt 2's tree into every bench again with
+no change to the detector, lost the same sample (`doc/runs/ci-2026-12-23-0944-drawn.log`); it is a repeat, not an
+attempt.
