@@ -32,7 +32,8 @@ its figure at tt, ss and ff, its margin and its view, from one run: a clean-clon
 (`signoff run signoff/andsam.toml`, whole) of commit 28762cf on 2026-12-22, started 21:32 UTC, whose console
 output is kept in `doc/runs/ci-2026-12-22-2132.log`. That run predates the held-plate band bank below. Its
 verdict is SIGNOFF OPEN: the two failing items are the phase drift and hand-off share rows, both on
-`signoff/pending`, and the three planted faults were each caught. No whole run of main has ended since. The main
+`signoff/pending`, and the three planted faults were each caught. The latest whole run of main is the clean-clone CI
+of commit 0419830 (section CI time), which repeated the figures of the held-plate runs below. The main
 figures of that run, each with its view (schematic: transistors with junction areas and the plan's estimated wire
 loads; model: the phase-domain model on block measurements of the same run; logic: the routed control logic):
 
@@ -136,33 +137,30 @@ the ISF). The drawn block's layout is `doc/sspd_layout.png`.
 
 ### CI time
 
-The clean-clone CI of 2026-12-22, 21:32 UTC took 53.7 minutes on the eight cores of the machine it ran on. On
-this session's machine the same kind of run is much slower: the whole loop's deck runs at about 800
-CPU-seconds a simulated microsecond against about 230 there, and the pump bench's nominal sample on the schematic
-took 97 to 108 CPU-seconds beside other runs, against 0.7 to 1.2 minutes of wall time a sample there. signoff starts the benches in the order of the specification's rows, so the loop
-benches start after the ring, divider, pump, helper and duty runs with their 120 mismatch samples. The held-plate
-bank lets every whole loop step its reference 12 cycles after the model's settling (cycle 113 to 154 in the
-stopped CI) instead of no earlier than cycle 200, which is the main saving. `ci_time` stays on the pending list, because no CI of main on
-this machine has ended within 45 minutes. In the stopped CI the model bench took 29 minutes beside the loop
-benches, against its time-out of 30, and the flow 42, so the time-outs of the model, the loop benches and the flow
-were raised to 60, 160, 160 and 90 minutes. The filter fault now reruns a bandwidth row held at tt alone, one model
-run in place of three. The bench times of the run of 21:32 UTC, from the file times of its run folders, with the
-time-outs that stand now:
+The clean-clone CI of commit 0419830 (2026-12-23, started 12:00 UTC, console output and the report's values in
+`doc/runs/ci-2026-12-23-1200*`) took 5,590 s, 93 minutes, on this machine's eight cores and ended SIGNOFF OPEN:
+its spec group took 5,096 s and its faults group 431 s, every planted fault was caught, and the three failing rows
+(the phase drift at ff and on the lagging start, and the hand-off share) are on the pending list with the figures
+of earlier runs of the same circuits, which this run repeated. On this machine the whole loop's deck runs at about
+800 CPU-seconds a simulated microsecond. signoff starts benches in the order of the specification's rows, so the
+loop benches started 24 minutes in, and their block measurements shared the cores with every model run, so their
+transients (1,878 to 2,112 CPU-seconds, the lagging start 1,845) began about 50 minutes in. `ci_time` stays on the
+pending list, and Attempts, ci_time records what was tried. Bench times of that run, from the file times of its run
+folders:
 
-| bench | time-out now (min) | wall time (min), CI of 2026-12-22, 21:32 UTC |
+| bench | time-out (min) | wall time (min) |
 |---|---|---|
-| `ring` | 30 | 1.3 to 1.9 at the three corners |
-| `divider` | 30 | 1.0 to 1.3 |
-| `pumps`, each sample | 30 | 0.7 to 1.2 over all 63 runs |
-| `helper` | 30 | 4.5 to 5.5 |
-| `duty`, each sample | 30 | 0.2 to 0.5 over all 60 runs |
-| `deadzone` | 30 | 1.0 to 1.3 |
-| `filter_hold`, `vmid_step` | 30 | 0.2 to 0.4 |
-| `model` | 60 | 10.7 to 11.5 |
-| `loop` | 160 | 30.4 to 33.5 |
-| `loop_lagging` | 160 | 23.6 |
-| `logic` | 30 | 1.7 |
-| `flow` | 90 | 15.0 |
+| `ring` | 30 | 3.2 to 3.9 at the three corners |
+| `divider` | 30 | 3.0 to 4.6 |
+| `pumps`, each sample | 30 | 1.4 to 4.4 over all 63 runs |
+| `helper` | 30 | 7.9 to 11.6 |
+| `duty`, each sample | 30 | 0.4 to 1.7 over all 60 runs |
+| `deadzone` | 30 | 2.2 to 2.6 |
+| `filter_hold`, `vmid_step` | 30 | 0.5 to 1.1 |
+| `model` | 60 | 25.7 to 26.7 |
+| `loop`, with the lagging start beside it at tt | 160 | 56.2 to 60.3 |
+| `logic` | 30 | 4.2 |
+| `flow` | 90 | 32.7 |
 
 Running it
 ----------

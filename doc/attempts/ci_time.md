@@ -13,7 +13,7 @@ and were refused on accuracy. Attempt 3 was kept because it changes only when ru
 |---|---|---|---|---|
 | 1 | ngspice device bypass (`.options bypass=1`), which skips a device's evaluation while its terminal voltages stay within tolerance | loop deck, first 300 ns at tt: 110 s against 142 s of CPU (-22 %) with the same time points; pump bench at tt, nominal: C1's multiplication -0.385 to 3.498 against 3.037 to 3.080 without bypass | loop deck of the tt loop bench of commit f233c96's tree, run by hand on one thread, 2026-12-23, 09:10 UTC; `signoff sim signoff/andsam.toml pumps --corner tt --samples 0 -j 1` in two copies of the tree, 09:30 UTC | no: the pump charges are wrong |
 | 2 | a longer time step: the loop deck at 40 ps in place of 20 ps, the pump bench at 41 ps in place of 13 ps | loop deck, first 300 ns at tt: 99 s against 142 s, but the output ran about 4,000 ppm slow over its first 60 ns (80 ps every 20 ns); pump bench, nominal: 2.952 to 3.099 at tt, 2.675 to 2.942 at ss and 3.148 to 3.601 at ff, against 3.037 to 3.080, 2.999 to 3.084 and 3.087 to 3.099 at 13 ps, for 1.7 against 2.6 to 3.0 minutes a run | the same loop deck, 09:10 UTC; `signoff sim signoff/andsam.toml pumps --corner tt,ss,ff --samples 0 -j 3` in two copies of the tree, 09:37 UTC | no: the ring's frequency and the multiplication move, and the ff maximum misses its row |
-| 3 | the run order: the lagging start at N = 20 runs beside the leading start in the loop bench at tt, instead of as a bench of its own that signoff started after every other bench (52 minutes into the clean-clone CI of commit d8e785b); the model bench's eight pump gain runs go four at a time instead of one after another | with the drawn block in every bench, the clean-clone CI of commit 8c1ef7e took 7,409 s (123 minutes): block benches 42 minutes, whole loops to about 111 minutes, faults 12 minutes; the lagging start ended with the other loops | clean-clone CI of commit 8c1ef7e, 2026-12-23, started 09:44 UTC, beside two other runs for most of its time (`doc/runs/ci-2026-12-23-0944-drawn.log`) | yes, with the drawn block taken out again (commit 0419830) |
+| 3 | the run order: the lagging start at N = 20 runs beside the leading start in the loop bench at tt, instead of as a bench of its own that signoff started after every other bench (52 minutes into the clean-clone CI of commit d8e785b); the model bench's eight pump gain runs go four at a time instead of one after another | with the drawn block in every bench, the clean-clone CI of commit 8c1ef7e took 7,409 s (123 minutes): block benches 42 minutes, whole loops to about 111 minutes, faults 12 minutes; the lagging start ended with the other loops | clean-clone CI of commit 8c1ef7e, 2026-12-23, started 09:44 UTC, beside two other runs for most of its time (`doc/runs/ci-2026-12-23-0944-drawn.log`) | yes, with the drawn block taken out again (commit 0419830), whose clean-clone CI took 5,590 s, 93 minutes (2026-12-23, started 12:00 UTC, `doc/runs/ci-2026-12-23-1200.log`) |
 
 The behavioural twins of the ring and the divider (`spice/beh/`), which the specification's two-run substitute would
 put in its settling run, were timed on the same 300 ns of the loop deck, each run on one thread beside the others
