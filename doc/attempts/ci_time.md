@@ -23,3 +23,9 @@ twin alone the time points stayed at 15,552, and the run took 160 s while the ma
 below what these runs resolve. The other blocks' transistors (sspd 152, helper 126, PFD 102 of about 530) carry
 most of the load, so a settling run with both twins would cost nearly as much as the whole loop, and the
 substitute was not built.
+
+A reading of this change after the CI of commit 0419830 found two things left for the next attempt. At tt the
+lagging start measures the detector, the helper's charges and the dead zones again, although they are the same
+runs at the same corner as the leading start's, and the detector run is the longest of the bench's measurements.
+The model bench's four gain runs also add to the runs that the loop benches' measurements share the cores with.
+Both were left as they are, because no CI would have checked a change before this tree lands.
