@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings
+.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout
 
 setup: $(VENV)/.done
 
@@ -70,8 +70,27 @@ unit-debian: $(DEBIAN_VENV)/.done
 	$(DEBIAN_VENV)/bin/python --version
 	$(DEBIAN_VENV)/bin/python -m pytest -q tests
 
-signoff: setup
-	$(ACTIVATE) signoff run signoff/andsam.toml
+# the drawn sampling detector: Magic draws it from the kit's generators into build/layout, then the loop's netlists
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set, so Magic has no SKY130 technology"; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/sspd.gds build/extracted/sspd.spice build/layout/sspd_merged.spice build/layout/sspd_reduced.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sspd.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/sspd.gds || { tail -n 20 build/layout/magic.log; echo "error: Magic wrote no build/layout/sspd.gds"; exit 1; }
+	signoff extract signoff/sspd.toml sspd
+	python3 layout/merge_parallel.py build/extracted/sspd.spice build/layout/sspd_merged.spice
+	python3 layout/reduce.py build/layout/sspd_merged.spice build/layout/sspd_reduced.spice
+
+# both configurations side by side: the drawn block's own on two cores, its log printed once the loop's run ends;
+# it runs at normal priority, because behind the loop's runs its pump runs passed their 30-minute time-out
+signoff: setup layout
+	@mkdir -p build
+	@$(ACTIVATE) { signoff run signoff/sspd.toml -j 2 > build/sspd-signoff.log 2>&1 & block=$$!; \
+	  signoff run signoff/andsam.toml; loop=$$?; \
+	  wait $$block; drawn=$$?; \
+	  echo "== signoff run signoff/sspd.toml"; cat build/sspd-signoff.log; \
+	  test $$loop -eq 0 && test $$drawn -eq 0; }
 
 test: unit unit-debian signoff
 
@@ -98,5 +117,5 @@ plots: setup
 	for corner in tt ss ff; do \
 	  $(ACTIVATE) python -m andsam_meas.plots tuning build/signoff/andsam/spec/ring/$$corner/run.log doc/tuning_$$corner.png "ring tuning at $$corner (schematic, real loads)" || exit 1; \
 	done
-	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (schematic)"
+	$(ACTIVATE) python -m andsam_meas.plots lock build/signoff/andsam/spec/loop/tt/loop.json doc/lock_tt.png "whole transistor loop at tt (drawn sspd extracted, the rest schematic)"
 	$(ACTIVATE) python -m model.plot_noise build/signoff/andsam/spec/model/tt/jitter.json doc/phase_noise_tt.png

@@ -57,7 +57,10 @@ def device(model, parameters, scope):
     if "cap_mim" in model:
         return get("w") * get("l"), 0.0
     if "res_" in model:
-        return 0.0, get("w") * get("l")
+        # Magic names a fixed-width resistor by its width (res_high_po_0p69 is 0.69 um wide) and gives l alone
+        fixed = re.search(r"_(\d+)p(\d+)$", model)
+        width = float(f"{fixed[1]}.{fixed[2]}") if fixed and "w" not in parameters else get("w")
+        return 0.0, width * get("l")
     raise BadNetlist(f"{model} is a kit device that the estimate does not know")
 
 

@@ -5,6 +5,7 @@ template at its rows mark."""
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -87,16 +88,43 @@ def cell(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def view(row, netlists):
+def drawn_benches(root, config):
+    """{bench: [drawn blocks that it simulates]}: a block with a layout in the configuration's [[cell]] entries, held
+    by a bench that names it among its cells or instantiates it in its deck."""
+    try:
+        data = tomllib.loads((root / config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BadInput(f"{config}: {error}") from None
+    drawn = [entry["name"] for entry in data.get("cell", []) if "layout" in entry and "name" in entry]
+    found = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        deck = ""
+        if "deck" in bench:
+            try:
+                deck = (root / bench["deck"]).read_text()
+            except OSError as error:
+                raise BadInput(f"{config}: bench {bench.get('name')}: {error}") from None
+        held = [name for name in drawn if name in cells
+                or re.search(rf"(?im)^x\S*\s.*\s{re.escape(name)}\s*$", deck)]
+        if held:
+            found[bench["name"]] = held
+    return found
+
+
+def view(row, netlists, drawn=None):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model"
     if bench in ("logic", "flow"):
         return "logic"
+    if drawn and bench in drawn:
+        return "transistors, " + ", ".join(f"{name} extracted" for name in drawn[bench]) + ", the rest schematic"
     return "transistors, " + " and ".join(sorted(netlists)) if netlists else "transistors"
 
 
-def table(rows, values, netlists, pending):
+def table(rows, values, netlists, pending, drawn=None):
     lines = ["| row | limit | unit | tt | ss | ff | margin | view | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -116,12 +144,13 @@ def table(rows, values, netlists, pending):
                 status = f"{kind}no figure at {', '.join(sorted(set(row.get('corners', CORNERS)) - set(judged)))}"
             else:
                 status = f"{kind}missed" + (", pending" if f"andsam:spec:{name}" in pending else "")
-            if "extracted" in row.get("about", "") and netlists.get(name) == {"schematic"}:
+            if ("extracted" in row.get("about", "") and netlists.get(name) == {"schematic"}
+                    and row["figure"].split(".")[0] not in (drawn or {})):
                 status += " on the schematic, and the row binds the extracted block"
         about = row.get("about", name).replace("|", "/")
         lines.append(f"| {name}: {about} | {limit_text(row)} | {unit} | "
                      + " | ".join(cell(found.get(corner, [])) for corner in CORNERS)
-                     + f" | {least} | {view(row, netlists.get(name, set()))} | {status} |")
+                     + f" | {least} | {view(row, netlists.get(name, set()), drawn)} | {status} |")
     return "\n".join(lines)
 
 
@@ -174,7 +203,8 @@ def write(root, config, values_path, pending_path, template, output, run, netlis
     rows = rows_of(root, config)
     if unknown := sorted(set(values) - {row["name"] for row in rows}):
         raise BadInput(f"{values_path} holds rows that {config} does not: {', '.join(unknown)}")
-    body = f"Every figure in this table is from {run}.\n\n" + table(rows, values, netlists, pending_keys(pending_path))
+    body = f"Every figure in this table is from {run}.\n\n" + table(rows, values, netlists, pending_keys(pending_path),
+                                                                         drawn_benches(root, config))
     (root / output).write_text(NOTE.format(template=template) + "\n" + text.replace(MARK, body))
 
 

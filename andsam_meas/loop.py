@@ -12,7 +12,6 @@ import argparse
 import itertools
 import json
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -64,16 +63,18 @@ def values(log, tag):
 
 
 def tap_load(bench):
-    """The sampling detector's input stage, copied from its netlist, as the ring's tap load."""
-    text = bench.netlist.read_text()
-    body = re.search(r"(?ms)^\.subckt sspd .*?^\.ends", text)
-    if not body:
-        raise Failed(f"{bench.netlist} holds no sspd subcircuit")
-    devices = {line.split()[0]: line for line in body[0].splitlines() if line.split()[:1] and line.split()[0] in
-               ("xisn", "xisp", "xrf", "xcf")}
-    if len(devices) != 4:
-        raise Failed("the sspd subcircuit lacks its isolation inverter (xisn, xisp) or its filter (xrf, xcf)")
-    return "\n".join([".subckt loop_tap_load tap vdd vss", *devices.values(), ".ends loop_tap_load"])
+    """The whole sampling detector as the ring's tap load, tracking (ref low) with its pumps unbiased.
+
+    The sspd is instantiated rather than copied, because a drawn sspd arrives as one flat extracted netlist
+    whose devices carry Magic's names.
+    """
+    vmid = bench.vdd / 2
+    return "\n".join([
+        ".subckt loop_tap_load tap vdd vss",
+        f"vmid vmid vss {vmid:g}",
+        "xsspd vss tap vmid vmid vmid vss vss vss vss vss vss vdd vss sspd",
+        ".ends loop_tap_load",
+    ])
 
 
 def ring_deck(bench, band, vtune, n25, stop=30e-9, step_at=None, measures=None):
@@ -297,10 +298,18 @@ def main(arguments=None, environment=None):
         folder.mkdir(exist_ok=True)
         starts.append((Bench({**environment, "SIGNOFF_DIR": str(folder)}), 20, True, False, "lagging_"))
 
+    # the detector, the helper's charges and the dead zones do not depend on N or on the side of the start, so
+    # both starts take them from one set of runs in the first start's folder
+    blocks = ThreadPoolExecutor(3)
+    shared = {"detector": blocks.submit(measure.detector, bench),
+              "charges": blocks.submit(measure.helper_charges, bench),
+              "zones": blocks.submit(measure.dead_zones, bench)}
+    blocks.shutdown(wait=False)
+
     # the two starts are independent runs, so they go side by side; the second's failure leaves its figures
     # unprinted, so that its rows fail and the first's are still judged
     with ThreadPoolExecutor(len(starts)) as pool:
-        running = [pool.submit(whole_loop, *start) for start in starts]
+        running = [pool.submit(whole_loop, *start, shared) for start in starts]
         results = [running[0].result()]
         for each in running[1:]:
             try:
@@ -316,19 +325,18 @@ def main(arguments=None, environment=None):
             print("behavioural twins: " + ", ".join(path.stem for path in each.twins))
 
 
-def whole_loop(bench, modulus, lagging, step, prefix):
-    """One start of the whole loop with the block measurements that it needs. Returns the prefix, the report's
-    lines and the figures."""
+def whole_loop(bench, modulus, lagging, step, prefix, shared):
+    """One start of the whole loop with the block measurements that it needs; shared holds the futures of the
+    detector, helper charge and dead-zone runs that every start uses. Returns the prefix, the report's lines and
+    the figures."""
     lines = []
     n25 = int(modulus == 25)
     side = -1 if lagging else 1
     target = modulus * REFERENCE_HZ
     codes = table.read(bench.root / table.PACKAGE)
-    # up to five ngspice runs beside this thread's
-    pool = ThreadPoolExecutor(5)
-    detector = pool.submit(measure.detector, bench)
-    charges = pool.submit(measure.helper_charges, bench)
-    zones = pool.submit(measure.dead_zones, bench)
+    # up to two ngspice runs beside this thread's
+    pool = ThreadPoolExecutor(2)
+    detector, charges, zones = shared["detector"], shared["charges"], shared["zones"]
 
     # the ring where the search leaves it, and the band's curve over the window
     ring = MeasuredRing(bench, n25)

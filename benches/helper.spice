@@ -5,6 +5,10 @@ helper pump pair: net charge into c1 across the control window, and charge again
 .param off=0 width=20n dn_start=60n near=0
 .param level={vdd/2+off}
 .param xlevel={vdd/2+min(max(off,-0.3),0.3)}
+* the deck has five parts: 1 the sweep across the window, 2 short pulses, 3 long pulses, 4 and 5 short and long
+* pulses with the near input on; section 0, the helper bench's own run, takes parts 1 and 2, which its figures
+* need, and the model runs parts 2 to 5 side by side, one a run (model/measure.py)
+.csparam section = 0
 
 * supplies, kept apart to read each block's power
 vsupply_helper vdd_helper 0 {vdd}
@@ -44,6 +48,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 .ends helper_bench_inverter
 
 .control
+if section = 0 | section = 1
 * idle power, mid-window
 op
 let helper_power = -i(vsupply_helper)*1e6*v(vdd_helper)
@@ -92,6 +97,7 @@ foreach point -0.6 -0.3 0 0.3 0.6
     echo "helper_active_dn_uw = $&active_dn"
   end
 end
+end
 
 * charge against pulse width at mid-window, one line for each direction and width:
 *   helper_width: dir DIR width W input WIN q1 Q1 q2 Q2
@@ -100,6 +106,7 @@ end
 alterparam off = 0
 
 * short pulses need a 2 ps step, or the charge of a 150 ps pulse is 1 to 5 % off
+if section = 0 | section = 2
 alterparam dn_start = 30n
 foreach pulse 60p 100p 150p 300p
   alterparam width = $pulse
@@ -124,7 +131,9 @@ foreach pulse 60p 100p 150p 300p
   echo "helper_width: dir up width $&nominal input $&input_up q1 $&q1u q2 $&q2u"
   echo "helper_width: dir dn width $&nominal input $&input_dn q1 $&q1d q2 $&q2d"
 end
+end
 
+if section = 3
 alterparam dn_start = 60n
 foreach pulse 1n 3n 10n 20n
   alterparam width = $pulse
@@ -149,11 +158,28 @@ foreach pulse 1n 3n 10n 20n
   echo "helper_width: dir up width $&nominal input $&input_up q1 $&q1u q2 $&q2u"
   echo "helper_width: dir dn width $&nominal input $&input_dn q1 $&q1d q2 $&q2d"
 end
+end
 
 * the same inside the outer zone, near on with the pulse:
 *   helper_near: dir DIR width W input WIN q1 Q1 q2 Q2
+* (part 4 takes the pulses below 0.5 ns and part 5 the others)
 alterparam near = 1
 foreach pulse 60p 150p 300p 1n 3n
+  let nominal = $pulse
+  let wanted = 0
+  if section = 4
+    if nominal < 0.5e-9
+      let wanted = 1
+    end
+  end
+  if section = 5
+    if nominal > 0.5e-9
+      let wanted = 1
+    end
+  end
+  if wanted = 0
+    continue
+  end
   alterparam width = $pulse
   alterparam dn_start = 30n
   reset

@@ -63,8 +63,11 @@ let levels[1] = -0.3
 let levels[2] = 0.3
 let levels[3] = -0.3
 let levels[5] = 0.3
-let center = -330e-12
-let lock = -75e-12
+* the first guess of the lock point: the drawn block's nominal sample locks at +7, +17 and -7 ps at tt, ss and ff
+* (pump bench, 2026-12-23), and a guess within about 15 ps saves the first job's repeat; the reference's shift
+* and the tap's offset move together, offset = -405 ps - center
+let center = -410e-12
+let lock = 5e-12
 let offset = vector(11)
 let q1 = vector(11)
 let q2 = vector(11)
@@ -146,8 +149,7 @@ while job < 6
     if q1[0]*q1[1] > 0
       * no crossing within 20 ps, but a rising slope that points at one within 200 ps: one secant step, once a run
       * and outside the search's own count of tries, which costs one 100 ns job where the search below costs a
-      * 285 ns run and a job (the lock point moves from -75 ps at ff to about -30 ps at tt and ss, so most runs at
-      * tt and ss used to search)
+      * 285 ns run and a job (with the schematic's first guess of -75 ps, most runs at tt and ss used to search)
       let shift = mo - zero
       let secant = 0
       if slope > 0

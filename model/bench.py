@@ -27,6 +27,7 @@ BIAS_START = 1e-6
 HELD_STEP_CYCLES = 18  # from the time-out's edge: hold asserted, the band loaded, 16 settling cycles
 SWEEP_PHASES = 16
 SWEEP_DELAYS = 8
+NICENESS = 10
 
 
 def lock_points(ring):
@@ -179,12 +180,15 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
 def main():
     started = time.process_time()
     runner = Runner()
+    # the whole-loop benches start beside this one and are CI's longest path, so this bench's own runs go behind
+    # theirs; the runs that both make (detector, helper charges, dead zones) keep normal priority
+    runner.niceness = NICENESS
 
     # block measurements, four ngspice runs at a time beside the main thread's; the two detector runs are the
     # longest, so they go first
     pool = ThreadPoolExecutor(4)
     detectors = {25: pool.submit(measure.detector, runner)}
-    detectors[20] = pool.submit(measure.detector, runner, 20 * REFERENCE_HZ, "detector_n20")
+    detectors[20] = pool.submit(measure.detector, runner, 20 * REFERENCE_HZ, "detector_n20", shared=False)
     charges = pool.submit(measure.helper_charges, runner)
     zones = pool.submit(measure.dead_zones, runner)
     hold = pool.submit(measure.hold_settling, runner)

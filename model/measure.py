@@ -36,7 +36,7 @@ def ring_table(runner):
 
 def dead_zones(runner):
     """Inner and outer dead zones of up and dn pulses, from the dead-zone bench's deck."""
-    log = runner.simulate("deadzone", runner.bench_deck("benches/deadzone.spice"))
+    log = runner.simulate("deadzone", runner.bench_deck("benches/deadzone.spice"), shared=True)
     found = figures(log, ["inner_up_ns", "inner_dn_ns", "outer_up_ns", "outer_dn_ns"])
     return {name.removesuffix("_ns"): value * 1e-9 for name, value in found.items()}
 
@@ -50,11 +50,22 @@ def hold_settling(runner):
     return max(values) * 1e-9
 
 
+HELPER_SECTION = ".csparam section = 0"
+HELPER_PARTS = (2, 3, 4, 5)  # short and long widths, then short and long widths with the near input on
+
+
 def helper_charges(runner):
     """Charge into vctrl (q1) and through x (q2) against pulse width, up and dn, from the helper bench's deck:
-    pulses of the outer zone under up and dn, and with the near input on under near."""
-    log = runner.simulate("helper", runner.bench_deck("benches/helper.spice"))
-    return helper_tables(log)
+    pulses of the outer zone under up and dn, and with the near input on under near. The deck's width parts run
+    side by side as separate runs, and its sweep across the window, which the model does not use, is left out."""
+    deck = runner.bench_deck("benches/helper.spice")
+    if deck.count(HELPER_SECTION) != 1:
+        raise Failed(f"the helper deck holds '{HELPER_SECTION}' {deck.count(HELPER_SECTION)} times, so its parts "
+                     "cannot be run apart")
+    with ThreadPoolExecutor(len(HELPER_PARTS)) as pool:
+        logs = list(pool.map(lambda part: runner.simulate(
+            f"helper_part{part}", deck.replace(HELPER_SECTION, f".csparam section = {part}"), shared=True), HELPER_PARTS))
+    return helper_tables("\n".join(logs))
 
 
 def helper_tables(log):
@@ -63,7 +74,7 @@ def helper_tables(log):
         try:
             records = read(log, kind, ("dir", "width", "input", "q1", "q2"))
         except BadInput as error:
-            raise Failed(f"helper bench: {error}; see helper.log") from None
+            raise Failed(f"helper bench: {error}; see helper_part*.log") from None
         for direction in ("up", "dn"):
             # the width at the helper's own input, which is what the PFD's output pulse sets in the loop
             rows = sorted((record["input"], record["q1"], record["q2"])
@@ -281,14 +292,15 @@ DETECTOR_TARGET = "let target = 1e9"
 DETECTOR_TOLERANCE = 0.005
 
 
-def detector(runner, frequency=1e9, name="detector"):
+def detector(runner, frequency=1e9, name="detector", shared=True):
     """Both pumps' gain at the shape code with the real ring as the tap, tuned to the given frequency, from the
-    detector bench's own deck."""
+    detector bench's own deck. The 1.0 GHz run is shared by the loop and model benches (Runner.shared_log); the
+    model alone asks for others, which pass shared=False."""
     deck = runner.bench_deck("benches/detector.spice")
     if deck.count(DETECTOR_TARGET) != 1:
         raise Failed(f"the detector deck holds '{DETECTOR_TARGET}' {deck.count(DETECTOR_TARGET)} times, so its "
                      f"ring cannot be tuned to {frequency / 1e9:g} GHz")
-    log = runner.simulate(name, deck.replace(DETECTOR_TARGET, f"let target = {frequency:.6g}"))
+    log = runner.simulate(name, deck.replace(DETECTOR_TARGET, f"let target = {frequency:.6g}"), shared=shared)
     tuned = figures(log, ["freq_ghz"])["freq_ghz"] * 1e9
     if abs(tuned / frequency - 1) > DETECTOR_TOLERANCE:
         raise Failed(f"the detector run {name} tuned the ring to {tuned / 1e9:.4f} GHz, not {frequency / 1e9:g}; see {name}.log")

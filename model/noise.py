@@ -188,7 +188,10 @@ xsspd ref tap vctrl x vmid pcode0 pcode1 pcode2 ss_en hlp_act ibias_ss vdd 0 ssp
 
 
 def pulse_deck(vdd, vctrl, code):
-    """One reference edge through kit inverters, for vmid, the pulse width and the sampler's charge sharing."""
+    """One reference edge through kit inverters, for vmid, the pulse width and the sampler's charge sharing.
+
+    The run lasts 20 ns: the drawn block's pulse starts 3.5 to 4.8 ns after the edge and lasts about 5 ns, so at ss
+    it had not ended within the 12 ns that the schematic's needed (clean-clone CI of 2026-12-23, 16:06 UTC)."""
     saved = "v(vmid) v(xsspd.pulse) v(xsspd.trk) v(xsspd.ctop) v(xsspd.cbot) v(xsspd.samp) v(xsspd.dum)"
     return f"""{sspd_stage(vdd, code)}
 vref_in ref_in 0 pwl(0 0 2n 0 2.1n {vdd:g})
@@ -200,7 +203,7 @@ cref ref 0 10f
 vtap tap 0 {vdd:g}
 vctrl vctrl 0 {vctrl:.5f}
 vx x 0 {vctrl:.5f}
-.tran 10p 12n 0 10p
+.tran 10p 20n 0 10p
 .save {saved}
 .control
 set filetype=binary

@@ -16,14 +16,21 @@ xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends sspd_nand2
 
+* drives the two pulse drivers alone; three in series, wide for a sharp edge into them at ss
 .subckt sspd_nand3 a b c y vdd vss
-xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
+xn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends sspd_nand3
+
+* drives pulse or pulseb along the pump row, about 60 fF each with the switch gates
+.subckt sspd_driver a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends sspd_driver
 
 .subckt sspd_nor2 a b y vdd vss
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,8 +76,6 @@ xpb dump pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xout a out pulse pulseb vdd vss sspd_steer
 xdump a dump pulseb pulse vdd vss sspd_steer
 
-cwa a vss 2f  $ wire load
-cws src vss 2f  $ wire load
 .ends sspd_unit
 
 * unity-gain clamp: nfet and pfet pairs in parallel cover the window and the helper's step;
@@ -86,10 +91,6 @@ xp1 pd in ps vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 p
 xp2 out out ps vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpl1 pd pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpl2 out pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwns ns vss 2f  $ wire load
-cwnd nd vss 2f  $ wire load
-cwps ps vss 2f  $ wire load
-cwpd pd vss 2f  $ wire load
 .ends sspd_clamp
 
 .subckt sspd ref tap vctrl x vmid pcode0 pcode1 pcode2 ss_en hlp_act ibias vdd vss
@@ -121,9 +122,11 @@ xrt2 pbias nbit1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xrt4 pbias nbit2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
-* isolation inverter
+* isolation inverter; the ring's tap swings slowly, so this threshold sets the triangle's duty and its mean
+* against vmid: with a 1 um pfet the real ring's triangle sat 68 to 141 mV below vmid and CP1's charge at tt
+* never crossed zero; with 2 um it never went below zero at ss; 1.25 um leaves it crossing at every corner
 xisn iso tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xisp iso tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisp iso tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * 0.7 ns of rc turns the edges into a triangle about their mean, linear through the lock point
 xrf iso tri vss sky130_fd_pr__res_high_po w=0.69 l=19 m=1 mult=1
@@ -155,8 +158,8 @@ xrs samp vmidq trk trkb vdd vss sspd_switch
 xrd dum vmidq trk trkb vdd vss sspd_switch
 xxs ctop samp xfer xferb vdd vss sspd_track
 xxd cbot dum xfer xferb vdd vss sspd_track
-xcg samp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1 mult=1
-xcgd dum vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1 mult=1
+* samp and dum have no capacitors of their own: each carries about 37 fF of drawn wiring, more than the
+* 20 fF MIMs that once stood here, and with both the sampled difference fell by a fifth
 
 * pulse timer: held at vdd until start, then discharged by 8 uA for about 4 ns
 xen ss_en ss_enb vdd vss sspd_inv
@@ -166,8 +169,12 @@ xti tmr ntm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xct tmr vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=1 mult=1
 xt1 tmr tdone vdd vss sspd_inv
 xt2 tdone trun vdd vss sspd_inv
-xpl start trun enable pulseb vdd vss sspd_nand3
-xpi pulseb pulse vdd vss sspd_inv
+* pulse one stage and pulseb two from the nand3, through equal drivers; with pulse driven from pulseb its drawn
+* bus made the edges 450 ps slow and 310 ps apart at ss, and the pumps' offset charge twice the schematic's
+xpl start trun enable pn vdd vss sspd_nand3
+xpi pn pulse vdd vss sspd_driver
+xpm pn pm vdd vss sspd_inv
+xpb pm pulseb vdd vss sspd_driver
 
 * cp1 into vctrl, cp2 out of x
 xu1 dum samp vctrl dump pulse pulseb ibias nbit0 nbit1 nbit2 pbias vdd vss sspd_unit
@@ -177,45 +184,9 @@ xu4 samp dum x dump pulse pulseb ibias nbit0 nbit1 nbit2 pbias vdd vss sspd_unit
 xu5 samp dum x dump pulse pulseb ibias nbit0 nbit1 nbit2 pbias vdd vss sspd_unit
 
 * clamp; 14 pF holds dump through each pulse, because its drift under the pumps' net current
-* moves the multiplication
+* moves the multiplication; the MIM is four 16 um squares, as the kit's generator stops at 30 um
 xclamp vctrl dump ibias pbc vdd vss sspd_clamp
-xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1 mult=1
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4 mult=4
 xcdmos vss dump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 mult=12
 
-cwvctrl vctrl vss 10f  $ wire load
-cwx x vss 10f  $ wire load
-cwiso iso vss 2f  $ wire load
-cwtri tri vss 2f  $ wire load
-cwvmidq vmidq vss 2f  $ wire load
-cwctop ctop vss 2f  $ wire load
-cwcbot cbot vss 2f  $ wire load
-cwsamp samp vss 2f  $ wire load
-cwdum dum vss 2f  $ wire load
-cwrefb refb vss 2f  $ wire load
-cwrefd refd vss 2f  $ wire load
-cwd1 d1 vss 2f  $ wire load
-cwlate late vss 2f  $ wire load
-cwtrk trk vss 2f  $ wire load
-cwtrkb trkb vss 2f  $ wire load
-cwxferb xferb vss 2f  $ wire load
-cwxfer xfer vss 2f  $ wire load
-cwd3 d3 vss 2f  $ wire load
-cwstart start vss 2f  $ wire load
-cwssenb ss_enb vss 2f  $ wire load
-cwenable enable vss 2f  $ wire load
-cwtmr tmr vss 2f  $ wire load
-cwtdone tdone vss 2f  $ wire load
-cwtrun trun vss 2f  $ wire load
-cwpulseb pulseb vss 2f  $ wire load
-cwpulse pulse vss 2f  $ wire load
-cwdump dump vss 2f  $ wire load
-cwpbias pbias vss 2f  $ wire load
-cwpbc pbc vss 2f  $ wire load
-cwntm ntm vss 2f  $ wire load
-cwnbit0 nbit0 vss 2f  $ wire load
-cwnbit1 nbit1 vss 2f  $ wire load
-cwnbit2 nbit2 vss 2f  $ wire load
-cwpcode0b pcode0b vss 2f  $ wire load
-cwpcode1b pcode1b vss 2f  $ wire load
-cwpcode2b pcode2b vss 2f  $ wire load
 .ends sspd

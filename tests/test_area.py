@@ -31,3 +31,13 @@ def test_unknown_parts_fail():
         area.areas(NETLIST.replace("x2 b y vdd vss inv", "x2 b y vdd vss nand2"), ["block"])
     with pytest.raises(area.BadNetlist, match="not a number"):
         area.areas(NETLIST.replace("w=10", "w=wide"), ["block"])
+
+
+def test_a_fixed_width_resistor_takes_its_width_from_its_name():
+    # the extracted netlist's 0.69 um resistor, 19 um long, against the same drawn by w and l; a 0.35 um one
+    extracted = ".subckt r a b vss\nx1 a b vss sky130_fd_pr__res_high_po_0p69 l=19\nx2 a b vss sky130_fd_pr__res_high_po_0p35 l=2\n.ends r\n"
+    drawn = ".subckt r a b vss\nx1 a b vss sky130_fd_pr__res_high_po w=0.69 l=19\n.ends r\n"
+    assert area.areas(extracted, ["r"])["r"] == pytest.approx((0, 0.69 * 19 + 0.35 * 2))
+    assert area.areas(drawn, ["r"])["r"] == pytest.approx((0, 0.69 * 19))
+    with pytest.raises(area.BadNetlist, match="lacks w or l"):
+        area.areas(extracted.replace(" l=19", ""), ["r"])

@@ -93,3 +93,27 @@ def test_area_estimate_from_the_drawn_block(tmp_path):
         datasheet.area_table(tmp_path / "cells.spice", "drawn=2x2", blocks=("drawn", "other"))
     with pytest.raises(datasheet.BadInput):
         datasheet.area_table(tmp_path / "cells.spice", "drawn=20by25", blocks=("drawn", "other"))
+
+
+def test_a_bench_that_holds_the_drawn_block_says_so(root):
+    (root / "amp.spice").write_text("amp bench\nxdut in out vdd 0 core\n* xnot a b core\n.end\n")
+    (root / "config.toml").write_text((root / "config.toml").read_text() + '''
+[[cell]]
+name = "core"
+layout = "core.gds"
+
+[[bench]]
+name = "amp"
+deck = "amp.spice"
+
+[[bench]]
+name = "loop"
+command = "true"
+cell = ["ring", "core"]
+''')
+    text = written(root)
+    assert line_of(text, "gain").endswith("| transistors, core extracted, the rest schematic | met |")
+    assert line_of(text, "drift").endswith("| transistors, core extracted, the rest schematic | missed, pending |")
+    # a bench that neither names nor instantiates it keeps signoff's netlist
+    (root / "amp.spice").write_text("amp bench\nxdut in out vdd 0 other\n* xdut in out vdd 0 core\n.end\n")
+    assert line_of(written(root), "gain").endswith("| transistors, schematic | met |")

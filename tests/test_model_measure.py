@@ -83,7 +83,7 @@ class Runner:
     def bench_deck(self, path):
         return self.deck
 
-    def simulate(self, name, body):
+    def simulate(self, name, body, shared=False):
         self.runs.append((name, body))
         return self.log
 
