@@ -255,12 +255,13 @@ entry of ``signoff/pending`` that stands until its part is built.
        section Simulation cost). With the 20 ps step limit the time points and Newton iterations agree within
        0.4 %, and the drawn block costs about 5 % a simulated nanosecond, so the doubling came from longer runs
        and slower machines, not from the wiring. A reduced netlist (fingers merged, couplings to quiet nodes
-       folded to ground) was built for the loop's benches while the block's own configuration keeps Magic's, but
-       the block is out of main's loop again: on this machine the whole loop runs at about 800 CPU-seconds a
-       simulated microsecond, and with the drawn block's pump bench ahead of it the CI would pass 120 minutes.
-     - Pending as ``layout`` and ``ci_time``. The profile and the reduction's check in Sampling detector layout,
-       and the reduction's tests at commit d8e785b. The clean-clone CI of commit 8c1ef7e put the block into every
-       bench again and took 123 minutes (``doc/runs/ci-2026-12-23-0944-drawn.log``), so it is out again.
+       folded to ground) was built for the loop's benches while the block's own configuration keeps Magic's. The
+       block went in with CI's work cut (commit 1f024cf): the loop and model benches share their detector, helper
+       and dead-zone runs, the helper deck runs in parts, the pump bench starts from the drawn lock point, and the
+       model bench's own runs go behind the loop's (Attempts, ci_time, attempt 4).
+     - The reduced netlist in every bench of every clean-clone CI since commit 1f024cf (``doc/runs/ci-2026-12-23-1744*``),
+       ``tests/test_reduce.py``, ``tests/test_merge_parallel.py`` and ``tests/test_runner.py``; ``ci_time`` stays
+       pending while CI takes over 45 minutes. The profile and the reduction's check are in Sampling detector layout.
    * - 28
      - ``vmid`` feeds the dummy plate, so folding its couplings to ground would hide a shift of Kt and of the
        balance point that the pump rows do not see (Design review of the plan, section Review of the hand-off
@@ -272,4 +273,4 @@ entry of ``signoff/pending`` that stands until its part is built.
      - The reduction's check at tt, ss and ss at -40 C against Magic's netlist on Kt1, Kt2, the multiplication
        and the balance point (Sampling detector layout, section Reduced against Magic's netlist), made on commit
        d8e785b's tree, and the whole loop's spur at ss on both netlists (-48.05 and -48.03 dBc, commit 8c1ef7e's
-       tree). The block is not in main's loop (pending ``layout``).
+       tree); row ``spur`` on the reduced netlist in every CI since commit 1f024cf.

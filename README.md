@@ -28,30 +28,34 @@ Results
 -------
 
 The datasheet (`doc/datasheet.md`) gives every row of the specification and the project's own rows with its limit,
-its figure at tt, ss and ff, its margin and its view, from one run: a clean-clone `.ci/run`
-(`signoff run signoff/andsam.toml`, whole) of commit 28762cf on 2026-12-22, started 21:32 UTC, whose console
-output is kept in `doc/runs/ci-2026-12-22-2132.log`. That run predates the held-plate band bank below. Its
-verdict is SIGNOFF OPEN: the two failing items are the phase drift and hand-off share rows, both on
-`signoff/pending`, and the three planted faults were each caught. The latest whole run of main is the clean-clone CI
-of commit 0419830 (section CI time), which repeated the figures of the held-plate runs below. The main
-figures of that run, each with its view (schematic: transistors with junction areas and the plan's estimated wire
-loads; model: the phase-domain model on block measurements of the same run; logic: the routed control logic):
+its figure at tt, ss and ff, its margin and its view, from one run: the clean-clone `.ci/run` of commit 1f024cf
+(2026-12-23, started 17:44 UTC), whose console output and report values are kept in `doc/runs/ci-2026-12-23-1744*`.
+Every bench of that run that holds the sampling detector simulates its drawn, extracted netlist (section The drawn
+sampling detector). It took 6,243 s, 104 minutes, and its verdicts are SIGNOFF OPEN for `signoff/andsam.toml`, every
+failing item pending and the three planted faults caught, and SIGNOFF PASS for `signoff/sspd.toml`. Its main figures, each with its view (extracted sspd: transistors,
+the drawn detector's reduced extracted netlist and the other blocks' schematics with junction areas and the plan's
+estimated wire loads; schematic: a block bench without the detector; model: the phase-domain model on block
+measurements of the same run; logic: the routed control logic):
 
 | figure | view | tt | ss | ff | limit | unit |
 |---|---|---|---|---|---|---|
-| locked frequency error, microsecond before the step | schematic | -0.29 | -0.95 | -0.13 | within 100 | ppm |
-| phase drift, same window | schematic | 0.168 | 0.793 | 0.038 | within 0.2 (own, pending) | ps/us |
-| helper pump pulses before and after hand-off | schematic | 9, 0 | 7, 0 | 9, 0 | at least 1, then 0 | |
-| model against transistors on a 10 ps reference step | schematic and model | 8.25 | 3.89 | 8.97 | at most 20 | % |
-| supply power, locked, output into 200 fF | schematic | 5.60 | | | at most 14 at tt | mW |
-| reference spur at 40 MHz | schematic (the row binds the extracted block) | | -40.2 | | at most -32 at ss | dBc |
-| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | model | 1.92 to 1.99 | 2.96 to 3.06 | 1.49 | at most 15 | ps |
-| sub-sampling loop bandwidth, every lock point | model | 1.68 to 2.55 | 1.42 to 1.89 | 2.00 to 2.90 | 1 to 4 | MHz |
+| locked frequency error, microsecond before the step | extracted sspd | 0.20 | 0.46 | 0.42 | within 100 | ppm |
+| phase drift, same window | extracted sspd | 0.199 | 0.397 | 0.419 | within 0.2 (own, pending) | ps/us |
+| helper pump pulses before and after hand-off | extracted sspd | 8, 0 | 7, 0 | 10, 0 | at least 1, then 0 | |
+| model against transistors on a 10 ps reference step | extracted sspd and model | 3.44 | 4.51 | 5.70 | at most 20 | % |
+| supply power, locked, output into 200 fF | extracted sspd | 5.76 | | | at most 14 at tt | mW |
+| reference spur at 40 MHz | extracted sspd |  | -48.03 |  | at most -32 at ss | dBc |
+| integrated random jitter, 10 kHz to 20 MHz (estimate from .noise and the ISF) | model | 2.00 to 2.10 | 2.93 to 3.17 | 1.47 to 1.53 | at most 15 | ps |
+| sub-sampling loop bandwidth, every lock point | model | 1.59 to 2.56 | 1.34 to 1.87 | 1.95 to 2.89 | 1 to 4 | MHz |
 | cold-start lock time, band search included | model | 13.0 | 13.0 to 14.6 | 11.4 to 13.0 | at most 20 | us |
-| C1 multiplication, mean - 3 sigma to mean + 3 sigma | schematic | 2.92 to 3.21 | 2.96 to 3.29 | 2.89 to 3.23 | 2.55 to 3.45 | |
-| output duty cycle, mean - 3 sigma to mean + 3 sigma | schematic | 48.3 to 52.5 | 47.5 to 53.8 | 47.4 to 51.5 | 45 to 55 | % |
-| logic's routed setup and hold slack, 5 % derate | logic | 0.65, 0.11 | | | at least 0 | ns |
-| hand-off share, what the helper leaves over what the sub-sampling loop captures | model | 0.68 to 0.83 | 0.82 to 1.01 | 0.64 to 0.73 | at most 0.5 (own, pending) | |
+| search margin | model | 12.8 to 13.4 | 12.7 to 13.0 | 7.9 to 14.5 | at least 4 | % |
+| C1 multiplication, mean - 3 sigma to mean + 3 sigma | extracted sspd | 2.84 to 3.22 | 2.63 to 3.44 over 19 samples, not judged (sample 13 has no lock point) | 2.81 to 3.24 | 2.55 to 3.45 | |
+| output duty cycle, mean - 3 sigma to mean + 3 sigma | schematic | 48.5 to 52.1 | 47.9 to 53.0 | 47.6 to 51.0 | 45 to 55 | % |
+| logic's routed setup and hold slack, 5 % derate | logic | 0.56, 0.10 | | | at least 0 | ns |
+| hand-off share, what the helper leaves over what the sub-sampling loop captures | model | 0.72 to 0.77 | 0.94 to 1.12 | 0.66 to 0.68 | at most 0.5 (own, pending) | |
+
+The multiplication's mean and 3 sigma are computed from the 20 pump runs' own printed figures at each corner,
+because signoff judges no corner of the row once one sample gives no value.
 
 ### The held-plate band bank
 
@@ -96,28 +100,18 @@ transistor loop is still settling, earlier than the model says, and both rows ar
 
 ### The drawn sampling detector
 
-The sampling detector is drawn in Magic and passes DRC, LVS and its own multiplication rows when extracted
-(SIGNOFF PASS of `signoff run signoff/sspd.toml` in the clean-clone CI of commit 8c1ef7e, 2026-12-23, started
-09:44 UTC). That CI also put a reduced copy of its extracted netlist (fingers merged, couplings to quiet nodes
-folded to ground, every coupling of the sampled, reference, pulse, tap and control nodes kept) into every bench of
-`signoff/andsam.toml`. The whole loop locked at every corner with it:
+The sampling detector is drawn in Magic (`make layout`, `layout/sspd.tcl`) and is part of main's loop: every bench
+of `signoff/andsam.toml` that holds the sspd simulates a reduced copy of its extracted netlist (fingers merged,
+couplings to quiet nodes folded to ground, every coupling of the sampled, reference, pulse, tap and control nodes
+kept), and `.ci/run` runs `signoff/sspd.toml`, the block's own DRC, LVS, extraction and multiplication rows on
+Magic's whole netlist, beside it. The whole-loop figures of the table above are the drawn block's, equal to the last digit those of the clean-clone
+CI of commit 8c1ef7e, which simulated the same netlists (`doc/runs/ci-2026-12-23-0944-drawn*`).
 
-| figure | view | tt | ss | ff | limit | unit |
-|---|---|---|---|---|---|---|
-| locked frequency error, microsecond before the step | extracted sspd | 0.20 | 0.46 | 0.42 | within 100 | ppm |
-| phase drift, same window | extracted sspd | 0.199 | 0.397 | 0.419 | within 0.2 (own) | ps/us |
-| helper pump pulses before and after hand-off | extracted sspd | 8, 0 | 7, 0 | 10, 0 | at least 1, then 0 | |
-| model against transistors on a 10 ps reference step | extracted sspd and model | 3.44 | 4.51 | 5.70 | at most 20 | % |
-| reference spur at 40 MHz | extracted sspd | | -48.03 | | at most -32 at ss | dBc |
-| supply power, locked | extracted sspd | 5.76 | | | at most 14 at tt | mW |
-
-The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. That CI took 123
-minutes, past CI's limit of 120, while the machine also carried two other runs, and its pump bench at ss again
-lost mismatch sample 13, whose CP1 charge has no zero over a ring period. The model bench stopped on a noise deck
-that needed the schematic's track switch (mended since). Commit 0419830 took the block out of main's loop again,
-so main's benches simulate the schematic detector. The console output and the report's values of that CI are in
-`doc/runs/ci-2026-12-23-0944-drawn*`, and the reference manual Sampling detector layout gives the profile, the
-reduction's check and the layout fault that was looked for.
+The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. The pump bench at ss
+loses mismatch sample 13, whose CP1 charge has no zero over a ring period with the drawn block, so the
+multiplication's mean and 3 sigma at ss stay pending (Attempts, c1_mult at ss). The reference manual Sampling
+detector layout gives the profile, the reduction's check and the layout faults that were tried, and no layout
+fault is planted yet (`fault_layout` on the pending list).
 
 The release check, `signoff run signoff/andsam.toml --release` on a clean clone of commit 0de6b9d (2026-12-22,
 started 14:54 UTC, 43 minutes, output in `doc/runs/release-2026-12-22.log`), ends SIGNOFF FAIL: its spec group
@@ -126,7 +120,7 @@ fails on the phase drift row alone, which a release cannot carry as pending, and
 RUN='...'` writes the datasheet again from the last whole `signoff run` in `build/`, and `make plots` draws its
 plots.
 
-Plots, drawn by `make plots` from the run of 2026-12-22, 21:32 UTC: the ring's tuning curves at tt, ss and ff
+Plots, drawn by `make plots` from the clean-clone CI of commit 1f024cf (2026-12-23, 17:44 UTC): the ring's tuning curves at tt, ss and ff
 (`doc/tuning_tt.png` and its two siblings), the whole transistor loop locking at tt with the model's course beside
 it (`doc/lock_tt.png`), and the phase noise at tt by source (`doc/phase_noise_tt.png`, an estimate from .noise and
 the ISF). The drawn block's layout is `doc/sspd_layout.png`.
@@ -137,30 +131,29 @@ the ISF). The drawn block's layout is `doc/sspd_layout.png`.
 
 ### CI time
 
-The clean-clone CI of commit 0419830 (2026-12-23, started 12:00 UTC, console output and the report's values in
-`doc/runs/ci-2026-12-23-1200*`) took 5,590 s, 93 minutes, on this machine's eight cores and ended SIGNOFF OPEN:
-its spec group took 5,096 s and its faults group 431 s, every planted fault was caught, and the three failing rows
-(the phase drift at ff and on the lagging start, and the hand-off share) are on the pending list with the figures
-of earlier runs of the same circuits, which this run repeated. On this machine the whole loop's deck runs at about
-800 CPU-seconds a simulated microsecond. signoff starts benches in the order of the specification's rows, so the
-loop benches started 24 minutes in, and their block measurements shared the cores with every model run, so their
-transients (1,878 to 2,112 CPU-seconds, the lagging start 1,845) began about 50 minutes in. `ci_time` stays on the
-pending list, and Attempts, ci_time records what was tried. Bench times of that run, from the file times of its run
-folders:
+The clean-clone CI of commit 1f024cf (2026-12-23, started 17:44 UTC, `doc/runs/ci-2026-12-23-1744*`) took 6,243 s,
+104 minutes, on this machine's eight cores with the drawn block in every bench and `signoff/sspd.toml` beside
+`signoff/andsam.toml`: spec group 5,565 s, faults group 587 s. signoff starts benches in the order of the
+specification's rows, so the loop benches began 33 minutes in, after the pump and duty benches' mismatch runs. Their
+transients began about 48 minutes in, after block measurements that the loop and model benches now share (Attempts,
+ci_time, attempt 4), took 2,559 to 2,785 CPU-seconds each, and the last ended 94 minutes in. `ci_time` stays on the
+pending list. Bench times of that run, from the file times of its run folders (`report.json` gives each check's time,
+not each bench's):
 
 | bench | time-out (min) | wall time (min) |
 |---|---|---|
-| `ring` | 30 | 3.2 to 3.9 at the three corners |
-| `divider` | 30 | 3.0 to 4.6 |
-| `pumps`, each sample | 30 | 1.4 to 4.4 over all 63 runs |
-| `helper` | 30 | 7.9 to 11.6 |
-| `duty`, each sample | 30 | 0.4 to 1.7 over all 60 runs |
-| `deadzone` | 30 | 2.2 to 2.6 |
-| `filter_hold`, `vmid_step` | 30 | 0.5 to 1.1 |
-| `model` | 60 | 25.7 to 26.7 |
-| `loop`, with the lagging start beside it at tt | 160 | 56.2 to 60.3 |
-| `logic` | 30 | 4.2 |
-| `flow` | 90 | 32.7 |
+| `ring` | 30 | 4.9 to 5.3 at the three corners |
+| `divider` | 30 | 5.2 to 5.9 |
+| `pumps`, each sample | 30 | 1.9 to 4.2 over all 63 runs |
+| `helper` | 30 | 3.6 to 4.0 |
+| `duty`, each sample | 30 | 0.4 to 2.2 over all 60 runs |
+| `deadzone` | 30 | 0.7 to 2.7 |
+| `filter_hold`, `vmid_step` | 30 | 0.2 to 0.5 |
+| `model` | 90 | 38.0 to 39.2 (its own runs go behind the loop benches') |
+| `loop`, with the lagging start beside it at tt | 160 | 58.1 to 61.3 |
+| `logic` | 30 | 3.9 |
+| `flow` | 90 | 33.2 |
+| `signoff/sspd.toml`, whole | | spec group 693 s, DRC, LVS and extraction 35 s |
 
 Running it
 ----------

@@ -78,22 +78,24 @@ at once.
 ## Performance
 
 Each row holds at every sign-off corner unless its limit names one. The view says what was simulated: the whole
-transistor loop or a block bench on the schematic netlists, the phase-domain model fed by block benches at the same
-corner, or the logic's own benches. The margin is the distance of the worst figure from its limit, in the row's
+transistor loop or a block bench on the schematic netlists, with the drawn sampling detector's reduced extracted
+netlist in every bench that holds it, the phase-domain model fed by block benches at the same corner, or the
+logic's own benches. The margin is the distance of the worst figure from its limit, in the row's
 unit, negative where the row is missed. A stretch row gates nothing. Rows with mismatch samples give mean - 3 sigma
 and mean + 3 sigma of 20 samples. Rows from `tt` alone (the lagging start and the typical lock) are the project's
 own or the specification's typical rows.
 
 <!-- rows -->
 
-The rows that are missed stand in `signoff/pending` with their causes. The phase drift at ss comes from the
-ring's start-up creep (Design failures, section Whole loop), and the whole loop's locked window starts 160 cycles
-after its start for the same reason. The hand-off share is missed at every corner: with the helper's near units
+The rows that are missed stand in `signoff/pending` with their causes. The phase drift is missed at ss and ff and
+on the lagging start: the locked window ends 12 cycles after the model's settling, where the transistor loop is
+still settling (Attempts, phase_drift). The hand-off share is missed at every corner: with the helper's near units
 its first hand-off leaves half the frequency error it left before, still more than half of what the sub-sampling
-loop captures alone, and at ss and N = 25 about as much (Hand-off budget). The reference spur binds the extracted sampling
-detector at ss. The figure above is from the schematic, and the drawn block's extracted spur (-51.4 dBc at ss in
-the side line's run of 2026-12-21, 21:54 UTC) is not yet part of main's loop. The ring's gain lies outside the
-plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
+loop captures alone, and at ss about as much or more (Hand-off budget). The multiplication's mean and 3 sigma at
+ss can't be judged, because one mismatch sample of the drawn detector has no CP1 zero over a ring period (Attempts,
+c1_mult at ss). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
+block's: every bench of the run simulates its reduced extracted netlist (Sampling detector layout). The ring's
+gain lies outside the plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
 
 Two crossings outside the sign-off corners miss rows (`make crossings` of 2026-12-21, Crossing corners): the output
 duty cycle is 43.1 % at ss and -40 C and 55.3 % at ff, 125 C and 1.71 V, and at ss and -40 C the sampled triangle
@@ -118,8 +120,8 @@ and band-switched ring. The table gives what changed and the simulation of this 
 
 ## Area
 
-The sampling detector is drawn in Magic on the side line `sspd-in-loop`, and no other analog block is drawn yet.
-The device area counts each MOSFET's gate and 0.29 um of diffusion a side, each MIM capacitor's plate and each poly
+The sampling detector is drawn in Magic (`make layout`, `doc/sspd_layout.png`), and no other analog block is drawn
+yet. The device area counts each MOSFET's gate and 0.29 um of diffusion a side, each MIM capacitor's plate and each poly
 resistor's body, from the netlists of the run named under Performance.
 
 <!-- areas -->
@@ -138,6 +140,4 @@ The plots are drawn by `make plots` from the run named under Performance.
 ![tuning at ff](tuning_ff.png)
 ![lock transient at tt](lock_tt.png)
 ![phase noise at tt by source](phase_noise_tt.png)
-
-The layout plot of the sampling detector (`doc/sspd_layout.png` on the side line `sspd-in-loop`) joins these when
-the drawn block is in main's loop.
+![sampling detector layout](sspd_layout.png)

@@ -79,75 +79,79 @@ at once.
 ## Performance
 
 Each row holds at every sign-off corner unless its limit names one. The view says what was simulated: the whole
-transistor loop or a block bench on the schematic netlists, the phase-domain model fed by block benches at the same
-corner, or the logic's own benches. The margin is the distance of the worst figure from its limit, in the row's
+transistor loop or a block bench on the schematic netlists, with the drawn sampling detector's reduced extracted
+netlist in every bench that holds it, the phase-domain model fed by block benches at the same corner, or the
+logic's own benches. The margin is the distance of the worst figure from its limit, in the row's
 unit, negative where the row is missed. A stretch row gates nothing. Rows with mismatch samples give mean - 3 sigma
 and mean + 3 sigma of 20 samples. Rows from `tt` alone (the lagging start and the typical lock) are the project's
 own or the specification's typical rows.
 
-Every figure in this table is from the clean-clone CI of 2026-12-22, 21:32 UTC.
+Every figure in this table is from the clean-clone CI of commit 1f024cf (2026-12-23, started 17:44 UTC, doc/runs/ci-2026-12-23-1744.log).
 
 | row | limit | unit | tt | ss | ff | margin | view | status |
 |---|---|---|---|---|---|---|---|---|
-| band_margin: 0.8 and 1.0 GHz each lie inside some band, by at least (oscillator bench, transistors) | at least 4 | % | 15.88 | 14.68 | 9.805 | 5.805 at ff | transistors, schematic | met |
-| divider_margin: divider's highest correct input frequency above the ring's highest (fastest band, top of the control window), by at least (transistors) | at least 10 | % | 73.5 | 111.6 | 41.74 | 31.74 at ff | transistors, schematic | met |
-| c1_mult_min: C1 multiplication, lowest over the control window and pump codes, mean - 3 sigma (pump-pair bench) | at least 2.55 |  | 2.923 to 3.19 | 2.964 to 3.213 | 2.893 to 3.213 | 0.3428 at ff | transistors, schematic | met |
-| c1_mult_max: C1 multiplication, highest over the control window and pump codes, mean + 3 sigma (pump-pair bench) | at most 3.45 |  | 3.012 to 3.207 | 3.046 to 3.294 | 2.971 to 3.234 | 0.1555 at ss | transistors, schematic | met |
+| band_margin: 0.8 and 1.0 GHz each lie inside some band, by at least (oscillator bench, transistors) | at least 4 | % | 15.26 | 12.97 | 13.19 | 8.97 at ss | transistors, schematic | met |
+| divider_margin: divider's highest correct input frequency above the ring's highest (fastest band, top of the control window), by at least (transistors) | at least 10 | % | 75 | 113.6 | 43.04 | 33.04 at ff | transistors, schematic | met |
+| c1_mult_min: C1 multiplication, lowest over the control window and pump codes, mean - 3 sigma (pump-pair bench) | at least 2.55 |  |  |  |  |  | transistors, sspd extracted, the rest schematic | no figure |
+| c1_mult_max: C1 multiplication, highest over the control window and pump codes, mean + 3 sigma (pump-pair bench) | at most 3.45 |  |  |  |  |  | transistors, sspd extracted, the rest schematic | no figure |
 | helper_charge: net charge into C1 of 20 ns helper pulses, up and down, lowest over the control window as a share of its mid-window value | at least 0.5 |  | 0.8334 | 0.6408 | 0.8874 | 0.1408 at ss | transistors, schematic | met |
-| duty_min: output duty cycle into 200 fF, lowest of 0.8 and 1.0 GHz, mean - 3 sigma | at least 45 | % | 48.26 to 52.39 | 47.54 to 52.9 | 47.37 to 50.81 | 2.374 at ff | transistors, schematic | met |
-| duty_max: output duty cycle into 200 fF, highest of 0.8 and 1.0 GHz, mean + 3 sigma | at most 55 | % | 48.82 to 52.46 | 49.14 to 53.82 | 48.43 to 51.53 | 1.179 at ss | transistors, schematic | met |
-| lock_typical: locked output frequency error against 25 x 40 MHz over the last microsecond, typical corner (whole loop, transistors) | at most 100 | ppm | -0.2879 |  |  | 100.3 at tt | transistors, schematic | met |
-| lock: locked output frequency error against 25 x 40 MHz over the last microsecond, every corner (whole loop, transistors) | at most 100 | ppm | -0.2879 | -0.9528 | -0.1269 | 100.1 at ff | transistors, schematic | met |
-| helper_acted: helper pump pulses before hand-off: the run starts outside the dead zone (whole loop) | at least 1 |  | 9 | 7 | 9 | 6 at ss | transistors, schematic | met |
-| handoff: helper pump pulses in the locked window: the helper loop falls silent (whole loop) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
-| model_match: phase-domain model against the transistor loop on a reference phase step, error as a share of the step | at most 20 | % | 8.253 | 3.889 | 8.968 | 11.03 at ff | transistors, schematic | met |
-| spur: reference spur at 40 MHz offset, extracted sampling block (locked loop, transistors) | at most -32 | dBc |  | -40.18 |  | 8.175 at ss | transistors, schematic | met on the schematic, and the row binds the extracted block |
-| spur_stretch: reference spur, stretch goal | at most -35 | dBc |  | -40.18 |  | 5.175 at ss | transistors, schematic | stretch, met |
-| power: supply power, locked at 1.0 GHz, output into 200 fF (whole loop, transistors) | at most 14 | mW | 5.604 |  |  | 8.396 at tt | transistors, schematic | met |
-| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 1218 | 1157 | 1341 | 459.2 at ff | transistors, schematic | stretch, met |
-| jitter: integrated random jitter, 10 kHz to 20 MHz (model from .noise and the impulse sensitivity function) | at most 15 | ps | 1.917 to 1.987 | 2.962 to 3.062 | 1.486 to 1.495 | 11.94 at ss | model | met |
-| jitter_stretch: integrated random jitter, stretch goal | at most 12 | ps | 1.917 to 1.987 | 2.962 to 3.062 | 1.486 to 1.495 | 8.938 at ss | model | stretch, met |
-| ss_bandwidth: sub-sampling loop bandwidth, every band (model) | 1 to 4 | MHz | 1.677 to 2.553 | 1.423 to 1.89 | 2.002 to 2.898 | 0.4233 at ss | model | met |
-| ss_phase_margin: sub-sampling loop phase margin, every band (model) | at least 45 | deg | 59.18 to 68.21 | 62.64 to 70.39 | 56.95 to 65.58 | 11.95 at ff | model | met |
-| helper_phase_margin: helper loop phase margin, every band, N = 20 and 25 (model) | at least 45 | deg | 61.46 to 63.99 | 65.55 to 66.33 | 54.25 to 59.42 | 9.25 at ff | model | met |
+| duty_min: output duty cycle into 200 fF, lowest of 0.8 and 1.0 GHz, mean - 3 sigma | at least 45 | % | 48.47 to 51.73 | 47.92 to 52.03 | 47.61 to 50.37 | 2.612 at ff | transistors, schematic | met |
+| duty_max: output duty cycle into 200 fF, highest of 0.8 and 1.0 GHz, mean + 3 sigma | at most 55 | % | 49.23 to 52.05 | 49.41 to 53.02 | 48.51 to 51.02 | 1.978 at ss | transistors, schematic | met |
+| lock_typical: locked output frequency error against 25 x 40 MHz over the last microsecond, typical corner (whole loop, transistors) | at most 100 | ppm | 0.2021 |  |  | 99.8 at tt | transistors, sspd extracted, the rest schematic | met |
+| lock: locked output frequency error against 25 x 40 MHz over the last microsecond, every corner (whole loop, transistors) | at most 100 | ppm | 0.2021 | 0.4638 | 0.4154 | 99.54 at ss | transistors, sspd extracted, the rest schematic | met |
+| helper_acted: helper pump pulses before hand-off: the run starts outside the dead zone (whole loop) | at least 1 |  | 8 | 7 | 10 | 6 at ss | transistors, sspd extracted, the rest schematic | met |
+| handoff: helper pump pulses in the locked window: the helper loop falls silent (whole loop) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, sspd extracted, the rest schematic | met |
+| model_match: phase-domain model against the transistor loop on a reference phase step, error as a share of the step | at most 20 | % | 3.436 | 4.509 | 5.696 | 14.3 at ff | transistors, sspd extracted, the rest schematic | met |
+| spur: reference spur at 40 MHz offset, extracted sampling block (locked loop, transistors) | at most -32 | dBc |  | -48.03 |  | 16.03 at ss | transistors, sspd extracted, the rest schematic | met |
+| spur_stretch: reference spur, stretch goal | at most -35 | dBc |  | -48.03 |  | 13.03 at ss | transistors, sspd extracted, the rest schematic | stretch, met |
+| power: supply power, locked at 1.0 GHz, output into 200 fF (whole loop, transistors) | at most 14 | mW | 5.761 |  |  | 8.239 at tt | transistors, sspd extracted, the rest schematic | met |
+| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 2753 | 2785 | 2559 | -985.3 at ss | transistors, sspd extracted, the rest schematic | stretch, missed |
+| jitter: integrated random jitter, 10 kHz to 20 MHz (model from .noise and the impulse sensitivity function) | at most 15 | ps | 2.002 to 2.101 | 2.932 to 3.175 | 1.473 to 1.526 | 11.83 at ss | model | met |
+| jitter_stretch: integrated random jitter, stretch goal | at most 12 | ps | 2.002 to 2.101 | 2.932 to 3.175 | 1.473 to 1.526 | 8.825 at ss | model | stretch, met |
+| ss_bandwidth: sub-sampling loop bandwidth, every band (model) | 1 to 4 | MHz | 1.594 to 2.556 | 1.343 to 1.867 | 1.951 to 2.895 | 0.3428 at ss | model | met |
+| ss_phase_margin: sub-sampling loop phase margin, every band (model) | at least 45 | deg | 57.84 to 68.09 | 61.63 to 70.15 | 55.61 to 65.5 | 10.61 at ff | model | met |
+| helper_phase_margin: helper loop phase margin, every band, N = 20 and 25 (model) | at least 45 | deg | 61.33 to 63.99 | 65.48 to 66.33 | 54.38 to 59.62 | 9.38 at ff | model | met |
 | lock_time: cold-start lock, band search included, N = 20 and 25 (model) | at most 20 | us | 13 | 13 to 14.6 | 11.4 to 13 | 5.4 at ss | model | met |
 | handoff_sweep: start phases, of 16 offsets over one ring period from either side for N = 20 and 25, where the helper still pumps after hand-off or lock is not declared (model) | at most 0 |  | 0 | 0 | 0 | 0 at ff | model | met |
-| search_margin: margin of N x fref inside the band that the search picks, lowest over 64 ring-frequency offsets spanning one band step, N = 20 and 25 (model with measured hold settling and count quantisation) | at least 4 | % | 13.31 to 13.91 | 12.62 to 14.15 | 4.479 to 13.87 | 0.479 at ff | model | met |
-| logic_bench: failed checks in the logic's self-checking bench, loops closed around the loop model (Verilator) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
+| search_margin: margin of N x fref inside the band that the search picks, lowest over 64 ring-frequency offsets spanning one band step, N = 20 and 25 (model with measured hold settling and count quantisation) | at least 4 | % | 12.82 to 13.42 | 12.74 to 12.97 | 7.922 to 14.54 | 3.922 at ff | model | met |
+| logic_bench: failed checks in the logic's self-checking bench, loops closed around the loop model (cocotb on Icarus) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
 | logic_reset: outputs still unknown after reset (Icarus reset test) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.6524 |  |  | 0.6524 at tt | logic | met |
-| flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1051 |  |  | 0.1051 at tt | logic | met |
+| flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.5589 |  |  | 0.5589 at tt | logic | met |
+| flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1039 |  |  | 0.1039 at tt | logic | met |
 | flow_violations: violations of the routed logic: router DRC markers, antenna violations and the kit's KLayout DRC markers | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 0.6821 to 0.8251 | 0.8156 to 1.014 | 0.644 to 0.7272 | -0.5136 at ss | model | missed, pending |
+| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 0.7222 to 0.7711 | 0.9373 to 1.125 | 0.6625 to 0.6786 | -0.6247 at ss | model | missed, pending |
+| ss_bandwidth_typical: sub-sampling loop bandwidth at every lock point, typical corner alone, so that the filter fault reruns one model run (model) | 1 to 4 | MHz | 1.594 to 2.556 |  |  | 0.5936 at tt | model | met |
 | inner_zone_max: inner dead zone of the helper's PFD, larger of up and dn (dead-zone bench) | at most 0.6 | ns | 0.4688 | 0.5231 | 0.4297 | 0.07688 at ss | transistors, schematic | met |
 | inner_zone_min: inner dead zone of the helper's PFD, smaller of up and dn (dead-zone bench) | at least 0.3 | ns | 0.4688 | 0.5156 | 0.4222 | 0.1222 at ff | transistors, schematic | met |
 | zone_gap: outer dead zone less the inner one, so that the sub-sampling lock point left by the helper lies inside the outer zone (dead-zone bench) | at least 0.85 | ns | 1.517 | 2.007 | 1.095 | 0.2448 at ff | transistors, schematic | met |
 | outer_zone_max: outer dead zone, below a quarter of the reference period so that a slip to N +- 1 is seen (dead-zone bench) | at most 6 | ns | 1.986 | 2.53 | 1.532 | 3.47 at ss | transistors, schematic | met |
 | zone_search: dead-zone searches that never saw both a pulse and none (dead-zone bench) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
 | activity_flag: reference cycles of a scripted sequence where hlp_act departs from the activity of the cycle before (dead-zone bench) | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
-| activity_flag_loop: reference cycles of the whole-loop run where hlp_act departs from the helper pump's activity in the cycle before | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, schematic | met |
+| activity_flag_loop: reference cycles of the whole-loop run where hlp_act departs from the helper pump's activity in the cycle before | at most 0 |  | 0 | 0 | 0 | 0 at ff | transistors, sspd extracted, the rest schematic | met |
 | hold_settle: x and vtune within 1 mV of vmid after hold is asserted, from a cold start and from either end of the window, inside the 1 us bias start (filter bench) | at most 1000 | ns | 210 to 333.1 | 331.2 to 483.1 | 132.8 to 235.1 | 516.9 at ss | transistors, schematic | met |
 | vmid_settle: vmid within 1 mV after a 10 uA load step, hold open (bias bench) | at most 120 | ns | 8.548 | 10.35 | 6.148 | 109.7 at ss | transistors, schematic | met |
 | vmid_settle_hold: vmid within 1 mV after a 10 uA load step, hold closed with C1 and C2 on vmid (bias bench) | at most 120 | ns | 55.55 to 56.15 | 95.95 to 97.35 | 30.75 to 31.15 | 22.65 at ss | transistors, schematic | met |
-| phase_drift: drift of the divided-minus-reference phase over the microsecond before the 10 ps step: a phase lock, not only a frequency (whole loop) | -0.2 to 0.2 | ps/us | 0.1684 | 0.7932 | 0.03829 | -0.5932 at ss | transistors, schematic | missed, pending |
-| phase_spread: peak-to-peak divided-minus-reference phase over the microsecond before the 10 ps step (whole loop) | at most 2 | ps | 0.1645 | 0.7829 | 0.04164 | 1.217 at ss | transistors, schematic | met |
-| lock_lagging: locked output frequency error against 20 x 40 MHz, the run started with the reference lagging beyond the outer zone (whole loop) | at most 100 | ppm | -0.2086 |  |  | 100.2 at tt | transistors, schematic | met |
-| helper_acted_lagging: helper pump pulses before hand-off, reference lagging, N = 20 (whole loop) | at least 1 |  | 9 |  |  | 8 at tt | transistors, schematic | met |
-| handoff_lagging: helper pump pulses in the locked window, reference lagging, N = 20 (whole loop) | at most 0 |  | 0 |  |  | 0 at tt | transistors, schematic | met |
-| phase_drift_lagging: drift of the divided-minus-reference phase over the last microsecond, reference lagging, N = 20 (whole loop) | -0.2 to 0.2 | ps/us | 0.07434 |  |  | 0.1257 at tt | transistors, schematic | met |
-| activity_flag_lagging: reference cycles of the lagging run where hlp_act departs from the helper pump's activity in the cycle before | at most 0 |  | 0 |  |  | 0 at tt | transistors, schematic | met |
-| c1_mult_nominal_max: C1 multiplication, highest over the control window and pump codes, nominal sample alone, so that the pump fault reruns one short run a corner (pump-pair bench) | at most 3.45 |  | 3.089 | 3.153 | 3.079 | 0.2973 at ss | transistors, schematic | met |
+| phase_drift: drift of the divided-minus-reference phase over the microsecond before the 10 ps step: a phase lock, not only a frequency (whole loop) | -0.2 to 0.2 | ps/us | 0.1987 | 0.397 | 0.4193 | -0.2193 at ff | transistors, sspd extracted, the rest schematic | missed, pending |
+| phase_spread: peak-to-peak divided-minus-reference phase over the microsecond before the 10 ps step (whole loop) | at most 2 | ps | 0.2224 | 0.4445 | 0.5127 | 1.487 at ff | transistors, sspd extracted, the rest schematic | met |
+| lock_lagging: locked output frequency error against 20 x 40 MHz, the run started with the reference lagging beyond the outer zone (whole loop) | at most 100 | ppm | 1.773 |  |  | 98.23 at tt | transistors, sspd extracted, the rest schematic | met |
+| helper_acted_lagging: helper pump pulses before hand-off, reference lagging, N = 20 (whole loop) | at least 1 |  | 8 |  |  | 7 at tt | transistors, sspd extracted, the rest schematic | met |
+| handoff_lagging: helper pump pulses in the locked window, reference lagging, N = 20 (whole loop) | at most 0 |  | 0 |  |  | 0 at tt | transistors, sspd extracted, the rest schematic | met |
+| phase_drift_lagging: drift of the divided-minus-reference phase over the last microsecond, reference lagging, N = 20 (whole loop) | -0.2 to 0.2 | ps/us | -1.862 |  |  | -1.662 at tt | transistors, sspd extracted, the rest schematic | missed, pending |
+| activity_flag_lagging: reference cycles of the lagging run where hlp_act departs from the helper pump's activity in the cycle before | at most 0 |  | 0 |  |  | 0 at tt | transistors, sspd extracted, the rest schematic | met |
+| c1_mult_nominal_min: C1 multiplication, lowest over the control window and pump codes, nominal sample alone, beside the mismatch rows (pump-pair bench) | at least 2.55 |  | 3.039 | 2.999 | 3.086 | 0.4491 at ss | transistors, sspd extracted, the rest schematic | met |
+| c1_mult_nominal_max: C1 multiplication, highest over the control window and pump codes, nominal sample alone, beside the mismatch rows (pump-pair bench) | at most 3.45 |  | 3.08 | 3.084 | 3.099 | 0.3512 at ff | transistors, sspd extracted, the rest schematic | met |
 | helper_mult_short_min: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, lowest (helper bench) | at least 2.55 |  | 2.918 | 2.833 | 2.952 | 0.2833 at ss | transistors, schematic | met |
 | helper_mult_short_max: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, highest (helper bench) | at most 3.45 |  | 3.026 | 3.029 | 3.056 | 0.3942 at ff | transistors, schematic | met |
 
-The rows that are missed stand in `signoff/pending` with their causes. The phase drift at ss comes from the
-ring's start-up creep (Design failures, section Whole loop), and the whole loop's locked window starts 160 cycles
-after its start for the same reason. The hand-off share is missed at every corner: with the helper's near units
+The rows that are missed stand in `signoff/pending` with their causes. The phase drift is missed at ss and ff and
+on the lagging start: the locked window ends 12 cycles after the model's settling, where the transistor loop is
+still settling (Attempts, phase_drift). The hand-off share is missed at every corner: with the helper's near units
 its first hand-off leaves half the frequency error it left before, still more than half of what the sub-sampling
-loop captures alone, and at ss and N = 25 about as much (Hand-off budget). The reference spur binds the extracted sampling
-detector at ss. The figure above is from the schematic, and the drawn block's extracted spur (-51.4 dBc at ss in
-the side line's run of 2026-12-21, 21:54 UTC) is not yet part of main's loop. The ring's gain lies outside the
-plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
+loop captures alone, and at ss about as much or more (Hand-off budget). The multiplication's mean and 3 sigma at
+ss can't be judged, because one mismatch sample of the drawn detector has no CP1 zero over a ring period (Attempts,
+c1_mult at ss). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
+block's: every bench of the run simulates its reduced extracted netlist (Sampling detector layout). The ring's
+gain lies outside the plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
 
 Two crossings outside the sign-off corners miss rows (`make crossings` of 2026-12-21, Crossing corners): the output
 duty cycle is 43.1 % at ss and -40 C and 55.3 % at ff, 125 C and 1.71 V, and at ss and -40 C the sampled triangle
@@ -172,23 +176,23 @@ and band-switched ring. The table gives what changed and the simulation of this 
 
 ## Area
 
-The sampling detector is drawn in Magic on the side line `sspd-in-loop`, and no other analog block is drawn yet.
-The device area counts each MOSFET's gate and 0.29 um of diffusion a side, each MIM capacitor's plate and each poly
+The sampling detector is drawn in Magic (`make layout`, `doc/sspd_layout.png`), and no other analog block is drawn
+yet. The device area counts each MOSFET's gate and 0.29 um of diffusion a side, each MIM capacitor's plate and each poly
 resistor's body, from the netlists of the run named under Performance.
 
-MIM plates are estimated at 1.2 times their area, and every other device at 3.08 times, the ratio that the drawn sspd (163 x 81.5 um) shows once its plates are taken out.
+MIM plates are estimated at 1.2 times their area, and every other device at 3.07 times, the ratio that the drawn sspd (163 x 81.5 um) shows once its plates are taken out.
 
 | block | MIM plates, um2 | other devices, um2 | block, um2 |
 |---|---|---|---|
-| `ring` | 554 | 478 | 2,138 (estimated) |
-| `sspd` | 1,085 | 3,893 | 13,284 (drawn) |
-| `pfd_dz` | 54 | 159 | 553 (estimated) |
-| `helper_cp` | 600 | 606 | 2,586 (estimated) |
+| `ring` | 583 | 482 | 2,180 (estimated) |
+| `sspd` | 1,066 | 3,908 | 13,284 (drawn) |
+| `pfd_dz` | 54 | 159 | 552 (estimated) |
+| `helper_cp` | 600 | 606 | 2,582 (estimated) |
 | `filter` | 18,585 | 45 | 22,440 (estimated) |
-| `divider` | 0 | 48 | 149 (estimated) |
-| `bias` | 400 | 371 | 1,623 (estimated) |
+| `divider` | 0 | 48 | 148 (estimated) |
+| `bias` | 400 | 371 | 1,621 (estimated) |
 | `outbuf` | 0 | 38 | 117 (estimated) |
-| analog blocks | 21,279 | 5,639 | 42,889 |
+| analog blocks | 21,288 | 5,658 | 42,924 |
 
 The control logic, placed and routed by the `flow` bench in the clean-clone CI of 2026-12-22, 15:45 UTC, holds 19,416 um2 of
 cells at 49 % utilisation, so its core takes about 40,000 um2. With the analog blocks above, Andsam comes to about
@@ -204,6 +208,4 @@ The plots are drawn by `make plots` from the run named under Performance.
 ![tuning at ff](tuning_ff.png)
 ![lock transient at tt](lock_tt.png)
 ![phase noise at tt by source](phase_noise_tt.png)
-
-The layout plot of the sampling detector (`doc/sspd_layout.png` on the side line `sspd-in-loop`) joins these when
-the drawn block is in main's loop.
+![sampling detector layout](sspd_layout.png)

@@ -459,6 +459,12 @@ netlist that subcircuit does not exist, because Magic's netlist is flat, so the 
 in the clean-clone CI of commit 8c1ef7e (2026-12-23, 09:44 UTC), and the filter fault's row went unread. The decks
 now carry their own copy of the switch, and the period deck of that run ran with it.
 
+**The pulse run ended before the drawn block's pulse.** The kick run's single reference edge lasted 12 ns, which
+held the schematic detector's pump pulse. The drawn block's pulse starts 3.5 to 4.8 ns after the edge and lasts
+about 5.2 ns, so at ss it had not ended by 12 ns, and the model bench at ss stopped on "1 pulse rises, 0 falls" in
+the clean-clone CI of 2026-12-23, 16:06 UTC, with seven of its rows unread. The run lasts 20 ns now; run alone on
+that CI's ss netlist it read a 5.19 ns pulse.
+
 ## sspd layout
 
 The drawing and the fixes below are in commit afa2e0f, and the block in every bench and the whole loop is on the
@@ -698,3 +704,10 @@ block measurements, 62 minutes in. At about 800 CPU-seconds a simulated microsec
 of 133 to 174 reference cycles takes 45 to 60 CPU-minutes, which put the run's end past CI's 120 minutes. It was
 stopped at 86 minutes. The block went out of main's loop again (commit f233c96), and the loop's length on this
 machine stays open under `ci_time`.
+
+**The block's own configuration, run behind the loop's, timed out.** In the same CI `.ci/run` ran
+`signoff/sspd.toml` at niceness 10 beside `signoff/andsam.toml`, so that the loop's runs would come first. With all
+eight cores busy its pump runs got a small share of a core: two of its three had done under 3 CPU-minutes after 23
+minutes and ran past their 30-minute time-out, the third took 23 minutes for about 4 CPU-minutes, and the
+configuration ended SIGNOFF FAIL. It runs at normal priority
+again; only the model bench, whose time-out is its whole run, keeps its own runs behind the loop's.

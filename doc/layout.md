@@ -1,10 +1,11 @@
 # Sampling detector layout
 
-The drawn block is not in main's tree. Its Magic script, its drawn schematic, its own configuration, the finger
-merge and the reduction below were put into main twice and taken out twice: at commits d51dbd1 and f233c96, and at
-commits 99a34fd and 0419830. The runs of this manual were made on those trees (`git checkout 8c1ef7e` holds the
-latest whole set) unless they name the side line `sspd-in-loop`, and main's benches simulate the schematic
-`spice/sspd.spice` with its estimated wire loads.
+The drawn block is in main's tree: `make layout` draws it, `signoff/andsam.toml` simulates its reduced netlist in
+every bench that holds the sspd, and `.ci/run` runs `signoff/sspd.toml`, which keeps Magic's own netlist, beside
+it. It was put into main twice before and taken out twice, at commits d51dbd1 and f233c96 and at commits 99a34fd and
+0419830, because the clean-clone CI ran too long on this machine; the third time, commit 1f024cf, came with the
+cuts to CI's work of Attempts, ci_time (attempt 4). Runs below that name another tree were made on it (`git checkout
+8c1ef7e` holds the earlier whole set, the side line `sspd-in-loop` the first).
 
 The clean-clone CI of commit 8c1ef7e (2026-12-23, started 09:44 UTC, console output and the report's values in
 `doc/runs/ci-2026-12-23-0944-drawn*`) simulated the reduced netlist in every bench of `signoff/andsam.toml` and
@@ -296,3 +297,22 @@ section sspd), and through the floating capacitor that needs an imbalance betwee
 their whole load, far beyond any one missing shield. The helper bench simulates `helper_cp` alone, so its rows can't see the drawn block, and the other short
 benches load the ring with a stand-in of the sspd's input. A slip that couples a clock onto a bias line (`pbias`,
 `nbase`) is folded to ground by the reduction and reaches no bench of the loop's configuration at all.
+
+A third search, on commit 1f024cf's tree, looked at the slip that the common-mode mechanism needs: `samp` routed
+the long way round, so that it carries more ground capacitance than `dum`. Before drawing it, the reduced netlist
+was given 50 fF and then 100 fF from `samp` to `vss` alone (about 1.5 and 3 times the 35 fF of wiring that `samp`
+and `dum` each carry), and the pump bench's nominal sample ran at tt (`signoff sim signoff/andsam.toml pumps
+--corner tt --samples 0 -j 1` in two copies of the tree, 2026-12-23, 18:38 UTC):
+
+| `samp` to `vss` added | C1 multiplication | Kt1 at code 0 (uA) | lock point (ps) |
+|---|---|---|---|
+| none (the same bench, 15:49 UTC) | 3.039 to 3.080 | 124.6 | 6.7 |
+| 50 fF | 2.994 to 3.036 | 109.4 | 16.9 |
+| 100 fF | 2.971 to 3.015 | 101.7 | 23.4 |
+
+The extra load takes a fifth off both pumps' gain and moves the lock point 17 ps, but the multiplication moves 2.2 %
+at most, a sixth of the way to its nearer limit, and the sub-sampling bandwidth's rows (1 to 4 MHz) hold a fifth
+less gain with room. So none of the three searches found a wiring slip that LVS passes and a short row of the
+specification catches, and `fault_layout` stays pending with these three attempts; a layout fault needs a row that
+the drawn wiring alone can move, such as one on the detector's balance point, which the specification does not
+hold.
