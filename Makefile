@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout
+.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout gear-study
 
 setup: $(VENV)/.done
 
@@ -26,6 +26,11 @@ model: setup
 # the pump table: the model's measurements at tt, ss and ff, one table fitted to all three, into the logic's package
 table: setup
 	$(ACTIVATE) python3 -m model.make_table
+
+# the acquisition gear sized on the model, from the measurements of the last signoff run's model benches (outside CI)
+MODEL_RUNS ?= build/signoff/andsam/spec/model
+gear-study: setup
+	$(ACTIVATE) python3 -m model.gear_study $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss $(MODEL_RUNS)/ff
 
 # one block bench at one corner
 bench: setup

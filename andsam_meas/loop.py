@@ -17,7 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from model import bench as model, cycles, measure, search, table
+from model import cycles, measure, search, table
+from model import blocks as model
 from model.ring import RingTable
 
 from . import raw, timing

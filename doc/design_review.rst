@@ -274,3 +274,71 @@ entry of ``signoff/pending`` that stands until its part is built.
        and the balance point (Sampling detector layout, section Reduced against Magic's netlist), made on commit
        d8e785b's tree, and the whole loop's spur at ss on both netlists (-48.05 and -48.03 dBc, commit 8c1ef7e's
        tree); row ``spur`` on the reduced netlist in every CI since commit 1f024cf.
+   * - 29
+     - The helper's residual was taken only from starts beyond the outer zone at the target's vtune, while the
+       search and the time-out's band step leave the ring further off (Design review of the plan, section Review
+       of the hand-off budget, the helper and the drawn block's cost, finding 24).
+     - The hand-off budget read low.
+     - The residual is the worst over those starts, cold starts from seven vtune levels across the control window
+       with the divided edge at four places in the reference period, and eight delays, read at the first burst
+       after which the helper stays quiet for 16 cycles (Hand-off budget, section Definitions).
+     - ``tests/test_handoff_budget.py`` (the burst, the rate in Hz with its sign, a lost phase, the starts) and
+       the row ``handoff_share`` in every CI; the row is pending (1.43 and 2.65 at ss).
+   * - 30
+     - The captured error was taken from CP1's zero with the helper off, so the eight delays gave one run eight
+       times, on the stand-in tap's characteristic (finding 25).
+     - The hand-off budget read high.
+     - Capture is counted as 200 cycles without a helper pulse, with the helper enabled, from five phases across
+       the inner zone, both signs and eight delays. The real ring's characteristic over a whole period is not
+       built (pending ``handoff_budget_real_characteristic``).
+     - ``tests/test_handoff_budget.py`` (a known capture limit of either sign, the least over the inner zone) and
+       the row ``handoff_share``.
+   * - 31
+     - In lock the helper still judges the outer zone, whose edge moves with temperature, so a lock point taken
+       cold near the edge can wake the helper as the die warms and throw lock (finding 26).
+     - A loss of lock over a warm-up, and with restart a new search.
+     - Planned: a monitor zone past the farthest lock point that the loop can reach, below a quarter reference
+       period, selected once lock is declared. Not built.
+     - Pending ``helper_monitor_zone``.
+   * - 32
+     - The helper's units are about 38 uA up and 26 uA down, while the netlist's comment and the datasheet said
+       30 uA (finding 27).
+     - The helper's gain and phase margin differ by side from what the documents state.
+     - The measured currents stand in ``spice/helper_cp.spice`` and the datasheet, and the helper bench prints
+       each side's current.
+     - The helper bench's current rows at every corner.
+   * - 33
+     - A dummy plate referred to the triangle's own mean was dropped because the pump bench's lock search started
+       before the reference settled (finding 28).
+     - The detector's centring over temperature, and the multiplication at ss with mismatch.
+     - Planned: the dummy's reference from the triangle's mean, the benches settling it first, the drawing
+       changed to match. Not built.
+     - Pending ``detector_centre``, with ``andsam:spec:c1_mult_min``, ``andsam:spec:c1_mult_max`` and
+       ``crossing_detector_ss_cold``.
+   * - 34
+     - A raised pump code in acquisition could only return under hold, and a hold in lock throws the ring 4 to
+       6 % (finding 32).
+     - A gear on the pump code would lose lock at the gear change.
+     - The acquisition gear is R1 alone. The code changes only under hold.
+     - The gear is not built (pending ``acquisition_gear``); ``make gear-study`` sizes it on R1 and the helper's
+       current alone (Hand-off budget, section The acquisition gear, sized on the model).
+   * - 35
+     - A gear large enough for the hardest-start budget drops the acquisition phase margin below 45 degrees
+       (finding 33).
+     - An unstable or ringing acquisition.
+     - The gear is capped by 45 degrees at every corner and lock point and by fref/10, and the helper's residual
+       is cut too. On the model R1 times 1.5 keeps 48.2 degrees at worst but passes fref/10 at ff (4.23 MHz).
+     - ``make gear-study`` (2026-12-23, 21:15 UTC); rows on the acquisition margin and the gear's step wait for
+       the gear (pending ``acquisition_gear``).
+   * - 36
+     - With R1 raised the helper's step Ih·R1 grows to 0.45 to 0.56 V and runs HP1 out of compliance near the top
+       rail at ss (finding 34).
+     - The helper's charge loses its sign near the window's top.
+     - The helper scales to about 2/3 while ``acq`` is high. Sized on the model only.
+     - ``make gear-study``; pending ``acquisition_gear``.
+   * - 37
+     - With the helper gated in lock, a lock window below 2N can't see a loop settled one harmonic away
+       (finding 35).
+     - A false lock one harmonic off.
+     - The helper stays awake in lock, beyond a monitor zone. Not built.
+     - Pending ``helper_monitor_zone``.

@@ -1,5 +1,6 @@
-"""The hand-off budget: the largest frequency error that the sub-sampling loop captures alone, against the largest
-that the helper leaves at hand-off, at the band that the search picks for N = 25 and 20.
+"""The hand-off budget: the largest frequency error that the helper leaves at hand-off from its hardest start,
+against the largest that the sub-sampling loop captures with the helper enabled, at the band that the search picks
+for N = 25 and 20.
 
 python3 -m model.handoff_budget MODEL_RUN_FOLDER [...], each holding the measured.json of a model bench run.
 """
@@ -12,12 +13,16 @@ import numpy as np
 
 from andsam_meas.runner import Failed
 
-from . import bench, cycles, measure, table
+from . import blocks, cycles, measure, table
 from .ring import BadData, RingTable
 
 CAPTURE_CYCLES = 200
-SLIP = 0.5  # ring periods from the start's lock point that count as a slip
+CAPTURE_PHASES = 5  # start phases across the inner zone, both edges included
 SEARCH_STEPS = 12
+QUIET_CYCLES = 16  # a burst is a hand-off when the helper stays quiet for a quarter of the lock window after it
+COLD_VTUNES = 7  # cold starts across the control window, its ends and vmid included
+COLD_PHASES = 4
+BEYOND_PHASES = 16
 
 
 class BadRun(Exception):
@@ -30,93 +35,139 @@ def load(folder):
         measured = json.loads(path.read_text())
         ring = RingTable(measured["ring"]["points"], measured["ring"]["vmid"], measured["ring"].get("half_window", 0.3))
         filter = measure.make_filter(measured["filter"], measured["ring_input"])
-        for modulus in bench.MODULI:
-            bench.pumps_for(measured, modulus)
+        for modulus in blocks.MODULI:
+            blocks.pumps_for(measured, modulus)
     except (OSError, ValueError, KeyError, TypeError, BadData, Failed) as error:
         raise BadRun(f"{path}: {error}") from None
     return measured, ring, filter
 
 
-def slips(plant, vtune, offset_hz):
-    """Whether the sub-sampling loop alone, started on a lock point with the ring offset_hz off, slips a period."""
+# capture
+
+def captures(plant, vtune, offset_hz, phase_error):
+    """Whether the loops, started quiet with the ring offset_hz off and the divided edge phase_error (s) after
+    the reference, run CAPTURE_CYCLES cycles without a helper pulse."""
     gain = float(plant.ring.gain(plant.band, vtune))
-    start = vtune + offset_hz / gain
-    # on a lock point: the sampled offset of the first edge is zero
-    trace = cycles.simulate(plant, CAPTURE_CYCLES, start, phase=-plant.sampler_phase, helper_enabled=False)
-    errors = trace.phase_error(plant.tref)
     period = 1 / float(plant.ring.frequency(plant.band, vtune))
-    return not np.all(np.isfinite(errors)) or np.max(np.abs(errors - errors[0])) > SLIP * period
+    trace = cycles.simulate(plant, CAPTURE_CYCLES, vtune + offset_hz / gain, phase=-phase_error / period)
+    return not any(trace.pulses)
 
 
-def captured_hz(plant, vtune, sign):
-    """The largest frequency offset of one sign that is captured without a slip, by bisection."""
+def inner_phases(zones, count=CAPTURE_PHASES):
+    """Divided-minus-reference phases across the inner zone: a lagging divided edge pulses up."""
+    return np.linspace(-zones["inner_dn"], zones["inner_up"], count)
+
+
+def captured_hz(plant, vtune, sign, phase_error):
+    """The largest frequency offset of one sign that is captured from one phase, by bisection."""
     low, high = 0.0, 0.02 * float(plant.ring.frequency(plant.band, vtune))
-    if not slips(plant, vtune, sign * high):
+    if captures(plant, vtune, sign * high, phase_error):
         return high
+    if not captures(plant, vtune, 0.0, phase_error):
+        return 0.0
     for _ in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        low, high = (middle, high) if not slips(plant, vtune, sign * middle) else (low, middle)
+        low, high = (middle, high) if captures(plant, vtune, sign * middle, phase_error) else (low, middle)
     return low
 
 
-def residual_hz(plant, vtune, side, start, zones):
-    """Frequency error that the helper leaves at its first hand-off: with the sub-sampling pumps off, the divided
-    phase's rate over the two cycles from the one after the last pulse of its first burst, in Hz of the output,
-    positive with the ring fast."""
-    period = 1 / float(plant.ring.frequency(plant.band, vtune))
-    outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
-    error = side * (outer + start * period)
-    # the sub-sampling pumps stay off, so that nothing but the helper's last state moves the phase afterwards
-    trace = cycles.simulate(plant, 160, vtune, phase=-error / period, ss_enabled=False)
-    pulses = np.nonzero(trace.pulses)[0]
+def capture_of(plant, vtune, zones):
+    """The least captured offset over both signs and every phase inside the inner zone."""
+    return min(captured_hz(plant, vtune, sign, phase) for sign in (1, -1) for phase in inner_phases(zones))
+
+
+# residual
+
+def handoff_burst(pulses, quiet=QUIET_CYCLES):
+    """The last cycle of the first burst of helper pulses that a quiet stretch follows, or None."""
+    pulses = np.asarray(pulses, dtype=bool)
+    for last in np.nonzero(pulses)[0]:
+        after = pulses[last + 1:last + 1 + quiet]
+        if after.size == quiet and not after.any():
+            return int(last)
+    return None
+
+
+def residual_of(trace, plant):
+    """Frequency error that the helper leaves at its hand-off, in Hz of the output, positive with the ring fast.
+
+    The run has the sub-sampling pumps off, so that nothing but the helper's last state moves the phase after it.
+    The rate is read over the two cycles from the one after the burst's last pulse, once its kick on C2 has passed
+    into C1. None where the helper never hands off in the run.
+    """
+    last = handoff_burst(trace.pulses)
+    if last is None:
+        return None
     errors = trace.phase_error(plant.tref)
-    if pulses.size == 0:
-        return 0.0
-    # the first hand-off: the last cycle of the helper's first burst, whether or not it acts again later
-    quiet = np.nonzero(np.asarray(trace.pulses[pulses[0]:]) == 0)[0]
-    last = int(pulses[0] + quiet[0] - 1) if quiet.size else int(pulses[-1])
-    if last + 3 >= errors.size or not np.all(np.isfinite(errors[last + 1:last + 4])):
+    if not np.all(np.isfinite(errors[last + 1:last + 4])):
         return np.inf
-    # from the cycle after the last pulse, once its kick on C2 has passed into C1; divided minus reference falls
-    # as the ring runs fast
+    # divided minus reference falls as the ring runs fast
     return -(errors[last + 3] - errors[last + 1]) / (2 * plant.tref) * plant.modulus / plant.tref
 
 
-def budget_of(measured, ring, filter, codes, phases=16, delays=8):
+def residual_hz(plant, vtune, phase_error, cycles_run=cycles.TIMEOUT):
+    """The helper's residual from a start at vtune with the divided edge phase_error (s) after the reference."""
+    period = 1 / float(plant.ring.frequency(plant.band, vtune))
+    trace = cycles.simulate(plant, cycles_run, vtune, phase=-phase_error / period, ss_enabled=False)
+    return residual_of(trace, plant)
+
+
+def starts(ring, band, vtune, zones):
+    """The budget's starts at one lock point as (vtune, phase error): beyond the outer zone on either side at the
+    target, and cold starts across the control window, where the search or a band step leaves vtune with the
+    target anywhere inside it, which are also the starts over frequency offsets."""
+    period = 1 / float(ring.frequency(band, vtune))
+    found = [(vtune, side * (zones["outer_up" if side > 0 else "outer_dn"] + start * period))
+             for side in (1, -1) for start in np.arange(BEYOND_PHASES) / BEYOND_PHASES]
+    # a cold start's divided edge may lie anywhere in the reference period
+    low, high = ring.window
+    found += [(float(level), (phase - 0.5) * blocks.TREF)
+              for level in np.linspace(low, high, COLD_VTUNES) for phase in np.arange(COLD_PHASES) / COLD_PHASES]
+    return found
+
+
+def budget_of(measured, ring, filter, codes, delays=8):
     """One row for each N at the band that the search picks."""
     rows = []
-    for modulus, band, vtune in sorted(bench.searched_bands(ring)):
+    zones = measured["zones"]
+    for modulus, band, vtune in sorted(blocks.searched_bands(ring)):
         code = codes[band]
-        capture, residual = np.inf, 0.0
+        capture, residual, worst, quiet = np.inf, 0.0, None, 0
         for delay in np.arange(delays) / delays:
-            plant = bench.plant(measured, ring, filter, band, modulus, code, delay)
-            capture = min(capture, captured_hz(plant, vtune, 1), captured_hz(plant, vtune, -1))
-            for side in (1, -1):
-                for start in np.arange(phases) / phases:
-                    residual = max(residual, abs(residual_hz(plant, vtune, side, start, measured["zones"])))
-        frequency = modulus / bench.TREF
+            plant = blocks.plant(measured, ring, filter, band, modulus, code, delay)
+            capture = min(capture, capture_of(plant, vtune, zones))
+            for start in starts(ring, band, vtune, zones):
+                found = residual_hz(plant, *start, cycles_run=cycles.TIMEOUT)
+                if found is None:
+                    quiet += 1
+                elif abs(found) > residual:
+                    residual, worst = abs(found), (*start, float(delay), found)
+        frequency = modulus / blocks.TREF
         rows.append({"corner": measured.get("corner", ""), "modulus": modulus, "band": band,
                      "captured_ppm": capture / frequency * 1e6, "residual_ppm": residual / frequency * 1e6,
-                     "share": residual / capture if capture > 0 else np.inf})
+                     "share": residual / capture if capture > 0 else np.inf,
+                     "hardest": worst, "no_handoff": quiet})
     return rows
 
 
-def budget(folder, phases=16, delays=8):
+def budget(folder, delays=8):
     measured, ring, filter = load(folder)
     codes = table.read(Path(__file__).resolve().parents[1] / table.PACKAGE)
-    return budget_of(measured, ring, filter, codes, phases, delays)
+    return budget_of(measured, ring, filter, codes, delays)
 
 
 def main(arguments):
     if not arguments:
         print("usage: python3 -m model.handoff_budget MODEL_RUN_FOLDER [...]", file=sys.stderr)
         return 2
-    print("| corner | N | band | captured alone, ppm | left by the helper, ppm | share |")
-    print("|---|---|---|---|---|---|")
+    print("| corner | N | band | captured, ppm | left by the helper, ppm | share | hardest start (vtune, phase, delay) |")
+    print("|---|---|---|---|---|---|---|")
     for folder in arguments:
         for row in budget(folder):
+            hardest = row["hardest"]
+            where = f"{hardest[0]:.3f} V, {hardest[1] * 1e9:+.2f} ns, {hardest[2]:.3f}" if hardest else "none"
             print(f"| {row['corner']} | {row['modulus']} | {row['band']} | {row['captured_ppm']:.0f} | "
-                  f"{row['residual_ppm']:.0f} | {row['share']:.2f} |")
+                  f"{row['residual_ppm']:.0f} | {row['share']:.2f} | {where} |")
     return 0
 
 

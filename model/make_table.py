@@ -6,7 +6,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from . import bench, measure, table
+from . import blocks, measure, table
 from .ring import RingTable
 
 CORNERS = ("tt", "ss", "ff")
@@ -35,7 +35,7 @@ def main():
     for corner in CORNERS:
         data = measured(corner)
         ring = RingTable([tuple(point) for point in data["ring"]["points"]], data["ring"]["vmid"])
-        pumps = {modulus: bench.pumps_for(data, modulus) for modulus in bench.MODULI}
+        pumps = {modulus: blocks.pumps_for(data, modulus) for modulus in blocks.MODULI}
         corners.append((ring, measure.make_filter(data["filter"], data["ring_input"]), pumps))
     codes, report = table.fit(corners)
     for band, code, worst in report:

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import blocks
+
 PACKAGE = Path("rtl/andsam_pump_table_pkg.sv")
 BANDS = 16
 
@@ -62,22 +64,20 @@ def fit(corners):
     that holds neither at a corner is judged at vmid with the N whose target lies nearer. The worst of a code is
     its largest ratio to 2 MHz either way; ties go to the lower code.
     """
-    from . import bench
-
     codes, report = [], []
     for band in range(BANDS):
         worst_by_code = []
         for code in range(8):
             worst = 0.0
             for ring, filter, pumps in corners:
-                points = [(modulus, vtune) for modulus in bench.MODULI
-                          if (vtune := ring.vtune_for(band, modulus * bench.REFERENCE_HZ)) is not None]
+                points = [(modulus, vtune) for modulus in blocks.MODULI
+                          if (vtune := ring.vtune_for(band, modulus * blocks.REFERENCE_HZ)) is not None]
                 if not points:
                     middle = float(ring.frequency(band, ring.vmid))
-                    points = [(min(bench.MODULI, key=lambda modulus: abs(np.log(middle / (modulus * bench.REFERENCE_HZ)))),
+                    points = [(min(blocks.MODULI, key=lambda modulus: abs(np.log(middle / (modulus * blocks.REFERENCE_HZ)))),
                                ring.vmid)]
                 for modulus, vtune in points:
-                    bandwidth = bench.sub_sampling_loop(filter, ring, pumps[modulus], band, vtune, code).crossover_hz()
+                    bandwidth = blocks.sub_sampling_loop(filter, ring, pumps[modulus], band, vtune, code).crossover_hz()
                     worst = max(worst, abs(np.log(bandwidth / CENTRE_HZ)))
             worst_by_code.append(worst)
         best = int(np.argmin(worst_by_code))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from andsam_meas.runner import Failed
-from model import bench, cycles, handoff_budget
+from model import bench, blocks, cycles, handoff_budget
 from model.ring import RingTable
 from test_model_cycles import FILTER, RING, WIDTHS
 
@@ -34,23 +34,23 @@ def measured():
 
 def test_each_n_takes_the_detector_data_of_its_own_frequency():
     data = measured()
-    gains = {modulus: bench.sub_sampling_loop(FILTER, RING, bench.pumps_for(data, modulus), 8, 0.9, 3)
+    gains = {modulus: bench.sub_sampling_loop(FILTER, RING, blocks.pumps_for(data, modulus), 8, 0.9, 3)
              for modulus in (20, 25)}
     assert gains[20].gain == pytest.approx(95e-6)
     assert gains[25].gain == pytest.approx(190e-6)
     assert gains[25].crossover_hz() / gains[20].crossover_hz() == pytest.approx(2, rel=0.1)
-    assert bench.plant(data, RING, FILTER, 8, 20, 3).pump.period == pytest.approx(1.25e-9)
-    assert bench.plant(data, RING, FILTER, 8, 25, 3).pump.period == pytest.approx(1e-9)
+    assert blocks.plant(data, RING, FILTER, 8, 20, 3).pump.period == pytest.approx(1.25e-9)
+    assert blocks.plant(data, RING, FILTER, 8, 25, 3).pump.period == pytest.approx(1e-9)
     # the whole-loop bench names its own data
-    assert bench.plant(data, RING, FILTER, 8, 20, 3, pumps=data["pumps"]).pump.period == pytest.approx(1e-9)
+    assert blocks.plant(data, RING, FILTER, 8, 20, 3, pumps=data["pumps"]).pump.period == pytest.approx(1e-9)
 
 
 def test_measurements_with_the_1_ghz_run_alone_serve_n25_only(tmp_path):
     data = measured()
     del data["pumps_by_modulus"]
-    assert bench.pumps_for(data, 25) is data["pumps"]
+    assert blocks.pumps_for(data, 25) is data["pumps"]
     with pytest.raises(Failed):
-        bench.pumps_for(data, 20)
+        blocks.pumps_for(data, 20)
     (tmp_path / "measured.json").write_text(json.dumps(data))
     with pytest.raises(handoff_budget.BadRun):
         handoff_budget.load(tmp_path)
@@ -59,7 +59,7 @@ def test_measurements_with_the_1_ghz_run_alone_serve_n25_only(tmp_path):
 def test_a_run_folder_with_both_frequencies_loads(tmp_path):
     (tmp_path / "measured.json").write_text(json.dumps(measured()))
     data, ring, _ = handoff_budget.load(tmp_path)
-    assert bench.pumps_for(data, 20)["tap_period"] == pytest.approx(1.25e-9)
+    assert blocks.pumps_for(data, 20)["tap_period"] == pytest.approx(1.25e-9)
 
 
 def timed_out(windows, at=479):
@@ -69,14 +69,14 @@ def timed_out(windows, at=479):
 
 
 def test_band_step_follows_the_last_window_before_the_time_out():
-    assert bench.band_step(timed_out([(383, 60), (447, 63)]), other_up=False) == 1
-    assert bench.band_step(timed_out([(383, 60), (447, 66)]), other_up=True) == -1
-    assert bench.band_step(timed_out([(447, 64)]), other_up=True) == 1
-    assert bench.band_step(timed_out([(447, 64)]), other_up=False) == -1
+    assert blocks.band_step(timed_out([(383, 60), (447, 63)]), other_up=False) == 1
+    assert blocks.band_step(timed_out([(383, 60), (447, 66)]), other_up=True) == -1
+    assert blocks.band_step(timed_out([(447, 64)]), other_up=True) == 1
+    assert blocks.band_step(timed_out([(447, 64)]), other_up=False) == -1
     # a window that ends on the time-out's own edge comes too late for the step
-    assert bench.band_step(timed_out([(319, 158), (479, 170)]), other_up=False, lock_window=160) == 1
+    assert blocks.band_step(timed_out([(319, 158), (479, 170)]), other_up=False, lock_window=160) == 1
     with pytest.raises(ValueError):
-        bench.band_step(timed_out([(63, 64)], at=-1), other_up=True)
+        blocks.band_step(timed_out([(63, 64)], at=-1), other_up=True)
 
 
 def flattened(bands, frequency):
@@ -88,21 +88,21 @@ def flattened(bands, frequency):
 
 def test_a_band_that_cannot_lock_is_stepped_once_after_the_time_out():
     # band 9 stuck fast: time-out at 480 cycles, 18 cycles of held step, then band 8 locks at its first window
-    value, locked, timeouts = bench.lock_time(measured(), flattened({9}, 1.1e9), FILTER, 9, 25, CODES, 0.9, True)
+    value, locked, timeouts = blocks.lock_time(measured(), flattened({9}, 1.1e9), FILTER, 9, 25, CODES, 0.9, True)
     assert locked
     assert timeouts == [(9, 8)]
     assert value == pytest.approx(SEARCH_END + (480 + 18 + 64) * TREF)
     # stuck slow, up
-    value, locked, timeouts = bench.lock_time(measured(), flattened({7}, 0.9e9), FILTER, 7, 25, CODES, 0.9, False)
+    value, locked, timeouts = blocks.lock_time(measured(), flattened({7}, 0.9e9), FILTER, 7, 25, CODES, 0.9, False)
     assert (locked, timeouts) == (True, [(7, 8)])
 
 
 def test_a_second_time_out_is_a_calibration_failure():
-    value, locked, timeouts = bench.lock_time(measured(), flattened({8, 9}, 1.1e9), FILTER, 9, 25, CODES, 0.9, True)
+    value, locked, timeouts = blocks.lock_time(measured(), flattened({8, 9}, 1.1e9), FILTER, 9, 25, CODES, 0.9, True)
     assert not locked
     assert timeouts == [(9, 8), (8, 7)]
     assert value == pytest.approx(SEARCH_END + (480 + 18 + 480) * TREF)
     # band 0 running fast has no band to step to
-    value, locked, timeouts = bench.lock_time(measured(), flattened({0}, 1.1e9), FILTER, 0, 25, CODES, 0.9, False)
+    value, locked, timeouts = blocks.lock_time(measured(), flattened({0}, 1.1e9), FILTER, 0, 25, CODES, 0.9, False)
     assert (locked, timeouts) == (False, [(0, -1)])
     assert value == pytest.approx(SEARCH_END + 480 * TREF)

@@ -20,43 +20,66 @@ such an offset at a fixed phase inside the outer zone, with a pulse every cycle,
 
 Both figures are computed by `python3 -m model.handoff_budget FOLDER ...` from the block data that a model bench
 run left in `FOLDER/measured.json`, with the committed pump table, at the band that the search picks for each N.
+The model bench prints the same rows (`handoff_share`) from its own measurements. Each figure is taken from the
+hardest case, not the easiest.
 
 | figure | how it is found |
 |---|---|
-| captured alone | The loop starts on a lock point (sampled offset zero) with the helper off and vtune moved so that the ring runs a given frequency off. The largest offset of either sign after which the divided phase stays within half a ring period of its start for 200 cycles, by bisection, the least over eight divider-to-sampler delays. |
-| left by the helper | The loop starts beyond the outer zone as in the model's hand-off sweep (both sides, 16 start phases, 8 delays) with the sub-sampling pumps off. The rate of the divided phase over the two cycles that follow the cycle after the helper's first burst ends, which leaves the pulse's kick on C2 time to pass into C1. The largest over all starts. |
-| share | left by the helper over captured alone, at most 0.5 by design |
+| captured | The loops start quiet, with the helper enabled and vtune moved so that the ring runs a given frequency off, from five phases across the inner zone (both edges and the middle included). A capture is a run of 200 cycles with no helper pulse. The largest offset of either sign that is captured, by bisection to about 5 ppm, the least over both signs, the five phases and eight divider-to-sampler delays. |
+| left by the helper | The loop runs with the sub-sampling pumps off for the 480 cycles of the time-out from every start: beyond the outer zone at the target on either side (16 start phases), and cold starts from seven vtune levels across the control window with the divided edge at four places in the reference period. These cover the search's start from vmid, the time-out's band step (which restarts from vmid) and frequency offsets up to the window's ends. The hand-off is the first burst of helper pulses after which the helper stays quiet for 16 cycles, a quarter of the lock window. The residual is the rate of the divided phase over the two cycles that follow the cycle after that burst, which leaves the last pulse's kick on C2 time to pass into C1. The largest over all starts and the eight delays. |
+| share | left by the helper over captured, at most 0.5 by design |
+
+A start whose helper never hands off inside the time-out is counted and printed, not taken into the residual, because
+there the logic steps the band instead.
+
+The captured figure still rests on the stand-in tap's characteristic beyond its linear part, scaled to the real
+ring's gain at the balance point, not on the real ring's characteristic over a whole period. That part of the
+budget is not built, and the entry `handoff_budget_real_characteristic` of the pending list stands for it.
 
 ## Figures
 
-From the model bench of the clean-clone CI of 2026-12-22, started 21:32 UTC, at tt, ss and ff, with the helper's
-near units and the sampling detector measured at 0.8 GHz for N = 20. No crossing was run: the crossings' model
-data do not exist yet, because `make crossings` runs the block benches alone.
+Computed by `python3 -m model.handoff_budget` from the measurements of model bench runs of commit 85d5a39's tree
+(`signoff sim signoff/andsam.toml model --corner C --samples 0`, 2026-12-23, 20:30 UTC, one run at each corner),
+with the drawn sampling detector and the helper's near units:
 
-| corner | N | band | captured alone, ppm | left by the helper, ppm | share |
-|---|---|---|---|---|---|
-| tt | 20 | 7 | 4341 | 2961 | 0.68 |
-| tt | 25 | 11 | 3086 | 2546 | 0.83 |
-| ss | 20 | 13 | 3135 | 2557 | 0.82 |
-| ss | 25 | 15 | 2212 | 2242 | 1.01 |
-| ff | 20 | 0 | 4907 | 3160 | 0.64 |
-| ff | 25 | 3 | 3770 | 2741 | 0.73 |
+| corner | N | band | captured, ppm | left by the helper, ppm | share | hardest start (vtune, divided phase) |
+|---|---|---|---|---|---|---|
+| tt | 20 | 8 | 3354 | 2810 | 0.84 | 0.874 V, -3.16 ns |
+| tt | 25 | 11 | 2974 | 2602 | 0.87 | 0.912 V, -2.92 ns |
+| ss | 20 | 13 | 2324 | 6170 | 2.65 | 0.855 V, +6.25 ns (cold) |
+| ss | 25 | 15 | 1558 | 2230 | 1.43 | 0.944 V, -3.47 ns |
+| ff | 20 | 0 | 3735 | 5040 | 1.35 | 1.245 V, +6.25 ns (cold) |
+| ff | 25 | 4 | 3452 | 4518 | 1.31 | 0.745 V, -12.50 ns (cold) |
 
-Before the near units, in the clean-clone CI of 14:02 UTC with the detector at 1.0 GHz for both N, the helper left
-5,300 to 6,300 ppm and the share was 1.49 to 2.42. The near units halve the residual, and the budget still fails
-everywhere, by a factor of 1.3 to 2 against its target, most at ss and N = 25, where the sub-sampling loop
-captures least. The hand-off sweep passes at every corner (0 failures of 256 at each N), and the whole loop hands
-off after 7 to 9 helper pulses (17 at ss before). In the model the loop at ss settles in 136 cycles from the loop
-bench's start instead of 197.
+The earlier budget, from starts beyond the outer zone at the target alone and with the capture counted from CP1's
+zero with the helper off, read 0.66 to 1.12 on the same measurements. Both changes made it harder: cold starts leave
+up to 6,170 ppm at ss and N = 20, where the helper's last approach is fast, and a capture from the inner zone's
+edges with the helper watching the outer zone reads 14 to 21 % less.
 
-The captured figures rest on the stand-in tap's characteristic beyond its linear part, which is larger than the
-real ring's, so they may be optimistic (Design failures, section Whole loop).
+## The acquisition gear, sized on the model
 
-## Levers
+The plan's answer is an acquisition gear: R1 raised while `acq` is high (the loops closed, lock not declared) and
+the helper's pumps scaled so that its step Ih·R1 stays near 0.3 V. It is not built yet. `make gear-study`
+(`python3 -m model.gear_study`) sizes it on the model, with the same budget, from the same measurements as the
+table above. The phase margins are the least over every lock point and both helper sides, and the bandwidth the
+widest sub-sampling crossover, against fref/10 = 4 MHz:
 
-A single-pass hand-off with the margin of 2 needs the residual below about 1,100 ppm at ss and N = 25. The near
-units are built, and the trials of a smaller current inside the outer zone and of shares up to one are recorded
-in the attempts on handoff_share. The levers left are on the capture side: more sub-sampling gain at the low-gain
-lock points, and a detector centred on the triangle's own level, whose capture does not depend on the direction
-of the slip. Each is to be judged first with this budget and the model's sweep, and then with the
-whole loop at ss started from the side and offset that the model finds hardest.
+| corner | R1 factor | helper factor | share, N = 20 and 25 | sub-sampling margin (deg) | helper margin (deg) | widest bandwidth (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 0.84, 0.87 | 57.8 | 61.3 | 2.56 |
+| tt | 1.5 | 1 | 0.51, 0.64 | 49.1 | 63.1 | 3.73 |
+| tt | 1.5 | 2/3 | 0.45, 0.46 | 49.1 | 66.4 | 3.73 |
+| ss | 1 | 1 | 2.65, 1.43 | 61.6 | 65.5 | 1.87 |
+| ss | 1.5 | 1 | 1.55, 1.20 | 54.9 | 60.0 | 2.73 |
+| ss | 1.5 | 2/3 | 1.37, 0.76 | 54.9 | 66.2 | 2.73 |
+| ff | 1 | 1 | 1.35, 1.31 | 55.6 | 54.4 | 2.89 |
+| ff | 1.5 | 1 | 0.51, 0.47 | 48.2 | 64.2 | 4.23 |
+| ff | 1.5 | 2/3 | 0.53, 0.41 | 48.2 | 61.5 | 4.23 |
+
+(`make gear-study` on the three run folders above, 2026-12-23, 21:15 UTC; the helper at 2/3 alone and R1 twice with
+the helper at half were run too and are in its output.) The gear of 1.5 and 2/3 meets the budget at tt and nearly at
+ff, but at ff its widest crossover passes fref/10, so there R1 can rise by only about 1.4 times. At ss, N = 20, the
+cold start still leaves 4,380 ppm, three times what the geared loop captures. The residual there is the helper's
+own approach rate, so the next lever is the helper's loop itself in acquisition (a lower current or a smaller CP2
+share in its last approach), within the cold-start budget of 20 us, judged with this budget and the model's sweep
+and then with the whole loop at ss started from the side and offset that the budget finds hardest.

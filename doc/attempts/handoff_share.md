@@ -1,4 +1,4 @@
-# handoff_share: what the helper leaves at its first hand-off over what the sub-sampling loop captures alone (at most 0.5)
+# handoff_share: what the helper leaves at its hand-off over what the loops capture (at most 0.5)
 
 The row is missed at every corner and both N. Attempt 0 comes from the model bench (`python3 -m model.bench`
 under signoff) in the clean-clone CIs of 2026-12-22, started 14:02 and 15:45 UTC, which gave the same values, and
@@ -12,6 +12,8 @@ the method is in Hand-off budget. Attempts 1 to 5 are described below the table.
 | 3 | near units of 0.7 unit without the catcher | | 1.45 to 1.50 | |
 | 4 | near units of one unit without the catcher | | 1.02 to 1.09 | |
 | 5 | as 4, with the outer ramp trimmed back for the near gate's load | 0.83 to 0.87 | 1.01 to 1.09 | 0.73 to 0.81 |
+| budget from the hardest start | attempt 5 with the drawn detector, on the corrected budget (not an attempt, the row's new reading) | 0.84, 0.87 | 2.65, 1.43 | 1.35, 1.31 |
+| 6 | model only: the acquisition gear, R1 times 1.5 and the helper at 2/3 while acq is high | 0.45, 0.46 | 1.37, 0.76 | 0.53, 0.41 |
 
 Before the row existed, one model-only trial scaled the helper's whole charge-against-width table at ss, to see
 whether a weaker helper alone settles the loop sooner. It ran a scratch script (not kept) on the `measured.json`
@@ -88,3 +90,21 @@ more sub-sampling gain at the low-gain lock points.
 The clean-clone CI of 2026-12-22, started 21:32 UTC, ran attempt 5 with the model's other repair, the sampling
 detector measured at 0.8 GHz for N = 20: 0.68 and 0.83 at tt, 0.82 and 1.01 at ss, 0.64 and 0.73 at ff for N = 20
 and 25, with the hand-off sweep at 0 everywhere and the cold start at 11.4 to 14.6 us.
+
+## The budget from the hardest start, and attempt 6: the acquisition gear on the model
+
+The budget was corrected before any further attempt (Hand-off budget, section Definitions). Its residual now comes
+from cold starts across the control window as well as from starts beyond the outer zone, and its capture from the
+inner zone's edges with the helper enabled. On the measurements of model bench runs of commit 85d5a39's tree
+(`signoff sim signoff/andsam.toml model --corner C --samples 0`, 2026-12-23, 20:30 UTC) it reads 0.84 and 0.87 at
+tt, 2.65 and 1.43 at ss and 1.35 and 1.31 at ff for N = 20 and 25, against 0.66 to 1.12 for the old budget on the
+same data.
+
+Attempt 6 sized the plan's acquisition gear on the model alone, with `make gear-study` (`python3 -m
+model.gear_study` on the same three run folders, 2026-12-23, 21:15 UTC): R1 scaled while `acq` is high, every
+helper charge scaled with it, the same budget. Its table is in Hand-off budget, section The acquisition gear, sized
+on the model. R1 times 1.5 with the helper at 2/3 gives 0.45 and 0.46 at tt, 1.37 and 0.76 at ss and 0.53 and 0.41
+at ff, with the sub-sampling margin at 48.2 degrees or more, but the widest crossover at ff (4.23 MHz) passes
+fref/10. R1 twice with the helper at half gives 0.29 to 0.89 but drops the margin to 35.9 to 43.8 degrees. No gear
+within the margin and bandwidth caps closes ss at N = 20, where a cold start leaves 4,380 ppm with the gear. The gear
+is not built in the circuit yet.
