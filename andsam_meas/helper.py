@@ -1,11 +1,24 @@
-"""The helper pump pair's net charge into C1 over the control window, and its multiplication of C1 on short pulses."""
+"""The helper pump pair's net charge into C1 over the control window, its multiplication of C1 on short pulses and hp1's current."""
 
 import math
 import sys
 
+import numpy as np
+
 from .records import BadInput, main, read
 
 SHORT_WIDTHS = {"150": 150e-12, "300": 300e-12}
+
+# the 60 ps pulse is left out of the current: it sits at the drivers' least pulse (51 ps at the helper's input
+# at ss) and loses part of its charge there, which would steepen the slope by a fifth at ss
+CURRENT_WIDTHS = (100e-12, 300e-12)
+
+NOTES = {
+    "current_up_ua": "helper current up, three units into vctrl at mid-window: slope of charge against input width "
+                     "over the 100 to 300 ps pulses, in uA",
+    "current_dn_ua": "helper current dn, three units out of vctrl at mid-window: slope of charge against input width "
+                     "over the 100 to 300 ps pulses, in uA",
+}
 
 
 def figures(records):
@@ -49,6 +62,21 @@ def multiplication(record):
     return into_vctrl / net
 
 
+def current(records, direction):
+    """Current of a side's three hp1 units, in A: the least-squares slope of q1 against the input's width."""
+    rows = sorted((record["width"], record["input"], record["q1"]) for record in records
+                  if record["dir"] == direction
+                  and CURRENT_WIDTHS[0] * 0.99 <= record["width"] <= CURRENT_WIDTHS[1] * 1.01)
+    nominal = [row[0] for row in rows]
+    if any(math.isclose(first, second, rel_tol=0.01) for first, second in zip(nominal, nominal[1:])):
+        raise BadInput(f"two helper_width lines for {direction} pulses of one width")
+    inputs = [row[1] for row in rows]
+    if len(rows) < 2 or max(inputs) - min(inputs) < 1e-12:
+        raise BadInput(f"the {direction} pulses of 100 to 300 ps give {len(rows)} input widths, "
+                       "and the current needs two or more that differ")
+    return float(np.polyfit(inputs, [row[2] for row in rows], 1)[0])
+
+
 def width_figures(records):
     if any(record.get("dir") not in ("up", "dn") for record in records):
         raise BadInput("every helper_width line needs dir up or dir dn")
@@ -61,14 +89,16 @@ def width_figures(records):
     result["mult_short_min"] = min(short)
     result["mult_short_max"] = max(short)
     result["charge_updn_150"] = pulse(records, "up", 150e-12)["q1"] / pulse(records, "dn", 150e-12)["q1"]
+    for direction in ("up", "dn"):
+        result[f"current_{direction}_ua"] = current(records, direction) * 1e6
     return result
 
 
 def compute(text):
     result = figures(read(text, "helper", ("dir", "vctrl", "net")))
-    result.update(width_figures(read(text, "helper_width", ("dir", "width", "q1", "q2"))))
+    result.update(width_figures(read(text, "helper_width", ("dir", "width", "input", "q1", "q2"))))
     return result
 
 
 if __name__ == "__main__":
-    sys.exit(main(compute))
+    sys.exit(main(compute, notes=NOTES))

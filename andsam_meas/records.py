@@ -52,8 +52,9 @@ def log_text(argv):
     return path.read_text(errors="replace")
 
 
-def main(compute, argv=None):
-    """Run a post script: print its figures as 'name = number', or say why not and exit 1."""
+def main(compute, argv=None, notes=None):
+    """Run a post script: print its figures as 'name = number', or say why not and exit 1. notes maps a figure's
+    name to a line that is printed before it."""
     argv = sys.argv if argv is None else argv
     try:
         figures = compute(log_text(argv))
@@ -61,5 +62,7 @@ def main(compute, argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
+        if notes and name in notes:
+            print(notes[name])
         print(f"{name} = {value:.6g}")
     return 0

@@ -63,7 +63,8 @@ xdnn_bar dnn_bar dnn_to_bar vdd vss helper_cp_inverter wn=1 wp=2
 xdnn_hp2_true dnn_true_hp2 dnn_bar vdd vss helper_cp_inverter wn=1 wp=2
 xdnn_hp2_bar dnn_bar_hp2 dnn_true vdd vss helper_cp_inverter wn=1 wp=2
 
-* hp1 up, three 30 uA units steered between vctrl and the dump
+* hp1 up, three units steered between vctrl and the dump
+* 94 uA at tt (89 at ff, 103 at ss) on 100 to 300 ps pulses, so 31.5 uA a unit (29.8 to 34.4)
 * switches at l=0.25 because a hot l=0.15 pfet leaks into vctrl
 * the switch wells sit on their common source, which lowers |vt| enough for 1 um units
 * wider switches let pulses that barely pass the drivers (75 ps at ff) take more from x than they put into vctrl
@@ -73,7 +74,8 @@ xhp1_up3 up_source pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 ad=3.63 as
 xhp1_up_switch vctrl up_bar up_source up_source sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 xhp1_up_dump dump up_true up_source up_source sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 
-* hp1 down, three 30 uA units
+* hp1 down, three units
+* 95 uA at tt (96 at ff, 98 at ss) on 100 to 300 ps pulses, so 31.7 uA a unit (32.1 to 32.7)
 xhp1_dn1 dn_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xhp1_dn2 dn_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xhp1_dn3 dn_source ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=10.98 ps=10.98

@@ -179,6 +179,72 @@ def test_helper_width_garbled_and_missing_fail():
             helper.compute(text)
 
 
+
+def current_lines(currents, offset=8e-12):
+    """Short pulses on a line of each side's current against input widths of 1.05 times nominal and 8 ps, hp2
+    taking two thirds; the 60 ps pulse loses half its charge and the 20 ns pulse runs at 88 uA, and neither may
+    move the slope."""
+    table = []
+    for direction, current in currents.items():
+        for width in (6e-11, 1e-10, 1.5e-10, 3e-10, 2e-8):
+            given = width * 1.05 + offset
+            q1 = 4e-15 + current * given
+            q1 = q1 / 2 if width == 6e-11 else 88e-6 * width if width == 2e-8 else q1
+            table.append((direction, width, given, q1, q1 * 2 / 3))
+    return "\n".join(f"helper_width: dir {direction} width {width:.4e} input {given:.6e} q1 {q1:.6e} q2 {q2:.6e}"
+                     for direction, width, given, q1, q2 in table)
+
+
+def with_window(text):
+    return "\n".join(f"helper: dir {direction} vctrl {vctrl} net {net:.4e} q1 0 q2 0"
+                     for direction, vctrl, net in MID_WINDOW) + "\n" + text
+
+
+def test_helper_current_known_answer():
+    result = helper.compute(with_window(current_lines({"up": 95e-6, "dn": 60e-6})))
+    assert result["current_up_ua"] == pytest.approx(95, rel=1e-3)
+    assert result["current_dn_ua"] == pytest.approx(60, rel=1e-3)
+    # line order does not matter, and a swap of the labels swaps the figures
+    reordered = "\n".join(reversed(with_window(current_lines({"up": 95e-6, "dn": 60e-6})).splitlines()))
+    assert helper.compute(reordered)["current_up_ua"] == pytest.approx(95, rel=1e-3)
+    swapped = current_lines({"dn": 95e-6, "up": 60e-6})
+    result = helper.compute(with_window(swapped))
+    assert result["current_up_ua"] == pytest.approx(60, rel=1e-3)
+    assert result["current_dn_ua"] == pytest.approx(95, rel=1e-3)
+
+
+def test_helper_current_notes_printed(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(with_window(current_lines({"up": 95e-6, "dn": 60e-6})))
+    assert records.main(helper.compute, ["helper", str(log)], notes=helper.NOTES) == 0
+    lines = capsys.readouterr().out.splitlines()
+    for name, value in (("current_up_ua", "95"), ("current_dn_ua", "60")):
+        index = lines.index(f"{name} = {value}")
+        assert lines[index - 1] == helper.NOTES[name]
+        assert "=" not in helper.NOTES[name]
+
+
+def test_helper_current_missing_and_garbled_fail():
+    good = current_lines({"up": 95e-6, "dn": 60e-6})
+    lines = good.splitlines()
+    twice = "\n".join(lines + [line for line in lines if "dir dn width 1.0000e-10" in line])
+    # inputs that never reached half supply all read 0
+    flat = "\n".join(line if "dir up" not in line or "width 2.0000e-08" in line
+                     else " ".join(word if index != 6 else "0" for index, word in enumerate(line.split()))
+                     for line in lines)
+    assert "dir up width 1.0000e-10 input 0 " in flat
+    for text, message in ((twice, "one width"), (flat, "input widths")):
+        with pytest.raises(records.BadInput, match=message):
+            helper.compute(with_window(text))
+    without_input = "\n".join(" ".join(line.split()[:5] + line.split()[7:]) for line in lines)
+    assert "input" not in without_input
+    garbled = good.replace("input 1.130000e-10", "input nan", 1)
+    assert "input nan" in garbled
+    for text in (without_input, garbled, ""):
+        with pytest.raises(records.BadInput):
+            helper.compute(with_window(text))
+
+
 def test_post_script_exit_code(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text("garbage\n")

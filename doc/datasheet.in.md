@@ -113,7 +113,7 @@ and band-switched ring. The table gives what changed and the simulation of this 
 | reference | 40 MHz | 40 MHz | kept: the helper's dead zones (0.4 to 2.5 ns) and the sampling detector's 4 ns pump pulse are sized for its 25 ns period | rows `ss_bandwidth`, `ss_phase_margin`, `outer_zone_max` |
 | bands | eight switched levels and a capacitor array | 16 bands from a binary bank of MIM capacitors on each stage, searched by the logic | 16 bands keep 0.8 and 1.0 GHz inside a band with at least 9.8 % of margin over the three corners (no eight-band bank was simulated) | rows `band_margin` (at least 4 %) and `search_margin` |
 | pump currents | CP1 30 to 120 uA, CP2 20 to 80 uA (90 and 60 uA in the results) | CP1 three and CP2 two units of 5.3 to 14.6 uA each, set by a 3-bit code a band | the sub-sampling detector's gain scales with the ring's tap slope, so the code keeps the loop gain even across bands, and the same 3 to 2 ratio keeps the multiplication near 3 | rows `c1_mult_min` and `c1_mult_max` over every code, and the model's `ss_bandwidth` at every band |
-| helper pump | at least 30 uA | three 30 uA units, up and down, with its own CP2 copy and one more CP2 unit inside the outer zone | the helper loop keeps its phase margin over the 16 bands' gains, and the near unit halves what its last approach leaves on C1 | rows `helper_phase_margin`, `helper_charge`, `handoff_share` |
+| helper pump | at least 30 uA | three units up and three down, 94 and 95 uA a side at tt and 89 to 103 uA at ss and ff (31.5 and 31.7 uA a unit), with its own CP2 copy and one more CP2 unit inside the outer zone | the helper loop keeps its phase margin over the 16 bands' gains, and the near unit halves what its last approach leaves on C1 | rows `helper_phase_margin`, `helper_charge`, `handoff_share`, `helper_current_up`, `helper_current_dn` |
 | filter | third order, values not stated | R1 3.3 kohm, C1 36 pF (108 pF multiplied), C2 1.35 pF, R3 1.1 kohm, C3 0.2 pF with about 0.3 pF of ring input | bandwidth of 1.4 to 2.9 MHz and a phase margin of at least 56.9 degrees over bands and corners | rows `ss_bandwidth`, `ss_phase_margin`, `jitter` |
 | ring | three stages of variable-resistor delay cells with tuning switches and cross-coupled nmos | three current-starved stages, low-Vt nfets in the switching pair and the tuned foot | the 0.6 V window about `vmid` starts near the low-Vt threshold, so the slowest corner still reaches 1.0 GHz inside it (no standard-Vt ring was simulated for comparison) | rows `band_margin` and `divider_margin` at ss |
 | lock detection | not described | the logic counts divided edges over two windows | lock must be a digital fact for the link | rows `logic_bench` and `lock_time` |
