@@ -304,9 +304,14 @@ entry of ``signoff/pending`` that stands until its part is built.
      - The helper's units are about 38 uA up and 26 uA down, while the netlist's comment and the datasheet said
        30 uA (finding 27).
      - The helper's gain and phase margin differ by side from what the documents state.
-     - The measured currents stand in ``spice/helper_cp.spice`` and the datasheet, and the helper bench prints
-       each side's current.
-     - The helper bench's current rows at every corner.
+     - Measured, the two sides are nearly equal: 94.4 uA up and 95.0 uA down at tt for three units (89.5 to
+       103.3 uA over tt, ss and ff), the slope of charge against the input's width over the 100 to 300 ps pulses
+       (helper bench, ``signoff sim`` at each corner, 2026-12-23, 21:10 UTC), so the estimate from the device sizes
+       did not hold. The measured currents stand in ``spice/helper_cp.spice`` and the datasheet, and the model's
+       helper gain now takes the same pulses, so it uses the current that the bench checks (it took 60 to 150 ps
+       before and read 111 to 120 uA).
+     - Rows ``helper_current_up`` and ``helper_current_dn`` (79 to 111 uA) of the helper bench at every corner,
+       and ``tests/test_posts.py``.
    * - 33
      - A dummy plate referred to the triangle's own mean was dropped because the pump bench's lock search started
        before the reference settled (finding 28).
@@ -328,7 +333,7 @@ entry of ``signoff/pending`` that stands until its part is built.
      - An unstable or ringing acquisition.
      - The gear is capped by 45 degrees at every corner and lock point and by fref/10, and the helper's residual
        is cut too. On the model R1 times 1.5 keeps 48.2 degrees at worst but passes fref/10 at ff (4.23 MHz).
-     - ``make gear-study`` (2026-12-23, 21:15 UTC); rows on the acquisition margin and the gear's step wait for
+     - ``make gear-study`` (2026-12-23, 21:40 UTC); rows on the acquisition margin and the gear's step wait for
        the gear (pending ``acquisition_gear``).
    * - 36
      - With R1 raised the helper's step Ih·R1 grows to 0.45 to 0.56 V and runs HP1 out of compliance near the top

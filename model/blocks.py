@@ -11,7 +11,9 @@ TREF = 1 / REFERENCE_HZ
 MODULI = (20, 25)
 BIAS_START = 1e-6
 HELD_STEP_CYCLES = 18  # from the time-out's edge: hold asserted, the band loaded, 16 settling cycles
-SHORT_PULSES = (60e-12, 300e-12)  # the hand-off's last helper pulses
+# the hand-off's last helper pulses, the helper bench's current rows' own range; widths are read at the helper's
+# input, which runs up to a tenth long, and the 60 ps pulse is left out because it loses charge at the drivers
+SHORT_PULSES = (100e-12, 300e-12)
 
 
 def lock_points(ring):
@@ -57,9 +59,9 @@ def helper_gain(charges, side):
     """Current and CP2 share of the helper on the hand-off's short pulses: the slope of charge against width."""
     widths = np.asarray(charges[side]["width"])
     q1, q2 = np.asarray(charges[side]["q1"]), np.asarray(charges[side]["q2"])
-    short = (widths >= SHORT_PULSES[0] * 0.99) & (widths <= SHORT_PULSES[1] * 1.01)
+    short = (widths >= SHORT_PULSES[0] * 0.9) & (widths <= SHORT_PULSES[1] * 1.1)
     if short.sum() < 2:
-        raise Failed(f"the helper data has {short.sum()} {side} widths between 60 and 300 ps; the model needs two")
+        raise Failed(f"the helper data has {short.sum()} {side} widths between 100 and 300 ps; the model needs two")
     current = float(np.polyfit(widths[short], q1[short], 1)[0])
     share = float(np.polyfit(widths[short], q2[short], 1)[0]) / current
     if current <= 0 or not 0 <= share < 1:

@@ -89,9 +89,10 @@ own or the specification's typical rows.
 
 The rows that are missed stand in `signoff/pending` with their causes. The phase drift is missed at ss and ff and
 on the lagging start: the locked window ends 12 cycles after the model's settling, where the transistor loop is
-still settling (Attempts, phase_drift). The hand-off share is missed at every corner: with the helper's near units
-its first hand-off leaves half the frequency error it left before, still more than half of what the sub-sampling
-loop captures alone, and at ss about as much or more (Hand-off budget). The multiplication's mean and 3 sigma at
+still settling (Attempts, phase_drift). The hand-off share is missed at every corner. Its budget is taken from the
+hardest start, cold starts across the control window included, and from a capture with the helper enabled, and
+there the helper leaves 0.8 to 2.7 times what the loops capture. The acquisition gear of the plan (R1 raised and
+the helper at 2/3 while `acq` is high) is sized on the model but not built in the circuit yet (Hand-off budget). The multiplication's mean and 3 sigma at
 ss can't be judged, because one mismatch sample of the drawn detector has no CP1 zero over a ring period (Attempts,
 c1_mult at ss). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
 block's: every bench of the run simulates its reduced extracted netlist (Sampling detector layout). The ring's

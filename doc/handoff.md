@@ -66,17 +66,17 @@ widest sub-sampling crossover, against fref/10 = 4 MHz:
 
 | corner | R1 factor | helper factor | share, N = 20 and 25 | sub-sampling margin (deg) | helper margin (deg) | widest bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 1 | 0.84, 0.87 | 57.8 | 61.3 | 2.56 |
-| tt | 1.5 | 1 | 0.51, 0.64 | 49.1 | 63.1 | 3.73 |
-| tt | 1.5 | 2/3 | 0.45, 0.46 | 49.1 | 66.4 | 3.73 |
-| ss | 1 | 1 | 2.65, 1.43 | 61.6 | 65.5 | 1.87 |
-| ss | 1.5 | 1 | 1.55, 1.20 | 54.9 | 60.0 | 2.73 |
-| ss | 1.5 | 2/3 | 1.37, 0.76 | 54.9 | 66.2 | 2.73 |
-| ff | 1 | 1 | 1.35, 1.31 | 55.6 | 54.4 | 2.89 |
-| ff | 1.5 | 1 | 0.51, 0.47 | 48.2 | 64.2 | 4.23 |
-| ff | 1.5 | 2/3 | 0.53, 0.41 | 48.2 | 61.5 | 4.23 |
+| tt | 1 | 1 | 0.84, 0.87 | 57.8 | 58.6 | 2.56 |
+| tt | 1.5 | 1 | 0.51, 0.64 | 49.1 | 65.1 | 3.73 |
+| tt | 1.5 | 2/3 | 0.45, 0.46 | 49.1 | 64.8 | 3.73 |
+| ss | 1 | 1 | 2.65, 1.43 | 61.6 | 64.6 | 1.87 |
+| ss | 1.5 | 1 | 1.55, 1.20 | 54.9 | 62.3 | 2.73 |
+| ss | 1.5 | 2/3 | 1.37, 0.76 | 54.9 | 67.3 | 2.73 |
+| ff | 1 | 1 | 1.35, 1.31 | 55.6 | 51.3 | 2.89 |
+| ff | 1.5 | 1 | 0.51, 0.47 | 48.2 | 63.1 | 4.23 |
+| ff | 1.5 | 2/3 | 0.53, 0.41 | 48.2 | 58.9 | 4.23 |
 
-(`make gear-study` on the three run folders above, 2026-12-23, 21:15 UTC; the helper at 2/3 alone and R1 twice with
+(`make gear-study` on the three run folders above, 2026-12-23, 21:40 UTC, with the helper's gain taken over the 100 to 300 ps pulses as its bench's current rows take it; the helper at 2/3 alone and R1 twice with
 the helper at half were run too and are in its output.) The gear of 1.5 and 2/3 meets the budget at tt and nearly at
 ff, but at ff its widest crossover passes fref/10, so there R1 can rise by only about 1.4 times. At ss, N = 20, the
 cold start still leaves 4,380 ppm, three times what the geared loop captures. The residual there is the helper's

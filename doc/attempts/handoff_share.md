@@ -6,7 +6,7 @@ the method is in Hand-off budget. Attempts 1 to 5 are described below the table.
 
 | attempt | what was tried | tt | ss | ff |
 |---|---|---|---|---|
-| 0 | the helper as built: three 30 uA units, least pulse about 50 ps | 1.78 to 1.79 | 2.40 to 2.42 | 1.49 to 1.60 |
+| 0 | the helper as built: three units (documented then as 30 uA), least pulse about 50 ps | 1.78 to 1.79 | 2.40 to 2.42 | 1.49 to 1.60 |
 | 1 | model only: a CP2 share of 0.9 to 1.0 on the part of a pulse inside the outer zone | | 0.43 to 1.14 | |
 | 2 | near units of 0.7 unit with a copy of the input catcher | | 1.15 to 1.21 | |
 | 3 | near units of 0.7 unit without the catcher | | 1.45 to 1.50 | |
@@ -101,7 +101,7 @@ tt, 2.65 and 1.43 at ss and 1.35 and 1.31 at ff for N = 20 and 25, against 0.66 
 same data.
 
 Attempt 6 sized the plan's acquisition gear on the model alone, with `make gear-study` (`python3 -m
-model.gear_study` on the same three run folders, 2026-12-23, 21:15 UTC): R1 scaled while `acq` is high, every
+model.gear_study` on the same three run folders, 2026-12-23, 21:40 UTC): R1 scaled while `acq` is high, every
 helper charge scaled with it, the same budget. Its table is in Hand-off budget, section The acquisition gear, sized
 on the model. R1 times 1.5 with the helper at 2/3 gives 0.45 and 0.46 at tt, 1.37 and 0.76 at ss and 0.53 and 0.41
 at ff, with the sub-sampling margin at 48.2 degrees or more, but the widest crossover at ff (4.23 MHz) passes
