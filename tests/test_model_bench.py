@@ -106,3 +106,17 @@ def test_a_second_time_out_is_a_calibration_failure():
     value, locked, timeouts = blocks.lock_time(measured(), flattened({0}, 1.1e9), FILTER, 0, 25, CODES, 0.9, False)
     assert (locked, timeouts) == (False, [(0, -1)])
     assert value == pytest.approx(SEARCH_END + 480 * TREF)
+
+
+def test_helper_gain_takes_the_100_to_300_ps_pulses_as_the_helper_input_sees_them():
+    widths = np.array([51.5e-12, 108.2e-12, 159.8e-12, 309.8e-12, 1009.4e-12])
+    q1 = 95e-6 * widths
+    q1[0] *= 0.5  # the least pulse loses charge at the drivers and must not enter the slope
+    q1[-1] *= 1.5  # nor the long pulse
+    charges = {"up": {"width": widths.tolist(), "q1": q1.tolist(), "q2": (2 / 3 * q1).tolist()}}
+    current, share = blocks.helper_gain(charges, "up")
+    assert current == pytest.approx(95e-6, rel=1e-6)
+    assert share == pytest.approx(2 / 3, rel=1e-6)
+    charges["up"]["width"] = [51.5e-12, 108.2e-12, 500e-12, 600e-12, 1009.4e-12]
+    with pytest.raises(Failed):
+        blocks.helper_gain(charges, "up")
