@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 # drivers and loads
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
-set analog_outputs [get_ports {band[*] pcode[*] n25 hold ss_en hlp_en lock}]
+set analog_outputs [get_ports {band[*] pcode[*] n25 hold ss_en hlp_en lock acq}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 $apb_outputs
@@ -36,7 +36,8 @@ set_output_delay -clock ref_clk -min 0.0 $apb_outputs
 set_input_delay -clock ref_clk -max 5.0 [get_ports hlp_act]
 set_input_delay -clock ref_clk -min 0.0 [get_ports hlp_act]
 
-# the pumps act on the rising reference edge, so code, band and enables settle 5 ns ahead of it
+# the pumps act on the rising reference edge, so code, band and enables settle 5 ns ahead of it, and lock and
+# acq, which leave falling-edge flops, have half a period less for it
 set_output_delay -clock ref_clk -max 5.0 $analog_outputs
 set_output_delay -clock ref_clk -min 0.0 $analog_outputs
 
@@ -53,4 +54,4 @@ set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div]
 
 # the watchdog's loss flag gates these without the reference, and is bounded to 5 ns beyond their budget
-set_max_delay 10.0 -ignore_clock_latency -from [get_clocks div] -to [get_ports {hold ss_en hlp_en lock}]
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks div] -to [get_ports {hold ss_en hlp_en lock acq}]

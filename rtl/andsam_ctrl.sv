@@ -15,6 +15,7 @@ module andsam_ctrl #(
   output logic        ss_en,
   output logic        hlp_en,
   output logic        lock,
+  output logic        acq,
 
   input  logic        psel,
   input  logic        penable,
@@ -35,7 +36,8 @@ module andsam_ctrl #(
   logic [2:0]             manual_code;
   logic [7:0]             lock_window;
   logic [15:0][2:0]       pump_table;
-  logic                   loops_on, locked, searching, calibration_failed;
+  logic                   loops_on, acquiring, locked, searching, calibration_failed;
+  logic                   lock_flag, acq_flag;
   logic                   lock_lost, reference_lost;
   logic [COUNT_WIDTH-1:0] last_count;
 
@@ -73,7 +75,7 @@ module andsam_ctrl #(
     .ref_clock(ref_clk), .reset_n(ref_reset_n),
     .start, .n25_select, .auto_restart, .manual, .manual_band, .manual_code, .pump_table, .lock_window,
     .divided_count, .active, .ref_lost,
-    .band, .pcode, .n25, .loops_on, .locked, .searching, .calibration_failed,
+    .band, .pcode, .n25, .loops_on, .acquiring, .locked, .searching, .calibration_failed,
     .lock_lost, .reference_lost, .last_count
   );
 
@@ -85,8 +87,20 @@ module andsam_ctrl #(
     .locked(locked && !ref_lost), .calibration_failed, .searching, .band, .lock_lost, .reference_lost, .last_count
   );
 
+  // the acquisition gear switches on the falling reference edge, between the detector's samples, and lock
+  // moves with it there so that acq falls exactly as lock is declared
+  always_ff @(negedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      lock_flag <= 1'b0;
+      acq_flag  <= 1'b0;
+    end else begin
+      lock_flag <= locked;
+      acq_flag  <= acquiring;
+    end
+
   // the watchdog acts on the analog controls without the reference
-  assign lock   = locked && !lost;
+  assign lock   = lock_flag && !lost;
+  assign acq    = acq_flag && !lost;
   assign hold   = !loops_on || lost;
   assign hlp_en = loops_on && !lost;
   assign ss_en  = loops_on && !lost;

@@ -28,6 +28,7 @@ module andsam_sequencer
   output logic [2:0]             pcode,
   output logic                   n25,
   output logic                   loops_on,
+  output logic                   acquiring,
   output logic                   locked,
   output logic                   searching,
   output logic                   calibration_failed,
@@ -71,6 +72,9 @@ module andsam_sequencer
   assign closed    = state == ACQUIRE || state == TRACK || state == LOCKED;
   assign running   = closed || state == SETTLE || state == COUNT;
   assign searching = (state == COUNT || (state == SETTLE && !reacquire)) && !manual_run;
+
+  // the loops on now and still on after the next edge, so that a restart from lock cannot pulse acq
+  assign acquiring = closed && loops_on && !locked;
 
   // band and pcode may change on an edge only when hold is on before and after it
   assign held = !loops_on && !closed;

@@ -28,6 +28,10 @@ def now():
     return get_sim_time("ps") * 1e-12
 
 
+def picoseconds():
+    return round(get_sim_time("ps"))
+
+
 class Bench:
     def __init__(self, dut, ring, corner="tt", **model_options):
         self.dut = dut
@@ -43,6 +47,14 @@ class Bench:
         self.reset_released = 0.0
         self.unheld_moves = []
 
+        # acq against the reference's falling edges, in whole picoseconds
+        self.reference_running = False
+        self.falling_edges = set()
+        self.acq_edges = []
+        self.hold_edges = []
+        self.lock_steps = []
+        self.acq_out_of_loop = []
+
     # record
     def check(self, condition, message):
         self.checked += 1
@@ -54,11 +66,48 @@ class Bench:
     def finish(self, name):
         self.check(not self.unheld_moves, "band or pcode moved with hold low, at "
                    + ", ".join(f"{time * 1e6:.3f} us" for time in self.unheld_moves[:5]))
+        self.check_acq_edges()
         path = os.environ.get("ANDSAM_CHECKS")
         if path:
             with open(path, "a") as record:
                 record.write(json.dumps({"case": name, "checks": self.checked, "failed": self.failed}) + "\n")
         assert self.failed == 0, f"{self.failed} of {self.checked} checks failed"
+
+    def check_acq_edges(self):
+        # reset and the watchdog clear acq without a reference edge, the watchdog only with the reference stopped
+        stray = [time for time, level, running, reset in self.acq_edges
+                 if time not in self.falling_edges and not (level == 0 and (reset or not running))]
+        self.check(not stray, "acq moved off a falling reference edge at "
+                   + ", ".join(f"{time * 1e-6:.4f} us" for time in stray[:5]))
+        self.check(not self.acq_out_of_loop, "acq high with the loops off or lock declared, at "
+                   + ", ".join(f"{time * 1e-6:.4f} us" for time in self.acq_out_of_loop[:5]))
+        falls = {time for time, level, _, _ in self.acq_edges if level == 0}
+        late = [time for time, level in self.lock_steps if level == 1 and time not in falls]
+        self.check(not late, "acq did not fall with lock at "
+                   + ", ".join(f"{time * 1e-6:.4f} us" for time in late[:5]))
+
+    def check_acquisition(self, label):
+        """acq from the loops' release, or from a loss of lock with the loops kept on, to the last lock."""
+        rises = [time for time, level in self.lock_steps if level == 1]
+        if not self.check(rises, f"{label}: no rise of lock recorded"):
+            return
+        declared = rises[-1]
+        releases = [time for time, level in self.hold_edges if level == 0 and time < declared]
+        drops = [time for time, level in self.lock_steps if level == 0 and time < declared]
+        if not self.check(releases, f"{label}: no release of hold before lock"):
+            return
+        # the gear comes on at the first falling edge after the release, or as lock falls in a closed loop
+        if drops and drops[-1] > releases[-1]:
+            begin = drops[-1]
+        else:
+            begin = min((time for time in self.falling_edges if time > releases[-1]), default=None)
+        if not self.check(begin is not None, f"{label}: no falling reference edge after the release"):
+            return
+        edges = [(time, level) for time, level, _, _ in self.acq_edges if begin <= time <= declared]
+        shown = [(round(time * 1e-6, 4), level) for time, level in edges]
+        self.check(edges == [(begin, 1), (declared, 0)],
+                   f"{label}: acq edges {shown} from {begin * 1e-6:.4f} to {declared * 1e-6:.4f} us, "
+                   "not a rise at the start and a fall with lock")
 
     # start-up
     async def start(self, reset_cycles=4):
@@ -71,6 +120,9 @@ class Bench:
         cocotb.start_soon(self._controls())
         cocotb.start_soon(self._lock_monitor())
         cocotb.start_soon(self._held_moves())
+        cocotb.start_soon(self._reference_falls())
+        cocotb.start_soon(self._acq_monitor())
+        cocotb.start_soon(self._gear_outside_loop())
         await self.reset(reset_cycles)
 
     async def reset(self, cycles=4):
@@ -82,11 +134,13 @@ class Bench:
     def start_reference(self):
         self.clock = Clock(self.dut.ref_clk, PERIOD_PS, "ps")
         self.clock.start(start_high=False)
+        self.reference_running = True
 
     async def stop_reference(self):
         """Stop the reference low after a falling edge; returns the time of its last rising edge."""
         await FallingEdge(self.dut.ref_clk)
         self.clock.stop()
+        self.reference_running = False
         self.dut.ref_clk.value = 0
         return now() - PERIOD_PS / 2 * 1e-12
 
@@ -130,6 +184,39 @@ class Bench:
                 level = int(self.dut.lock.value)
                 self.lock_edges.append((now(), level))
                 self.ever_locked |= bool(level)
+
+    async def _reference_falls(self):
+        while True:
+            await FallingEdge(self.dut.ref_clk)
+            self.falling_edges.add(picoseconds())
+
+    async def _acq_monitor(self):
+        dut = self.dut
+        last = {name: self.output(name) for name in ("acq", "hold", "lock")}
+        while True:
+            await First(dut.acq.value_change, dut.hold.value_change, dut.lock.value_change)
+            await ReadOnly()
+            time = picoseconds()
+            for name, edges in (("acq", None), ("hold", self.hold_edges), ("lock", self.lock_steps)):
+                level = self.output(name)
+                if level is not None and last[name] is not None and level != last[name]:
+                    if edges is None:
+                        reset = not int(dut.rst_n.value) if dut.rst_n.value.is_resolvable else True
+                        self.acq_edges.append((time, level, self.reference_running, reset))
+                    else:
+                        edges.append((time, level))
+                last[name] = level
+
+    async def _gear_outside_loop(self):
+        # acq high only with hold off, both loops on and lock not declared
+        dut = self.dut
+        while True:
+            await First(dut.acq.value_change, dut.hold.value_change, dut.hlp_en.value_change,
+                        dut.ss_en.value_change, dut.lock.value_change)
+            await ReadOnly()
+            levels = tuple(self.output(name) for name in ("acq", "hold", "hlp_en", "ss_en", "lock"))
+            if levels[0] == 1 and levels[1:] != (0, 1, 1, 0):
+                self.acq_out_of_loop.append(picoseconds())
 
     async def _held_moves(self):
         # every change of band or pcode, glitches too, must find hold on before and after it

@@ -36,6 +36,8 @@ async def lock_and_check(bench, n, limit_us, reference_time, label, expected=Non
     bench.check(bench.output("n25") == int(n == 25), f"{label}: n25 is {bench.output('n25')} at N = {n}")
     bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("ss_en")) == (0, 1, 1),
                 f"{label}: hold, hlp_en and ss_en not 0, 1, 1 in lock")
+    bench.check(bench.output("acq") == 0, f"{label}: acq high in lock")
+    bench.check_acquisition(label)
     status = await bench.status()
     bench.check(status & LOCK and not status & (CALIBRATION_FAILURE | SEARCHING),
                 f"{label}: status {status:#x} in lock")
@@ -86,12 +88,14 @@ async def n_change_after_lock(dut):
     while now() - written < 2e-6:
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
-        samples.append(tuple(bench.output(name) for name in ("band", "pcode", "hold", "n25", "lock", "hlp_en")))
+        samples.append(tuple(bench.output(name)
+                             for name in ("band", "pcode", "hold", "n25", "lock", "hlp_en", "acq")))
     held_at = next((index for index, sample in enumerate(samples) if sample[2] == 1), None)
     if bench.check(held_at is not None and held_at <= 2, "hold not asserted within three cycles of the change of N"):
         bench.check(samples[held_at][3] == 0, "n25 did not change with hold")
         bench.check(all(sample[3] == 1 for sample in samples[:held_at]), "the new N reached the divider before hold")
-        bench.check(samples[held_at][4:] == (0, 0), "lock not cleared and loops not off with hold")
+        bench.check(samples[held_at][4:6] == (0, 0), "lock not cleared and loops not off with hold")
+    bench.check(all(sample[6] == 0 for sample in samples), "acq high after the change of N, before the loops closed")
     for index in range(1, len(samples)):
         before, after = samples[index - 1], samples[index]
         if before[:2] != after[:2]:
@@ -150,6 +154,7 @@ async def reference_outage(bench, label):
                             label, len(edges))
     bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("ss_en")) == (1, 0, 0),
                 f"{label}: hold, hlp_en and ss_en not 1, 0, 0 with the reference stopped")
+    bench.check(bench.output("acq") == 0, f"{label}: acq high with the reference stopped")
     await Timer(round(2e6 - (now() - last_rise) * 1e12), "ps")
     bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("lock")) == (1, 0, 0),
                 f"{label}: the loop was not held through the outage")
@@ -158,6 +163,7 @@ async def reference_outage(bench, label):
     await bench.cycles(20)
     status = await bench.status()
     bench.check(status & REFERENCE_LOSS, f"{label}: reference-loss flag not set")
+    bench.check(bench.output("acq") == 0, f"{label}: acq high after the reference returned")
     return returned
 
 
@@ -183,6 +189,7 @@ async def reference_loss(dut):
     moved = await bench.wait_for(lambda: bench.output("hold") != 1, 5)
     status = await bench.status()
     bench.check(moved is None and not status & SEARCHING, "the loop restarted without a start bit")
+    bench.check(bench.output("acq") == 0, "acq high while waiting for a start after the outage")
     await bench.start_search(25, auto_restart=False)
     await lock_and_check(bench, 25, COLD_START_US, now(), "start after the outage")
     bench.finish("reference_loss")
@@ -208,14 +215,16 @@ async def loss_of_lock(dut, auto_restart):
     status = await bench.status()
     bench.check(status & LOSS_OF_LOCK, "loss-of-lock flag not set")
 
-    held = False
+    held, gearless = False, 0
     while now() - jumped < 2e-6:
         held |= bench.output("hold") == 1
+        gearless += (bench.output("hold"), bench.output("lock"), bench.output("acq")) == (0, 0, 0)
         await RisingEdge(bench.dut.ref_clk)
     if auto_restart:
         bench.check(held, "automatic restart did not restart the search")
     else:
         bench.check(not held, "the loops went off without automatic restart")
+        bench.check(not gearless, f"acq low in {gearless} cycles of the kept loop without lock")
     await lock_and_check(bench, 25, COLD_START_US, jumped, "after the jump", None if auto_restart else band)
     status = await bench.status()
     bench.check(status & LOSS_OF_LOCK, "loss-of-lock flag did not stay set")
@@ -237,8 +246,8 @@ async def reset_during_search(dut):
     await Timer(PERIOD_PS // 3, "ps")
     dut.rst_n.value = 0
     await Timer(1, "ns")
-    outputs = {name: bench.output(name) for name in ("band", "hold", "hlp_en", "ss_en", "lock", "n25")}
-    bench.check(outputs == {"band": 8, "hold": 1, "hlp_en": 0, "ss_en": 0, "lock": 0, "n25": 1},
+    outputs = {name: bench.output(name) for name in ("band", "hold", "hlp_en", "ss_en", "lock", "n25", "acq")}
+    bench.check(outputs == {"band": 8, "hold": 1, "hlp_en": 0, "ss_en": 0, "lock": 0, "n25": 1, "acq": 0},
                 f"outputs {outputs} 1 ns into reset")
     await Timer(200, "ns")
     dut.rst_n.value = 1
@@ -271,6 +280,8 @@ async def calibration_failure(dut):
     bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("ss_en")) == (1, 0, 0),
                 "hold, hlp_en and ss_en not 1, 0, 0 after the failure")
     bench.check(not bench.ever_locked, "lock was claimed on a ring that cannot reach N x fref")
+    bench.check(any(level for _, level, _, _ in bench.acq_edges), "acq never rose in the acquisition")
+    bench.check(bench.output("acq") == 0, "acq high after the failure")
     bench.finish("calibration_failure")
 
 
@@ -316,8 +327,8 @@ async def band_cannot_lock(dut, neighbours_too):
         await bench.wait_for(lambda: bench.output("hold") == 1, (TIMEOUT_CYCLES + 20) * TREF * 1e6)
         status = await bench.status()
         bench.check(status & CALIBRATION_FAILURE, "calibration failure not flagged after the second time-out")
-        bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("ss_en")) == (1, 0, 0),
-                    "loops not off after the failure")
+        bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("ss_en"), bench.output("acq"))
+                    == (1, 0, 0, 0), "loops not off or acq high after the failure")
         await Timer(5, "us")
         bench.check(not bench.ever_locked, "lock claimed in a band that cannot hold N x fref")
     bench.finish(f"band_cannot_lock {'with its neighbours' if neighbours_too else 'alone'}")
@@ -361,19 +372,68 @@ async def manual_mode(dut):
     await bench.cycles(3)
     bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("band"), bench.output("pcode"))
                 == (0, 1, band, 5), "manual mode did not close the loops at once on the manual band and code")
+    bench.check(bench.output("acq") == 1, "acq low with the loops closed in manual mode")
     status = await bench.status()
     bench.check(not status & SEARCHING, "manual mode searched")
     locked = await bench.wait_lock(COLD_START_US)
-    bench.check(locked is not None, "no lock in manual mode")
+    if bench.check(locked is not None, "no lock in manual mode"):
+        bench.check(bench.output("acq") == 0, "acq high in lock in manual mode")
+        bench.check_acquisition("manual mode")
 
     # register writes in lock wait for the next run
     await bench.write(MANUAL, 2 << 4 | (band + 1) % 16)
     await bench.write(TABLE_LOW, 0)
     await bench.write(TABLE_HIGH, 0)
     await bench.cycles(20)
-    bench.check((bench.output("band"), bench.output("pcode"), bench.output("lock")) == (band, 5, 1),
-                "a register write moved band or pcode in lock")
+    bench.check((bench.output("band"), bench.output("pcode"), bench.output("lock"), bench.output("acq"))
+                == (band, 5, 1, 0), "a register write moved band, pcode, lock or acq in lock")
     bench.finish("manual_mode")
+
+
+async def acquire(bench, label):
+    """Start a search and wait eight cycles into the acquisition; True when acq is high there."""
+    await bench.start_search(25)
+    released = await bench.wait_for(lambda: bench.output("hold") == 0, 12)
+    if not bench.check(released is not None, f"{label}: the loops never closed"):
+        return False
+    await bench.cycles(8)
+    return bench.check((bench.output("acq"), bench.output("lock")) == (1, 0), f"{label}: acq not high in acquisition")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def gear_in_acquisition(dut):
+    bench = Bench(dut, ring_table("tt"))
+    await bench.start()
+
+    # reset clears acq at once, between clock edges
+    if await acquire(bench, "before the reset"):
+        await Timer(PERIOD_PS // 3, "ps")
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        bench.check((bench.output("acq"), bench.output("hold")) == (0, 1), "acq not cleared 1 ns into reset")
+        await Timer(200, "ns")
+        dut.rst_n.value = 1
+        bench.reset_released = now()
+        await bench.cycles(BIAS_CYCLES)
+
+    # the watchdog clears acq with hold when the reference stops in acquisition
+    if await acquire(bench, "before the outage"):
+        last_rise = await bench.stop_reference()
+        await Timer(200, "ns")
+        missing = round(last_rise * 1e12) + PERIOD_PS
+        falls = [time for time, level, _, _ in bench.acq_edges if time > missing - PERIOD_PS and level == 0]
+        if bench.check(falls, "acq kept high with the reference stopped"):
+            edges = [edge for edge in bench.divided_edges if missing < round(edge * 1e12) <= falls[0]]
+            bench.check(len(edges) <= 4, f"acq cleared after {len(edges)} divided cycles")
+        bench.check((bench.output("hold"), bench.output("hlp_en"), bench.output("acq")) == (1, 0, 0),
+                    "hold, hlp_en and acq not 1, 0, 0 with the reference stopped")
+        await Timer(round(2e6 - (now() - last_rise) * 1e12), "ps")
+        bench.start_reference()
+        returned = now()
+        await bench.cycles(20)
+        bench.check((bench.output("hold"), bench.output("acq")) == (1, 0), "acq high after the reference returned")
+        await lock_and_check(bench, 25, COLD_START_US, returned, "after the outage in acquisition")
+    bench.finish("gear_in_acquisition")
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
@@ -420,7 +480,7 @@ async def registers(dut):
     bench = Bench(dut, ring_table("tt"))
     await bench.start()
     await bench.cycles(BIAS_CYCLES + 4)
-    outputs = ("band", "pcode", "n25", "hold", "hlp_en", "ss_en", "lock")
+    outputs = ("band", "pcode", "n25", "hold", "hlp_en", "ss_en", "lock", "acq")
 
     # reset values
     bench.check(await bench.read(CONTROL) == N25 | AUTO_RESTART, "control register reset value")

@@ -7,18 +7,18 @@ module andsam_reset_test;
 
   logic [3:0]  band;
   logic [2:0]  pcode;
-  logic        n25, hold, ss_en, hlp_en, lock;
+  logic        n25, hold, ss_en, hlp_en, lock, acq;
   logic [31:0] prdata;
   logic        pready, pslverr;
 
   andsam_ctrl dut (.*);
 
-  localparam int BITS = 46;
+  localparam int BITS = 47;
   logic [BITS-1:0] outputs, seen;
   int unknown_outputs = 0;
   bit clocks_on = 1'b0;
 
-  assign outputs = {band, pcode, n25, hold, ss_en, hlp_en, lock, prdata, pready, pslverr};
+  assign outputs = {band, pcode, n25, hold, ss_en, hlp_en, lock, acq, prdata, pready, pslverr};
 
   // 40 MHz reference and a divided clock slightly off it
   always #12.5 if (clocks_on) ref_clk = ~ref_clk;

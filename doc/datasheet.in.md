@@ -38,6 +38,7 @@ The logic's APB3 port is described in the control logic reference (Control logic
 | `div` | out | analog | divided clock, to the logic's counter and watchdog |
 | `hlp_act` | out | analog | high in the reference cycle after one in which the helper pumped |
 | `lock` | out | logic | lock declared |
+| `acq` | out | logic | acquisition gear, high while the loops are closed and lock is not declared, not yet taken by the analog blocks |
 | `vdd`, `vss` | supply | both | 1.8 V and ground |
 
 ## Operation

@@ -33,6 +33,7 @@ matches the `andsam` top.
 | `ss_en` | out | 1 | sub-sampling pumps on |
 | `hlp_en` | out | 1 | helper loop on, and low holds the PFD in reset |
 | `lock` | out | 1 | lock declared |
+| `acq` | out | 1 | acquisition gear of the loop filter and the helper pump, high while the loops are closed and lock is not declared |
 | `psel`, `penable`, `pwrite` | in | 1 | APB3 control |
 | `paddr` | in | 8 | byte address of a 32-bit register |
 | `pwdata` | in | 32 | write data |
@@ -40,9 +41,10 @@ matches the `andsam` top.
 | `pready` | out | 1 | always 1 |
 | `pslverr` | out | 1 | refused access |
 
-Every analog-side output comes straight from a flop. `hold`, `ss_en`, `hlp_en` and `lock` are also gated by the watchdog's loss
-signal. `band` and `pcode` are flops of the sequencer that load only on a reference edge with `hold` asserted both
-before and after it, so the ring and the pumps never see a band or code change while a loop is closed.
+Every analog-side output comes straight from a flop. `hold`, `ss_en`, `hlp_en`, `lock` and `acq` are also gated by
+the watchdog's loss signal. `lock` and `acq` come from flops on the falling reference edge and every other output
+from the rising edge. `band` and `pcode` are flops of the sequencer that load only on a reference edge with `hold`
+asserted both before and after it, so the ring and the pumps never see a band or code change while a loop is closed.
 
 ## Start-up
 
@@ -81,6 +83,8 @@ across the whole 0.6 V control window. From vmid the model's longest acquisition
 acquisition`, 2026-12-22, 15:08 UTC). A larger window would leave the time-out to step the band of a loop that is
 about to lock, and from 241 cycles up lock could never be declared at all.
 
+The `lock` pin rises half a cycle after the STATUS lock bit is set, on the falling reference edge.
+
 While locked, `hlp_act` high in any cycle or a window count outside the window length plus or minus one clears
 `lock` and sets the sticky loss-of-lock flag. With automatic restart enabled the whole search then runs again.
 Without it the loops stay on and lock may be declared again in the same band, with no time-out.
@@ -92,6 +96,20 @@ under hold. The loops are turned off and `hold` asserted on the time-out, the ne
 later, and after 16 cycles of settling acquisition starts again with a new time-out. The searching bit of STATUS
 stays 0 through this settle. A second time-out, or a step that would leave bands 0 to 15, sets the
 calibration-failure flag, asserts `hold` and turns both loops off. Lock is never declared again until a new start.
+
+## Acquisition gear
+
+`acq` selects the acquisition gear, in which R1 of the loop filter is raised and the helper pump scaled down. It is
+high while the loops are closed and lock is not declared, and it changes only on a falling reference edge, between
+the detector's samples on the rising edge. It rises on the first falling edge after `hold` is released and falls on
+the falling edge on which `lock` rises. A loss of lock without automatic restart keeps the loops on, so `acq` rises
+again on the edge on which `lock` falls and stays high until lock is declared again.
+
+When the sequencer opens the loops (on a time-out, a calibration failure, a change of N or a loss of lock with
+automatic restart), `acq` falls on the falling edge before `hold` is asserted. It is therefore never high under
+hold, and a restart from lock leaves it low throughout. `acq` is 0 in reset, through the bias start and the search,
+after a calibration failure and after a reference loss. In manual mode it follows the same rule. The analog blocks
+do not take `acq` yet.
 
 ## Change of N
 
@@ -114,12 +132,14 @@ the next run.
 
 ## Reference loss
 
-The reference domain advances a two-bit Gray count (the beat) on every reference edge. The watchdog in the
-divided domain synchronises the beat through two flops and declares the reference lost when it has not moved for
-two divided cycles in a row. It is armed by the first beat after reset, so a reference held in reset is not taken
-for a lost one. When the reference is lost the watchdog clears `lock`, asserts `hold` and turns both loops off
-through the output gating, without the reference clock. Lock is cleared at the fourth divided edge after the first
-missing reference edge, or the fifth when a divided edge falls inside the synchroniser's aperture.
+The reference domain advances a two-bit Gray count (the beat) on every reference edge. The watchdog in the divided
+domain synchronises the beat through two flops and declares the reference lost when it has not moved for two divided
+cycles in a row. It is armed by the first beat after reset, so a reference held in reset is not taken for a lost
+one. When the reference is lost the watchdog clears `lock` and `acq`, asserts `hold` and turns both loops off
+through the output gating, without the reference clock. Reset and this gating are the only paths by which `acq`
+changes off a falling reference edge, and with the reference stopped the detector takes no samples. Lock is cleared
+at the fourth divided edge after the first missing reference edge, or the fifth when a divided edge falls inside the
+synchroniser's aperture.
 
 The watchdog stays quiet while the divided clock runs between 0.27 and 2 times the reference. The beat repeats
 every four reference edges, which sets the lower end, and a divided clock over twice the reference can see two
@@ -149,21 +169,23 @@ moves, and the lock test accepts a difference of one for that reason.
 
 ## State sequence
 
-| state | `hold` | loops | leaves |
-|---|---|---|---|
-| bias | 1 | off | after 40 cycles, to idle or to a run if a start is pending |
-| idle | 1 | off | on the start bit |
-| settle | 1 | off | 16 cycles after the band loads, to count (to track in manual mode, to acquire after a time-out step) |
-| count | 1 | off | after the window, to the next settle or to acquire |
-| acquire | 0 | on | to locked, or on the time-out to settle with the next band or to failed |
-| track | 0 | on | to locked (manual mode, or after a loss of lock without restart) |
-| locked | 0 | on | on loss of lock, to a new run or to track |
-| failed | 1 | off | on the start bit |
-| lost | 1 | off | when the watchdog releases, to a new run or to idle |
+| state | `hold` | loops | `acq` | leaves |
+|---|---|---|---|---|
+| bias | 1 | off | 0 | after 40 cycles, to idle or to a run if a start is pending |
+| idle | 1 | off | 0 | on the start bit |
+| settle | 1 | off | 0 | 16 cycles after the band loads, to count (to track in manual mode, to acquire after a time-out step) |
+| count | 1 | off | 0 | after the window, to the next settle or to acquire |
+| acquire | 0 | on | 1 | to locked, or on the time-out to settle with the next band or to failed |
+| track | 0 | on | 1 | to locked (manual mode, or after a loss of lock without restart) |
+| locked | 0 | on | 0 | on loss of lock, to a new run or to track |
+| failed | 1 | off | 0 | on the start bit |
+| lost | 1 | off | 0 | when the watchdog releases, to a new run or to idle |
 
 `hold` and the loop enables follow the state one reference cycle later from flops of their own, so that a state
 change cannot glitch them. On entry to settle from a closed state the band therefore waits one more cycle, until
-`hold` is asserted.
+`hold` is asserted. `lock` follows the sequencer's lock flop half a cycle later, on the falling edge. `acq` is
+registered on the same edge and is high when the state and the loop enables both show closed loops and lock is not
+declared.
 
 ## Timing figures
 
@@ -222,31 +244,39 @@ seed) when its input moves within 100 ps of the clock edge.
 
 | case | what it checks |
 |---|---|
-| every case | every change of `band` or `pcode` finds `hold` asserted before and after it |
+| every case | every change of `band` or `pcode` finds `hold` asserted before and after it, every change of `acq` lies on a falling reference edge (a fall in reset or with the reference stopped excepted), `acq` is never high with `hold` asserted, a loop off or `lock` high, and it falls at every rise of `lock` |
+| every lock | `acq` low in lock, one rise of `acq` on the first falling edge after `hold` is released (or as `lock` falls with the loops kept on) and no other edge before it falls with `lock` |
 | cold start, tt, ss and ff, N = 25 and 20 | lock within 20 us of reset in the band that holds N x fref nearest vmid, `pcode` = `table[band]`, search after the bias start |
-| change of N after lock | a pump-table write in lock leaves `pcode` alone, hold with the new N, `band` and `pcode` sampled every reference cycle and unchanged while `hold` is low, restart from band 8 with automatic restart off, lock at the other N with the new table, no effect from the same N |
+| change of N after lock | a pump-table write in lock leaves `pcode` alone, hold with the new N, `band` and `pcode` sampled every reference cycle and unchanged while `hold` is low, restart from band 8 with automatic restart off, `acq` low in every sampled cycle of the restart, lock at the other N with the new table, no effect from the same N |
 | start bit | nothing moves for 5 us without it, a start written in the bias start begins at its end |
-| reference loss | reference stopped 2 us: lock cleared within 4 divided cycles, hold, loops off, flag set and cleared by writing 1, relock with automatic restart, wait for a start without it |
-| loss of lock | a 3 % frequency jump: flag set, search restarted or loops kept on, lock again |
-| reset during the search | outputs at their reset values 1 ns into reset, no restart without a start |
-| calibration failure | ring at half speed: failure flagged, hold and loops off, lock never declared |
-| band that cannot lock | the chosen band untunable: `hold` after 480 cycles with the band unchanged, one step under hold toward the target, release 16 cycles later and lock there, or with its neighbours untunable too a failure after the second time-out |
+| reference loss | reference stopped 2 us: lock cleared within 4 divided cycles, hold, loops off, flag set and cleared by writing 1, `acq` low through the outage and after the reference returns, relock with automatic restart, wait for a start without it with `acq` low |
+| loss of lock | a 3 % frequency jump: flag set, search restarted or loops kept on, `acq` high in every cycle of the kept loop without lock, lock again |
+| reset during the search | outputs at their reset values (`acq` 0) 1 ns into reset, no restart without a start |
+| calibration failure | ring at half speed: failure flagged, hold and loops off, `acq` high in the acquisition and low after the failure, lock never declared |
+| band that cannot lock | the chosen band untunable: `hold` after 480 cycles with the band unchanged, one step under hold toward the target, release 16 cycles later and lock there, or with its neighbours untunable too a failure after the second time-out with the loops off and `acq` low |
 | longest lock window, tt, ss and ff | 161 and 255 refused with `pslverr` and the register unchanged, 160 taken and locking before the time-out without a band step |
-| manual mode | loops closed on the manual band and code, lock declared, manual and table writes in lock without effect |
+| manual mode | loops closed on the manual band and code with `acq` high, lock declared, manual and table writes in lock without effect on `band`, `pcode`, `lock` and `acq` |
+| gear in acquisition | `acq` high eight cycles into an acquisition, 0 1 ns after reset is asserted there, and in a second acquisition cleared with `hold` within 4 divided cycles of a 2 us reference stop, low after the reference returns, relock with automatic restart |
 | count on the falling edge | locked divided edge on the falling reference edge with the random synchroniser: 1000 locked cycles without a loss of lock, at least two of the counts 63, 64 and 65 seen |
-| registers | every illegal write refused and without effect, legal writes read back, reset values |
+| registers | every illegal write refused and without effect on the registers and the outputs, legal writes read back, reset values |
 
-`signoff sim signoff/andsam.toml logic` of 2026-12-22, started 15:09 UTC, printed `failures = 0` and
-`unknown_outputs = 0` in 23 s of CPU. Every cold start locked 11.45 us after reset (bands 11 and 7 at tt, 15 and 13
-at ss, 3 and 0 at ff for N = 25 and 20), because the model settles inside the first lock window and lock follows
-the second. With the lock window at 160 every corner locked 16.25 us after reset, and the time-out case locked in
-the neighbouring band 15.62 us after the loops first closed. The planted fault `logic_n_change_no_restart` drops
-the restart on a change of N. Applied to a copy of the project and run the same way at 15:09 UTC the same day, it
-failed 5 checks of the change-of-N case.
+`signoff sim signoff/andsam.toml logic` of 2026-12-23, started 21:52 UTC, printed `failures = 0` and
+`unknown_outputs = 0` in 33 s of CPU. Every cold start locked 11.45 us after reset (bands 11 and 8 at tt, 15 and 13
+at ss, 4 and 0 at ff for N = 25 and 20), because the model settles inside the first lock window and lock follows the
+second. With the lock window at 160 every corner locked 16.25 us after reset, and the time-out case locked in the
+neighbouring band 15.62 us after the loops first closed. The bench reads these times on the rising edge after `lock`
+rises. The planted fault `logic_n_change_no_restart` drops the restart on a change of N. Applied to a copy of the
+project and run with `python3 -m tb.run` at 21:49 UTC the same day, it failed 6 checks of the change-of-N case, one
+of them `acq` high after the change. Four variants of the `acq` logic, each on a copy run the same way at 21:43 UTC,
+failed too: `acq` taken straight from the sequencer on the rising edge (64 checks), `lock` left on the rising edge
+(61), `acq` without the closed-state term, which pulses it on a restart from lock (6), and `acq` without the
+watchdog's gating (3, all in the gear-in-acquisition case).
 
-The reset test (`tb/reset_test.sv`, plain Icarus) holds `ref_clk` and `div` low with reset asserted and checks
-every output bit for X or Z, then releases reset and checks again with both clocks running for about ten
-reference cycles and one register read. `make logic-synth` reads the RTL with Yosys's `read_slang`, synthesises
-it and fails on a latch. The flow bench (`signoff sim signoff/andsam.toml flow`, started 2026-12-22 at 15:07 UTC
-on this RTL) gave a setup slack of 0.65 ns at the slow library, a hold slack of 0.11 ns at the fast library and no
-violation.
+The reset test (`tb/reset_test.sv`, plain Icarus) holds `ref_clk` and `div` low with reset asserted and checks every
+output bit for X or Z, then releases reset and checks again with both clocks running for about ten reference cycles
+and one register read. `make logic-synth` reads the RTL with Yosys's `read_slang`, synthesises it and fails on a
+latch. The flow bench (`signoff sim signoff/andsam.toml flow`, started 2026-12-23 at 21:45 UTC on this RTL) gave a
+setup slack of 0.35 ns at the slow library, a hold slack of 0.10 ns at the fast library and no violation. Its worst
+setup path runs in the half cycle from the falling-edge synchroniser of the divided count to the pump-code register.
+OpenSTA on that run's final database and parasitics, with the same constraints and the slow library, gave `acq` and
+`lock` 4.42 ns of setup slack from their falling-edge flops and 2.78 ns inside the 10 ns bound from the watchdog.
