@@ -287,17 +287,21 @@ def main(arguments=None, environment=None):
     parser.add_argument("--modulus", type=int, choices=(20, 25), default=25)
     parser.add_argument("--lagging", action="store_true", help="start with the reference lagging")
     parser.add_argument("--no-step", dest="step", action="store_false", help="no 10 ps step and no comparison")
+    parser.add_argument("--start-error-ns", type=float, metavar="NS",
+                        help="the first start's divided-minus-reference phase, in place of the outer zone and 0.3 ns "
+                             "beyond it (a positive phase has the reference leading)")
     parser.add_argument("--lagging-beside", metavar="CORNER", action="append", default=[],
                         help="at this corner the lagging start at N = 20 runs beside, without the step, in its own "
                              "folder, and its figures are printed with the prefix lagging_")
     options = parser.parse_args(arguments)
     environment = os.environ if environment is None else environment
     bench = Bench(environment)
-    starts = [(bench, options.modulus, options.lagging, options.step, "")]
+    start_error = None if options.start_error_ns is None else options.start_error_ns * 1e-9
+    starts = [(bench, options.modulus, options.lagging, options.step, "", start_error)]
     if bench.corner in options.lagging_beside:
         folder = bench.folder / "lagging"
         folder.mkdir(exist_ok=True)
-        starts.append((Bench({**environment, "SIGNOFF_DIR": str(folder)}), 20, True, False, "lagging_"))
+        starts.append((Bench({**environment, "SIGNOFF_DIR": str(folder)}), 20, True, False, "lagging_", None))
 
     # the detector, the helper's charges and the dead zones do not depend on N or on the side of the start, so
     # both starts take them from one set of runs in the first start's folder
@@ -310,7 +314,7 @@ def main(arguments=None, environment=None):
     # the two starts are independent runs, so they go side by side; the second's failure leaves its figures
     # unprinted, so that its rows fail and the first's are still judged
     with ThreadPoolExecutor(len(starts)) as pool:
-        running = [pool.submit(whole_loop, *start, shared) for start in starts]
+        running = [pool.submit(whole_loop, *start[:5], shared, start_error=start[5]) for start in starts]
         results = [running[0].result()]
         for each in running[1:]:
             try:
@@ -326,7 +330,7 @@ def main(arguments=None, environment=None):
             print("behavioural twins: " + ", ".join(path.stem for path in each.twins))
 
 
-def whole_loop(bench, modulus, lagging, step, prefix, shared):
+def whole_loop(bench, modulus, lagging, step, prefix, shared, start_error=None):
     """One start of the whole loop with the block measurements that it needs; shared holds the futures of the
     detector, helper charge and dead-zone runs that every start uses. Returns the prefix, the report's lines and
     the figures."""
@@ -374,7 +378,10 @@ def whole_loop(bench, modulus, lagging, step, prefix, shared):
     # the lagging start at tt in 125 cycles, where the transistors still drift 1.5 ps a microsecond
     plant = model.plant(measured, band_ring, filter, band, modulus, code, sampler_phase, pumps=measured["pumps"])
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
-    start_error = side * (outer + BEYOND_OUTER)
+    if start_error is None:
+        start_error = side * (outer + BEYOND_OUTER)
+    else:
+        lines.append(f"start: {start_error * 1e9:+.3f} ns, given")
 
     # the model's own run of the same start, for the run's length and the step
     free = cycles.simulate(plant, MAX_CYCLES + MARGIN_CYCLES + STEP_CYCLES, vtune, phase=-start_error / ring_period)
