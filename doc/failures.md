@@ -465,6 +465,30 @@ about 5.2 ns, so at ss it had not ended by 12 ns, and the model bench at ss stop
 the clean-clone CI of 2026-12-23, 16:06 UTC, with seven of its rows unread. The run lasts 20 ns now; run alone on
 that CI's ss netlist it read a 5.19 ns pulse.
 
+## Hand-off budget
+
+**The helper's gain came from the wrong pulses.** The model's small-signal helper loop takes its current as the
+slope of charge against width on the hand-off's short pulses, selected between 60 and 300 ps within 1 %. The
+helper bench records the width at the helper's own input, where the 300 ps pulse arrives as 307 to 310 ps and the
+60 ps pulse as 51.5 ps at ss, so the fit took 60 to 150 ps at tt and ff and only 100 and 150 ps at ss, and read
+111 to 120 uA for three units. The least pulse also loses charge at the drivers. The fit now takes the 100 to
+300 ps pulses with a tenth of tolerance, as the helper bench's current rows do, and reads 89.5 to 103.3 uA. The
+helper's phase margin fell from 54.4 to 51.3 degrees at ff, still above 45 (model bench data of 2026-12-23,
+20:30 UTC, recomputed).
+
+**The budget read kindly on both sides.** Its residual came only from starts beyond the outer zone at the target,
+and its capture from CP1's zero with the helper off. Cold starts across the control window leave up to 6,170 ppm
+at ss, N = 20, against 2,572 ppm from the old starts, and a capture from the inner zone's edges with the helper
+enabled reads 14 to 21 % less. The budget now takes both from the hardest case (Hand-off budget, section
+Definitions), and the row reads 0.84 to 2.65 against 0.66 to 1.12 before.
+
+## Crossings
+
+**The crossing configuration held a row twice.** `corners/crossings.toml` added its own `c1_mult_nominal_min` for
+the nominal-only pump bench, and `signoff/andsam.toml`, which it includes, later gained a row of that name, so
+`signoff validate corners/crossings.toml` refused the file and `make crossings` could not start. The crossing file's
+copy is gone, and the included rows judge the pump bench there.
+
 ## sspd layout
 
 The drawing and the fixes below are in commit afa2e0f, and the block in every bench and the whole loop is on the

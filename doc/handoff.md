@@ -56,6 +56,18 @@ zero with the helper off, read 0.66 to 1.12 on the same measurements. Both chang
 up to 6,170 ppm at ss and N = 20, where the helper's last approach is fast, and a capture from the inner zone's
 edges with the helper watching the outer zone reads 14 to 21 % less.
 
+## The whole loop from the hardest start
+
+`make hardest` runs the whole transistor loop at ss from the start that the budget finds hardest among those beyond
+the outer zone (N = 25, band 15, the reference lagging by 3.47 ns, `corners/hardest.toml`, without the step). Its run
+of 2026-12-23, 21:31 UTC (`signoff sim corners/hardest.toml loop_hardest --corner ss --samples 0 -j 1`, 1,024
+CPU-seconds of transient) hands off after 9 helper pulses in 0.20 us, with the divided phase at -0.50 ns. The
+sub-sampling loop then does not hold the first lock point: the phase creeps on at 10 to 40 ps a cycle, slides one
+ring period in about 40 cycles, and settles at +1.20 ns, inside the outer zone (2.53 ns), so the helper stays
+silent and lock holds (0.44 ppm, 0 helper pulses in the locked window, -0.47 ps/us of drift over the window that
+the model's settling places at cycles 150 to 190). The start was captured by the budget's own definition, but
+only after a slip of one ring period, which the outer zone's width absorbed. A share above 1 predicts such a slip.
+
 ## The acquisition gear, sized on the model
 
 The plan's answer is an acquisition gear: R1 raised while `acq` is high (the loops closed, lock not declared) and
