@@ -28,10 +28,10 @@ Results
 -------
 
 The datasheet (`doc/datasheet.md`) gives every row of the specification and the project's own rows with its limit,
-its figure at tt, ss and ff, its margin and its view, from one run: the clean-clone `.ci/run` of commit 1f024cf
-(2026-12-23, started 17:44 UTC), whose console output and report values are kept in `doc/runs/ci-2026-12-23-1744*`.
+its figure at tt, ss and ff, its margin and its view, from one run: the clean-clone `.ci/run` of commit da4168f
+(2026-12-23, started 22:03 UTC), whose console output and report values are kept in `doc/runs/ci-2026-12-23-2203*`.
 Every bench of that run that holds the sampling detector simulates its drawn, extracted netlist (section The drawn
-sampling detector). It took 6,243 s, 104 minutes, and its verdicts are SIGNOFF OPEN for `signoff/andsam.toml`, every
+sampling detector). It took 2,644 s, 44 minutes, and its verdicts are SIGNOFF OPEN for `signoff/andsam.toml`, every
 failing item pending and the three planted faults caught, and SIGNOFF PASS for `signoff/sspd.toml`. Its main figures, each with its view (extracted sspd: transistors,
 the drawn detector's reduced extracted netlist and the other blocks' schematics with junction areas and the plan's
 estimated wire loads; schematic: a block bench without the detector; model: the phase-domain model on block
@@ -51,8 +51,9 @@ measurements of the same run; logic: the routed control logic):
 | search margin | model | 12.8 to 13.4 | 12.7 to 13.0 | 7.9 to 14.5 | at least 4 | % |
 | C1 multiplication, mean - 3 sigma to mean + 3 sigma | extracted sspd | 2.84 to 3.22 | 2.63 to 3.44 over 19 samples, not judged (sample 13 has no lock point) | 2.81 to 3.24 | 2.55 to 3.45 | |
 | output duty cycle, mean - 3 sigma to mean + 3 sigma | schematic | 48.5 to 52.1 | 47.9 to 53.0 | 47.6 to 51.0 | 45 to 55 | % |
-| logic's routed setup and hold slack, 5 % derate | logic | 0.56, 0.10 | | | at least 0 | ns |
-| hand-off share, what the helper leaves over what the sub-sampling loop captures | model | 0.72 to 0.77 | 0.94 to 1.12 | 0.66 to 0.68 | at most 0.5 (own, pending) | |
+| logic's routed setup and hold slack, 5 % derate | logic | 0.35, 0.10 | | | at least 0 | ns |
+| hand-off share, what the helper leaves from its hardest start over what the loops capture | model | 0.84 to 0.88 | 1.43 to 2.65 | 1.31 to 1.35 | at most 0.5 (own, pending) | |
+| helper current, three units up and down | schematic | 94.4, 95.0 | 103.3, 98.0 | 89.5, 96.3 | 79 to 111 (own) | uA |
 
 The multiplication's mean and 3 sigma are computed from the 20 pump runs' own printed figures at each corner,
 because signoff judges no corner of the row once one sample gives no value.
@@ -131,29 +132,29 @@ the ISF). The drawn block's layout is `doc/sspd_layout.png`.
 
 ### CI time
 
-The clean-clone CI of commit 1f024cf (2026-12-23, started 17:44 UTC, `doc/runs/ci-2026-12-23-1744*`) took 6,243 s,
-104 minutes, on this machine's eight cores with the drawn block in every bench and `signoff/sspd.toml` beside
-`signoff/andsam.toml`: spec group 5,565 s, faults group 587 s. signoff starts benches in the order of the
-specification's rows, so the loop benches began 33 minutes in, after the pump and duty benches' mismatch runs. Their
-transients began about 48 minutes in, after block measurements that the loop and model benches now share (Attempts,
-ci_time, attempt 4), took 2,559 to 2,785 CPU-seconds each, and the last ended 94 minutes in. `ci_time` stays on the
-pending list. Bench times of that run, from the file times of its run folders (`report.json` gives each check's time,
-not each bench's):
+The clean-clone CI of commit da4168f (2026-12-23, started 22:03 UTC, `doc/runs/ci-2026-12-23-2203*`) took 2,644 s,
+44 minutes, on this machine's eight cores with the drawn block in every bench and `signoff/sspd.toml` beside
+`signoff/andsam.toml`: spec group 2,314 s, faults group 267 s. The loop benches began 13 minutes in, after the pump
+and duty benches' mismatch runs that come first in the specification's row order, and their transients took 1,071
+to 1,158 CPU-seconds each. The same kind of CI, commit 1f024cf, took 104 minutes on another machine of the same kind
+five hours earlier, where each transient took 2,559 to 2,785 CPU-seconds (`doc/runs/ci-2026-12-23-1744*`), so
+`ci_time` stays on the pending list until CI holds 45 minutes on both. Bench times of the 22:03 UTC run, from the
+file times of its run folders (`report.json` gives each check's time, not each bench's):
 
 | bench | time-out (min) | wall time (min) |
 |---|---|---|
-| `ring` | 30 | 4.9 to 5.3 at the three corners |
-| `divider` | 30 | 5.2 to 5.9 |
-| `pumps`, each sample | 30 | 1.9 to 4.2 over all 63 runs |
-| `helper` | 30 | 3.6 to 4.0 |
-| `duty`, each sample | 30 | 0.4 to 2.2 over all 60 runs |
-| `deadzone` | 30 | 0.7 to 2.7 |
-| `filter_hold`, `vmid_step` | 30 | 0.2 to 0.5 |
-| `model` | 90 | 38.0 to 39.2 (its own runs go behind the loop benches') |
-| `loop`, with the lagging start beside it at tt | 160 | 58.1 to 61.3 |
-| `logic` | 30 | 3.9 |
-| `flow` | 90 | 33.2 |
-| `signoff/sspd.toml`, whole | | spec group 693 s, DRC, LVS and extraction 35 s |
+| `ring` | 30 | 2.2 to 2.7 at the three corners |
+| `divider` | 30 | 2.3 to 2.5 |
+| `pumps`, each sample | 30 | 0.8 to 1.7 over all 63 runs |
+| `helper` | 30 | 1.7 to 1.8 |
+| `duty`, each sample | 30 | 0.2 to 1.0 over all 60 runs |
+| `deadzone` | 30 | 0.3 to 1.0 |
+| `filter_hold`, `vmid_step` | 30 | 0.1 to 0.2 |
+| `model` | 90 | 17.4 to 18.1 |
+| `loop`, with the lagging start beside it at tt | 160 | 23.9 to 25.1 |
+| `logic` | 30 | 2.4 |
+| `flow` | 90 | 15.2 |
+| `signoff/sspd.toml`, whole | | spec group 280 s, DRC, LVS and extraction 20 s |
 
 Running it
 ----------

@@ -39,6 +39,7 @@ The logic's APB3 port is described in the control logic reference (Control logic
 | `div` | out | analog | divided clock, to the logic's counter and watchdog |
 | `hlp_act` | out | analog | high in the reference cycle after one in which the helper pumped |
 | `lock` | out | logic | lock declared |
+| `acq` | out | logic | acquisition gear, high while the loops are closed and lock is not declared, not yet taken by the analog blocks |
 | `vdd`, `vss` | supply | both | 1.8 V and ground |
 
 ## Operation
@@ -86,7 +87,7 @@ unit, negative where the row is missed. A stretch row gates nothing. Rows with m
 and mean + 3 sigma of 20 samples. Rows from `tt` alone (the lagging start and the typical lock) are the project's
 own or the specification's typical rows.
 
-Every figure in this table is from the clean-clone CI of commit 1f024cf (2026-12-23, started 17:44 UTC, doc/runs/ci-2026-12-23-1744.log).
+Every figure in this table is from the clean-clone CI of commit da4168f (2026-12-23, started 22:03 UTC, doc/runs/ci-2026-12-23-2203.log).
 
 | row | limit | unit | tt | ss | ff | margin | view | status |
 |---|---|---|---|---|---|---|---|---|
@@ -105,21 +106,21 @@ Every figure in this table is from the clean-clone CI of commit 1f024cf (2026-12
 | spur: reference spur at 40 MHz offset, extracted sampling block (locked loop, transistors) | at most -32 | dBc |  | -48.03 |  | 16.03 at ss | transistors, sspd extracted, the rest schematic | met |
 | spur_stretch: reference spur, stretch goal | at most -35 | dBc |  | -48.03 |  | 13.03 at ss | transistors, sspd extracted, the rest schematic | stretch, met |
 | power: supply power, locked at 1.0 GHz, output into 200 fF (whole loop, transistors) | at most 14 | mW | 5.761 |  |  | 8.239 at tt | transistors, sspd extracted, the rest schematic | met |
-| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 2753 | 2785 | 2559 | -985.3 at ss | transistors, sspd extracted, the rest schematic | stretch, missed |
+| loop_cpu: CPU time of the whole transistor loop run; over 30 minutes the two-run substitute serves at that corner | at most 1800 | s | 1104 | 1158 | 1071 | 642.4 at ss | transistors, sspd extracted, the rest schematic | stretch, met |
 | jitter: integrated random jitter, 10 kHz to 20 MHz (model from .noise and the impulse sensitivity function) | at most 15 | ps | 2.002 to 2.101 | 2.932 to 3.175 | 1.473 to 1.526 | 11.83 at ss | model | met |
 | jitter_stretch: integrated random jitter, stretch goal | at most 12 | ps | 2.002 to 2.101 | 2.932 to 3.175 | 1.473 to 1.526 | 8.825 at ss | model | stretch, met |
 | ss_bandwidth: sub-sampling loop bandwidth, every band (model) | 1 to 4 | MHz | 1.594 to 2.556 | 1.343 to 1.867 | 1.951 to 2.895 | 0.3428 at ss | model | met |
 | ss_phase_margin: sub-sampling loop phase margin, every band (model) | at least 45 | deg | 57.84 to 68.09 | 61.63 to 70.15 | 55.61 to 65.5 | 10.61 at ff | model | met |
-| helper_phase_margin: helper loop phase margin, every band, N = 20 and 25 (model) | at least 45 | deg | 61.33 to 63.99 | 65.48 to 66.33 | 54.38 to 59.62 | 9.38 at ff | model | met |
+| helper_phase_margin: helper loop phase margin, every band, N = 20 and 25 (model) | at least 45 | deg | 58.6 to 63.45 | 64.57 to 66.35 | 51.28 to 57.02 | 6.28 at ff | model | met |
 | lock_time: cold-start lock, band search included, N = 20 and 25 (model) | at most 20 | us | 13 | 13 to 14.6 | 11.4 to 13 | 5.4 at ss | model | met |
 | handoff_sweep: start phases, of 16 offsets over one ring period from either side for N = 20 and 25, where the helper still pumps after hand-off or lock is not declared (model) | at most 0 |  | 0 | 0 | 0 | 0 at ff | model | met |
 | search_margin: margin of N x fref inside the band that the search picks, lowest over 64 ring-frequency offsets spanning one band step, N = 20 and 25 (model with measured hold settling and count quantisation) | at least 4 | % | 12.82 to 13.42 | 12.74 to 12.97 | 7.922 to 14.54 | 3.922 at ff | model | met |
 | logic_bench: failed checks in the logic's self-checking bench, loops closed around the loop model (cocotb on Icarus) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
 | logic_reset: outputs still unknown after reset (Icarus reset test) | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.5589 |  |  | 0.5589 at tt | logic | met |
-| flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1039 |  |  | 0.1039 at tt | logic | met |
+| flow_setup: worst setup slack of the routed logic at the slow library corner, 5 % derate | at least 0 | ns | 0.3541 |  |  | 0.3541 at tt | logic | met |
+| flow_hold: worst hold slack of the routed logic at the fast library corner, 5 % derate | at least 0 | ns | 0.1037 |  |  | 0.1037 at tt | logic | met |
 | flow_violations: violations of the routed logic: router DRC markers, antenna violations and the kit's KLayout DRC markers | at most 0 |  | 0 |  |  | 0 at tt | logic | met |
-| handoff_share: frequency error that the helper leaves at its first hand-off, as a share of the largest that the sub-sampling loop captures alone without a slip, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 0.7222 to 0.7711 | 0.9373 to 1.125 | 0.6625 to 0.6786 | -0.6247 at ss | model | missed, pending |
+| handoff_share: frequency error that the helper leaves at its hand-off from the hardest start (cold starts across the window, starts beyond the outer zone, eight delays), as a share of the least that the loops capture with the helper enabled from the inner zone, band that the search picks, N = 20 and 25 (model) | at most 0.5 |  | 0.8378 to 0.875 | 1.431 to 2.655 | 1.309 to 1.349 | -2.155 at ss | model | missed, pending |
 | ss_bandwidth_typical: sub-sampling loop bandwidth at every lock point, typical corner alone, so that the filter fault reruns one model run (model) | 1 to 4 | MHz | 1.594 to 2.556 |  |  | 0.5936 at tt | model | met |
 | inner_zone_max: inner dead zone of the helper's PFD, larger of up and dn (dead-zone bench) | at most 0.6 | ns | 0.4688 | 0.5231 | 0.4297 | 0.07688 at ss | transistors, schematic | met |
 | inner_zone_min: inner dead zone of the helper's PFD, smaller of up and dn (dead-zone bench) | at least 0.3 | ns | 0.4688 | 0.5156 | 0.4222 | 0.1222 at ff | transistors, schematic | met |
@@ -142,12 +143,15 @@ Every figure in this table is from the clean-clone CI of commit 1f024cf (2026-12
 | c1_mult_nominal_max: C1 multiplication, highest over the control window and pump codes, nominal sample alone, beside the mismatch rows (pump-pair bench) | at most 3.45 |  | 3.08 | 3.084 | 3.099 | 0.3512 at ff | transistors, sspd extracted, the rest schematic | met |
 | helper_mult_short_min: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, lowest (helper bench) | at least 2.55 |  | 2.918 | 2.833 | 2.952 | 0.2833 at ss | transistors, schematic | met |
 | helper_mult_short_max: multiplication of C1 seen by the helper, charge into vctrl over net charge into C1, on 150 and 300 ps pulses up and dn at mid-window, highest (helper bench) | at most 3.45 |  | 3.026 | 3.029 | 3.056 | 0.3942 at ff | transistors, schematic | met |
+| helper_current_up: current of hp1's three up units into vctrl at mid-window, slope of charge against input width over the 100 to 300 ps pulses (helper bench) | 79 to 111 | uA | 94.38 | 103.3 | 89.49 | 7.749 at ss | transistors, schematic | met |
+| helper_current_dn: current of hp1's three down units out of vctrl at mid-window, slope of charge against input width over the 100 to 300 ps pulses (helper bench) | 79 to 111 | uA | 95.04 | 98.02 | 96.29 | 12.98 at ss | transistors, schematic | met |
 
 The rows that are missed stand in `signoff/pending` with their causes. The phase drift is missed at ss and ff and
 on the lagging start: the locked window ends 12 cycles after the model's settling, where the transistor loop is
-still settling (Attempts, phase_drift). The hand-off share is missed at every corner: with the helper's near units
-its first hand-off leaves half the frequency error it left before, still more than half of what the sub-sampling
-loop captures alone, and at ss about as much or more (Hand-off budget). The multiplication's mean and 3 sigma at
+still settling (Attempts, phase_drift). The hand-off share is missed at every corner. Its budget is taken from the
+hardest start, cold starts across the control window included, and from a capture with the helper enabled, and
+there the helper leaves 0.8 to 2.7 times what the loops capture. The acquisition gear of the plan (R1 raised and
+the helper at 2/3 while `acq` is high) is sized on the model but not built in the circuit yet (Hand-off budget). The multiplication's mean and 3 sigma at
 ss can't be judged, because one mismatch sample of the drawn detector has no CP1 zero over a ring period (Attempts,
 c1_mult at ss). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
 block's: every bench of the run simulates its reduced extracted netlist (Sampling detector layout). The ring's
@@ -169,7 +173,7 @@ and band-switched ring. The table gives what changed and the simulation of this 
 | reference | 40 MHz | 40 MHz | kept: the helper's dead zones (0.4 to 2.5 ns) and the sampling detector's 4 ns pump pulse are sized for its 25 ns period | rows `ss_bandwidth`, `ss_phase_margin`, `outer_zone_max` |
 | bands | eight switched levels and a capacitor array | 16 bands from a binary bank of MIM capacitors on each stage, searched by the logic | 16 bands keep 0.8 and 1.0 GHz inside a band with at least 9.8 % of margin over the three corners (no eight-band bank was simulated) | rows `band_margin` (at least 4 %) and `search_margin` |
 | pump currents | CP1 30 to 120 uA, CP2 20 to 80 uA (90 and 60 uA in the results) | CP1 three and CP2 two units of 5.3 to 14.6 uA each, set by a 3-bit code a band | the sub-sampling detector's gain scales with the ring's tap slope, so the code keeps the loop gain even across bands, and the same 3 to 2 ratio keeps the multiplication near 3 | rows `c1_mult_min` and `c1_mult_max` over every code, and the model's `ss_bandwidth` at every band |
-| helper pump | at least 30 uA | three 30 uA units, up and down, with its own CP2 copy and one more CP2 unit inside the outer zone | the helper loop keeps its phase margin over the 16 bands' gains, and the near unit halves what its last approach leaves on C1 | rows `helper_phase_margin`, `helper_charge`, `handoff_share` |
+| helper pump | at least 30 uA | three units up and three down, 94 and 95 uA a side at tt and 89 to 103 uA at ss and ff (31.5 and 31.7 uA a unit), with its own CP2 copy and one more CP2 unit inside the outer zone | the helper loop keeps its phase margin over the 16 bands' gains, and the near unit halves what its last approach leaves on C1 | rows `helper_phase_margin`, `helper_charge`, `handoff_share`, `helper_current_up`, `helper_current_dn` |
 | filter | third order, values not stated | R1 3.3 kohm, C1 36 pF (108 pF multiplied), C2 1.35 pF, R3 1.1 kohm, C3 0.2 pF with about 0.3 pF of ring input | bandwidth of 1.4 to 2.9 MHz and a phase margin of at least 56.9 degrees over bands and corners | rows `ss_bandwidth`, `ss_phase_margin`, `jitter` |
 | ring | three stages of variable-resistor delay cells with tuning switches and cross-coupled nmos | three current-starved stages, low-Vt nfets in the switching pair and the tuned foot | the 0.6 V window about `vmid` starts near the low-Vt threshold, so the slowest corner still reaches 1.0 GHz inside it (no standard-Vt ring was simulated for comparison) | rows `band_margin` and `divider_margin` at ss |
 | lock detection | not described | the logic counts divided edges over two windows | lock must be a digital fact for the link | rows `logic_bench` and `lock_time` |

@@ -40,3 +40,10 @@ too short for the drawn block (Design failures, sections Noise model and sspd la
 and the make line after it shows the stop. The whole loop's transient, 2,444 to 2,737 CPU-seconds there for 3.3 to
 4.4 simulated microseconds, is now the longest part: at this machine's speed no order of the other benches brings a
 clean-clone CI near 45 minutes while each whole loop runs that long on one thread.
+
+The clean-clone CI of commit da4168f (2026-12-23, started 22:03 UTC, `doc/runs/ci-2026-12-23-2203*`) ran the work of
+attempt 4 with the corrected hand-off budget, the helper's current rows and the logic's `acq` added. It took 2,644 s,
+44 minutes, green: the loop benches began 13 minutes in, each whole loop's transient took 1,071 to 1,158
+CPU-seconds, the spec group 2,314 s and the faults 267 s. That is 2.4 times faster than attempt 4's run on the
+machine of five hours earlier, the same ratio as its transients' CPU time, so the difference is the machine's speed,
+not the work. The row stays pending until a CI holds 45 minutes on the slower machines of this kind too.
