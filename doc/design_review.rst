@@ -332,8 +332,9 @@ entry of ``signoff/pending`` that stands until its part is built.
        (finding 33).
      - An unstable or ringing acquisition.
      - The gear is capped by 45 degrees at every corner and lock point and by fref/10, and the helper's residual
-       is cut too. On the model R1 times 1.5 keeps 48.2 degrees at worst but passes fref/10 at ff (4.23 MHz).
-     - ``make gear-study`` (2026-12-23, 21:40 UTC); rows on the acquisition margin and the gear's step wait for
+       is cut too. On the model R1 times 1.5 keeps 48.2 degrees at worst but passes fref/10 at ff (4.23 MHz),
+       and its fall at lock moves the phase 10.5 ps at ss (7.2 ps at 1.35 times).
+     - ``make gear-study`` (2026-12-23, 22:57 UTC); rows on the acquisition margin and the gear's step wait for
        the gear (pending ``acquisition_gear``).
    * - 36
      - With R1 raised the helper's step Ih·R1 grows to 0.45 to 0.56 V and runs HP1 out of compliance near the top

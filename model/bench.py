@@ -24,7 +24,7 @@ SWEEP_DELAYS = 8
 NICENESS = 10
 
 
-def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start):
+def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start, gear=None):
     """A start beyond the outer zone, a fraction of a ring period further out, from one side.
 
     side +1 starts with the reference leading (up pulses), -1 lagging. delay places the tap's lock points
@@ -35,7 +35,7 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
     period = 1 / float(ring.frequency(band, vtune))
     outer = zones["outer_up"] if side > 0 else zones["outer_dn"]
     error = side * (outer + start * period)
-    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay), cycles.TIMEOUT, vtune,
+    trace = cycles.simulate(plant(measured, ring, filter, band, modulus, code, delay, gear=gear), cycles.TIMEOUT, vtune,
                             phase=-error / period)
     errors = trace.phase_error(TREF)
     final = errors[-20:]

@@ -96,11 +96,11 @@ def build_helper(charges, zones):
                          {side: charges["near"][side] for side in sides})
 
 
-def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0, pumps=None):
+def plant(measured, ring, filter, band, modulus, code, sampler_phase=0.0, pumps=None, gear=None):
     """The cycle model at one lock point, with the pump data of its N unless pumps names other data."""
     pumps = pumps_for(measured, modulus) if pumps is None else pumps
     return cycles.Plant(filter, ring, band, modulus, TREF, build_pump(pumps, code),
-                        build_helper(measured["helper"], measured["zones"]), sampler_phase)
+                        build_helper(measured["helper"], measured["zones"]), sampler_phase, gear)
 
 
 def searched_bands(ring):
@@ -126,7 +126,7 @@ def band_step(trace, other_up, lock_window=64):
     return 1 if other_up else -1
 
 
-def lock_time(measured, ring, filter, band, modulus, codes, vtune, other_up):
+def lock_time(measured, ring, filter, band, modulus, codes, vtune, other_up, gear=None):
     """Cold start: bias start, the search's 288 cycles, then acquisition from vtune until lock is declared.
 
     A time-out asserts hold and steps the band once, and acquisition starts again from vmid after the held
@@ -136,7 +136,8 @@ def lock_time(measured, ring, filter, band, modulus, codes, vtune, other_up):
     elapsed = BIAS_START + search.total_cycles() * TREF
     timeouts = []
     while True:
-        trace = cycles.simulate(plant(measured, ring, filter, band, modulus, codes[band]), cycles.TIMEOUT, vtune)
+        trace = cycles.simulate(plant(measured, ring, filter, band, modulus, codes[band], gear=gear), cycles.TIMEOUT,
+                                vtune)
         if trace.locked_at >= 0:
             return elapsed + (trace.locked_at + 1) * TREF, True, timeouts
         elapsed += cycles.TIMEOUT * TREF

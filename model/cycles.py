@@ -104,6 +104,14 @@ class Helper:
 
 
 @dataclass
+class Gear:
+    """The acquisition gear while acq is high: the loop filter with R1 raised, and the helper's charge scaled."""
+
+    filter: Filter
+    helper_scale: float = 1.0
+
+
+@dataclass
 class Plant:
     filter: Filter
     ring: object  # model.ring.RingTable
@@ -113,20 +121,22 @@ class Plant:
     pump: Pump
     helper: Helper
     sampler_phase: float = 0.0  # where the tap's lock points sit against the PFD's zero, in ring cycles
+    gear: Gear = None  # None where the loop has no acquisition gear
     _cache: dict = field(default_factory=dict, repr=False)
 
-    def matrices(self, steps):
-        """Propagation and its time integral over a number of grid steps."""
-        if steps not in self._cache:
-            capacitance = np.diag([self.filter.c2, self.filter.c1, self.filter.c3])
-            conductance = self.filter.admittance(0.0)[0].real
+    def matrices(self, steps, geared=False):
+        """Propagation and its time integral over a number of grid steps, in the acquisition gear or not."""
+        filter = self.gear.filter if geared else self.filter
+        if (steps, geared) not in self._cache:
+            capacitance = np.diag([filter.c2, filter.c1, filter.c3])
+            conductance = filter.admittance(0.0)[0].real
             system = -np.linalg.solve(capacitance, conductance)
             augmented = np.zeros((6, 6))
             augmented[:3, :3] = system
             augmented[:3, 3:] = np.eye(3)
             full = expm(augmented * steps * GRID)
-            self._cache[steps] = (full[:3, :3], full[:3, 3:])
-        return self._cache[steps]
+            self._cache[(steps, geared)] = (full[:3, :3], full[:3, 3:])
+        return self._cache[(steps, geared)]
 
     def inject(self, voltages, into_vctrl, out_of_x):
         voltages[VCTRL] += into_vctrl / self.filter.c2
@@ -195,6 +205,7 @@ class Trace:
     lost_at: int = -1  # cycle at which the logic drops lock again
     timed_out_at: int = -1  # cycle of the acquisition time-out, with no lock declared
     windows: list = field(default_factory=list)  # (cycle, divided count) at each lock window's end
+    acq_fell_at: float = -1.0  # time at which the acquisition gear fell, or -1
 
     def phase_error(self, tref):
         """Divided minus reference at each reference edge, from the nearest divided edge within half a cycle."""
@@ -219,7 +230,8 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
     voltages = np.full(3, float(vtune))
     early = plant.tref / 2
     start_frequency = float(plant.ring.frequency(plant.band, vtune))
-    state = {"time": -early, "theta": float(phase) - start_frequency * early, "inner": active, "activity": False}
+    state = {"time": -early, "theta": float(phase) - start_frequency * early, "inner": active, "activity": False,
+             "acq": plant.gear is not None, "switch": np.inf}
     next_div = [(np.floor(state["theta"] / plant.modulus) + 1) * plant.modulus]
     trace = Trace()
     raw = {"up": None, "dn": None}  # start of a raw PFD pulse that is still high
@@ -254,6 +266,8 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         state["activity"] = True
         width += EDGE_PULSE
         q1, q2 = plant.helper.charge(side, width, zone[side])
+        if state["acq"]:
+            q1, q2 = q1 * plant.gear.helper_scale, q2 * plant.gear.helper_scale
         step = q1 - delivered[side][0], q2 - delivered[side][1]
         if step[0] <= 0:
             return
@@ -281,17 +295,18 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         while True:
             pending.sort()
             stop = min(until, pending[0][0]) if pending else until
+            stop = min(stop, state["switch"])
             steps = int(round((stop - state["time"]) / GRID))
             if steps > 0:
                 begin = voltages[VTUNE]
                 slope = plant.ring.gain(plant.band, begin)
                 rate0 = frequency(begin)
-                propagate, integral = plant.matrices(steps)
+                propagate, integral = plant.matrices(steps, state["acq"])
                 rate = rate0 + slope * ((integral @ voltages)[VTUNE] / (steps * GRID) - begin)
                 if state["theta"] + rate * steps * GRID >= next_div[0]:
                     crossing = (next_div[0] - state["theta"]) / rate
                     steps = max(1, int(np.ceil(crossing / GRID - 1e-9)))
-                    propagate, integral = plant.matrices(steps)
+                    propagate, integral = plant.matrices(steps, state["acq"])
                     rate = rate0 + slope * ((integral @ voltages)[VTUNE] / (steps * GRID) - begin)
                 span = steps * GRID
                 theta_before, time_before = state["theta"], state["time"]
@@ -301,6 +316,11 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
                 while state["theta"] >= next_div[0]:
                     divided_edge(time_before + (next_div[0] - theta_before) / rate)
                     next_div[0] += plant.modulus
+            if state["switch"] <= state["time"] + GRID / 2:
+                # the gear falls with lock, on the falling reference edge
+                state["acq"], state["switch"] = False, np.inf
+                trace.acq_fell_at = state["time"]
+                continue
             if pending and pending[0][0] <= state["time"] + GRID / 2:
                 _, into_vctrl, out_of_x = pending.pop(0)
                 plant.inject(voltages, into_vctrl, out_of_x)
@@ -349,6 +369,8 @@ def simulate(plant, cycles, vtune, phase=0.0, ref_offset=None, ss_enabled=True, 
         count = earlier_edges + bisect.bisect_right(trace.div, sampled)
         seen_active = trace.active[cycle - 2] if cycle >= 2 else active
         detector.edge(count, seen_active)
+        if state["acq"] and detector.locked_at >= 0 and not np.isfinite(state["switch"]):
+            state["switch"] = edge + plant.tref / 2
 
     # half a cycle more, so that the last reference edge has its divided edge
     advance(trace.ref[-1] + plant.tref / 2)

@@ -1,18 +1,24 @@
 """A sizing study of the acquisition gear on the model: R1 raised and the helper's pumps scaled while acq is high.
 
 python3 -m model.gear_study MODEL_RUN_FOLDER [...] prints, for each gear, the hand-off budget at the searched bands
-and the acquisition phase margins and bandwidth over every lock point. The gear is not in the circuit; this
-study sizes it.
+with the whole run in the gear, the acquisition phase margins and bandwidth over every lock point, and, with the
+gear falling at lock as the logic's acq does, the hand-off sweep's failures, the slowest cold start and the gear's
+step at lock. The gear is not in the circuit; this study sizes it.
 """
 
 import copy
 import sys
 from pathlib import Path
 
-from . import blocks, handoff_budget, measure, table
+import numpy as np
 
-GEARS = [(1.0, 1.0), (1.5, 1.0), (1.0, 2 / 3), (1.5, 2 / 3), (2.0, 0.5)]  # (R1 factor, helper current factor)
+from . import bench, blocks, cycles, handoff_budget, measure, search, table
+
+# (R1 factor, helper current factor)
+GEARS = [(1.0, 1.0), (1.5, 1.0), (1.0, 2 / 3), (1.5, 2 / 3), (1.35, 1 / 1.35), (2.0, 0.5)]
 BANDWIDTH_CAP = blocks.REFERENCE_HZ / 10
+STEP_CYCLES = 40
+BEYOND_OUTER = 0.3e-9
 
 
 def geared(measured, r1_factor, helper_factor):
@@ -41,24 +47,82 @@ def margins(measured, ring, filter, codes):
     return lowest_ss, lowest_helper, widest
 
 
+def gear_of(measured, r1_factor, helper_factor):
+    values = dict(measured["filter"], r1=measured["filter"]["r1"] * r1_factor)
+    return cycles.Gear(measure.make_filter(values, measured["ring_input"]), helper_factor)
+
+
+def sweep_failures(measured, ring, filter, codes, gear):
+    """The model bench's hand-off sweep with the gear falling at lock, failures over both N."""
+    failures = 0
+    for modulus, band, vtune in blocks.searched_bands(ring):
+        for side in (1, -1):
+            for delay in np.arange(bench.SWEEP_DELAYS) / bench.SWEEP_DELAYS:
+                for start in np.arange(bench.SWEEP_PHASES) / bench.SWEEP_PHASES:
+                    failed, _ = bench.handoff(measured, ring, filter, band, modulus, codes[band], vtune, side, delay,
+                                              start, gear=gear)
+                    failures += failed
+    return failures
+
+
+def slowest_cold_start(measured, ring, filter, codes, gear):
+    """The model bench's cold starts with the gear, slowest lock time in s (inf where one never locks)."""
+    slowest = 0.0
+    for modulus in blocks.MODULI:
+        found = [result for result in search.sweep(ring, modulus, blocks.TREF) if result["vtune"] is not None]
+        for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
+            value, locked, _ = blocks.lock_time(measured, ring.scaled(case["scale"]), filter, case["band"], modulus,
+                                                codes, ring.vmid, case["other_up"], gear=gear)
+            slowest = max(slowest, value if locked else np.inf)
+    return slowest
+
+
+def gear_step(measured, ring, filter, codes, gear):
+    """The largest change of the divided phase that the gear's fall at lock makes, against the same run whose R1
+    stays raised, over the loop bench's starts beyond the outer zone, both sides, eight delays and both N."""
+    kept = cycles.Gear(gear.filter, gear.helper_scale)
+    largest = 0.0
+    for modulus, band, vtune in blocks.searched_bands(ring):
+        period = 1 / float(ring.frequency(band, vtune))
+        for side in (1, -1):
+            error = side * (measured["zones"]["outer_up" if side > 0 else "outer_dn"] + BEYOND_OUTER)
+            for delay in np.arange(bench.SWEEP_DELAYS) / bench.SWEEP_DELAYS:
+                falls = blocks.plant(measured, ring, filter, band, modulus, codes[band], delay, gear=gear)
+                stays = blocks.plant(measured, ring, gear.filter, band, modulus, codes[band], delay, gear=kept)
+                runs = [cycles.simulate(plant, cycles.TIMEOUT, vtune, phase=-error / period) for plant in (falls, stays)]
+                if runs[0].locked_at < 0:
+                    return np.inf
+                after = slice(runs[0].locked_at, min(runs[0].locked_at + STEP_CYCLES, cycles.TIMEOUT))
+                change = runs[0].phase_error(blocks.TREF)[after] - runs[1].phase_error(blocks.TREF)[after]
+                largest = max(largest, float(np.nanmax(np.abs(change))))
+    return largest
+
+
 def main(arguments):
     if not arguments:
         print("usage: python3 -m model.gear_study MODEL_RUN_FOLDER [...]", file=sys.stderr)
         return 2
     codes = table.read(Path(__file__).resolve().parents[1] / table.PACKAGE)
-    print("| corner | R1 x | helper x | N | captured, ppm | left, ppm | share | ss PM, deg | helper PM, deg | widest BW, MHz |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    print("| corner | R1 x | helper x | N | captured, ppm | left, ppm | share | ss PM, deg | helper PM, deg | widest BW, MHz "
+          "| sweep failures | slowest cold start, us | step at lock, ps |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for folder in arguments:
         measured, ring, _ = handoff_budget.load(folder)
         for r1_factor, helper_factor in GEARS:
             gear = geared(measured, r1_factor, helper_factor)
             filter = measure.make_filter(gear["filter"], gear["ring_input"])
             ss_margin, helper_margin, widest = margins(gear, ring, filter, codes)
+            lock_filter = measure.make_filter(measured["filter"], measured["ring_input"])
+            moving = gear_of(measured, r1_factor, helper_factor)
+            failures = sweep_failures(measured, ring, lock_filter, codes, moving)
+            slowest = slowest_cold_start(measured, ring, lock_filter, codes, moving)
+            step = gear_step(measured, ring, lock_filter, codes, moving)
             for row in handoff_budget.budget_of(gear, ring, filter, codes):
                 flag = " (over fref/10)" if widest > BANDWIDTH_CAP else ""
                 print(f"| {row['corner']} | {r1_factor:.2f} | {helper_factor:.2f} | {row['modulus']} | "
                       f"{row['captured_ppm']:.0f} | {row['residual_ppm']:.0f} | {row['share']:.2f} | "
-                      f"{ss_margin:.1f} | {helper_margin:.1f} | {widest / 1e6:.2f}{flag} |", flush=True)
+                      f"{ss_margin:.1f} | {helper_margin:.1f} | {widest / 1e6:.2f}{flag} | {failures} | "
+                      f"{slowest * 1e6:.1f} | {step * 1e12:.2f} |", flush=True)
     return 0
 
 

@@ -71,27 +71,46 @@ only after a slip of one ring period, which the outer zone's width absorbed. A s
 ## The acquisition gear, sized on the model
 
 The plan's answer is an acquisition gear: R1 raised while `acq` is high (the loops closed, lock not declared) and
-the helper's pumps scaled so that its step Ih·R1 stays near 0.3 V. It is not built yet. `make gear-study`
+the helper's pumps scaled so that its step Ih·R1 stays near 0.3 V. The logic gives `acq` (Control logic,
+section Acquisition gear), and the analog part is not built yet. `make gear-study`
 (`python3 -m model.gear_study`) sizes it on the model, with the same budget, from the same measurements as the
 table above. The phase margins are the least over every lock point and both helper sides, and the bandwidth the
 widest sub-sampling crossover, against fref/10 = 4 MHz:
 
-| corner | R1 factor | helper factor | share, N = 20 and 25 | sub-sampling margin (deg) | helper margin (deg) | widest bandwidth (MHz) |
-|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 0.84, 0.87 | 57.8 | 58.6 | 2.56 |
-| tt | 1.5 | 1 | 0.51, 0.64 | 49.1 | 65.1 | 3.73 |
-| tt | 1.5 | 2/3 | 0.45, 0.46 | 49.1 | 64.8 | 3.73 |
-| ss | 1 | 1 | 2.65, 1.43 | 61.6 | 64.6 | 1.87 |
-| ss | 1.5 | 1 | 1.55, 1.20 | 54.9 | 62.3 | 2.73 |
-| ss | 1.5 | 2/3 | 1.37, 0.76 | 54.9 | 67.3 | 2.73 |
-| ff | 1 | 1 | 1.35, 1.31 | 55.6 | 51.3 | 2.89 |
-| ff | 1.5 | 1 | 0.51, 0.47 | 48.2 | 63.1 | 4.23 |
-| ff | 1.5 | 2/3 | 0.53, 0.41 | 48.2 | 58.9 | 4.23 |
+| corner | R1 factor | helper factor | share, N = 20 and 25 | sub-sampling margin (deg) | helper margin (deg) | widest bandwidth (MHz) | sweep failures | slowest cold start (us) | step at lock (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 0.84, 0.87 | 57.8 | 58.6 | 2.56 | 0 | 13.0 | 0.00 |
+| tt | 1.5 | 1 | 0.51, 0.64 | 49.1 | 65.1 | 3.73 | 0 | 14.6 | 1.55 |
+| tt | 1 | 2/3 | 0.76, 0.76 | 57.8 | 52.7 | 2.56 | 0 | 13.0 | 0.00 |
+| tt | 1.5 | 2/3 | 0.45, 0.46 | 49.1 | 64.8 | 3.73 | 0 | 14.6 | 1.58 |
+| tt | 1.35 | 0.74 | 0.72, 0.54 | 52.5 | 63.4 | 3.39 | 0 | 14.6 | 1.06 |
+| tt | 2 | 1/2 | 0.29, 0.70 | 36.3 | 67.9 | 4.80 (over) | 0 | 17.8 | 3.40 |
+| ss | 1 | 1 | 2.65, 1.43 | 61.6 | 64.6 | 1.87 | 0 | 14.6 | 0.00 |
+| ss | 1.5 | 1 | 1.55, 1.20 | 54.9 | 62.3 | 2.73 | 1 | 16.2 | 10.50 |
+| ss | 1 | 2/3 | 2.36, 1.31 | 61.6 | 60.4 | 1.87 | 0 | 14.6 | 0.00 |
+| ss | 1.5 | 2/3 | 1.37, 0.76 | 54.9 | 67.3 | 2.73 | 1 | 16.2 | 10.46 |
+| ss | 1.35 | 0.74 | 1.60, 0.83 | 57.7 | 67.2 | 2.48 | 1 | 16.2 | 7.19 |
+| ss | 2 | 1/2 | 0.89, 0.61 | 43.8 | 66.9 | 3.52 | 0 | 19.4 | 22.20 |
+| ff | 1 | 1 | 1.35, 1.31 | 55.6 | 51.3 | 2.89 | 0 | 13.0 | 0.00 |
+| ff | 1.5 | 1 | 0.51, 0.47 | 48.2 | 63.1 | 4.23 (over) | 0 | 14.6 | 0.56 |
+| ff | 1 | 2/3 | 0.84, 1.34 | 55.6 | 44.7 | 2.89 | 0 | 13.0 | 0.00 |
+| ff | 1.5 | 2/3 | 0.53, 0.41 | 48.2 | 58.9 | 4.23 (over) | 0 | 14.6 | 0.56 |
+| ff | 1.35 | 0.74 | 0.98, 0.49 | 51.3 | 57.1 | 3.83 | 0 | 14.6 | 0.39 |
+| ff | 2 | 1/2 | 0.29, 0.56 | 35.9 | 63.5 | 5.47 (over) | 0 | 16.2 | 1.25 |
 
-(`make gear-study` on the three run folders above, 2026-12-23, 21:40 UTC, with the helper's gain taken over the 100 to 300 ps pulses as its bench's current rows take it; the helper at 2/3 alone and R1 twice with
-the helper at half were run too and are in its output.) The gear of 1.5 and 2/3 meets the budget at tt and nearly at
-ff, but at ff its widest crossover passes fref/10, so there R1 can rise by only about 1.4 times. At ss, N = 20, the
-cold start still leaves 4,380 ppm, three times what the geared loop captures. The residual there is the helper's
-own approach rate, so the next lever is the helper's loop itself in acquisition (a lower current or a smaller CP2
-share in its last approach), within the cold-start budget of 20 us, judged with this budget and the model's sweep
-and then with the whole loop at ss started from the side and offset that the budget finds hardest.
+(`make gear-study` on the three run folders above, 2026-12-23, 22:57 UTC, with the helper's gain taken over the
+100 to 300 ps pulses as its bench's current rows take it.) The share comes from the budget with the whole run in the
+gear. The sweep, the cold start and the step let the gear fall at lock on the falling reference edge, as the logic's
+`acq` does: the sweep is the model bench's 256 starts at each N, the cold start its four starts after the search,
+and the step the largest change of the divided phase in the 40 cycles after the fall against the same run with R1
+kept raised, over the loop bench's starts beyond the outer zone on both sides, eight delays and both N.
+
+The gear of 1.5 and 2/3 meets the budget at tt and nearly at ff, but at ff its widest crossover passes fref/10, so
+there R1 can rise by only about 1.4 times. At ss, N = 20, the cold start still leaves 4,380 ppm, 1.4 times what the
+geared loop captures. At ss the fall of R1 at lock moves the phase 10.5 ps with R1 times 1.5 and 7.2 ps with
+1.35, against the plan's 10 ps, and one start of 512 fails the sweep with either, while tt and ff step 0.4 to
+1.6 ps. R1 twice with the helper at half drops the margin below 45 degrees and steps 22 ps at ss. No gear inside the
+margin, bandwidth and step caps closes ss at N = 20. The residual there is the helper's own approach rate, so the
+next lever is the helper's loop itself in acquisition (a lower current or a smaller CP2 share in its last
+approach), within the cold-start budget of 20 us (16.2 us at ss with the gear), judged with this budget and the
+model's sweep and then with the whole loop at ss started from the side and offset that the budget finds hardest.

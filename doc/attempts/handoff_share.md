@@ -106,5 +106,6 @@ helper charge scaled with it, the same budget. Its table is in Hand-off budget, 
 on the model. R1 times 1.5 with the helper at 2/3 gives 0.45 and 0.46 at tt, 1.37 and 0.76 at ss and 0.53 and 0.41
 at ff, with the sub-sampling margin at 48.2 degrees or more, but the widest crossover at ff (4.23 MHz) passes
 fref/10. R1 twice with the helper at half gives 0.29 to 0.89 but drops the margin to 35.9 to 43.8 degrees. No gear
-within the margin and bandwidth caps closes ss at N = 20, where a cold start leaves 4,380 ppm with the gear. The gear
-is not built in the circuit yet.
+within the margin and bandwidth caps closes ss at N = 20, where a cold start leaves 4,380 ppm with the gear. With the gear falling at lock in the cycle model (the logic's `acq`, `make gear-study` of 22:57 UTC), the fall
+moves the locked phase 10.5 ps at ss with R1 times 1.5 and 7.2 ps with 1.35, against the plan's 10 ps, and the
+model's sweep fails one start of 512 at ss with either. The gear is not built in the circuit yet.
