@@ -138,7 +138,10 @@ The clean-clone CI of commit da4168f (2026-12-23, started 22:03 UTC, `doc/runs/c
 and duty benches' mismatch runs that come first in the specification's row order, and their transients took 1,071
 to 1,158 CPU-seconds each. The same kind of CI, commit 1f024cf, took 104 minutes on another machine of the same kind
 five hours earlier, where each transient took 2,559 to 2,785 CPU-seconds (`doc/runs/ci-2026-12-23-1744*`), so
-`ci_time` stays on the pending list until CI holds 45 minutes on both. Bench times of the 22:03 UTC run, from the
+`ci_time` stays on the pending list until CI holds 45 minutes on both. The clean-clone CI of commit 9e551ce
+(2026-12-23, started 23:07 UTC, `doc/runs/ci-2026-12-23-2307*`), which added the gear to the cycle model, took
+2,317 s, 39 minutes, on this machine with every figure equal to the 22:03 UTC run's but the CPU times (863 to 986
+CPU-seconds a transient). Bench times of the 22:03 UTC run, from the
 file times of its run folders (`report.json` gives each check's time, not each bench's):
 
 | bench | time-out (min) | wall time (min) |

@@ -47,3 +47,5 @@ attempt 4 with the corrected hand-off budget, the helper's current rows and the 
 CPU-seconds, the spec group 2,314 s and the faults 267 s. That is 2.4 times faster than attempt 4's run on the
 machine of five hours earlier, the same ratio as its transients' CPU time, so the difference is the machine's speed,
 not the work. The row stays pending until a CI holds 45 minutes on the slower machines of this kind too.
+The clean-clone CI of commit 9e551ce (23:07 UTC, `doc/runs/ci-2026-12-23-2307*`) took 2,317 s, 39 minutes, on the
+same machine, with every figure equal to the 22:03 UTC run's and transients of 863 to 986 CPU-seconds.
