@@ -48,6 +48,30 @@ def handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, sta
     return False, overshoot
 
 
+def sweep(measured, ring, filter, band, modulus, code, vtune, gear=None):
+    """The hand-off sweep at one lock point: failures and the largest overshoot over both sides, every delay and
+    every start phase."""
+    failures, worst = 0, 0.0
+    for side in (1, -1):
+        for delay in np.arange(SWEEP_DELAYS) / SWEEP_DELAYS:
+            for start in np.arange(SWEEP_PHASES) / SWEEP_PHASES:
+                failed, overshoot = handoff(measured, ring, filter, band, modulus, code, vtune, side, delay, start, gear)
+                failures += failed
+                worst = worst if failed else max(worst, overshoot)
+    return failures, worst
+
+
+def cold_starts(measured, ring, filter, codes, modulus, gear=None):
+    """The cold starts from vmid with the target at the lowest and the highest vtune of the search sweep, each as
+    (search case, lock_time's result)."""
+    found = [result for result in search.sweep(ring, modulus, TREF) if result["vtune"] is not None]
+    if not found:
+        raise Failed(f"no search at N = {modulus} leaves the target inside the picked band's window")
+    cases = (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"]))
+    return [(case, lock_time(measured, ring.scaled(case["scale"]), filter, case["band"], modulus, codes, ring.vmid,
+                             case["other_up"], gear)) for case in cases]
+
+
 def main():
     started = time.process_time()
     runner = Runner()
@@ -163,13 +187,7 @@ def evaluate(measured, ring, filter, codes):
     # cold start: hold leaves vtune at vmid, and the target sits where the search leaves it, here at the lowest and
     # the highest vtune of the search sweep, so that the helper pulls towards either end of the window
     for modulus in MODULI:
-        found = [result for result in search.sweep(ring, modulus, TREF) if result["vtune"] is not None]
-        if not found:
-            raise Failed(f"no search at N = {modulus} leaves the target inside the picked band's window")
-        for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
-            scaled = ring.scaled(case["scale"])
-            value, locked, timeouts = lock_time(measured, scaled, filter, case["band"], modulus, codes, ring.vmid,
-                                                case["other_up"])
+        for case, (value, locked, timeouts) in cold_starts(measured, ring, filter, codes, modulus):
             print(f"cold start: N {modulus} band {case['band']}, target at vtune {case['vtune']:.3f} V, from vmid")
             for old, new in timeouts:
                 print(f"time-out in band {old}: the logic steps to band {new}" if 0 <= new < ring.BANDS
@@ -181,13 +199,7 @@ def evaluate(measured, ring, filter, codes):
 
     # hand-off over start phases on both sides and the divider-to-sampler delay
     for modulus, band, vtune in sorted(searched_bands(ring)):
-        failures, worst = 0, 0.0
-        for side in (1, -1):
-            for delay in np.arange(SWEEP_DELAYS) / SWEEP_DELAYS:
-                for start in np.arange(SWEEP_PHASES) / SWEEP_PHASES:
-                    failed, overshoot = handoff(measured, ring, filter, band, modulus, codes[band], vtune, side, delay, start)
-                    failures += failed
-                    worst = worst if failed else max(worst, overshoot)
+        failures, worst = sweep(measured, ring, filter, band, modulus, codes[band], vtune)
         print(f"hand-off: N {modulus} band {band}, {2 * SWEEP_DELAYS * SWEEP_PHASES} starts, largest overshoot {worst * 1e9:.3f} ns")
         print(f"handoff_failures = {failures}")
         print(f"handoff_overshoot_ns = {worst * 1e9:.4f}")

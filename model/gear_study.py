@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, blocks, cycles, handoff_budget, measure, search, table
+from . import bench, blocks, cycles, handoff_budget, measure, table
 
 # (R1 factor, helper current factor)
 GEARS = [(1.0, 1.0), (1.5, 1.0), (1.0, 2 / 3), (1.5, 2 / 3), (1.35, 1 / 1.35), (2.0, 0.5)]
@@ -54,27 +54,14 @@ def gear_of(measured, r1_factor, helper_factor):
 
 def sweep_failures(measured, ring, filter, codes, gear):
     """The model bench's hand-off sweep with the gear falling at lock, failures over both N."""
-    failures = 0
-    for modulus, band, vtune in blocks.searched_bands(ring):
-        for side in (1, -1):
-            for delay in np.arange(bench.SWEEP_DELAYS) / bench.SWEEP_DELAYS:
-                for start in np.arange(bench.SWEEP_PHASES) / bench.SWEEP_PHASES:
-                    failed, _ = bench.handoff(measured, ring, filter, band, modulus, codes[band], vtune, side, delay,
-                                              start, gear=gear)
-                    failures += failed
-    return failures
+    return sum(bench.sweep(measured, ring, filter, band, modulus, codes[band], vtune, gear)[0]
+               for modulus, band, vtune in blocks.searched_bands(ring))
 
 
 def slowest_cold_start(measured, ring, filter, codes, gear):
     """The model bench's cold starts with the gear, slowest lock time in s (inf where one never locks)."""
-    slowest = 0.0
-    for modulus in blocks.MODULI:
-        found = [result for result in search.sweep(ring, modulus, blocks.TREF) if result["vtune"] is not None]
-        for case in (min(found, key=lambda result: result["vtune"]), max(found, key=lambda result: result["vtune"])):
-            value, locked, _ = blocks.lock_time(measured, ring.scaled(case["scale"]), filter, case["band"], modulus,
-                                                codes, ring.vmid, case["other_up"], gear=gear)
-            slowest = max(slowest, value if locked else np.inf)
-    return slowest
+    return max(value if locked else np.inf for modulus in blocks.MODULI
+               for _, (value, locked, _) in bench.cold_starts(measured, ring, filter, codes, modulus, gear))
 
 
 def gear_step(measured, ring, filter, codes, gear):
@@ -107,12 +94,11 @@ def main(arguments):
           "| sweep failures | slowest cold start, us | step at lock, ps |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for folder in arguments:
-        measured, ring, _ = handoff_budget.load(folder)
+        measured, ring, lock_filter = handoff_budget.load(folder)
         for r1_factor, helper_factor in GEARS:
             gear = geared(measured, r1_factor, helper_factor)
             filter = measure.make_filter(gear["filter"], gear["ring_input"])
             ss_margin, helper_margin, widest = margins(gear, ring, filter, codes)
-            lock_filter = measure.make_filter(measured["filter"], measured["ring_input"])
             moving = gear_of(measured, r1_factor, helper_factor)
             failures = sweep_failures(measured, ring, lock_filter, codes, moving)
             slowest = slowest_cold_start(measured, ring, lock_filter, codes, moving)
