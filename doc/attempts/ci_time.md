@@ -49,3 +49,5 @@ machine of five hours earlier, the same ratio as its transients' CPU time, so th
 not the work. The row stays pending until a CI holds 45 minutes on the slower machines of this kind too.
 The clean-clone CI of commit 9e551ce (23:07 UTC, `doc/runs/ci-2026-12-23-2307*`) took 2,317 s, 39 minutes, on the
 same machine, with every figure equal to the 22:03 UTC run's and transients of 863 to 986 CPU-seconds.
+The clean-clone CI of commit a1d0f95 (23:51 UTC, `doc/runs/ci-2026-12-23-2351*`) took 2,206 s, 37 minutes, with every
+figure equal again and transients of 840 to 965 CPU-seconds.
