@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout gear-study hardest
+.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout gear-study hardest closure
 
 setup: $(VENV)/.done
 
@@ -31,6 +31,10 @@ table: setup
 MODEL_RUNS ?= build/signoff/andsam/spec/model
 gear-study: setup
 	$(ACTIVATE) python3 -m model.gear_study $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss $(MODEL_RUNS)/ff
+
+# the whole loop at tt from loop closure on mismatch sample 3 (outside CI)
+closure: setup layout
+	$(ACTIVATE) signoff sim corners/closure.toml closure --corner tt -j 1 --out build/closure
 
 # the whole loop at ss from the hand-off budget's hardest start beyond the outer zone (outside CI)
 hardest: setup layout

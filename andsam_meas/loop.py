@@ -108,7 +108,7 @@ def ring_deck(bench, band, vtune, n25, stop=30e-9, step_at=None, measures=None):
         "xdivider out n25 div vdd 0 divider",
         "cdiv div 0 10f",
         "xtap tap vdd 0 loop_tap_load",
-        ".ic v(xring.mid)=0",
+        *(["ikick tap 0 pulse(0 100u 0.1n 10p 10p 200p 1)"] if getattr(bench, "kick", False) else [".ic v(xring.mid)=0"]),
         f".tran {TIME_STEP:.3g} {stop:.4e} 0 {TIME_STEP:.3g}",
         ".control",
         "run",
@@ -163,11 +163,14 @@ class MeasuredRing:
         return RingTable(points, self.vmid, half, bands=[band])
 
 
-def stimulus(bench, band, vtune, pcode, n25, ref_edges=None, enable_at=None, ss_en=1):
-    """Sources around the top: ref and hlp_en through kit inverters, static controls through 1 kohm."""
+def stimulus(bench, band, vtune, pcode, n25, ref_edges=None, enable_at=None, ss_en=1, release_at=None):
+    """Sources around the top: ref and hlp_en through kit inverters, static controls through 1 kohm. With release_at
+    the filter is held at vmid until then, from the operating point."""
     vdd = bench.vdd
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(4)} | {f"pcode{bit}": (pcode >> bit) & 1 for bit in range(3)}
     bits |= {"n25": n25, "hold": 0, "ss_en": ss_en}
+    if release_at is not None:
+        del bits["hold"]
     lines = [
         ".subckt loop_drive in out vdd vss",
         "xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -186,6 +189,9 @@ def stimulus(bench, band, vtune, pcode, n25, ref_edges=None, enable_at=None, ss_
     ]
     for name, level in bits.items():
         lines += [f"v{name} {name}_source 0 {vdd * level:g}", f"r{name} {name}_source {name} 1k"]
+    if release_at is not None:
+        lines += [f"vhold hold_source 0 pwl(0 {vdd:g} {release_at:.6e} {vdd:g} {release_at + 100e-12:.6e} 0)",
+                  "rhold hold_source hold 1k"]
     if ref_edges is None:
         lines.append("vref_in ref_in 0 0")
     else:
@@ -201,7 +207,8 @@ def stimulus(bench, band, vtune, pcode, n25, ref_edges=None, enable_at=None, ss_
         lines.append(f"vhlp_en_in hlp_en_in 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {vdd:g})")
     lines.append("xhlp_en_drive hlp_en_in hlp_en vdrive 0 loop_drive")
     # vctrl, x and vtune start at the target's vtune; tap low breaks the ring's symmetry
-    lines.append(f".ic v(xpll.vctrl)={vtune:.5f} v(xpll.x)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.tap)=0")
+    if release_at is None:
+        lines.append(f".ic v(xpll.vctrl)={vtune:.5f} v(xpll.x)={vtune:.5f} v(xpll.vtune)={vtune:.5f} v(xpll.tap)=0")
     return "\n".join(lines)
 
 
@@ -415,12 +422,14 @@ PROBES = ["v(clk_out)", "v(ref)", "v(div)", "v(hlp_act)", "v(xpll.up)", "v(xpll.
           "v(xpll.x)", "v(xpll.vtune)", "i(vdd)"]
 
 
-def transient(bench, name, band, vtune, code, n25, edges):
+def transient(bench, name, band, vtune, code, n25, edges, enable_at=None, release_at=None):
     """One whole transistor loop, the reference's rising edges at the times given; the helper is enabled 5 ns
-    before the first. Returns the waveforms and the run's end."""
+    before the first unless enable_at says otherwise, and release_at holds the filter until then. Returns the
+    waveforms and the run's end."""
     stop = edges[-1] - 1e-9
+    enable_at = edges[0] - 5e-9 if enable_at is None else enable_at
     # KLU took a quarter off the whole top's CPU time with the same frequency to five digits
-    body = stimulus(bench, band, vtune, code, n25, ref_edges=edges, enable_at=edges[0] - 5e-9) + f"""
+    body = stimulus(bench, band, vtune, code, n25, ref_edges=edges, enable_at=enable_at, release_at=release_at) + f"""
 .options interp=0 klu
 .tran {TIME_STEP:.3g} {stop:.6e} 0 {TIME_STEP:.3g}
 .save {' '.join(PROBES)}

@@ -63,11 +63,11 @@ let levels[1] = -0.3
 let levels[2] = 0.3
 let levels[3] = -0.3
 let levels[5] = 0.3
-* the first guess of the lock point: the drawn block's nominal sample locks at +7, +17 and -7 ps at tt, ss and ff
-* (pump bench, 2026-12-23), and a guess within about 15 ps saves the first job's repeat; the reference's shift
-* and the tap's offset move together, offset = -405 ps - center
-let center = -410e-12
-let lock = 5e-12
+* the first guess of the lock point: the drawn block's nominal sample balances at +19, +24 and +6 ps at tt, ss
+* and ff (signoff sim signoff/sspd.toml pumps, 2026-12-24, 19:55 UTC), and a guess within about 15 ps saves the
+* first job's repeat; the reference's shift and the tap's offset move together, offset = -405 ps - center
+let center = -420e-12
+let lock = 15e-12
 let offset = vector(11)
 let q1 = vector(11)
 let q2 = vector(11)
@@ -139,14 +139,14 @@ while job < 6
     let k = k + 1
   end
 
-  * offsets are printed from this run's own zero crossing of q1
+  * offsets are printed from this run's own balance point, the zero crossing of CP1 less CP2, where the loop settles
   let mo = (offset[0] + offset[1])/2
-  let mq = (q1[0] + q1[1])/2
-  let slope = (q1[0] - q1[1])/(offset[0] - offset[1])
+  let mq = (q1[0] - q2[0] + q1[1] - q2[1])/2
+  let slope = (q1[0] - q2[0] - q1[1] + q2[1])/(offset[0] - offset[1])
   let zero = mo - mq/slope
 
   if job = 0
-    if q1[0]*q1[1] > 0
+    if (q1[0] - q2[0])*(q1[1] - q2[1]) > 0
       * no crossing within 20 ps, but a rising slope that points at one within 200 ps: one secant step, once a run
       * and outside the search's own count of tries, which costs one 100 ns job where the search below costs a
       * 285 ns run and a job (with the schematic's first guess of -75 ps, most runs at tt and ss used to search)
@@ -192,12 +192,13 @@ while job < 6
         let start = tref - 5n
         let stop = tref + 20n
         meas tran qa integ i(vctrl) from=$&start to=$&stop
+        meas tran qb integ i(vx) from=$&start to=$&stop
         let offset[k] = ttap - tref
-        let q1[k] = qa
+        let q1[k] = qa + qb
         let k = k + 1
       end
 
-      * the rising zero crossing of q1 against offset, taken round the period
+      * the rising zero crossing of CP1 less CP2 against offset, taken round the period (q1 holds the net here)
       let found = 0
       let i = 1
       while i < 11
@@ -224,7 +225,7 @@ while job < 6
         let i = i + 1
       end
       if found = 0
-        echo "error: q1 has no rising zero crossing over one ring period"
+        echo "error: CP1 less CP2 has no rising zero crossing over one ring period"
         quit 1
       end
       continue

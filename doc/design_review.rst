@@ -348,3 +348,8 @@ entry of ``signoff/pending`` that stands until its part is built.
      - A false lock one harmonic off.
      - The helper stays awake in lock, beyond a monitor zone. Not built.
      - Pending ``helper_monitor_zone``.
+   * - 38
+     - Mismatch samples lose the balance point of CP1 less CP2 on the real ring.
+     - No lock point on such a chip.
+     - The pump bench reads the real ring at the balance point. The circuit is not mended.
+     - Row ``pump_balance_missing``; pending.

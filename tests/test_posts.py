@@ -329,3 +329,59 @@ def test_detector_missing_and_garbled_input_fails():
         detector.compute(good.replace("offset_ps 0 ", "offset_ps nan ", 1))
     with pytest.raises(records.BadInput):
         detector.compute("detector_ring: band 11 vtune 0.88 freq 9.99e+08\n")
+
+
+def balance_lines(balanced, offsets=(-20, 20)):
+    """The real-ring deck's lines: per code and level whether it balances, and two points about each balance, where
+    CP1 (3 fC/ps) less CP2 (2 fC/ps) rises through zero at offset 0."""
+    lines = []
+    for (code, vctrl), flag in balanced.items():
+        lines.append(f"pumps_balance: code {code} vctrl {vctrl} balanced {flag}")
+        if flag:
+            for offset in offsets:
+                lines.append(f"pumps: code {code} vctrl {vctrl} offset_ps {offset} q1 {1e-15 + 3e-15 * offset:.6e} "
+                             f"q2 {1e-15 + 2e-15 * offset:.6e}")
+    return "\n".join(lines)
+
+
+def test_pumps_balance_known_answer():
+    result = pumps.compute(balance_lines({(2, 0.6): 1, (2, 0.9): 1, (2, 1.2): 1}))
+    assert result["no_balance"] == 0
+    assert result["c1_mult_min"] == pytest.approx(3.0, rel=1e-4)
+    assert result["c1_mult_max"] == pytest.approx(3.0, rel=1e-4)
+
+
+def test_pumps_missing_balance_counts_and_withholds_the_multiplication():
+    # one or two levels without a balance point: the count says so, in either order, and no multiplication is read
+    for table in ({(2, 0.6): 0, (2, 0.9): 1, (2, 1.2): 1}, {(2, 1.2): 1, (2, 0.9): 0, (2, 0.6): 0}):
+        result = pumps.compute(balance_lines(table))
+        assert result["no_balance"] == sum(1 for flag in table.values() if flag == 0)
+        assert "c1_mult_min" not in result and "c1_mult_max" not in result
+    result = pumps.compute(balance_lines({(2, 0.6): 0, (2, 0.9): 0, (2, 1.2): 0}))
+    assert result["no_balance"] == 3
+
+
+def test_pumps_balance_broken_input_fails():
+    # points that do not straddle the rising zero, a falling zero, charges without a balance, a garbled flag
+    with pytest.raises(records.BadInput):
+        pumps.compute(balance_lines({(2, 0.9): 1}, offsets=(10, 20)))
+    with pytest.raises(records.BadInput):
+        pumps.compute(balance_lines({(2, 0.9): 1}).replace("q1 ", "q1 -").replace("q1 --", "q1 "))
+    with pytest.raises(records.BadInput):
+        pumps.compute(balance_lines({(2, 0.9): 1}) + "\n" + "pumps: code 2 vctrl 0.6 offset_ps 10 q1 1e-15 q2 1e-15")
+    with pytest.raises(records.BadInput):
+        pumps.compute(balance_lines({(2, 0.9): 1}).replace("balanced 1", "balanced 2"))
+    with pytest.raises(records.BadInput):
+        pumps.compute("pumps_balance: code 2 vctrl 0.9 balanced 1\n")
+
+
+def test_pump_pair_deck_holds_the_pump_table():
+    # the real-ring deck picks the pump code of the searched band from its own copy of the logic's table
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    package = (root / "rtl/andsam_pump_table_pkg.sv").read_text()
+    codes = [int(value) for value in re.findall(r"3'd(\d)", package.split("PUMP_CODES =")[1].split(";")[0])]
+    deck = (root / "benches/pump_pair.spice").read_text()
+    listed = [int(value) for value in re.search(r"compose table values ([\d ]+)", deck).group(1).split()]
+    assert len(codes) == 16 and listed == codes[::-1]

@@ -108,9 +108,12 @@ kept), and `.ci/run` runs `signoff/sspd.toml`, the block's own DRC, LVS, extract
 Magic's whole netlist, beside it. The whole-loop figures of the table above are the drawn block's, equal to the last digit those of the clean-clone
 CI of commit 8c1ef7e, which simulated the same netlists (`doc/runs/ci-2026-12-23-0944-drawn*`).
 
-The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. The pump bench at ss
-loses mismatch sample 13, whose CP1 charge has no zero over a ring period with the drawn block, so the
-multiplication's mean and 3 sigma at ss stay pending (Attempts, c1_mult at ss). The reference manual Sampling
+The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. The pump-pair bench
+drives the drawn detector from the real ring at the search's band and code and reads the multiplication where CP1
+less CP2 crosses zero, the loop's balance point. Some mismatch samples have no such zero at a level of the window
+(at tt samples 13 and 18 at vmid + 0.3 V, 2026-12-24), so the multiplication's mean and 3 sigma can't be judged
+and row `pump_balance_missing` is missed (Attempts, pump balance). The whole loop from loop closure on one mismatch
+sample runs outside CI (`make closure`). The reference manual Sampling
 detector layout gives the profile, the reduction's check and the layout faults that were tried, and no layout
 fault is planted yet (`fault_layout` on the pending list).
 

@@ -348,6 +348,23 @@ their netlist in a copy of the tree. The standing offsets are from an operating 
 held on and both gates on vmid, and the multiplication figures from `signoff sim -j 1 signoff/andsam.toml pumps
 --corner C --samples 20` of the same date.
 
+**The pump bench read the multiplication where the loop does not settle.** The pump bench found CP1's own zero on a
+stand-in tap and read both pumps' slopes there, but the loop settles where CP1's charge into `vctrl` equals CP2's
+out of `x`. That net charge is a third of CP1's signal, while the offsets of all five units add in it, and the real
+ring's triangle sat below vmid, so its positive side was small. On the real ring at tt, mismatch samples 13 and 18
+have no zero of CP1 less CP2 over the whole ring period at vmid + 0.3 V (net charge -15.0 to -0.20 and -16.8 to
+-0.02 fC a cycle), although each CP1 alone crosses zero (pump-pair bench, 2026-12-24, started 18:52 UTC). The
+andsam pump bench (`benches/pump_pair.spice`) now drives the detector from the real ring at the search's band and
+code, looks for that balance point at three levels, and reads the multiplication there; row `pump_balance_missing`
+counts the levels without one. The stand-in pump bench of the drawn block's own check reads at the balance point
+too. The shipped detector still misses the row (Attempts, pump balance).
+
+**Mismatch samples stalled the operating point.** With the kit's mismatch on, an `.ic` on a ring node or the bias
+block's default source stepping left some samples' operating points unsolved, and ngspice's transient operating
+point then ran past the 30-minute time-out (tt sample 1, ss sample 7). The pump-pair bench starts the ring with a
+200 ps current pulse on the tap and steps the sources in 200 steps, and both samples' operating points converge
+(runs by hand, 2026-12-24).
+
 ## Whole loop
 
 **No band at vmid for 1.0 GHz at ss.** With the ring's real loads, band 15 runs 0.957 GHz at vmid at ss, and the

@@ -77,11 +77,14 @@ falls silent.
 
 The lock window is limited to 160 cycles so that the acquisition and two windows fit into the 480-cycle time-out.
 The first window always holds helper activity, so a loop that acquires in A cycles locks by A plus two windows at
-the latest. The acquisition is allowed 160 cycles (4 us), the time that the bench's loop model needs to slew vtune
-across the whole 0.6 V control window. From vmid the model's longest acquisition in any band that holds N x fref is
-88 cycles at tt and ff and 65 at ss, for N = 20 and 25 (`python -m pytest -q -s tests/test_loop_model.py -k
-acquisition`, 2026-12-22, 15:08 UTC). A larger window would leave the time-out to step the band of a loop that is
-about to lock, and from 241 cycles up lock could never be declared at all.
+the latest. The acquisition allowance of 160 cycles (4 us) and this ceiling are sized on the model's acquisition:
+the bench's loop model needs 160 cycles to slew vtune across the whole 0.6 V control window, and from vmid its
+longest acquisition in any band that holds N x fref is 88 cycles at tt and ff and 65 at ss, for N = 20 and 25
+(`python -m pytest -q -s tests/test_loop_model.py -k acquisition`, 2026-12-22, 15:08 UTC). The whole transistor
+loop, started from the state that the logic leaves at loop closure at vmid, can take longer than 160 cycles to hand
+off at ss and ff, so a lock window near 160 is not assured to lock before the time-out there. The default window of
+64 is the setting to use. A larger window would leave the time-out to step the band of a loop that is about to lock,
+and from 241 cycles up lock could never be declared at all.
 
 The `lock` pin rises half a cycle after the STATUS lock bit is set, on the falling reference edge.
 
@@ -254,7 +257,7 @@ seed) when its input moves within 100 ps of the clock edge.
 | reset during the search | outputs at their reset values (`acq` 0) 1 ns into reset, no restart without a start |
 | calibration failure | ring at half speed: failure flagged, hold and loops off, `acq` high in the acquisition and low after the failure, lock never declared |
 | band that cannot lock | the chosen band untunable: `hold` after 480 cycles with the band unchanged, one step under hold toward the target, release 16 cycles later and lock there, or with its neighbours untunable too a failure after the second time-out with the loops off and `acq` low |
-| longest lock window, tt, ss and ff | 161 and 255 refused with `pslverr` and the register unchanged, 160 taken and locking before the time-out without a band step |
+| longest lock window, tt, ss and ff | 161 and 255 refused with `pslverr` and the register unchanged, 160 taken and, on the bench's loop model, locking before the time-out without a band step |
 | manual mode | loops closed on the manual band and code with `acq` high, lock declared, manual and table writes in lock without effect on `band`, `pcode`, `lock` and `acq` |
 | gear in acquisition | `acq` high eight cycles into an acquisition, 0 1 ns after reset is asserted there, and in a second acquisition cleared with `hold` within 4 divided cycles of a 2 us reference stop, low after the reference returns, relock with automatic restart |
 | count on the falling edge | locked divided edge on the falling reference edge with the random synchroniser: 1000 locked cycles without a loss of lock, at least two of the counts 63, 64 and 65 seen |
@@ -263,7 +266,7 @@ seed) when its input moves within 100 ps of the clock edge.
 `signoff sim signoff/andsam.toml logic` of 2026-12-23, started 21:52 UTC, printed `failures = 0` and
 `unknown_outputs = 0` in 33 s of CPU. Every cold start locked 11.45 us after reset (bands 11 and 8 at tt, 15 and 13
 at ss, 4 and 0 at ff for N = 25 and 20), because the model settles inside the first lock window and lock follows the
-second. With the lock window at 160 every corner locked 16.25 us after reset, and the time-out case locked in the
+second. With the lock window at 160 every corner of the loop model locked 16.25 us after reset, and the time-out case locked in the
 neighbouring band 15.62 us after the loops first closed. The bench reads these times on the rising edge after `lock`
 rises. The planted fault `logic_n_change_no_restart` drops the restart on a change of N. Applied to a copy of the
 project and run with `python3 -m tb.run` at 21:49 UTC the same day, it failed 6 checks of the change-of-N case, one

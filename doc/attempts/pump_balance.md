@@ -1,0 +1,49 @@
+# pump_balance_missing: every mismatch sample keeps a balance point of CP1 less CP2 (at most 0 levels without)
+
+The loop settles where CP1's charge into `vctrl` equals CP2's out of `x`. The pump-pair bench (`benches/pump_pair.spice`)
+drives the detector from the real ring at the band and pump code of the search, holds `vctrl` and `x` together at
+vmid and vmid +- 0.3 V, and looks for a rising zero of the net charge into C1, over the whole ring period where the
+points about its guess find none. The row counts the levels of each of 20 mismatch samples that have no zero, at tt,
+ss and ff. The shipped detector misses it.
+
+| design | corner | levels without a balance point | run |
+|---|---|---|---|
+| shipped detector (dummy plate on vmid, five pump units), drawn and extracted | tt | samples 13 and 18 at vmid + 0.3 V (net charge -15.0 to -0.20 and -16.8 to -0.02 fC a cycle over the period); sample 2 at vmid stopped the bench's first version, its net charge -10.4 to -7.6 fC over 170 ps about the guess; sample 1's operating point did not converge (the bench's first version, before finer source steps); the other 16 balance at every level | `signoff sim signoff/andsam.toml pumps --corner tt -j 4`, 2026-12-24, started 18:52 UTC |
+
+The nominal sample balances at every level and corner, with C1's multiplication 3.069 to 3.162 at the balance
+point (`signoff sim signoff/andsam.toml pumps --samples 0 -j 3`, 2026-12-24, 19:55 UTC).
+
+## Cause
+
+The net charge into C1 is CP1's less CP2's, a third of CP1's signal, while the offsets of all five units add in it.
+A DC reading of the units with the pulse on and the pair balanced, scratch decks of the units and their replica
+bias at code 2 on the kit's mismatch (20 samples), gives the offset of the net current referred to the pair's
+input. At ss it is 12.3 mV (one sigma) for the shipped units, and the low-Vt pair is most of it: a pair of 16 times
+the area takes it to 8.9 mV.
+
+| units (at ss) | net offset, one sigma | referred to the input |
+|---|---|---|
+| shipped: CP1 three units, CP2 two units, pfets 8/2 | 454 nA | 12.3 mV |
+| the same, pfets 8/8 | 419 nA | 11.4 mV |
+| three units, CP2 from the b sides of two of them | 403 nA | 10.9 mV |
+| the same, pfets 8/8 | 261 nA | 7.1 mV |
+| the same, pfets 8/8 and the replica doubled | 234 nA | 6.4 mV |
+| the same, pfets 8/8 and the replica four times | 217 nA | 5.9 mV |
+
+With CP2 taken from the b side of a CP1 unit, the pair's own offset moves charge equally into `vctrl` and out of
+`x` and cancels in C1, so only one unit's pair offset is left and the standing pfets and the replica become the
+lever. The same offsets at tt and ff are within 10 % of these.
+
+## Attempts
+
+| attempt | what was tried | figure | run |
+|---|---|---|---|
+| 1 | the dummy plate on the isolation inverter's own mean (x-high poly 0.35 by 8 um, 59 kohm, into a 10 by 10 um nfet capacitor, about 50 ns) in place of vmid, drawn in Magic, DRC and LVS clean, extracted | ss: the nominal sample balances at every level, 7 ps from the reference crossing at vmid, but of the 13 mismatch samples that reached vmid 6 lost the balance point at one level or more, the net charge spanning only about 9 fC over the period (sample 4 at vmid -9.8 to -0.56 fC, sample 5 +1.8 to +10.8 fC) | the drawn block in a copy of the tree, `signoff sim signoff/andsam.toml pumps --corner ss -j 3`, 2026-12-24, 19:25 to 19:37 UTC, stopped there to move to the bench's next version |
+| 2 | three pump units whose b sides feed `x` from two of them, and the dummy plate on the triangle's own mean (res_high_po 0.35 by 23 um from `tri` into two 10 by 10 um nfet capacitors), on the schematic | ss: 19 mismatch samples finished, and the 16 read from the run folder before it was reused balanced at every level; sample 7's operating point did not converge in that version of the bench; the nominal sample's multiplication 2.861 to 3.419 over the three levels, against 2.974 to 3.074 with attempt 1's mean reference alone on the schematic, where 19 samples finished too and the 18 read balanced at every level | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 3` in two copies of the tree, 2026-12-24, 17:47 to 18:26 UTC |
+| 3 | attempt 2 with the standing pfets 8/8 in place of 8/2, the replica doubled, and attempt 1's reference on the dummy plate | ss: 13 mismatch samples finished and balanced at every level, and a 14th at the two levels it reached; sample 9's operating point did not converge in that copy's bench, which lacked the finer source steps, and the run was stopped at 20:08 UTC | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 2` in a copy of the tree, 2026-12-24, started 19:37 UTC |
+
+Attempt 1 centres the characteristic but does not widen it: at ss the sampled triangle moves only about 9 fC of net
+charge from one side to the other, and mismatch shifts it by that much. Attempts 2 and 3 were not drawn, and
+neither ran at tt or ff or from the extracted netlist, so no design of the three is kept. The next step is attempt
+3 drawn: three units with a second steering pair on the b side, 8 um pfets, and the replica doubled, with the
+isolation inverter's mean on the dummy plate.
