@@ -113,7 +113,10 @@ drives the drawn detector from the real ring at the search's band and code and r
 less CP2 crosses zero, the loop's balance point. Some mismatch samples have no such zero at a level of the window
 (at tt samples 13 and 18 at vmid + 0.3 V, 2026-12-24), so the multiplication's mean and 3 sigma can't be judged
 and row `pump_balance_missing` is missed (Attempts, pump balance). The whole loop from loop closure on one mismatch
-sample runs outside CI (`make closure`). The reference manual Sampling
+sample runs outside CI (`make closure`). On the loop deck's sample 3 at tt the helper's last pulse came at cycle 93
+and lock was declared 4.80 us after closure (2026-12-24, started 18:57 UTC, `doc/runs/closure-2026-12-24-1857.log`).
+The kit's draws follow each netlist's device order, so that sample is not the pump bench's sample 3, and no loop
+sample is known yet to lack the balance point (`closure_unbalanced_sample` on the pending list). The reference manual Sampling
 detector layout gives the profile, the reduction's check and the layout faults that were tried, and no layout
 fault is planted yet (`fault_layout` on the pending list).
 

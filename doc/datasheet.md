@@ -52,6 +52,10 @@ which the helper stayed silent and the divided count lies within one of the wind
 against each other. If lock is not declared within 480 cycles, the logic steps one band toward the target and
 tries again, and a second time-out flags a calibration failure and opens the loops.
 
+The band is picked at the supply and temperature of the search. The ring runs from vdd unregulated, so a later
+move of the supply across its range can take N x fref outside the band's control window. Lock is then lost and,
+with automatic restart, the search runs again.
+
 A change of N restarts the whole search. Manual mode closes the loops on the band and pump code of the MANUAL
 register without a search. When the reference stops, the watchdog on the divided clock clears `lock` within four
 divided cycles, holds the filter and turns the loops off, and the logic restarts when the reference returns if
@@ -151,9 +155,10 @@ on the lagging start: the locked window ends 12 cycles after the model's settlin
 still settling (Attempts, phase_drift). The hand-off share is missed at every corner. Its budget is taken from the
 hardest start, cold starts across the control window included, and from a capture with the helper enabled, and
 there the helper leaves 0.8 to 2.7 times what the loops capture. The acquisition gear of the plan (R1 raised and
-the helper at 2/3 while `acq` is high) is sized on the model but not built in the circuit yet (Hand-off budget). The multiplication's mean and 3 sigma at
-ss can't be judged, because one mismatch sample of the drawn detector has no CP1 zero over a ring period (Attempts,
-c1_mult at ss). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
+the helper at 2/3 while `acq` is high) is sized on the model but not built in the circuit yet (Hand-off budget). The pump pair is read on the
+real ring at the balance point of CP1 less CP2, where the loop settles. Some mismatch samples of the drawn detector
+have no balance point at a level of the control window, so such a chip has no lock point there, and the
+multiplication's mean and 3 sigma can't be judged at those corners (Attempts, pump balance). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
 block's: every bench of the run simulates its reduced extracted netlist (Sampling detector layout). The ring's
 gain lies outside the plan's 300 to 900 MHz/V in some bands, which the model's loop rows account for band by band.
 

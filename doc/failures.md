@@ -363,7 +363,9 @@ too. The shipped detector still misses the row (Attempts, pump balance).
 block's default source stepping left some samples' operating points unsolved, and ngspice's transient operating
 point then ran past the 30-minute time-out (tt sample 1, ss sample 7). The pump-pair bench starts the ring with a
 200 ps current pulse on the tap and steps the sources in 200 steps, and both samples' operating points converge
-(runs by hand, 2026-12-24).
+(runs by hand, 2026-12-24). It is not solved: in the clean-clone CI of commit 5cb1c13 (2026-12-24, started 20:19
+UTC) tt sample 2 and ss samples 1, 2 and 6 stalled in the transient operating point of their first runs, although
+a plain `op` of ss sample 1's deck converges, and each such run ends at the 30-minute time-out without a figure.
 
 ## Whole loop
 

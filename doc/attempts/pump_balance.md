@@ -42,7 +42,8 @@ lever. The same offsets at tt and ff are within 10 % of these.
 | 2 | three pump units whose b sides feed `x` from two of them, and the dummy plate on the triangle's own mean (res_high_po 0.35 by 23 um from `tri` into two 10 by 10 um nfet capacitors), on the schematic | ss: 19 mismatch samples finished, and the 16 read from the run folder before it was reused balanced at every level; sample 7's operating point did not converge in that version of the bench; the nominal sample's multiplication 2.861 to 3.419 over the three levels, against 2.974 to 3.074 with attempt 1's mean reference alone on the schematic, where 19 samples finished too and the 18 read balanced at every level | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 3` in two copies of the tree, 2026-12-24, 17:47 to 18:26 UTC |
 | 3 | attempt 2 with the standing pfets 8/8 in place of 8/2, the replica doubled, and attempt 1's reference on the dummy plate | ss: 13 mismatch samples finished and balanced at every level, and a 14th at the two levels it reached; sample 9's operating point did not converge in that copy's bench, which lacked the finer source steps, and the run was stopped at 20:08 UTC | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 2` in a copy of the tree, 2026-12-24, started 19:37 UTC |
 
-Attempt 1 centres the characteristic but does not widen it: at ss the sampled triangle moves only about 9 fC of net
+Attempt 1's drawing and bench changes are kept on the branch `detector-centre`, not on main. It centres the
+characteristic but does not widen it: at ss the sampled triangle moves only about 9 fC of net
 charge from one side to the other, and mismatch shifts it by that much. Attempts 2 and 3 were not drawn, and
 neither ran at tt or ff or from the extracted netlist, so no design of the three is kept. The next step is attempt
 3 drawn: three units with a second steering pair on the b side, 8 um pfets, and the replica doubled, with the
