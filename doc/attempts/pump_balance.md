@@ -9,6 +9,7 @@ ss and ff. The shipped detector misses it.
 | design | corner | levels without a balance point | run |
 |---|---|---|---|
 | shipped detector (dummy plate on vmid, five pump units), drawn and extracted | tt | samples 13 and 18 at vmid + 0.3 V (net charge -15.0 to -0.20 and -16.8 to -0.02 fC a cycle over the period); sample 2 at vmid stopped the bench's first version, its net charge -10.4 to -7.6 fC over 170 ps about the guess; sample 1's operating point did not converge (the bench's first version, before finer source steps); the other 16 balance at every level | `signoff sim signoff/andsam.toml pumps --corner tt -j 4`, 2026-12-24, started 18:52 UTC |
+| shipped detector, drawn and extracted | ss | samples 5, 10 and 14 above zero over the whole period at every level (sample 10 +8.5 to +15.3 fC at vmid), samples 7, 11 and 18 below it at vmid + 0.3 V or at vmid too (sample 18 -9.9 to -0.43 fC at vmid), of the 16 samples read while the run went on | clean-clone CI of commit 5cb1c13, 2026-12-24, started 20:19 UTC, read at 21:32 UTC |
 
 The nominal sample balances at every level and corner, with C1's multiplication 3.069 to 3.162 at the balance
 point (`signoff sim signoff/andsam.toml pumps --samples 0 -j 3`, 2026-12-24, 19:55 UTC).
@@ -42,8 +43,8 @@ lever. The same offsets at tt and ff are within 10 % of these.
 | 2 | three pump units whose b sides feed `x` from two of them, and the dummy plate on the triangle's own mean (res_high_po 0.35 by 23 um from `tri` into two 10 by 10 um nfet capacitors), on the schematic | ss: 19 mismatch samples finished, and the 16 read from the run folder before it was reused balanced at every level; sample 7's operating point did not converge in that version of the bench; the nominal sample's multiplication 2.861 to 3.419 over the three levels, against 2.974 to 3.074 with attempt 1's mean reference alone on the schematic, where 19 samples finished too and the 18 read balanced at every level | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 3` in two copies of the tree, 2026-12-24, 17:47 to 18:26 UTC |
 | 3 | attempt 2 with the standing pfets 8/8 in place of 8/2, the replica doubled, and attempt 1's reference on the dummy plate | ss: 13 mismatch samples finished and balanced at every level, and a 14th at the two levels it reached; sample 9's operating point did not converge in that copy's bench, which lacked the finer source steps, and the run was stopped at 20:08 UTC | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 2` in a copy of the tree, 2026-12-24, started 19:37 UTC |
 
-Attempt 1's drawing and bench changes are kept on the branch `detector-centre`, not on main. It centres the
-characteristic but does not widen it: at ss the sampled triangle moves only about 9 fC of net
+Attempt 1's drawing and bench changes are kept on the branch `detector-centre`, not on main. Its 6 of 13 at ss
+match the shipped detector's 6 of 16 there. It centres the characteristic but does not widen it: at ss the sampled triangle moves only about 9 fC of net
 charge from one side to the other, and mismatch shifts it by that much. Attempts 2 and 3 were not drawn, and
 neither ran at tt or ff or from the extracted netlist, so no design of the three is kept. The next step is attempt
 3 drawn: three units with a second steering pair on the b side, 8 um pfets, and the replica doubled, with the
