@@ -6,7 +6,7 @@ ACTIVATE := . $(VENV)/bin/activate &&
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout gear-study hardest closure
+.PHONY: setup loop model bench twins unit unit-debian test signoff plots datasheet clean cases logic logic-synth table crossings layout gear-study hardest closure pump-pair
 
 setup: $(VENV)/.done
 
@@ -31,6 +31,10 @@ table: setup
 MODEL_RUNS ?= build/signoff/andsam/spec/model
 gear-study: setup
 	$(ACTIVATE) python3 -m model.gear_study $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss $(MODEL_RUNS)/ff
+
+# the pump pair on the real ring, 20 mismatch samples at tt, ss and ff (outside CI)
+pump-pair: setup layout
+	$(ACTIVATE) signoff sim corners/pump_pair.toml pump_pair --out build/pump_pair
 
 # the whole loop at tt from loop closure on mismatch sample 3 (outside CI)
 closure: setup layout

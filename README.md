@@ -108,9 +108,9 @@ kept), and `.ci/run` runs `signoff/sspd.toml`, the block's own DRC, LVS, extract
 Magic's whole netlist, beside it. The whole-loop figures of the table above are the drawn block's, equal to the last digit those of the clean-clone
 CI of commit 8c1ef7e, which simulated the same netlists (`doc/runs/ci-2026-12-23-0944-drawn*`).
 
-The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. The pump-pair bench
-drives the drawn detector from the real ring at the search's band and code and reads the multiplication where CP1
-less CP2 crosses zero, the loop's balance point. Some mismatch samples have no such zero at a level of the window
+The same whole loop at ss on Magic's whole netlist (every coupling kept) read -48.05 dBc. The pump benches read
+the multiplication where CP1 less CP2 crosses zero, the loop's balance point, and the pump-pair bench (`make
+pump-pair`, outside CI for its length) drives the drawn detector from the real ring at the search's band and code. Some mismatch samples have no such zero at a level of the window
 (at tt samples 13 and 18 at vmid + 0.3 V, 2026-12-24), so the multiplication's mean and 3 sigma can't be judged
 and row `pump_balance_missing` is missed (Attempts, pump balance). The whole loop from loop closure on one mismatch
 sample runs outside CI (`make closure`). On the loop deck's sample 3 at tt the helper's last pulse came at cycle 93

@@ -97,8 +97,8 @@ on the lagging start: the locked window ends 12 cycles after the model's settlin
 still settling (Attempts, phase_drift). The hand-off share is missed at every corner. Its budget is taken from the
 hardest start, cold starts across the control window included, and from a capture with the helper enabled, and
 there the helper leaves 0.8 to 2.7 times what the loops capture. The acquisition gear of the plan (R1 raised and
-the helper at 2/3 while `acq` is high) is sized on the model but not built in the circuit yet (Hand-off budget). The pump pair is read on the
-real ring at the balance point of CP1 less CP2, where the loop settles. Some mismatch samples of the drawn detector
+the helper at 2/3 while `acq` is high) is sized on the model but not built in the circuit yet (Hand-off budget). The pump pair is read at the
+balance point of CP1 less CP2, where the loop settles, and on the real ring outside CI (`make pump-pair`). Some mismatch samples of the drawn detector
 have no balance point at a level of the control window, so such a chip has no lock point there, and the
 multiplication's mean and 3 sigma can't be judged at those corners (Attempts, pump balance). The reference spur binds the extracted sampling detector at ss, and the figure above is the drawn
 block's: every bench of the run simulates its reduced extracted netlist (Sampling detector layout). The ring's

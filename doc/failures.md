@@ -354,10 +354,11 @@ out of `x`. That net charge is a third of CP1's signal, while the offsets of all
 ring's triangle sat below vmid, so its positive side was small. On the real ring at tt, mismatch samples 13 and 18
 have no zero of CP1 less CP2 over the whole ring period at vmid + 0.3 V (net charge -15.0 to -0.20 and -16.8 to
 -0.02 fC a cycle), although each CP1 alone crosses zero (pump-pair bench, 2026-12-24, started 18:52 UTC). The
-andsam pump bench (`benches/pump_pair.spice`) now drives the detector from the real ring at the search's band and
-code, looks for that balance point at three levels, and reads the multiplication there; row `pump_balance_missing`
-counts the levels without one. The stand-in pump bench of the drawn block's own check reads at the balance point
-too. The shipped detector still misses the row (Attempts, pump balance).
+pump-pair bench (`benches/pump_pair.spice`, `make pump-pair`) drives the detector from the real ring at the search's
+band and code, looks for that balance point at three levels, and reads the multiplication there; row
+`pump_balance_missing` counts the levels without one. It runs outside CI, because in the clean-clone CI of commit
+5cb1c13 its runs kept the loop benches waiting for over 80 minutes. The stand-in pump bench of both configurations
+reads at the balance point too. The shipped detector still misses the row (Attempts, pump balance).
 
 **Mismatch samples stalled the operating point.** With the kit's mismatch on, an `.ic` on a ring node or the bias
 block's default source stepping left some samples' operating points unsolved, and ngspice's transient operating

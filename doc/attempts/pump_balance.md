@@ -1,6 +1,7 @@
 # pump_balance_missing: every mismatch sample keeps a balance point of CP1 less CP2 (at most 0 levels without)
 
-The loop settles where CP1's charge into `vctrl` equals CP2's out of `x`. The pump-pair bench (`benches/pump_pair.spice`)
+The loop settles where CP1's charge into `vctrl` equals CP2's out of `x`. The pump-pair bench (`benches/pump_pair.spice`,
+`make pump-pair`, outside CI)
 drives the detector from the real ring at the band and pump code of the search, holds `vctrl` and `x` together at
 vmid and vmid +- 0.3 V, and looks for a rising zero of the net charge into C1, over the whole ring period where the
 points about its guess find none. The row counts the levels of each of 20 mismatch samples that have no zero, at tt,
