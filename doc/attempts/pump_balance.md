@@ -59,8 +59,9 @@ three pairs load the sampled lines where five did. The model bench at ff with th
 01:44 UTC), inside their rows. The schematic of attempt 4 reads a multiplication of 3.298 to 3.530 at tt on the real
 ring, above 3.45, while the extracted block reads 3.073 to 3.091.
 
-The same sweep with the sampler's nodes saved (by hand, 2026-12-25, 02:00 UTC) places the lopsidedness after the
-hold. The triangle sits evenly about its mean (0.725 to 0.955 V about 0.836 V) and the held difference on the
-floating capacitor at the reference edge spans +61 to -70 mV, but the difference on the pair's gates 2.5 ns into
-the pulse spans only -29 to +19 mV. The next step is that transfer: the gate capacitance of the three pairs, which
-changes with their split, and the reset level `vmidq` against the triangle's mean.
+The same sweep with the sampler's nodes saved (by hand, 2026-12-25, 02:00 UTC) points past the hold. The triangle
+sits evenly about its mean (0.725 to 0.955 V about 0.836 V), and the held difference on the floating capacitor at
+the reference edge spans +61 to -70 mV, but the difference on the pair's gates 2.5 ns after that edge spans only
+-29 to +19 mV. Whether the transfer had settled by then was not checked. The next step is that transfer: the
+gate capacitance of the three pairs, which changes with their split, and the common mode that the held plates
+bring to gates reset to `vmidq`.
