@@ -59,7 +59,7 @@ three pairs load the sampled lines where five did. The model bench at ff with th
 01:37 UTC), inside their rows. The schematic of attempt 4 reads a multiplication of 3.298 to 3.530 at tt on the real
 ring, above 3.45, while the extracted block reads 3.073 to 3.091.
 
-The same sweep with the sampler's nodes saved (by hand, 2026-12-25, 01:48 to 02:13 UTC) points past the triangle.
+The same sweep with the sampler's nodes saved (by hand, 2026-12-25, 01:48 to 02:04 UTC) points past the triangle.
 The triangle sits evenly about its mean (0.725 to 0.955 V about 0.836 V), but the difference on the pair's gates,
 the same from 2.5 to 7 ns after the reference edge, spans only -29 to +19 mV over the period, while their common
 mode moves from 850 to 874 mV. The difference on the floating capacitor was read at the edge itself, before the
