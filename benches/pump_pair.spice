@@ -94,6 +94,7 @@ let iso_mean = 0
 let start = 0
 let anchor = 0
 let period = 0
+let zero_from = 0
 let t_zero = 0
 let t_ref = 0
 let t_track = 0
@@ -287,7 +288,10 @@ meas tran anchor when v(tap)=$&half rise=1 td=30n
 let cycles = nint((anchor - start)*f)
 let period = (anchor - start)/cycles
 let difference = v(xdut.ctop) - v(xdut.cbot)
-meas tran t_zero when difference=0 fall=1 td=$&anchor
+* from two periods before the anchor, because a fall just after it can come after the hold, and the guess below
+* is taken modulo the period anyway
+let zero_from = anchor - 2*period
+meas tran t_zero when difference=0 fall=1 td=$&zero_from
 meas tran t_ref when v(ref)=$&half rise=1
 meas tran t_track when v(xdut.trk)=$&half fall=1 td=$&t_ref
 meas tran iso_mean avg v(xdut.iso) from=$&start to=$&anchor

@@ -367,6 +367,38 @@ point then ran past the 30-minute time-out (tt sample 1, ss sample 7). The pump-
 (runs by hand, 2026-12-24). It is not solved: in the clean-clone CI of commit 5cb1c13 (2026-12-24, started 20:19
 UTC) tt sample 2 and ss samples 1, 2 and 6 stalled in the transient operating point of their first runs, although
 a plain `op` of ss sample 1's deck converges, and each such run ends at the 30-minute time-out without a figure.
+Two tries on attempt 5's schematic did not mend it (by hand, 2026-12-25). A short transient operating point (20 ns
+in 50 ps steps) let ss samples 2 and 6 start, but left `vmid` at 0.19 V and `dump` at 0.05 V, and those samples then
+read -97 to -10 fC a cycle at the window's ends. Hints on the slow nodes (`vmid`, `dump`, `vmidq`, `pbias` and
+`ibias_ss`) made the plain operating point converge at the deck's first state, but not at the band and vtune of
+the bench's own first run, where ss samples 1, 2 and 6 still stalled.
+
+**Output switches leave charge in C1 each cycle (open).** pulseb runs one inverter behind pulse, so at the pulse's
+end the switches to `vctrl` and `x` open while the switches to `dump` are still open and the unit's node floats.
+Each output switch's channel charge then goes wholly into its output as it opens, but comes from both sides as it
+closes. That leaves about 0.4 fC a side in each cycle, of the same sign on every output, and CP1 and CP2 carry it
+into C1 together, five sides against the one unit whose signal is left in C1. With the gates held on vmid, the
+three-unit detector of attempt 4 put -2.0 fC a cycle into C1 at tt and code 0, and -3.9 fC at code 7 (schematic,
+copies of the stand-in pump bench with the gates on a source, by hand, 2026-12-25, 06:03 to 06:38 UTC). A narrower
+switch scaled it down. Dummy switches on the outputs did not move it, because a dummy returns in each cycle what it
+takes. With pulse and pulseb non-overlapping, each rising only after the other has fallen, every output switch
+opens and closes with its node floating alike, and code 0 read +0.29 fC. The shipped detector's units use the same
+switches and pulse lines, but were not measured this way. The non-overlapping drivers are drawn with attempt 5 and
+are not on main (Attempts, pump balance).
+
+**Replica standing current off at the high codes (open).** The replica tail's drain sits on `pbias`, which falls as
+the code rises (0.27 V at tt and code 7, against 0.30 V on the units' tails, and 0.47 V at code 0 against 0.36 V),
+and attempt 4's 8/8 loads were close to the edge of saturation at code 7. The units' standing current then missed
+half their tail by -79 nA a side at tt, code 7, with `vctrl` at vmid (an operating point of attempt 4's units and
+replica with the pulse on and both gates on vmid, by hand, 2026-12-25). A replica of the pair between `pbias` and
+the replica tail, its gate on `vmidq`, and 16/4 loads in place of 8/8 (the same area) bring it to -22 nA at code 7
+and -6 nA at code 0, and to -22 to -5 nA at ss and ff. With the non-overlapping drivers as well, the gates held on
+vmid gave +0.08 and -0.32 fC a cycle at codes 0 and 7. Both are drawn with attempt 5, not on main.
+
+**Pump-pair bench's anchor run found no zero.** The bench took the tracked difference's first fall after the anchor
+edge, but a fall just after it can come after the hold, and then the measure found nothing (ss sample 5 of attempt
+5 on the schematic, 2026-12-25). The fall is now read from two periods before the anchor, and the guess takes it
+modulo the period anyway.
 
 ## Whole loop
 
