@@ -56,7 +56,7 @@ sits away from the units' tails.
 | 2 | three pump units whose b sides feed `x` from two of them, and the dummy plate on the triangle's own mean (res_high_po 0.35 by 23 um from `tri` into two 10 by 10 um nfet capacitors), on the schematic | ss: 19 mismatch samples finished, and the 16 read from the run folder before it was reused balanced at every level; sample 7's operating point did not converge in that version of the bench; the nominal sample's multiplication 2.861 to 3.419 over the three levels, against 2.974 to 3.074 with attempt 1's mean reference alone on the schematic, where 19 samples finished too and the 18 read balanced at every level | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 3` in two copies of the tree, 2026-12-24, 17:47 to 18:26 UTC |
 | 3 | attempt 2 with the standing pfets 8/8 in place of 8/2, the replica doubled, and attempt 1's reference on the dummy plate | ss: 13 mismatch samples finished and balanced at every level, and a 14th at the two levels it reached; sample 9's operating point did not converge in that copy's bench, which lacked the finer source steps, and the run was stopped at 20:08 UTC | `signoff sim signoff/andsam.toml pumps --corner ss --schematic -j 2` in a copy of the tree, 2026-12-24, started 19:37 UTC |
 | 4 | attempt 3 drawn and extracted: three units, each with a second steering pair that takes its b side to `outb` during the pulse (to `x` for the two outer units, to `dump` for the middle one), standing pfets 8/8, the replica tail doubled under a 8/8 load of four, and attempt 1's reference on the dummy plate; same outline, 163.0 by 81.5 um, DRC and LVS clean | real ring: at tt all 20 mismatch samples balance at every level (samples 1 and 2 then end on a failed measure of the bench's anchor run, so they give no figure), at ff the 18 that finished do and samples 1 and 13 ran past the 30-minute time-out; at ss samples 5, 7, 13 and 18 lose the balance point at one level or more (sample 18 at all three, its net charge over the period -7.0 to -0.55 fC at vmid), 13 balance at every level and samples 1, 2 and 6 ran past the 30-minute time-out; the nominal sample's multiplication 3.073 to 3.091 at tt, 3.122 to 3.230 at ss and 3.065 to 3.080 at ff; on the stand-in tap the nominal sample gives 3.063 to 3.095 at tt and 3.047 to 3.086 at ff, but at ss its lock search does not settle, its net charge over the period spanning only -5.2 to +0.42 fC | `signoff sim corners/pump_pair.toml pump_pair -j 6` and `--samples 0 -j 2`, `signoff sim signoff/andsam.toml pumps --samples 0 -j 3`, on the branch `dual-units`, 2026-12-25, 00:31 to 01:51 UTC |
-| 5 | attempt 4 with pulse and pulseb non-overlapping (two nand2 and two inverters before the equal drivers), a replica of the pair between `pbias` and the replica tail (gate on `vmidq`), and 16/4 loads in place of 8/8; drawn in the same 163.0 by 81.5 um outline, DRC, LVS and extraction clean | schematic: gates held on vmid, C1 gets +0.08 and -0.32 fC a cycle at tt, codes 0 and 7, and -0.06 and -0.52 fC at ss; on the real ring at ss all 17 samples that finished balance at every level, with multiplication 3.03 to 3.31, and samples 1, 2 and 6 stalled in the operating point; nominal on the real ring 3.16 to 3.46 at tt and 2.96 to 3.49 at ff; on the stand-in tap 3.02 to 3.31, 3.02 to 3.26 and 2.71 to 2.96 at tt, ss and ff. Drawn and extracted, stand-in tap: every sample at tt (2.98 to 3.16) and ff (2.97 to 3.12) gives a value, but at ss the nominal sample's lock search does not settle, its net charge spanning -4.1 to +0.87 fC over the period at code 0 and vmid, and 14 of 20 samples give none (11 whose search does not settle, 3 with no rising zero) | schematic: `signoff sim corners/pump_pair.toml pump_pair --corner ss --schematic -j 6` and `--samples 0 --corner tt,ff`, `signoff sim signoff/andsam.toml pumps --samples 0 --schematic`, 2026-12-25, 06:24 to 07:01 UTC, the pump-pair bench with the anchor-run mend of commit f9d9a27; drawn: `signoff sim signoff/andsam.toml pumps -j 8`, 07:03 to 07:18 UTC; all on the branch `attempt5` |
+| 5 | attempt 4 with pulse and pulseb non-overlapping (two nand2 and two inverters before the equal drivers), a replica of the pair between `pbias` and the replica tail (gate on `vmidq`), and 16/4 loads in place of 8/8; drawn in the same 163.0 by 81.5 um outline, DRC, LVS and extraction clean | schematic: gates held on vmid, C1 gets +0.08 and -0.32 fC a cycle at tt, codes 0 and 7, and -0.06 and -0.52 fC at ss; on the real ring at ss all 17 samples that finished balance at every level, with multiplication 3.03 to 3.31, and samples 1, 2 and 6 stalled in the operating point; nominal on the real ring 3.16 to 3.46 at tt and 2.96 to 3.49 at ff; on the stand-in tap 3.02 to 3.31, 3.02 to 3.26 and 2.71 to 2.96 at tt, ss and ff. Drawn and extracted, stand-in tap: every sample at tt (2.98 to 3.16) and ff (2.97 to 3.12) gives a value, but at ss the nominal sample's lock search does not settle, its net charge spanning -4.1 to +0.87 fC over the period at code 0 and vmid, and 14 of 20 samples give none (11 whose search does not settle, 3 with no rising zero); drawn, on the real ring, every finished tt (7) and ff (7) sample balances at every level, but at ss 5 of the 7 that finished lose it, four of them at vmid + 0.3 V | schematic: `signoff sim corners/pump_pair.toml pump_pair --corner ss --schematic -j 6` and `--samples 0 --corner tt,ff`, `signoff sim signoff/andsam.toml pumps --samples 0 --schematic`, 2026-12-25, 06:24 to 07:01 UTC, the pump-pair bench with the anchor-run mend of commit f9d9a27; drawn: `signoff sim signoff/andsam.toml pumps -j 8`, 07:03 to 07:18 UTC, and `signoff sim corners/pump_pair.toml pump_pair --corner ss -j 3` and `--corner tt,ff --samples 8 -j 5`, 07:12 to 07:41 UTC, stopped there; all on the branch `attempt5` |
 
 Attempt 1's drawing is kept on the branch `detector-centre`, and attempt 4's drawing, with attempt 1's, on the
 branch `dual-units`; neither is on main. Attempt 4 mends tt and ff on the real ring but not ss, where the nominal
@@ -78,18 +78,28 @@ the same from 2.5 to 7 ns after the reference edge, spans only -29 to +19 mV ove
 mode moves from 850 to 874 mV. The offset behind that lopsided range is the common-mode charge described under
 Cause, which attempt 5 takes out.
 
-Attempt 5's drawing is kept on the branch `attempt5` and is not on main either, because drawn it loses the balance
-point at ss on the stand-in tap, the nominal sample too, whose multiplication is a row that main meets at ss. On
-the schematic the pumps' common-mode charge is gone and every finished ss sample balances on the real ring, so
-what is left is in the drawing. Drawn, the net charge's swing over the period halves: at ss, code 0 and vmid on
-the stand-in tap it spans -4.1 to +0.87 fC against -6.4 to +4.1 fC on the schematic, and CP1 -10.0 to +4.8 fC
-against -17.6 to +15.0 fC (the whole-period sweep forced, by hand, 2026-12-25, 07:23 to 07:26 UTC). Near the
-balance point, though, the two views have about the same gain, 0.13 and 0.11 mV of gate difference a picosecond
-and 0.41 and 0.28 fC of CP1 a millivolt of it (two tap offsets 100 ps apart, 07:20 to 07:23 UTC), and the triangle
-spans 260 mV drawn against 311 mV. The drawn characteristic therefore flattens away from its zero. Finding what
-clips it (the held difference over the whole period, the pairs' common mode, and the wiring on `samp` and `dum`,
-about 27 fF each) is the next step. On the real ring the drawn block balanced at every level on tt samples 3 to 6
-and ss sample 4, and lost the balance point on ss sample 3 at vmid + 0.3 V (net charge -9.7 to -0.03 fC a cycle),
-of the runs that finished before they were stopped (`signoff sim corners/pump_pair.toml pump_pair --corner ss -j
-3` and `--corner tt,ff --samples 8 -j 5`, 07:12 to 07:30 UTC); operating points stalled on ss samples 1 and 2, tt
-sample 2 and ff sample 1.
+Attempt 5's drawing is kept on the branch `attempt5`, and as a patch against commit 1b6bb4a beside this record
+(`pump_balance_attempt5.patch`). It is not on main either, because drawn it loses the balance point at ss on the
+stand-in tap, the nominal sample too, whose multiplication is a row that main meets at ss. On the schematic the
+pumps' common-mode charge is gone and every finished ss sample balances on the real ring, so what is left is in the
+drawing. Drawn, the net charge's swing over the period halves: at ss, code 0 and vmid on the stand-in tap it spans
+-4.1 to +0.87 fC against -6.4 to +4.1 fC on the schematic, and CP1 -10.0 to +4.8 fC against -17.6 to +15.0 fC (the
+whole-period sweep forced, by hand, 2026-12-25, 07:23 to 07:26 UTC). The triangle spans 260 mV drawn against 311 mV
+(07:20 to 07:23 UTC), and the loss is in the transfer onto the gates. Over the period the difference tracked on the
+sampling capacitor just before the reference edge spans 133 mV drawn against 174 mV on the schematic, but the
+pair's gate difference during the pulse spans 36 mV against 106 mV (ss, code 0, vmid, the stand-in tap stepped 100
+ps a cycle, by hand, 07:28 to 07:33 UTC). On the schematic the gates keep 0.61 of the tracked swing and drawn 0.27,
+as if each gate line carried about 95 fF more than the schematic's, where the reduced netlist puts about 27 fF of
+wiring on each. Where the rest goes, more load on `samp` and `dum` or a reset switch that still conducts while the
+transfer switch shares, is the next step. Through its zero the gates' difference moves 0.16 mV a picosecond drawn
+against 0.30 mV on the schematic, while CP1 takes 0.41 and 0.31 fC a millivolt of it over the period, so the pumps
+themselves are not weaker drawn.
+
+On the real ring the drawn block balances at every level on every tt and ff sample that finished (tt samples 1 and
+3 to 8, ff samples 2 to 8), but at ss only on samples 4 and 8 of the seven that finished. Samples 3, 5, 7 and 10
+lose it at vmid + 0.3 V (net charge -9.7 to -0.03, -11.1 to -0.37, -9.2 to -1.2 and -8.8 to -0.44 fC a cycle), and
+sample 9 at every level (-27.0 to -5.1 fC at vmid). That is worse than attempt 4 drawn, and the top of the window
+is where the pumps' common-mode charge remains largest on the schematic (-0.65 fC at ss and code 0 with the gates
+held on vmid). Operating points stalled on ss samples 1, 2 and 6, tt sample 2 and ff sample 1, and the runs were
+stopped at 07:41 UTC (`signoff sim corners/pump_pair.toml pump_pair --corner ss -j 3` and `--corner tt,ff --samples
+8 -j 5`, 2026-12-25, from 07:12 UTC).
